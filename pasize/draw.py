@@ -1,0 +1,53 @@
+# ==============================================================================
+# draw.py    draw one cell into GDS, CDL and LEF
+# ==============================================================================
+
+from pathlib import Path
+
+from pasize import ROOT, PasizeError
+from pasize.config import kit_root, write_atomic
+from pasize.layout import build
+from pasize.lef import write_cell_lef, write_site_lef
+from pasize.rules import Rules
+from pasize.sizes import load_sizes
+from pasize.template import load_template
+from pasize.topology import topology as find_topology
+from pasize.topology.base import write_cdl
+
+
+def setup(kit=None):
+    rules = Rules()
+    template = load_template(rules=rules)
+    kit_root(kit or template.kit)
+    return template, rules
+
+
+def cell_widths(cell, sizes_path, template, rules):
+    topology = find_topology(cell, template)
+    if not topology.groups:
+        return topology, {}
+    sizes = load_sizes(sizes_path, topology.groups, rules)
+    return topology, topology.widths(sizes, template, rules, sizes_path)
+
+
+def draw(cell, sizes_path, out, kit=None):
+    """Writes gds/, cdl/ and lef/ views of one cell under out."""
+    template, rules = setup(kit)
+    out = Path(out)
+    topology, widths = cell_widths(cell, sizes_path, template, rules)
+    name = template.full_name(topology.name)
+    canvas, _ = build(topology, widths, template, rules)
+
+    gds = out / "gds" / f"{name}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    temporary = gds.with_name(f".{gds.name}.tmp")
+    canvas.write_gds(name, temporary)
+    temporary.replace(gds)
+    write_atomic(out / "cdl" / f"{name}.cdl", write_cdl(topology, name, widths))
+    write_cell_lef(gds, name, topology.directions, template, out / "lef" / f"{name}.lef")
+    write_site_lef(template, out / "lef" / f"{template.library}_site.lef")
+    return gds
+
+
+def default_sizes(cell, template):
+    return ROOT / "sizes" / f"{template.short_name(cell)}.toml"
