@@ -186,9 +186,41 @@ def route(columns, tracks, trunk_layers=None):
                               f"{' and '.join(kinds)} constraints form a cycle "
                               f"that doglegs do not break")
 
+    # Poly that each subnet draws: its trunk, or poly contacts where an li1
+    # trunk ends on a gate column
+    pads = {}
+    footprint = {}
+    for subnet in subnets:
+        if trunk_layers.get(subnet.net, DEFAULT_LAYER) == "poly":
+            pads[subnet] = set()
+            footprint[subnet] = set(range(subnet.left, subnet.right + 1))
+        else:
+            pads[subnet] = {index for index in (subnet.left, subnet.right)
+                            if columns[index].layer == "poly"}
+            footprint[subnet] = pads[subnet]
+
+    def crowds(subnet, other, same_track):
+        """Column spacing that keeps poly.2 and li.3 between two nets' trunks.
+
+        A column step is a contacted half pitch, so two poly contacts need
+        three steps, and a poly contact beside any other poly needs two."""
+        if other.net == subnet.net:
+            return False
+        need = 3 if pads[subnet] and pads[other] else 2
+        if any(abs(first - second) < need for first in footprint[subnet]
+               for second in footprint[other]):
+            return True
+        if same_track:
+            left, right = sorted((subnet, other))
+            facing = (right.left - left.right)
+            if left.right in pads[left] or right.left in pads[right]:
+                return facing < 2
+        return False
+
     # Constrained left edge, one track at a time from the top
     placed = {}
     used = 0
+    above = []
     while len(placed) < len(subnets):
         row = []
         for subnet in subnets:
@@ -197,9 +229,14 @@ def route(columns, tracks, trunk_layers=None):
             if any(other.net != subnet.net and other.left <= subnet.right
                    and subnet.left <= other.right for other in row):
                 continue
+            if any(crowds(subnet, other, True) for other in row):
+                continue
+            if any(crowds(subnet, other, False) for other in above):
+                continue
             row.append(subnet)
         for subnet in row:
             placed[subnet] = used
+        above = row
         used += 1
     if used > tracks:
         raise UnroutableError({subnet.net for subnet, track in placed.items() if track >= tracks},

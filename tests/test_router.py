@@ -105,3 +105,14 @@ def test_deterministic():
     layers = {"A": "poly"}
     assert route(INVERTER, 1, layers) == route(INVERTER, 1, layers)
     assert route(DOGLEG, 3) == route(DOGLEG, 3)
+
+
+def test_poly_contacts_three_columns_apart():
+    # Two li1 trunks ending in poly contacts two columns apart need separate tracks
+    columns = [Column("a", None), Column("a", "a", "poly"), Column(),
+               Column("b", "b", "poly"), Column("b", None)]
+    routing = route(columns, 3)
+    tracks = {trunk.net: trunk.track for trunk in routing.trunks}
+    assert abs(tracks["a"] - tracks["b"]) >= 2
+    with pytest.raises(UnroutableError, match="a, b|b"):
+        route(columns, 2)

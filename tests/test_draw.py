@@ -1,0 +1,204 @@
+# ==============================================================================
+# test_draw.py    inputs, limits and drawn views of the generator
+# ==============================================================================
+
+import shutil
+
+import klayout.db as kdb
+import pytest
+
+from pasize import ROOT, PasizeError
+from pasize.cli import main
+from pasize.draw import draw
+from pasize.layout import build
+from pasize.lef import pins_of
+from pasize.rules import Rules
+from pasize.sizes import load_sizes
+from pasize.template import load_template
+from pasize.topology import topology
+
+
+
+def sizes_file(tmp_path, n_width=1.3, p_width=2.0, fingers=4):
+    path = tmp_path / "inv_2.toml"
+    path.write_text(f"[n]\nwidth = {n_width}\nfingers = {fingers}\n\n"
+                    f"[p]\nwidth = {p_width}\nfingers = {fingers}\n")
+    return path
+
+
+def inv_widths(path, template, rules):
+    cell = topology("inv_2", template)
+    return cell, cell.widths(load_sizes(path, cell.groups, rules), template, rules, path)
+
+
+# ------------------------------------------------------------------------------
+# Rule table and sizes files
+# ------------------------------------------------------------------------------
+
+def test_missing_rule_table_names_file(tmp_path):
+    with pytest.raises(PasizeError, match="nothere.toml: file not found"):
+        Rules(tmp_path / "nothere.toml")
+
+
+def test_garbled_rule_table_names_file(tmp_path):
+    path = tmp_path / "sky130.toml"
+    path.write_text("grid = [0.005\n")
+    with pytest.raises(PasizeError, match="sky130.toml: not valid TOML"):
+        Rules(path)
+
+
+def test_missing_rule_names_key(tmp_path, template):
+    text = (ROOT / "rules" / "sky130.toml").read_text()
+    path = tmp_path / "sky130.toml"
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith('"poly.2"')))
+    rules = Rules(path)
+    cell, widths = inv_widths(sizes_file(tmp_path), template, Rules())
+    with pytest.raises(PasizeError, match=r"sky130.toml: missing key 'poly.2'"):
+        build(cell, widths, template, rules)
+
+
+def test_missing_sizes_file_names_file(tmp_path, template, rules):
+    with pytest.raises(PasizeError, match="absent.toml: file not found"):
+        inv_widths(tmp_path / "absent.toml", template, rules)
+
+
+def test_garbled_sizes_file_names_file(tmp_path, template, rules):
+    path = tmp_path / "inv_2.toml"
+    path.write_text("[n]\nwidth = = 1.3\n")
+    with pytest.raises(PasizeError, match="inv_2.toml: not valid TOML"):
+        inv_widths(path, template, rules)
+
+
+def test_sizes_without_width_names_key(tmp_path, template, rules):
+    path = tmp_path / "inv_2.toml"
+    path.write_text("[n]\nfingers = 2\n\n[p]\nwidth = 2.0\nfingers = 2\n")
+    with pytest.raises(PasizeError, match=r"inv_2.toml \[n\]: missing key 'width'"):
+        inv_widths(path, template, rules)
+
+
+def test_template_missing_table_fails(tmp_path, rules):
+    text = (ROOT / "template" / "pa15t.toml").read_text()
+    path = tmp_path / "pa15t.toml"
+    path.write_text(text.replace("[rails]", "[rail]"))
+    with pytest.raises(PasizeError, match=r"pa15t.toml: missing table \[rails\]"):
+        load_template(path, rules)
+
+
+def test_finger_maximum_into_channel_fails(tmp_path, rules):
+    text = (ROOT / "template" / "pa15t.toml").read_text()
+    path = tmp_path / "pa15t.toml"
+    path.write_text(text.replace("nfet_finger_max = 1.655", "nfet_finger_max = 1.66"))
+    with pytest.raises(PasizeError, match="nfet_finger_max"):
+        load_template(path, rules)
+
+
+# ------------------------------------------------------------------------------
+# Width limits and fingers
+# ------------------------------------------------------------------------------
+
+def test_width_under_minimum_fails(tmp_path, template, rules):
+    with pytest.raises(PasizeError, match=r"'n.width' = 0.415 is under the limit 0.42"):
+        inv_widths(sizes_file(tmp_path, n_width=0.415, p_width=1.0), template, rules)
+
+
+def test_width_at_minimum_draws(tmp_path):
+    path = sizes_file(tmp_path, n_width=0.42, p_width=1.0)
+    draw("inv_2", path, tmp_path / "build")
+    cdl = (tmp_path / "build" / "cdl" / "pa15t__inv_2.cdl").read_text()
+    assert "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" in cdl
+    assert (tmp_path / "build" / "gds" / "pa15t__inv_2.gds").stat().st_size > 0
+
+
+def test_width_past_finger_maximum_gives_two_fingers(tmp_path, template, rules):
+    _, widths = inv_widths(sizes_file(tmp_path, p_width=template.pfet_finger_max), template, rules)
+    assert widths["p"] == (1, template.pfet_finger_max)
+    past = rules.snap(template.pfet_finger_max + rules.grid)
+    _, widths = inv_widths(sizes_file(tmp_path, p_width=past), template, rules)
+    assert widths["p"][0] == 2
+    assert widths["p"][0] * widths["p"][1] == pytest.approx(past, abs=rules.grid)
+
+
+def test_finger_limit_fails(tmp_path, template, rules):
+    with pytest.raises(PasizeError, match=r"'n.fingers' = 1 does not fit the row"):
+        inv_widths(sizes_file(tmp_path, fingers=1), template, rules)
+
+
+def test_gates_follow_finger_count(tmp_path, template, rules):
+    for width, gates in ((1.995, 1), (2.0, 2)):
+        cell, widths = inv_widths(sizes_file(tmp_path, p_width=width), template, rules)
+        canvas, _ = build(cell, widths, template, rules)
+        tall = [shape for shape in canvas.on("poly") if shape.box[3] - shape.box[1] > 3000]
+        assert len(tall) == gates
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def test_unknown_cell_fails(tmp_path, capsys):
+    assert main(["draw", "nand9_1", "-o", str(tmp_path)]) == 1
+    assert "unknown cell 'nand9_1'" in capsys.readouterr().err
+
+
+def test_unknown_kit_fails(tmp_path, capsys):
+    assert main(["--kit", "nokit", "draw", "inv_2", "-o", str(tmp_path)]) == 1
+    assert "kit 'nokit' is not under PDK_ROOT" in capsys.readouterr().err
+    assert not (tmp_path / "gds").exists()
+
+
+def test_missing_pdk_root_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert main(["draw", "inv_2", "-o", str(tmp_path)]) == 1
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# LEF of a drawn cell
+# ------------------------------------------------------------------------------
+
+def net_region(layout, cell, layer, point):
+    """Merged drawing shapes of one layer that hold the label point."""
+    index = layout.find_layer(layer, 20)
+    region = kdb.Region(cell.begin_shapes_rec(index)).merged()
+    probe = kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+    return region.interacting(probe)
+
+
+@pytest.fixture(scope="module")
+def drawn_inv(tmp_path_factory):
+    out = tmp_path_factory.mktemp("drawn")
+    shutil.copy(ROOT / "sizes" / "inv_2.toml", out / "inv_2.toml")
+    draw("inv_2", out / "inv_2.toml", out)
+    return out
+
+
+def test_lef_pins_equal_gds_pins(drawn_inv):
+    layout = kdb.Layout()
+    layout.read(str(drawn_inv / "gds" / "pa15t__inv_2.gds"))
+    cell = layout.cell("pa15t__inv_2")
+    pins = pins_of(drawn_inv / "lef" / "pa15t__inv_2.lef")
+    labels = layout.find_layer(67, 5)
+    found = set()
+    for shape in cell.shapes(labels).each():
+        text = shape.text
+        drawn = net_region(layout, cell, 67, kdb.Point(text.x, text.y))
+        lef = kdb.Region([kdb.Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000))
+                          for x0, y0, x1, y1 in pins[text.string]["li1"]]).merged()
+        assert (drawn ^ lef).is_empty(), text.string
+        found.add(text.string)
+    assert found == {"A", "Y"}
+
+
+def test_no_pin_on_rail_tracks(drawn_inv, template):
+    pins = pins_of(drawn_inv / "lef" / "pa15t__inv_2.lef")
+    rail_tracks = (template.track_y(0), template.track_y(template.track_count - 1))
+    for name in ("A", "Y"):
+        for x0, y0, x1, y1 in pins[name]["li1"]:
+            for y in rail_tracks:
+                assert not (y0 <= y <= y1), (name, y)
+    layout = kdb.Layout()
+    layout.read(str(drawn_inv / "gds" / "pa15t__inv_2.gds"))
+    first, last = template.pin_tracks
+    rows = [round(template.track_y(track) * 1000) for track in range(first, last + 1)]
+    for shape in layout.cell("pa15t__inv_2").shapes(layout.find_layer(67, 5)).each():
+        assert shape.text.y in rows
