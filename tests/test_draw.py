@@ -84,11 +84,14 @@ def test_template_missing_table_fails(tmp_path, rules):
         load_template(path, rules)
 
 
-def test_finger_maximum_into_channel_fails(tmp_path, rules):
+@pytest.mark.parametrize("key, value, past", [("nfet_finger_max", "1.655", "1.66"),
+                                              ("pfet_finger_max", "1.995", "2.0")])
+def test_finger_maximum_into_channel_fails(tmp_path, rules, key, value, past):
     text = (ROOT / "template" / "pa15t.toml").read_text()
+    assert f"{key} = {value}" in text
     path = tmp_path / "pa15t.toml"
-    path.write_text(text.replace("nfet_finger_max = 1.655", "nfet_finger_max = 1.66"))
-    with pytest.raises(PasizeError, match="nfet_finger_max"):
+    path.write_text(text.replace(f"{key} = {value}", f"{key} = {past}"))
+    with pytest.raises(PasizeError, match=key):
         load_template(path, rules)
 
 
@@ -116,6 +119,15 @@ def test_width_past_finger_maximum_gives_two_fingers(tmp_path, template, rules):
     _, widths = inv_widths(sizes_file(tmp_path, p_width=past), template, rules)
     assert widths["p"][0] == 2
     assert widths["p"][0] * widths["p"][1] == pytest.approx(past, abs=rules.grid)
+
+
+def test_shared_finger_count_takes_the_larger_group(tmp_path, template, rules):
+    past_n = rules.snap(template.nfet_finger_max + rules.grid)
+    _, widths = inv_widths(sizes_file(tmp_path, n_width=past_n, p_width=1.0), template, rules)
+    assert widths["n"][0] == widths["p"][0] == 2
+    past_p = rules.snap(template.pfet_finger_max + rules.grid)
+    _, widths = inv_widths(sizes_file(tmp_path, n_width=1.0, p_width=past_p), template, rules)
+    assert widths["n"][0] == widths["p"][0] == 2
 
 
 def test_finger_limit_fails(tmp_path, template, rules):

@@ -1,0 +1,133 @@
+=================================
+pa15t design review of the plan
+=================================
+
+1. Findings
+===========
+
+The plan of pasize and pa15t was examined for three kinds of failure before any cell was drawn: ordinary operation, limits and bad input, and the time budget. A second reading added the cases DR-17 to DR-19. The table below gives each failing case, its severity, the change that answers it (or the reason there is none), and the test or sign-off run that covers it. Where the covering part is not built yet, the table names that part and `signoff/pending` holds its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - Liberty, Verilog and the library LEF with the site came only from `release`, which refuses while pending rows stand, so logic, liberty, arcs and lef could not pass and the block had no site.
+     - `pasize views` writes the whole library into `build/` on every CI run, `signoff` and the block read it there, `[[rebuilt]]` holds the committed copies equal, and release gates on `signoff run --release`.
+     - The site LEF and cell LEF are written into `build/lef/` by `pasize draw` and compared by `[[rebuilt]]` now. `pasize views` is not built yet (`pasize:view:*` rows).
+   * - DR-2
+     - high
+     - tie_1 has no input, so the sweep cost had no delay or energy for it.
+     - A cell with no input takes the output drop at 100 uA as D and the leakage as E.
+     - Sweep test of tie_1 from both seeds, with the sweep (`pasize:study:sweep`).
+   * - DR-3
+     - high
+     - With a 25% first step and a 0.02 um floor, buf_16 from seed A spent 10 of 12 iterations halving.
+     - The floor is the larger of 0.02 um and 1% of the width, each iteration also tries the combined move, and a stop at the limit is reported as not converged.
+     - Sweep test just past the iteration limit, with the sweep (`pasize:study:sweep`).
+   * - DR-4
+     - high
+     - A DICE latch that writes only X0 and X2 at seed B sizes left X0 at 0.29 V (tt) and 0.34 V (ss), and the sweep would call it converged.
+     - The latch writes all four nodes through clocked inverters, each seed start is checked and recovered by a stated rule, and no convergence is claimed from an infeasible point.
+     - Write test of dice_lat_1 at both seeds and corners, with the cell (`pasize:cell:dice_lat_1`).
+   * - DR-5
+     - high
+     - Judging only Q after a strike on one stored value missed a cut cross-coupling.
+     - Both stored values are struck, and Q and every storage node of the struck latch are judged.
+     - The `cut_cross_coupling` fault must fail `spec:dice_lat_1_single_node` (`pasize:fault:cut_cross_coupling`).
+   * - DR-6
+     - high
+     - In dice_dff_1 one latch is always transparent, so a strike at one clock phase never tested the other latch.
+     - Master nodes are struck with CLK high and slave nodes with CLK low.
+     - Strike report of dice_dff_1 listing nodes of both latches (`pasize:study:strike`).
+   * - DR-7
+     - high
+     - One stored value found 4 of the 6 flipping pairs, and spacing all 6 net-wide cost 20 to 22 sites.
+     - Pairs are the union over both stored values, and spacing is measured between sensitive junctions.
+     - Spacing test just under 2.5 um and `spec:dice_lat_1_pair_spacing` (`pasize:study:spacing`).
+   * - DR-8
+     - medium
+     - Swapping D and GATE only in the layout is caught by LVS, so the fault never reaches the logic check.
+     - The patch swaps them in both topology and layout.
+     - The `swap_d_gate` fault must fail `logic` (`pasize:fault:swap_d_gate`).
+   * - DR-9
+     - medium
+     - A sweep step that drops a finger can bring a flipping pair under 2.5 um.
+     - Spacing is part of DICE feasibility, and the floorplan keeps same-value pairs apart.
+     - Sweep test where the step would break spacing (`pasize:study:sweep`).
+   * - DR-10
+     - high
+     - On 2 cores, characterisation with 10 ns windows took 29 min and CI about 71 min.
+     - Windows sized per grid point, neighbour-started 8-step searches, one ngspice process per arc group, benches run once under `signoff`, kit comparisons out of CI.
+     - CI time on `taskset -c 0,1` reported with each cell (`pasize:study:ci_two_cores`).
+   * - DR-11
+     - low
+     - At ss an inv_2 at 0.33 pF gives a 1.69 ns output slew, outside a 1.5 ns index.
+     - The ss input index runs to 5 ns, and every output slew must lie inside its corner's index.
+     - Characterisation test of index closure (`pasize:study:characterisation`).
+   * - DR-12
+     - low
+     - Pins on tracks 0 and 14 lie under the 0.48 um rails.
+     - Pins use tracks 1 to 13, set once in the template.
+     - `tests/test_draw.py::test_no_pin_on_rail_tracks` on a drawn inv_2.
+   * - DR-13
+     - medium
+     - The sky130hd platform names other hd cells, and buffer removal could delete buf_16 from the block.
+     - Every hd name is replaced or removed, and the block's instances are kept through the flow.
+     - The `routed` check and a block instance count test (`pasize:study:block`).
+   * - DR-14
+     - medium
+     - Parallel sweep workers calling `signoff extract` share `build/extracted` and `build/signoff/pa15t`.
+     - The layout, schematic and LEF paths of `signoff/pa15t.toml` go through the variable `build`, so each worker can pass its own `-D`, `--to` and `--out`.
+     - Sweep test with two workers (`pasize:study:sweep`).
+   * - DR-15
+     - low
+     - Tracing nets through diffusion joins source and drain under every gate.
+     - Nets are traced through diffusion minus poly.
+     - Spacing test on a fixture with a shared gate (`pasize:study:spacing`).
+   * - DR-16
+     - low
+     - A 0.5 fC absolute bracket cannot support the 0.9 and 1.1 confirm runs when Qcrit is under 5 fC.
+     - The bracket is 1% of its lower end, at most 30 steps.
+     - Strike test on the kit's dlxtp_1 (`pasize:study:strike`).
+   * - DR-17
+     - high
+     - A strike on the master of dice_dff_1 0.2 ns before CLK falls is copied into the slave while it is still transparent, and the slave holds it after the edge. A bench that strikes 1 ns into the hold phase and judges 3 ns later, while the slave is still open, reports no upset. Not simulated yet, because dice_dff_1 is not drawn.
+     - The strike bench of dice_dff_1 must also strike master nodes at times up to and through the falling CLK edge and judge the slave 3 ns after that edge. Driving the four slave nodes from the four master nodes through one clocked inverter each is the candidate circuit fix.
+     - Built with dice_dff_1 and its strike bench (`pasize:strike:master_at_clock_fall`).
+   * - DR-18
+     - medium
+     - Liberty holds only setup and hold for the DICE cells, so a GATE or CLK pulse too short to turn the four nodes over against the loop passes timing analysis while the latch keeps its old value. Not simulated yet, because the DICE cells are not drawn.
+     - At each corner, the shortest GATE high, CLK high and CLK low pulses that write both values at the slowest clock slew are measured and written to Liberty as `min_pulse_width`.
+     - Built with the characterisation of the DICE cells (`pasize:liberty:min_pulse_width`).
+   * - DR-19
+     - medium
+     - Cutting characterisation to a third leaves about 29 minutes for `signoff` on two cores, while `signoff` takes 25 minutes on eight. Parallel steps slow by 1.6 to 3.2 times on two cores, so the finished library would take 71 to 111 minutes.
+     - `signoff run` is measured on two cores with the first batch, and the projected total for 11 cells, with benches and faults, must be under 60 minutes before the second batch starts. The project's benches are made faster where it is not.
+     - Measured with the first batch (`pasize:study:ci_two_cores`).
+
+2. Cases watched
+================
+
+The cases below were suspected but not shown. They are watched as the parts that they concern are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - State
+   * - A tap cell's swapped implants against a flipped neighbour's 0.19 um overhang.
+     - Seen on the first build of tap_1. Swapped implants that reached the well edge met the neighbours' implants corner to corner and broke nsdm and psdm width and spacing in the KLayout deck. The swapped regions of tap_1 now stop one implant spacing short of the well edge, and the `drc` and `abutment` checks of `signoff` pass for inv_2 beside tap_1 in every flip.
+   * - Convergence of 500 fC strikes on RC-extracted netlists.
+     - Open until the strike bench is built.
+   * - Strikes at the GATE edge.
+     - Part of DR-17 for the flip-flop. The latch case is open until the strike bench is built.
+   * - `signoff run` time on two cores.
+     - DR-19.
