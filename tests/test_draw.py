@@ -2,6 +2,7 @@
 # test_draw.py    inputs, limits and drawn views of the generator
 # ==============================================================================
 
+import os
 import shutil
 
 import klayout.db as kdb
@@ -214,3 +215,24 @@ def test_no_pin_on_rail_tracks(drawn_inv, template):
     rows = [round(template.track_y(track) * 1000) for track in range(first, last + 1)]
     for shape in layout.cell("pa15t__inv_2").shapes(layout.find_layer(67, 5)).each():
         assert shape.text.y in rows
+
+
+# ------------------------------------------------------------------------------
+# pasize check
+# ------------------------------------------------------------------------------
+
+def test_check_passes_signoff_through(tmp_path, monkeypatch, capfd):
+    fake = tmp_path / "signoff"
+    fake.write_text("#!/bin/sh\necho \"fake signoff $*\"\necho 'SIGNOFF FAIL pa15t'\nexit 3\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    assert main(["check", "inv_2"]) == 3
+    out = capfd.readouterr().out
+    assert "fake signoff run signoff/pa15t.toml --only drawn" in out
+    assert out.rstrip().endswith("SIGNOFF FAIL pa15t")
+
+
+def test_check_without_signoff_fails(tmp_path, monkeypatch, capfd):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert main(["check", "inv_2"]) == 2
+    assert "'signoff' is not installed" in capfd.readouterr().err
