@@ -8,10 +8,11 @@ PY      := $(VENV)/bin/python
 PASIZE  := $(VENV)/bin/pasize
 BUILD   := build
 CONFIG  := signoff/pa15t.toml
+CASES   := inv_2:inv_2_wide inv_2:inv_2_narrow
 CELLS   := $(shell $(PYTHON) -c "import tomllib; \
              print(' '.join(c.split('__', 1)[1] for c in tomllib.load(open('$(CONFIG)', 'rb'))['library']['cells']))")
 
-.PHONY: all install cells drawn views-committed test signoff check clean
+.PHONY: all install cells drawn views-committed cases test signoff check clean
 
 all: drawn
 
@@ -41,6 +42,18 @@ views-committed: cells
 	cp $(BUILD)/cdl/*.cdl cells/
 	cp $(BUILD)/lef/*.lef lef/
 
+# Each case draws its cell from tests/cases/NAME.toml beside the other cells
+# and runs the drawn checks on that build
+cases: install
+	@for case in $(CASES); do \
+	    cell=$${case%%:*}; name=$${case#*:}; out=$(BUILD)/cases/$$name; \
+	    for other in $(CELLS); do \
+	        if [ $$other = $$cell ]; then sizes="--sizes tests/cases/$$name.toml"; else sizes=""; fi; \
+	        $(PASIZE) draw $$other $$sizes -o $$out || exit 1; \
+	    done; \
+	    signoff run $(CONFIG) -D build=$$out --only drc,abutment,lvs,lef || exit 1; \
+	done
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
@@ -53,7 +66,7 @@ test: install
 signoff: cells
 	signoff run $(CONFIG)
 
-check: cells test signoff
+check: cells test cases signoff
 
 clean:
 	rm -rf $(BUILD)

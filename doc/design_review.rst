@@ -112,7 +112,69 @@ The plan of pasize and pa15t was examined for three kinds of failure before any 
      - `signoff run` is measured on two cores with the first batch, and the projected total for 11 cells, with benches and faults, must be under 60 minutes before the second batch starts. The project's benches are made faster where it is not.
      - Measured with the first batch (`pasize:study:ci_two_cores`).
 
-2. Cases watched
+2. Layout decisions of the first build
+======================================
+
+The first build made the layout decisions below, which go beyond the plan or refine it. The routing channel holds two li1 tracks on met1 tracks 6 and 7, which leaves finger maxima of 1.655 um (nfet) and 1.95 um (pfet). The channel router runs trunks in li1 and in poly, and met1 trunks are not built. Contact and gate columns are packed at a 0.215 um half pitch, so pins reach the x grid through li1 pads. tap_1 pulls its swapped implants one implant spacing back from the well edge. The n and p groups of a stage share one finger count.
+
+These decisions were examined by a separate reading with short runs on scratch topologies. The findings are listed in the table below, in the same form as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - AR-1
+     - high
+     - The DICE storage core (stage k with gate Xk, p drain X(k+1), n drain X(k-1)) needs up to 6 channel tracks in its best order, and most orders form constraint cycles. The channel has 2.
+     - Not fixed. A template change (wider channel, met1 trunks or shared storage diffusion) must be made and reviewed before dice_lat_1 is drawn.
+     - `tests/test_planned.py::test_dice_core_routes_in_the_channel`, a listed miss (`pasize:generator:dice_channel`).
+   * - AR-2
+     - high
+     - A stage has one gate net over full-height poly, so series stacks, split gates and clocked inverters cannot be expressed. The majority mirror gate on shared stages does not route.
+     - Not fixed. Split-gate columns, series chains and a per-net layer choice are needed before maj3_1.
+     - `tests/test_planned.py::test_majority_gate_routes`, a listed miss (`pasize:generator:split_gates`).
+   * - AR-3
+     - high
+     - A buffer whose output stage has two fingers needs the first stage's drain as a gate trunk across its own drain column, and the li1 trunk would short.
+     - Not fixed. The gate fingers of a stage must be strapped in poly with one contact at the stage end.
+     - `tests/test_planned.py::test_buffer_with_two_output_fingers_routes`, a listed miss (`pasize:generator:gate_from_drain`).
+   * - AR-4
+     - high
+     - tie_1 gives no pin for LO, whose only contact column lies 0.03 um off the nearest grid column.
+     - Not fixed. An li1 stub along a free track to the nearest crossing is needed.
+     - `tests/test_planned.py::test_tie_outputs_get_pins`, a listed miss (`pasize:generator:offgrid_pin`).
+   * - AR-5
+     - high
+     - Magic keeps a poly contact 0.235 um (licon.9 plus psd.5a) from p diffusion, more than licon.14. A pfet finger over 1.95 um with a contact on track 7 failed DRC.
+     - Fixed. The rule table holds licon.9 and psd.5a, the template check uses them, the pfet finger maximum is 1.95 um, and pin contacts keep the larger spacing to p diffusion.
+     - `tests/test_draw.py::test_finger_maximum_into_channel_fails` with a pfet maximum of 1.955 um.
+   * - AR-6
+     - high
+     - inv_2 at n 16 um and p 56 um (29 fingers) placed its pin contact 0.015 um from a gate of the same net, which broke poly.2 in both decks.
+     - Fixed. A pin contact is refused where it adds a space or notch under the spacing to the merged shapes of its own net.
+     - The case `tests/cases/inv_2_wide.toml` runs through drc, abutment, lvs and lef in `make cases`. The generator before the fix failed drc on it.
+   * - AR-7
+     - medium
+     - Edge npc shapes of pin contacts on different channel tracks met a mirrored neighbour's in a 0.03 um neck (npc.1).
+     - Fixed. npc that is taken to a cell edge spans every channel track.
+     - `tests/test_draw.py::test_edge_npc_spans_every_channel_track`.
+   * - AR-8
+     - medium
+     - The shared finger count rejects ordinary sweep steps. Seed A with the pfet stepped up to 4.375 um needs 3 fingers and leaves n fingers of 0.335 um.
+     - Not fixed. The narrower group must be allowed fewer fingers.
+     - `tests/test_planned.py::test_seed_a_up_step_draws`, a listed miss (`pasize:generator:shared_fingers`).
+   * - AR-9
+     - low
+     - Single-column pins are one mcon wide, so a block whose rows are off the 0.46 um and 0.34 um grids leaves no access point. Two pins reached only at one x on tracks 6 and 7 would crowd met1.
+     - Not fixed. The block fixes its core origin to those multiples, and a second crossing per pin is planned. This finding was reached by reasoning, without a run.
+     - The `routed` check, with the block (`pasize:block:pin_grid`).
+
+3. Cases watched
 ================
 
 The cases below were suspected but not shown. They are watched as the parts that they concern are built.

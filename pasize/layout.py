@@ -6,6 +6,7 @@ import math
 from dataclasses import dataclass, field
 
 import gdstk
+import klayout.db as kdb
 
 from pasize import PasizeError
 from pasize.layers import LAYERS
@@ -85,6 +86,7 @@ class Frame:
         self.poly_end       = rule("licon.8a")
         self.contact_gate   = rule("licon.11")
         self.poly_contact_diff = rule("licon.14")
+        self.poly_contact_pdiff = rule("licon.9") + rule("psd.5a")
         self.npc_enclose    = rule("licon.15")
         self.npc_space      = rule("npc.2")
         self.gate_length    = rule("poly.1a")
@@ -341,9 +343,24 @@ def draw_channel(canvas, frame, columns, strips):
 # Pin access
 # ------------------------------------------------------------------------------
 
+def narrow_gaps(boxes, space):
+    """Spaces and notches under the spacing in the merged boxes."""
+    region = kdb.Region([kdb.Box(*box) for box in boxes]).merged()
+    return region.space_check(space).count()
+
+
 def clear_of(canvas, frame, net, proposals):
-    """True when proposed shapes keep their spacing to other nets' shapes."""
+    """True when proposed shapes keep their spacing to the shapes drawn so far.
+
+    Against its own net a proposal must not add a space or notch under the
+    spacing, which the merged shapes show."""
     spacing = {"li1": frame.li_space, "poly": frame.poly_space, "licon1": frame.contact_space}
+    well = nm(frame.template.nwell_bottom)
+    for layer in ("li1", "poly"):
+        own = [shape.box for shape in canvas.on(layer) if shape.net == net]
+        added = [box for kind, box in proposals if kind == layer]
+        if added and narrow_gaps(own + added, spacing[layer]) > narrow_gaps(own, spacing[layer]):
+            return False
     for layer, box in proposals:
         if layer in spacing:
             for shape in canvas.on(layer):
@@ -353,8 +370,10 @@ def clear_of(canvas, frame, net, proposals):
             if any(gap(shape.box, box) < frame.poly_diff for shape in canvas.on("diff")):
                 return False
         if layer == "licon1":
-            if any(gap(shape.box, box) < frame.poly_contact_diff for shape in canvas.on("diff")):
-                return False
+            for shape in canvas.on("diff"):
+                limit = frame.poly_contact_pdiff if shape.box[1] >= well else frame.poly_contact_diff
+                if gap(shape.box, box) < limit:
+                    return False
     return True
 
 
@@ -419,8 +438,12 @@ def pin_on_poly(canvas, frame, net, width):
         npc = [licon_x - half - frame.npc_enclose, y - half - frame.npc_enclose,
                licon_x + half + frame.npc_enclose, y + half + frame.npc_enclose]
 
-        # npc that ends near a cell edge is taken to the edge, so that it
-        # merges with a mirrored neighbour's instead of breaking npc.2
+        # npc that ends near a cell edge is taken to the edge and over every
+        # channel track, so that it merges with a mirrored neighbour's npc on
+        # any track instead of breaking npc.1 or npc.2
+        if npc[0] < npc_edge or npc[2] > width - npc_edge:
+            npc[1] = min(frame.channel) - half - frame.npc_enclose
+            npc[3] = max(frame.channel) + half + frame.npc_enclose
         if npc[0] < npc_edge:
             npc[0] = 0
         if npc[2] > width - npc_edge:

@@ -77,9 +77,9 @@ class Template:
         if self.ndiff_top + rules["licon.14"] > low + 1e-9:
             raise PasizeError(f"{self.path}: key 'nfet_finger_max' = {self.nfet_finger_max} "
                               f"brings n diffusion within licon.14 of the channel")
-        if self.pdiff_bottom - rules["licon.14"] < high - 1e-9:
+        if self.pdiff_bottom - rules["licon.9"] - rules["psd.5a"] < high - 1e-9:
             raise PasizeError(f"{self.path}: key 'pfet_finger_max' = {self.pfet_finger_max} "
-                              f"brings p diffusion within licon.14 of the channel")
+                              f"brings p diffusion within licon.9 + psd.5a of the channel")
         if self.pdiff_bottom - rules["difftap.8"] < self.nwell_bottom - 1e-9:
             raise PasizeError(f"{self.path}: p diffusion is not enclosed by nwell (difftap.8)")
         if self.ndiff_top + rules["difftap.9"] > self.nwell_bottom + 1e-9:

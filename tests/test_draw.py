@@ -86,7 +86,7 @@ def test_template_missing_table_fails(tmp_path, rules):
 
 
 @pytest.mark.parametrize("key, value, past", [("nfet_finger_max", "1.655", "1.66"),
-                                              ("pfet_finger_max", "1.995", "2.0")])
+                                              ("pfet_finger_max", "1.95", "1.955")])
 def test_finger_maximum_into_channel_fails(tmp_path, rules, key, value, past):
     text = (ROOT / "template" / "pa15t.toml").read_text()
     assert f"{key} = {value}" in text
@@ -137,11 +137,21 @@ def test_finger_limit_fails(tmp_path, template, rules):
 
 
 def test_gates_follow_finger_count(tmp_path, template, rules):
-    for width, gates in ((1.995, 1), (2.0, 2)):
+    for width, gates in ((1.95, 1), (1.955, 2)):
         cell, widths = inv_widths(sizes_file(tmp_path, p_width=width), template, rules)
         canvas, _ = build(cell, widths, template, rules)
         tall = [shape for shape in canvas.on("poly") if shape.box[3] - shape.box[1] > 3000]
         assert len(tall) == gates
+
+
+def test_edge_npc_spans_every_channel_track(tmp_path, template, rules):
+    cell, widths = inv_widths(sizes_file(tmp_path), template, rules)
+    canvas, width = build(cell, widths, template, rules)
+    low = round((template.track_y(min(template.channel_tracks)) - 0.185) * 1000)
+    high = round((template.track_y(max(template.channel_tracks)) + 0.185) * 1000)
+    edge = [shape.box for shape in canvas.on("npc") if shape.box[0] == 0 or shape.box[2] == width]
+    assert edge
+    assert all(box[1] == low and box[3] == high for box in edge)
 
 
 # ------------------------------------------------------------------------------
