@@ -23,7 +23,7 @@ def command_draw(arguments):
 def command_check(arguments):
     """Runs signoff on the drawn cell and passes its output and status through."""
     template, _ = setup(arguments.kit)
-    name = template.full_name(topology(arguments.cell, template).name)
+    topology(arguments.cell, template)
     config = os.path.relpath(ROOT / "signoff" / f"{template.library}.toml", ROOT)
     command = ["signoff", "run", config, "--only", "drawn"]
     try:

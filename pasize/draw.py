@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-from pasize import ROOT, PasizeError
+from pasize import ROOT
 from pasize.config import kit_root, write_atomic
 from pasize.layout import build
 from pasize.lef import write_cell_lef, write_site_lef

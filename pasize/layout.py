@@ -198,19 +198,29 @@ def draw_contacts(canvas, frame, x, centres, net):
                        x + half, centres[-1] + half + frame.li_enclose, net)
 
 
-def draw_poly_contact(canvas, frame, x, y, net, licon_x=None):
-    """Poly pad, licon, npc and li1 pad at (x, y); the licon may sit off x."""
+def poly_contact(frame, licon_x, y, crossing=None):
+    """Licon, poly pad, li1 pad and npc of a poly contact, as (layer, box).
+
+    The li1 pad also covers the mcon square of a pin crossing at x = crossing
+    and keeps the li.6 area."""
     half = frame.contact // 2
-    cx = x if licon_x is None else licon_x
-    canvas.rect("licon1", cx - half, y - half, cx + half, y + half, net)
-    canvas.rect("poly", cx - half - frame.poly_enclose, y - half - frame.poly_end,
-                cx + half + frame.poly_enclose, y + half + frame.poly_end, net)
-    low = min(x, cx) - half
-    high = max(x, cx) + half
-    canvas.rect("li1", min(low, cx - half - frame.li_enclose), y - half,
-                max(high, cx + half + frame.li_enclose), y + half, net)
-    canvas.rect("npc", cx - half - frame.npc_enclose, y - half - frame.npc_enclose,
-                cx + half + frame.npc_enclose, y + half + frame.npc_enclose)
+    pad = (licon_x - half - frame.poly_enclose, y - half - frame.poly_end,
+           licon_x + half + frame.poly_enclose, y + half + frame.poly_end)
+    left = licon_x - half - frame.li_enclose
+    right = licon_x + half + frame.li_enclose
+    if crossing is not None:
+        left, right = min(left, crossing - half), max(right, crossing + half)
+    length = -(-frame.li_area // frame.contact)
+    if right - left < length:
+        if crossing is not None and crossing < licon_x:
+            left = right - length
+        else:
+            right = left + length
+    return [("licon1", (licon_x - half, y - half, licon_x + half, y + half)),
+            ("poly", pad),
+            ("li1", (frame.snap(left), y - half, frame.snap(right), y + half)),
+            ("npc", (licon_x - half - frame.npc_enclose, y - half - frame.npc_enclose,
+                     licon_x + half + frame.npc_enclose, y + half + frame.npc_enclose))]
 
 
 # ------------------------------------------------------------------------------
@@ -326,7 +336,8 @@ def draw_channel(canvas, frame, columns, strips):
         for index in range(trunk.left, trunk.right + 1):
             site, column = columns[index], router_columns[index]
             if column.layer != trunk.layer and trunk.net in (column.top, column.bottom):
-                draw_poly_contact(canvas, frame, site.x, y, trunk.net)
+                for layer, box in poly_contact(frame, site.x, y):
+                    canvas.rect(layer, *box, None if layer == "npc" else trunk.net)
 
     for branch in routing.branches:
         if branch.layer != "li1":
@@ -391,56 +402,31 @@ def pin_on_li(canvas, frame, net, width):
 def pin_on_poly(canvas, frame, net, width):
     """A poly contact on a channel track and grid column, joined to the net's poly."""
     half = frame.contact // 2
-    pad = half + frame.poly_enclose
-    edge = frame.poly_space // 2
     npc_edge = frame.npc_space // 2
-    li_edge = frame.li_space // 2 + frame.li_enclose + half
-    li_length = -(-frame.li_area // frame.contact)
-    poly = [shape.box for shape in canvas.on("poly") if shape.net == net]
-    if not poly:
-        return None
+    inset = max(frame.poly_space // 2 + half + frame.poly_enclose,
+                frame.li_space // 2 + frame.li_enclose + half)
     candidates = []
     for y in frame.channel:
-        for x in frame.grid_columns(width):
-            licon_x = min(max(x, edge + pad, li_edge), width - max(edge + pad, li_edge))
-            reach = min((abs(box[0] - licon_x) if box[0] > licon_x else
-                         abs(licon_x - box[2]) if box[2] < licon_x else 0)
-                        for box in poly if box[1] <= y <= box[3]) if any(
-                box[1] <= y <= box[3] for box in poly) else None
-            if reach is not None:
-                candidates.append((reach, y, x, licon_x))
-    for _, y, x, licon_x in sorted(candidates):
-        target = min((box for box in poly if box[1] <= y <= box[3]),
-                     key=lambda box: abs((box[0] + box[2]) / 2 - licon_x))
+        through = [shape.box for shape in canvas.on("poly")
+                   if shape.net == net and shape.box[1] <= y <= shape.box[3]]
+        for x in frame.grid_columns(width) if through else []:
+            licon_x = min(max(x, inset), width - inset)
+            target = min(through, key=lambda box: max(box[0] - licon_x, licon_x - box[2], 0))
+            candidates.append((max(target[0] - licon_x, licon_x - target[2], 0), y, x, licon_x, target))
+
+    for _, y, x, licon_x, target in sorted(candidates):
+        shapes = poly_contact(frame, licon_x, y, crossing=x)
 
         # The strap is as tall as the pad, so no notch is left between them
-        strap = (min(licon_x, target[0]), y - half - frame.poly_end,
-                 max(licon_x, target[2]), y + half + frame.poly_end)
-        li_pad = [min(x - half, licon_x - half - frame.li_enclose), y - half,
-                  max(x + half, licon_x + half + frame.li_enclose), y + half]
-        if li_pad[2] - li_pad[0] < li_length:
-            if li_pad[0] - frame.li_space // 2 < width - frame.li_space // 2 - li_pad[2]:
-                li_pad[2] = li_pad[0] + li_length
-            else:
-                li_pad[0] = li_pad[2] - li_length
-        li_pad = tuple(frame.snap(value) if index % 2 == 0 else value
-                       for index, value in enumerate(li_pad))
-        proposals = [("poly", strap),
-                     ("poly", (licon_x - pad, y - half - frame.poly_end, licon_x + pad, y + half + frame.poly_end)),
-                     ("licon1", (licon_x - half, y - half, licon_x + half, y + half)),
-                     ("li1", li_pad)]
-        if not clear_of(canvas, frame, net, proposals):
+        pad = shapes[1][1]
+        shapes.append(("poly", (min(licon_x, target[0]), pad[1], max(licon_x, target[2]), pad[3])))
+        if not clear_of(canvas, frame, net, shapes):
             continue
-        canvas.rect("poly", *strap, net)
-        canvas.rect("poly", *proposals[1][1], net)
-        canvas.rect("licon1", *proposals[2][1], net)
-        canvas.rect("li1", *li_pad, net)
-        npc = [licon_x - half - frame.npc_enclose, y - half - frame.npc_enclose,
-               licon_x + half + frame.npc_enclose, y + half + frame.npc_enclose]
 
         # npc that ends near a cell edge is taken to the edge and over every
         # channel track, so that it merges with a mirrored neighbour's npc on
         # any track instead of breaking npc.1 or npc.2
+        npc = list(shapes[3][1])
         if npc[0] < npc_edge or npc[2] > width - npc_edge:
             npc[1] = min(frame.channel) - half - frame.npc_enclose
             npc[3] = max(frame.channel) + half + frame.npc_enclose
@@ -448,7 +434,9 @@ def pin_on_poly(canvas, frame, net, width):
             npc[0] = 0
         if npc[2] > width - npc_edge:
             npc[2] = width
-        canvas.rect("npc", *npc)
+        shapes[3] = ("npc", tuple(npc))
+        for layer, box in shapes:
+            canvas.rect(layer, *box, None if layer == "npc" else net)
         return x, y
     return None
 

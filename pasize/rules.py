@@ -2,9 +2,8 @@
 # rules.py    rule table of the kit, read from rules/sky130.toml
 # ==============================================================================
 
-import math
 
-from pasize import ROOT, PasizeError
+from pasize import ROOT
 from pasize.config import load_toml, number
 
 RULES_PATH = ROOT / "rules" / "sky130.toml"
@@ -24,9 +23,3 @@ class Rules:
     def snap(self, value):
         """Nearest grid multiple."""
         return round(round(value / self.grid) * self.grid, 6)
-
-    def snap_up(self, value):
-        return round(math.ceil(value / self.grid - 1e-6) * self.grid, 6)
-
-    def snap_down(self, value):
-        return round(math.floor(value / self.grid + 1e-6) * self.grid, 6)
