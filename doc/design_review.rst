@@ -130,7 +130,7 @@ These decisions were examined by a separate reading with short runs on scratch t
      - Covered by
    * - AR-1
      - high
-     - The DICE storage core (stage k with gate Xk, p drain X(k+1), n drain X(k-1)) needs up to 6 channel tracks in its best order, and most orders form constraint cycles. The channel has 2.
+     - The DICE storage core (stage k with gate Xk, p drain X(k+1), n drain X(k-1)) needs 6 channel tracks in the best of the 384 stage orders and flips that were routed, and 376 of them form constraint cycles. The channel has 2.
      - Not fixed. A template change (wider channel, met1 trunks or shared storage diffusion) must be made and reviewed before dice_lat_1 is drawn.
      - `tests/test_planned.py::test_dice_core_routes_in_the_channel`, a listed miss (`pasize:generator:dice_channel`).
    * - AR-2
@@ -160,7 +160,7 @@ These decisions were examined by a separate reading with short runs on scratch t
      - The case `tests/cases/inv_2_wide.toml` runs through drc, abutment, lvs and lef in `make cases`. The generator before the fix failed drc on it.
    * - AR-7
      - medium
-     - Edge npc shapes of pin contacts on different channel tracks met a mirrored neighbour's in a 0.03 um neck (npc.1).
+     - Edge npc shapes of pin contacts on different channel tracks overlapped by 0.03 um at a shared cell edge, which broke npc.1 in the abutment check. The case was drawn by forcing one inv_2's pin contact onto track 7.
      - Fixed. npc that is taken to a cell edge spans every channel track.
      - `tests/test_draw.py::test_edge_npc_spans_every_channel_track`.
    * - AR-8
