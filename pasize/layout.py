@@ -114,6 +114,16 @@ class Frame:
         first, last = template.pin_tracks
         self.pin_rows           = [nm(template.track_y(track)) for track in range(first, last + 1)]
 
+    def column_spacing(self):
+        """Column steps that keep poly.2 and li.3 between channel contacts."""
+        step = self.diff_gate
+        pad = self.contact + 2 * self.poly_enclose
+        li_pad = self.contact + 2 * self.li_enclose
+        beside = max(pad // 2 + self.gate_length // 2 + self.poly_space,
+                     li_pad // 2 + self.contact // 2 + self.li_space)
+        between = max(pad + self.poly_space, li_pad + self.li_space)
+        return math.ceil(beside / step), math.ceil(between / step)
+
     def snap(self, value):
         grid = nm(self.rules.grid)
         return int(round(value / grid)) * grid
@@ -316,7 +326,7 @@ def draw_channel(canvas, frame, columns, strips):
                  for net in (column.top, column.bottom) if net}
     gate_nets = {site.n_net for site in columns if site.kind == "gate"}
     layers = {net: "poly" for net in gate_nets - diff_nets}
-    routing = route(router_columns, len(frame.channel), layers)
+    routing = route(router_columns, len(frame.channel), layers, frame.column_spacing())
     half = frame.contact // 2
     poly_half = frame.gate_length // 2
 

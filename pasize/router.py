@@ -105,7 +105,13 @@ def find_cycle(subnets, uppers, lowers):
         remaining -= loose
 
 
-def route(columns, tracks, trunk_layers=None):
+def route(columns, tracks, trunk_layers=None, spacing=None):
+    """Trunks and branches of a channel.
+
+    spacing gives, in column steps, how far poly of two nets on the same or
+    neighbouring tracks must stay apart: (beside, between) for poly beside
+    a contact and for two contacts. The caller derives it from the rules,
+    and None leaves poly spacing to the caller."""
     columns = list(columns)
     trunk_layers = dict(trunk_layers or {})
     check_input(columns, tracks, trunk_layers)
@@ -200,21 +206,17 @@ def route(columns, tracks, trunk_layers=None):
             footprint[subnet] = pads[subnet]
 
     def crowds(subnet, other, same_track):
-        """Column spacing that keeps poly.2 and li.3 between two nets' trunks.
-
-        A column step is a contacted half pitch, so two poly contacts need
-        three steps, and a poly contact beside any other poly needs two."""
-        if other.net == subnet.net:
+        if spacing is None or other.net == subnet.net:
             return False
-        need = 3 if pads[subnet] and pads[other] else 2
+        beside, between = spacing
+        need = between if pads[subnet] and pads[other] else beside
         if any(abs(first - second) < need for first in footprint[subnet]
                for second in footprint[other]):
             return True
         if same_track:
             left, right = sorted((subnet, other))
-            facing = (right.left - left.right)
             if left.right in pads[left] or right.left in pads[right]:
-                return facing < 2
+                return right.left - left.right < beside
         return False
 
     # Constrained left edge, one track at a time from the top

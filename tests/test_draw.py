@@ -8,10 +8,11 @@ import shutil
 import klayout.db as kdb
 import pytest
 
+from conftest import write_sizes
 from pasize import ROOT, PasizeError
 from pasize.cli import main
 from pasize.draw import draw
-from pasize.layout import build
+from pasize.layout import Frame, build
 from pasize.lef import pins_of
 from pasize.rules import Rules
 from pasize.sizes import load_sizes
@@ -21,10 +22,7 @@ from pasize.topology import topology
 
 
 def sizes_file(tmp_path, n_width=1.3, p_width=2.0, fingers=4):
-    path = tmp_path / "inv_2.toml"
-    path.write_text(f"[n]\nwidth = {n_width}\nfingers = {fingers}\n\n"
-                    f"[p]\nwidth = {p_width}\nfingers = {fingers}\n")
-    return path
+    return write_sizes(tmp_path / "inv_2.toml", {"n": n_width, "p": p_width}, fingers)
 
 
 def inv_widths(path, template, rules):
@@ -152,6 +150,12 @@ def test_edge_npc_spans_every_channel_track(tmp_path, template, rules):
     edge = [shape.box for shape in canvas.on("npc") if shape.box[0] == 0 or shape.box[2] == width]
     assert edge
     assert all(box[1] == low and box[3] == high for box in edge)
+
+
+def test_column_spacing_from_the_rules(template, rules):
+    # Pad 0.27 beside a gate 0.15 with poly.2 0.21 over a 0.215 step: 0.42 / 0.215
+    # rounds up to 2; two pads: 0.48 / 0.215 rounds up to 3
+    assert Frame(template, rules).column_spacing() == (2, 3)
 
 
 # ------------------------------------------------------------------------------

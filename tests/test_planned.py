@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import write_sizes
 from pasize import PasizeError
 from pasize.layout import build
 from pasize.sizes import load_sizes
@@ -23,18 +24,10 @@ def miss(row):
                              reason=f"listed miss {row} in signoff/pending")
 
 
-def sizes_file(tmp_path, groups, width_n=1.0, width_p=1.5):
-    lines = []
-    for group in groups:
-        width = width_n if group.startswith("n") else width_p
-        lines += [f"[{group}]", f"width = {width}", "fingers = 8", ""]
-    path = tmp_path / "sizes.toml"
-    path.write_text("\n".join(lines))
-    return path
-
-
-def draw_case(topology, tmp_path, template, rules, **widths):
-    path = sizes_file(tmp_path, topology.groups, **widths)
+def draw_case(topology, tmp_path, template, rules, width_n=1.0, width_p=1.5):
+    path = write_sizes(tmp_path / "sizes.toml",
+                       {group: width_n if group.startswith("n") else width_p
+                        for group in topology.groups})
     sizes = load_sizes(path, topology.groups, rules)
     return build(topology, topology.widths(sizes, template, rules, path), template, rules)
 

@@ -111,8 +111,9 @@ def test_poly_contacts_three_columns_apart():
     # Two li1 trunks ending in poly contacts two columns apart need separate tracks
     columns = [Column("a", None), Column("a", "a", "poly"), Column(),
                Column("b", "b", "poly"), Column("b", None)]
-    routing = route(columns, 3)
+    routing = route(columns, 3, spacing=(2, 3))
     tracks = {trunk.net: trunk.track for trunk in routing.trunks}
     assert abs(tracks["a"] - tracks["b"]) >= 2
     with pytest.raises(UnroutableError, match="a, b|b"):
-        route(columns, 2)
+        route(columns, 2, spacing=(2, 3))
+    assert len(route(columns, 2).trunks) == 2
