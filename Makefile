@@ -9,10 +9,11 @@ PASIZE  := $(VENV)/bin/pasize
 BUILD   := build
 CONFIG  := signoff/pa15t.toml
 CASES   := inv_2:inv_2_wide inv_2:inv_2_narrow
+CORNERS := tt,ss
 CELLS   := $(shell $(PYTHON) -c "import tomllib; \
              print(' '.join(c.split('__', 1)[1] for c in tomllib.load(open('$(CONFIG)', 'rb'))['library']['cells']))")
 
-.PHONY: all install cells drawn views-committed cases test signoff check clean
+.PHONY: all install cells extract char views drawn views-committed cases test signoff check clean
 
 all: drawn
 
@@ -34,13 +35,29 @@ $(VENV)/.installed: pyproject.toml
 cells: install
 	@for cell in $(CELLS); do $(PASIZE) draw $$cell -o $(BUILD) || exit 1; done
 
-drawn: cells
+# ------------------------------------------------------------------------------
+# Characterisation and library views
+# ------------------------------------------------------------------------------
+
+extract: cells
+	signoff extract $(CONFIG)
+
+char: extract
+	$(PASIZE) char $(CELLS) --corner $(CORNERS)
+
+views: char
+	$(PASIZE) views
+
+drawn: views
 	signoff run $(CONFIG) --only drawn
 
-# Refreshes the committed schematic and LEF copies from build/
-views-committed: cells
+# Refreshes the committed schematic, LEF, Liberty and Verilog copies from build/
+views-committed: views
 	cp $(BUILD)/cdl/*.cdl cells/
 	cp $(BUILD)/lef/*.lef lef/
+	mkdir -p lib verilog
+	cp $(BUILD)/lib/*.lib lib/
+	cp $(BUILD)/verilog/*.v verilog/
 
 # Each case draws its cell from tests/cases/NAME.toml beside the other cells
 # and runs the drawn checks on that build
@@ -58,15 +75,16 @@ cases: install
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-# pytest exits 5 when it collects no test, which counts as a failure here
-test: install
+# pytest exits 5 when it collects no test, which counts as a failure here.
+# The cross-check tests read the characterised inv_2.
+test: views
 	@$(PY) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest ran no test"; exit 1; fi; exit $$status
 
-signoff: cells
+signoff: views
 	signoff run $(CONFIG)
 
-check: cells test cases signoff
+check: views test cases signoff
 
 clean:
 	rm -rf $(BUILD)

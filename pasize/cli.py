@@ -10,6 +10,7 @@ import sys
 from pasize import ROOT, PasizeError
 from pasize.draw import default_sizes, draw, setup
 from pasize.topology import topology
+from pasize.views import add_parser as add_views
 
 
 def command_draw(arguments):
@@ -33,6 +34,30 @@ def command_check(arguments):
         return 2
 
 
+def command_char(arguments):
+    from pasize.char import characterise, pick_corners, topology_cell
+
+    template, _ = setup(arguments.kit)
+    corners = pick_corners([name for name in arguments.corner.split(",") if name])
+    cells = [topology_cell(cell, template, arguments.out, arguments.kit)
+             for cell in arguments.cell]
+    for path in characterise(cells, corners, arguments.out, workers=arguments.jobs):
+        print(f"pasize: wrote {path}")
+    return 0
+
+
+def command_compare(arguments):
+    from pasize.char import pick_corners
+    from pasize.compare import compare
+
+    template, _ = setup(arguments.kit)
+    corners = pick_corners([name for name in arguments.corner.split(",") if name])
+    path = compare(template.short_name(arguments.cell), template, corners, arguments.build,
+                   arguments.reports, arguments.jobs)
+    print(f"pasize: wrote {os.path.relpath(path, ROOT)}")
+    return 0
+
+
 def parser():
     main = argparse.ArgumentParser(prog="pasize", description="pa15t cell generator")
     main.add_argument("--kit", default=None, help="kit folder under PDK_ROOT (default: the template's)")
@@ -47,6 +72,24 @@ def parser():
     checking = commands.add_parser("check", help="run signoff on a drawn cell")
     checking.add_argument("cell")
     checking.set_defaults(run=command_check)
+
+    characterising = commands.add_parser("char", help="characterise extracted cells in ngspice")
+    characterising.add_argument("cell", nargs="+")
+    characterising.add_argument("--corner", default="tt", help="corner names, comma-separated")
+    characterising.add_argument("-o", "--out", default="build")
+    characterising.add_argument("-j", "--jobs", type=int, default=None,
+                                help="parallel ngspice runs (default: the usable cores)")
+    characterising.set_defaults(run=command_char)
+
+    add_views(commands)
+
+    comparing = commands.add_parser("compare", help="compare a cell with its kit neighbour")
+    comparing.add_argument("cell")
+    comparing.add_argument("--corner", default="tt,ss", help="corner names, comma-separated")
+    comparing.add_argument("--build", default="build")
+    comparing.add_argument("--reports", default=str(ROOT / "reports"))
+    comparing.add_argument("-j", "--jobs", type=int, default=None)
+    comparing.set_defaults(run=command_compare)
     return main
 
 

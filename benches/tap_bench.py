@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# tap_bench.py    well-tie and supply-isolation testbench of tap_1
+# ==============================================================================
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# ------------------------------------------------------------------------------
+# Cell and stimulus
+# ------------------------------------------------------------------------------
+
+CELL       = "pa15t__tap_1"
+PORTS      = ("VGND", "VNB", "VPB", "VPWR")
+TEST_AMPS  = 1e-4
+END_MARK   = "tap_bench_end"
+MEASURES   = ("vpb_ohm", "vnb_ohm", "leak_amps")
+
+ERROR_LINE = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|unable to open|undefined parameter|"
+                        r"too (few|many) parameters|timestep too small")
+VALUE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+NUMBER     = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+class BenchError(Exception):
+    """The bench could not produce a figure."""
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def subckt_ports(netlist_text):
+    match = re.search(rf"(?im)^\.subckt\s+{CELL}\s+(.*)$", netlist_text)
+    if not match:
+        raise BenchError(f"the netlist holds no .subckt {CELL}")
+    ports = re.split(r"(?i)\s+params:", match[1])[0].split()
+    if sorted(port.upper() for port in ports) != sorted(PORTS):
+        raise BenchError(f"{CELL} has the ports {' '.join(ports)}, and the bench needs {' '.join(PORTS)}")
+    return ports
+
+
+# Each tie is found from the step in its drop between zero and TEST_AMPS, so
+# that leakage through the wells does not count as tie resistance. Note that
+# Magic extracts each tap tie as a 1 milliohm resistor, so tie_ohm shows only
+# that the tie is connected, not the real contact and well resistance.
+def deck(header, netlist, ports, vdd, corner):
+    return "\n".join([
+        f"* tap_1 well-tie and isolation testbench at {corner}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "",
+        f"Vpwr VPWR 0 dc {vdd}",
+        "Vgnd VGND 0 dc 0",
+        "Ipb  VPWR VPB dc 0",
+        "Inb  VGND VNB dc 0",
+        f"Xtap {' '.join(ports)} {CELL}",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"dc Ipb 0 {TEST_AMPS} {TEST_AMPS}",
+        f"let vpb_ohm = ((v(vpb)[1] - v(vpwr)[1]) - (v(vpb)[0] - v(vpwr)[0])) / {TEST_AMPS}",
+        "let leak_amps = -i(vpwr)[0]",
+        "print vpb_ohm",
+        "print leak_amps",
+        f"dc Inb 0 {TEST_AMPS} {TEST_AMPS}",
+        f"let vnb_ohm = ((v(vnb)[1] - v(vgnd)[1]) - (v(vnb)[0] - v(vgnd)[0])) / {TEST_AMPS}",
+        "print vnb_ohm",
+        f"echo {END_MARK}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+# ------------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------------
+
+def worse_tie(vpb_ohm, vnb_ohm):
+    """The larger of the two tie resistances. A passive tie cannot be negative."""
+    for name, ohms in (("VPB to VPWR", vpb_ohm), ("VNB to VGND", vnb_ohm)):
+        if ohms < 0:
+            raise BenchError(f"the {name} tie measured {ohms:g} ohm, which no passive tie gives")
+    return max(vpb_ohm, vnb_ohm)
+
+
+def read_measures(text):
+    """The measures printed by ngspice, each once and as one finite number."""
+    found = {}
+    for line in text.splitlines():
+        match = VALUE_LINE.match(line)
+        if not match or match[1].lower() not in MEASURES:
+            continue
+        name = match[1].lower()
+        if name in found:
+            raise BenchError(f"{name} was printed twice")
+        if not NUMBER.fullmatch(match[2]) or not math.isfinite(value := float(match[2])):
+            raise BenchError(f"{name} is not a finite number: {match[2]!r}")
+        found[name] = value
+
+    if missing := [name for name in MEASURES if name not in found]:
+        raise BenchError(f"ngspice printed no {', '.join(missing)}")
+    if END_MARK not in (line.strip() for line in text.splitlines()):
+        raise BenchError(f"the ngspice output stops before '{END_MARK}'")
+    return found
+
+
+def figures(text):
+    measures = read_measures(text)
+
+    # Adding 0.0 turns the -0 that ngspice prints for no current into 0
+    return {
+        "tie_ohm":        worse_tie(measures["vpb_ohm"], measures["vnb_ohm"]),
+        "supply_leak_na": measures["leak_amps"] * 1e9 + 0.0,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def setting(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"${name} is not set; signoff runs this bench")
+    return value
+
+
+def simulate(folder, text):
+    deck_path, log_path = folder / "tap_bench.sp", folder / "tap_bench.log"
+    deck_path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True, errors="replace")
+    log_path.write_text(done.stdout + done.stderr)
+
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}; see {log_path}")
+    if errors := [line.strip() for line in (done.stdout + done.stderr).splitlines() if ERROR_LINE.search(line)]:
+        raise BenchError(f"ngspice printed '{errors[0]}'; see {log_path}")
+    try:
+        return figures(done.stdout)
+    except BenchError as error:
+        raise BenchError(f"{error}; see {log_path}") from None
+
+
+def main():
+    try:
+        folder  = Path(setting("SIGNOFF_DIR"))
+        header  = Path(setting("SIGNOFF_HEADER")).resolve()
+        netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
+        vdd     = float(setting("SIGNOFF_VDD"))
+        corner  = os.environ.get("SIGNOFF_CORNER", "")
+        ports   = subckt_ports(netlist.read_text())
+        results = simulate(folder, deck(header, netlist, ports, vdd, corner))
+    except (BenchError, OSError, ValueError) as error:
+        print(f"tap_bench: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,153 @@
+# ==============================================================================
+# compare.py    pa15t cells against their nearest kit cells
+# ==============================================================================
+
+import csv
+import io
+import json
+import re
+import subprocess
+from datetime import date
+from pathlib import Path
+
+from pasize import ROOT, PasizeError
+from pasize.char import Cell, characterise, read_netlist, topology_cell
+from pasize.config import kit_root, write_atomic
+
+NEIGHBOURS = {
+    "inv_2":      "sky130_fd_sc_hd__inv_2",
+    "tie_1":      "sky130_fd_sc_hd__conb_1",
+    "maj3_1":     "sky130_fd_sc_hd__maj3_1",
+    "dice_lat_1": "sky130_fd_sc_hd__dlxtp_1",
+    "inv_8":      "sky130_fd_sc_hd__inv_8",
+    "buf_16":     "sky130_fd_sc_hd__buf_16",
+    "maj3_4":     "sky130_fd_sc_hd__maj3_4",
+    "vote3e_2":   "sky130_fd_sc_hd__maj3_2",
+    "dice_dff_1": "sky130_fd_sc_hd__dfxtp_1",
+}
+
+KIT_LEF     = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+LOAD_ENTRIES = (0, 3, 6)
+SLEW_ENTRY   = 3
+CONFIG       = "signoff/pa15t.toml"
+
+
+# ------------------------------------------------------------------------------
+# Views of the two cells
+# ------------------------------------------------------------------------------
+
+def macro_size(lef_text, name, where):
+    """SIZE of one MACRO of a LEF text, in um."""
+    match = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$",
+                      lef_text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise PasizeError(f"{where}: no MACRO {name}")
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", match.group(1), re.MULTILINE)
+    if not size:
+        raise PasizeError(f"{where}: MACRO {name} has no SIZE")
+    return float(size.group(1)), float(size.group(2))
+
+
+def extract_kit_cell(name):
+    """The kit cell's netlist from signoff extract, as the other checks use it."""
+    command = ["signoff", "extract", CONFIG, name]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise PasizeError("the command 'signoff' is not installed") from None
+    if result.returncode != 0:
+        raise PasizeError(f"{' '.join(command)} failed: {result.stdout}{result.stderr}".strip())
+
+
+def kit_cell(ours, name, build, kit):
+    cell = Cell(name, Path(build) / "extracted" / f"{name}.spice", list(ours.inputs),
+                dict(ours.functions), ours.drive, kit)
+    return read_netlist(cell)
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def rows_of(record, area):
+    """Figures of one characterised cell at one corner, by name."""
+    rows = {"area_um2": area}
+    slew_entry = min(SLEW_ENTRY, len(record["slew_index"]) - 1)
+    for arc in record["arcs"]:
+        for entry in LOAD_ENTRIES:
+            load = record["load_index"][entry]
+            prefix = f"{arc['related_pin']}_{arc['pin']}_{load * 1000:.4g}fF"
+            for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                rows[f"{prefix}_{key}_ns"] = arc[key][slew_entry][entry]
+            rows[f"{prefix}_energy_pj"] = (arc["rise_power"][slew_entry][entry]
+                                           + arc["fall_power"][slew_entry][entry])
+    for state in record["leakage"]:
+        rows[f"leakage_{state['when'] or 'all'}_nw"] = state["value"]
+    for pin, values in record["pins"].items():
+        if values["direction"] == "input":
+            rows[f"{pin}_capacitance_pf"] = max(values["rise_capacitance"],
+                                                values["fall_capacitance"])
+    return rows
+
+
+def report_text(short, ours, theirs, records, areas, run):
+    """CSV of every figure of both cells at every corner, with their ratio."""
+    stream = io.StringIO()
+    stream.write(f"# reports/compare/{short}.csv written by pasize compare {short} ({run})\n")
+    stream.write(f"# slew entry {SLEW_ENTRY} of each corner's index, loads at entries "
+                 f"{', '.join(map(str, LOAD_ENTRIES))}; {theirs} uses the kit's hvt pfet "
+                 f"and {ours} the standard-threshold pfet\n")
+    writer = csv.writer(stream, lineterminator="\n")
+    writer.writerow(["corner", "figure", ours, theirs, "ratio"])
+    for corner in records:
+        mine = rows_of(records[corner][ours], areas[ours])
+        kit = rows_of(records[corner][theirs], areas[theirs])
+        if set(mine) != set(kit):
+            raise PasizeError(f"{ours} and {theirs} give different figures at {corner}: "
+                              f"{sorted(set(mine) ^ set(kit))}")
+        for figure in mine:
+            ratio = mine[figure] / kit[figure] if kit[figure] else float("nan")
+            writer.writerow([corner, figure, f"{mine[figure]:.5g}", f"{kit[figure]:.5g}",
+                             f"{ratio:.3f}"])
+    return stream.getvalue()
+
+
+def run_name():
+    """The commit and date that name the run."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    except (FileNotFoundError, subprocess.CalledProcessError):
+        commit, dirty = "no commit", ""
+    return f"run of {date.today().isoformat()} at commit {commit}{' with changes' if dirty else ''}"
+
+
+def compare(short, template, corners, build, reports, workers=None):
+    """Characterises a cell and its kit neighbour alike and writes the report."""
+    if short not in NEIGHBOURS:
+        raise PasizeError(f"cell '{short}' has no kit neighbour (known: {', '.join(NEIGHBOURS)})")
+    theirs = NEIGHBOURS[short]
+    extract_kit_cell(theirs)
+    ours = topology_cell(short, template, build)
+    kit = kit_cell(ours, theirs, build, template.kit)
+    work = Path(build) / "compare"
+    # The kit cell's tables are not held to this library's index closure
+    written = characterise([ours, kit], corners, work, workers=workers, closure=False)
+    records = {}
+    for path in written:
+        record = json.loads(Path(path).read_text())
+        records.setdefault(record["corner"]["name"], {})[record["cell"]] = record
+    areas = {}
+    our_lef = Path(build) / "lef" / f"{ours.name}.lef"
+    if not our_lef.is_file():
+        raise PasizeError(f"{our_lef}: file not found (run pasize draw first)")
+    width, height = macro_size(our_lef.read_text(), ours.name, our_lef)
+    areas[ours.name] = width * height
+    kit_lef = kit_root(template.kit) / KIT_LEF
+    width, height = macro_size(kit_lef.read_text(), theirs, kit_lef)
+    areas[theirs] = width * height
+    path = Path(reports) / "compare" / f"{short}.csv"
+    write_atomic(path, report_text(short, ours.name, theirs, records, areas, run_name()))
+    return path

@@ -1,0 +1,588 @@
+# ==============================================================================
+# liberty.py    whole Liberty libraries from characterised tables
+# ==============================================================================
+
+import math
+import re
+
+from pasize import PasizeError
+
+# ------------------------------------------------------------------------------
+# Table format
+# ------------------------------------------------------------------------------
+
+FORMAT        = "pasize-char-1"
+TABLE_SIZE    = 7
+DELAY_TABLES  = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES  = ("rise_power", "fall_power")
+TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
+TIMING_TYPES  = ("combinational",)
+CORNER_KEYS   = ("name", "process", "vdd", "temp")
+
+CELL_KEYS   = {"format", "cell", "corner", "slew_index", "load_index",
+               "pins", "leakage", "arcs", "input_power"}
+SOURCE_KEYS = {"netlist", "decks"}
+ADDED_KEYS  = {"area", "path"}
+PIN_KEYS    = {
+    "input":  {"direction", "rise_capacitance", "fall_capacitance", "max_transition"},
+    "output": {"direction", "function", "max_capacitance"},
+}
+ARC_KEYS    = {"related_pin", "pin", "timing_sense", "timing_type", *DELAY_TABLES, *POWER_TABLES}
+
+# Supply pin, its pg_type, its bias pin and whether it sits at vdd
+SUPPLIES = {
+    "VGND": ("primary_ground", "VNB", False),
+    "VNB":  ("pwell",          None,  False),
+    "VPB":  ("nwell",          None,  True),
+    "VPWR": ("primary_power",  "VPB", True),
+}
+POWER_PIN  = "VPWR"
+GROUND_PIN = "VGND"
+
+DELAY_TEMPLATE       = f"delay_{TABLE_SIZE}x{TABLE_SIZE}"
+POWER_TEMPLATE       = f"power_{TABLE_SIZE}x{TABLE_SIZE}"
+INPUT_POWER_TEMPLATE = f"power_{TABLE_SIZE}"
+
+NAME = re.compile(r"[A-Za-z_]\w*")
+
+
+def number(value):
+    """A Liberty number, as the kit writes them, with no negative zero."""
+    return f"{round(value, 10) + 0.0:.10f}"
+
+
+# ------------------------------------------------------------------------------
+# Boolean functions
+# ------------------------------------------------------------------------------
+
+TOKEN     = re.compile(r"\s*(?:(?P<name>[A-Za-z_]\w*)|(?P<constant>[01])|(?P<operator>[!&|^()]))")
+OPERATORS = (("or", "|"), ("and", "&"), ("xor", "^"))
+
+
+def _tokens(text, where, key):
+    tokens = []
+    position = 0
+    text = text.rstrip()
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if match is None:
+            bad = text[position:].strip()[0]
+            raise PasizeError(f"{where}: key '{key}' = {text!r} holds '{bad}', which is not "
+                              f"a pin name, 0, 1 or one of ! & | ^ ( )")
+        tokens.append(match.group(match.lastgroup))
+        position = match.end()
+    return tokens
+
+
+def parse_function(text, names, where, key):
+    """Liberty function as a tree of ("pin", name), ("constant", 0 or 1),
+    ("not", tree) and (operator, left, right), operator one of or, and, xor."""
+    if not isinstance(text, str) or not text.strip():
+        raise PasizeError(f"{where}: key '{key}' must be a non-empty Liberty function, not {text!r}")
+    tokens = _tokens(text, where, key)
+    position = 0
+
+    def fail(message):
+        raise PasizeError(f"{where}: key '{key}' = {text!r}: {message}")
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        token = peek()
+        if token is None:
+            fail("ends too early")
+        position += 1
+        return token
+
+    # Liberty binds ! first, then ^, then &, then |
+    def binary(level):
+        if level == len(OPERATORS):
+            return unary()
+        kind, symbol = OPERATORS[level]
+        tree = binary(level + 1)
+        while peek() == symbol:
+            take()
+            tree = (kind, tree, binary(level + 1))
+        return tree
+
+    def unary():
+        token = take()
+        if token == "!":
+            return ("not", unary())
+        if token == "(":
+            tree = binary(0)
+            if take() != ")":
+                fail("has an unclosed parenthesis")
+            return tree
+        if token in ("0", "1"):
+            return ("constant", int(token))
+        if NAME.fullmatch(token):
+            if token not in names:
+                fail(f"names '{token}', which is not an input pin")
+            return ("pin", token)
+        fail(f"has '{token}' where a pin name was expected")
+
+    tree = binary(0)
+    if peek() is not None:
+        fail(f"has '{peek()}' after a complete expression")
+    return tree
+
+
+# ------------------------------------------------------------------------------
+# Checking the characterised tables
+# ------------------------------------------------------------------------------
+
+def where_of(cell):
+    if isinstance(cell, dict) and cell.get("path"):
+        return str(cell["path"])
+    name = cell.get("cell") if isinstance(cell, dict) else None
+    return f"cell {name}" if name else "characterised cell"
+
+
+def _keys(table, wanted, where, key, optional=()):
+    if not isinstance(table, dict):
+        what = f"key '{key}'" if key else "the file"
+        raise PasizeError(f"{where}: {what} must be a JSON object, not {type(table).__name__}")
+    unknown = sorted(set(table) - set(wanted) - set(optional))
+    inside = f"{key}." if key else ""
+    if unknown:
+        raise PasizeError(f"{where}: unknown key(s) {', '.join(inside + name for name in unknown)}")
+    missing = sorted(set(wanted) - set(table))
+    if missing:
+        raise PasizeError(f"{where}: missing key '{inside}{missing[0]}'")
+
+
+def _number(value, where, key, minimum=None, above=None):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PasizeError(f"{where}: key '{key}' must be a number, not {value!r}")
+    if minimum is not None and value < minimum:
+        raise PasizeError(f"{where}: key '{key}' = {value} is under the limit {minimum}")
+    if above is not None and value <= above:
+        raise PasizeError(f"{where}: key '{key}' = {value} must be above {above}")
+    return float(value)
+
+
+def _text(value, where, key):
+    if not isinstance(value, str) or not NAME.fullmatch(value):
+        raise PasizeError(f"{where}: key '{key}' must be one word, not {value!r}")
+    return value
+
+
+def _vector(values, where, key, minimum=None, above=None):
+    if not isinstance(values, list):
+        raise PasizeError(f"{where}: key '{key}' must be a list of {TABLE_SIZE} numbers")
+    if len(values) != TABLE_SIZE:
+        raise PasizeError(f"{where}: key '{key}' has {len(values)} values, not {TABLE_SIZE}")
+    return [_number(value, where, f"{key}[{index}]", minimum, above)
+            for index, value in enumerate(values)]
+
+
+def _index(values, where, key):
+    values = _vector(values, where, key, above=0)
+    for index in range(1, TABLE_SIZE):
+        if values[index] <= values[index - 1]:
+            raise PasizeError(f"{where}: key '{key}[{index}]' = {values[index]} does not "
+                              f"rise above the value before it ({values[index - 1]})")
+    return values
+
+
+def _table(rows, where, key, above=None):
+    if not isinstance(rows, list):
+        raise PasizeError(f"{where}: key '{key}' must be {TABLE_SIZE} rows of {TABLE_SIZE} numbers")
+    if len(rows) != TABLE_SIZE:
+        raise PasizeError(f"{where}: key '{key}' has {len(rows)} rows, not {TABLE_SIZE}")
+    return [_vector(row, where, f"{key}[{index}]", above=above) for index, row in enumerate(rows)]
+
+
+def check_corner(corner, where, key="corner"):
+    _keys(corner, CORNER_KEYS, where, key, optional=("lib",))
+    for name in ("name", "process"):
+        _text(corner[name], where, f"{key}.{name}")
+    _number(corner["vdd"], where, f"{key}.vdd", above=0)
+    _number(corner["temp"], where, f"{key}.temp", minimum=-273.15)
+
+
+def _check_pins(cell, where):
+    pins = cell["pins"]
+    if not isinstance(pins, dict):
+        raise PasizeError(f"{where}: key 'pins' must be a JSON object, not {pins!r}")
+    slews, loads = cell["slew_index"], cell["load_index"]
+    for name, pin in pins.items():
+        key = f"pins.{name}"
+        _text(name, where, key)
+        if name in SUPPLIES:
+            raise PasizeError(f"{where}: key '{key}' is a supply pin, which Liberty holds as a pg_pin")
+        direction = pin.get("direction") if isinstance(pin, dict) else None
+        if direction not in PIN_KEYS:
+            raise PasizeError(f"{where}: key '{key}.direction' must be one of "
+                              f"{', '.join(PIN_KEYS)}, not {direction!r}")
+        _keys(pin, PIN_KEYS[direction], where, key)
+        if direction == "input":
+            for field in ("rise_capacitance", "fall_capacitance"):
+                _number(pin[field], where, f"{key}.{field}", above=0)
+            limit = _number(pin["max_transition"], where, f"{key}.max_transition", above=0)
+            if limit > slews[-1]:
+                raise PasizeError(f"{where}: key '{key}.max_transition' = {limit} is past "
+                                  f"the last slew index {slews[-1]}")
+        else:
+            limit = _number(pin["max_capacitance"], where, f"{key}.max_capacitance", above=0)
+            if not math.isclose(limit, loads[-1], rel_tol=1e-9):
+                raise PasizeError(f"{where}: key '{key}.max_capacitance' = {limit} is not "
+                                  f"the last load index {loads[-1]}")
+
+    inputs = inputs_of(cell)
+    for name in outputs_of(cell):
+        parse_function(pins[name]["function"], inputs, where, f"pins.{name}.function")
+
+
+def _check_leakage(cell, where):
+    states = cell["leakage"]
+    if not isinstance(states, list) or not states:
+        raise PasizeError(f"{where}: key 'leakage' must be a list of one or more states")
+    inputs = inputs_of(cell)
+    seen = set()
+    for index, state in enumerate(states):
+        key = f"leakage[{index}]"
+        _keys(state, ("when", "value"), where, key)
+        _number(state["value"], where, f"{key}.value", minimum=0)
+        when = state["when"]
+        if when == "":
+            if inputs or len(states) != 1:
+                raise PasizeError(f"{where}: key '{key}.when' is empty, which only a cell "
+                                  f"with no input pin and one state may have")
+        else:
+            parse_function(when, inputs, where, f"{key}.when")
+        if when in seen:
+            raise PasizeError(f"{where}: key '{key}.when' = {when!r} is listed twice")
+        seen.add(when)
+
+
+def _check_arcs(cell, where):
+    arcs = cell["arcs"]
+    if not isinstance(arcs, list):
+        raise PasizeError(f"{where}: key 'arcs' must be a list")
+    inputs, outputs = inputs_of(cell), outputs_of(cell)
+    seen = set()
+    for index, arc in enumerate(arcs):
+        key = f"arcs[{index}]"
+        _keys(arc, ARC_KEYS, where, key)
+        if arc["related_pin"] not in inputs:
+            raise PasizeError(f"{where}: key '{key}.related_pin' = {arc['related_pin']!r} "
+                              f"is not an input pin")
+        if arc["pin"] not in outputs:
+            raise PasizeError(f"{where}: key '{key}.pin' = {arc['pin']!r} is not an output pin")
+        if arc["timing_sense"] not in TIMING_SENSES:
+            raise PasizeError(f"{where}: key '{key}.timing_sense' = {arc['timing_sense']!r} "
+                              f"is not one of {', '.join(TIMING_SENSES)}")
+        if arc["timing_type"] not in TIMING_TYPES:
+            raise PasizeError(f"{where}: key '{key}.timing_type' = {arc['timing_type']!r} "
+                              f"is not one of {', '.join(TIMING_TYPES)}")
+        pair = (arc["related_pin"], arc["pin"])
+        if pair in seen:
+            raise PasizeError(f"{where}: key '{key}' repeats the arc from {pair[0]} to {pair[1]}")
+        seen.add(pair)
+        for table in DELAY_TABLES:
+            above = 0 if table.endswith("transition") else None
+            _table(arc[table], where, f"{key}.{table}", above=above)
+        for table in POWER_TABLES:
+            _table(arc[table], where, f"{key}.{table}")
+
+
+def _check_input_power(cell, where):
+    _keys(cell["input_power"], (), where, "input_power", optional=inputs_of(cell))
+    for name, tables in cell["input_power"].items():
+        key = f"input_power.{name}"
+        _keys(tables, POWER_TABLES, where, key)
+        for table in POWER_TABLES:
+            _vector(tables[table], where, f"{key}.{table}")
+
+
+def check_cell(cell, where=None):
+    """Stops on any key or value of the tables that the writers do not handle."""
+    where = where or where_of(cell)
+    _keys(cell, CELL_KEYS, where, "", optional=SOURCE_KEYS | ADDED_KEYS)
+    if cell["format"] != FORMAT:
+        raise PasizeError(f"{where}: key 'format' = {cell['format']!r} is not {FORMAT!r}")
+    _text(cell["cell"], where, "cell")
+    check_corner(cell["corner"], where)
+    _index(cell["slew_index"], where, "slew_index")
+    _index(cell["load_index"], where, "load_index")
+    _check_pins(cell, where)
+    _check_leakage(cell, where)
+    _check_arcs(cell, where)
+    _check_input_power(cell, where)
+    if "area" in cell:
+        _number(cell["area"], where, "area", above=0)
+    return cell
+
+
+def inputs_of(cell):
+    return sorted(name for name, pin in cell["pins"].items() if pin["direction"] == "input")
+
+
+def outputs_of(cell):
+    return sorted(name for name, pin in cell["pins"].items() if pin["direction"] == "output")
+
+
+# ------------------------------------------------------------------------------
+# Worst picks
+# ------------------------------------------------------------------------------
+
+def worst_leakage(states):
+    """cell_leakage_power as the largest state."""
+    return max(state["value"] for state in states)
+
+
+def worst_capacitance(pin):
+    """capacitance of an input as the larger of its rise and fall values."""
+    return max(pin["rise_capacitance"], pin["fall_capacitance"])
+
+
+def worst_transition(arcs, pin):
+    """max_transition of an output as the largest entry of its transition tables,
+    or None when no arc ends on it."""
+    values = [value
+              for arc in arcs if arc["pin"] == pin
+              for table in ("rise_transition", "fall_transition")
+              for row in arc[table]
+              for value in row]
+    return max(values) if values else None
+
+
+# ------------------------------------------------------------------------------
+# Library header
+# ------------------------------------------------------------------------------
+
+def condition_name(corner):
+    """Operating condition name in the kit's form (tt_025C_1v80)."""
+    temp = round(corner["temp"])
+    degrees = f"n{-temp:02d}" if temp < 0 else f"{temp:03d}"
+    volts = f"{corner['vdd']:.2f}".replace(".", "v")
+    return f"{corner['process']}_{degrees}C_{volts}"
+
+
+def _template_lines(kind, name, variables):
+    points = ", ".join(str(point) for point in range(1, TABLE_SIZE + 1))
+    lines = [f"    {kind} (\"{name}\") {{"]
+    for position, variable in enumerate(variables, start=1):
+        lines.append(f"        variable_{position} : {variable};")
+    for position in range(1, len(variables) + 1):
+        lines.append(f"        index_{position} (\"{points}\");")
+    return lines + ["    }"]
+
+
+def _header_lines(library, corner, source):
+    vdd, temp = corner["vdd"], corner["temp"]
+    condition = condition_name(corner)
+    lines = [
+        f"/* {library}.lib written by pasize views from {source} */",
+        f"library (\"{library}\") {{",
+        "    technology (\"cmos\");",
+        "    delay_model      : \"table_lookup\";",
+        "    bus_naming_style : \"%s[%d]\";",
+        "    in_place_swap_mode : \"match_footprint\";",
+        "",
+        "    /* Units */",
+        "    time_unit               : \"1ns\";",
+        "    voltage_unit            : \"1V\";",
+        "    current_unit            : \"1mA\";",
+        "    leakage_power_unit      : \"1nW\";",
+        "    pulling_resistance_unit : \"1kohm\";",
+        "    capacitive_load_unit (1, \"pf\");",
+        "",
+        "    /* Thresholds */",
+        "    input_threshold_pct_rise      : 50;",
+        "    input_threshold_pct_fall      : 50;",
+        "    output_threshold_pct_rise     : 50;",
+        "    output_threshold_pct_fall     : 50;",
+        "    slew_lower_threshold_pct_rise : 20;",
+        "    slew_lower_threshold_pct_fall : 20;",
+        "    slew_upper_threshold_pct_rise : 80;",
+        "    slew_upper_threshold_pct_fall : 80;",
+        "    slew_derate_from_library      : 1.0;",
+        "",
+        "    /* Operating conditions */",
+        "    nom_process     : 1.0;",
+        f"    nom_voltage     : {vdd:g};",
+        f"    nom_temperature : {temp:g};",
+        f"    operating_conditions (\"{condition}\") {{",
+        "        process     : 1.0;",
+        f"        voltage     : {vdd:g};",
+        f"        temperature : {temp:g};",
+        "        tree_type   : \"balanced_tree\";",
+        "    }",
+        f"    default_operating_conditions : \"{condition}\";",
+        "",
+        "    /* Supplies */",
+    ]
+    for pin, (_, _, high) in SUPPLIES.items():
+        lines.append(f"    voltage_map (\"{pin}\", {vdd if high else 0:g});")
+
+    lines += ["", "    /* Table templates */"]
+    lines += _template_lines("lu_table_template", DELAY_TEMPLATE,
+                             ("input_net_transition", "total_output_net_capacitance"))
+    lines += _template_lines("power_lut_template", POWER_TEMPLATE,
+                             ("input_transition_time", "total_output_net_capacitance"))
+    lines += _template_lines("power_lut_template", INPUT_POWER_TEMPLATE,
+                             ("input_transition_time",))
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+def _values_lines(group, template, indexes, rows, indent):
+    pad = " " * indent
+    lines = [f"{pad}{group} (\"{template}\") {{"]
+    for position, index in enumerate(indexes, start=1):
+        lines.append(f"{pad}    index_{position} (\"{', '.join(map(number, index))}\");")
+    texts = [f"\"{', '.join(map(number, row))}\"" for row in rows]
+    start = f"{pad}    values ("
+    for position, text in enumerate(texts):
+        lead = start if position == 0 else " " * len(start)
+        tail = ");" if position == len(texts) - 1 else ", \\"
+        lines.append(f"{lead}{text}{tail}")
+    return lines + [f"{pad}}}"]
+
+
+def footprint(name):
+    """Cell name without its drive strength (pa15t__inv_2 to pa15t__inv)."""
+    stem, _, drive = name.rpartition("_")
+    return stem if stem and drive.isdigit() else name
+
+
+def _pg_pin_lines():
+    lines = []
+    for pin, (kind, bias, _) in SUPPLIES.items():
+        lines.append(f"        pg_pin (\"{pin}\") {{")
+        lines.append(f"            pg_type      : \"{kind}\";")
+        lines.append(f"            voltage_name : \"{pin}\";")
+        if bias:
+            lines.append(f"            related_bias_pin : \"{bias}\";")
+        else:
+            lines.append("            physical_connection : \"device_layer\";")
+        lines.append("        }")
+    return lines
+
+
+def _leakage_lines(states):
+    lines = []
+    for state in states:
+        lines.append("        leakage_power () {")
+        if state["when"]:
+            lines.append(f"            when  : \"{state['when']}\";")
+        lines.append(f"            value : {number(state['value'])};")
+        lines.append("        }")
+    return lines
+
+
+def _input_lines(cell, name):
+    pin = cell["pins"][name]
+    lines = [f"        pin (\"{name}\") {{",
+             "            direction          : \"input\";",
+             f"            capacitance        : {number(worst_capacitance(pin))};",
+             f"            rise_capacitance   : {number(pin['rise_capacitance'])};",
+             f"            fall_capacitance   : {number(pin['fall_capacitance'])};",
+             f"            max_transition     : {number(pin['max_transition'])};",
+             f"            related_power_pin  : \"{POWER_PIN}\";",
+             f"            related_ground_pin : \"{GROUND_PIN}\";"]
+    power = cell["input_power"].get(name)
+    if power:
+        lines.append("            internal_power () {")
+        for table in POWER_TABLES:
+            lines += _values_lines(table, INPUT_POWER_TEMPLATE, [cell["slew_index"]],
+                                   [power[table]], 16)
+        lines.append("            }")
+    return lines + ["        }"]
+
+
+def _output_lines(cell, name):
+    pin = cell["pins"][name]
+    arcs = [arc for arc in cell["arcs"] if arc["pin"] == name]
+    indexes = [cell["slew_index"], cell["load_index"]]
+    lines = [f"        pin (\"{name}\") {{",
+             "            direction          : \"output\";",
+             f"            function           : \"{pin['function']}\";",
+             f"            max_capacitance    : {number(pin['max_capacitance'])};"]
+    transition = worst_transition(arcs, name)
+    if transition is not None:
+        lines.append(f"            max_transition     : {number(transition)};")
+    lines += [f"            related_power_pin  : \"{POWER_PIN}\";",
+              f"            related_ground_pin : \"{GROUND_PIN}\";"]
+
+    for arc in sorted(arcs, key=lambda arc: arc["related_pin"]):
+        lines += ["            internal_power () {",
+                  f"                related_pin : \"{arc['related_pin']}\";"]
+        for table in POWER_TABLES:
+            lines += _values_lines(table, POWER_TEMPLATE, indexes, arc[table], 16)
+        lines.append("            }")
+
+    for arc in sorted(arcs, key=lambda arc: arc["related_pin"]):
+        lines += ["            timing () {",
+                  f"                related_pin  : \"{arc['related_pin']}\";",
+                  f"                timing_sense : \"{arc['timing_sense']}\";",
+                  f"                timing_type  : \"{arc['timing_type']}\";"]
+        for table in DELAY_TABLES:
+            lines += _values_lines(table, DELAY_TEMPLATE, indexes, arc[table], 16)
+        lines.append("            }")
+    return lines + ["        }"]
+
+
+def _cell_lines(cell):
+    name = cell["cell"]
+    lines = ["",
+             f"    cell (\"{name}\") {{",
+             f"        area               : {number(cell['area'])};",
+             f"        cell_footprint     : \"{footprint(name)}\";",
+             f"        cell_leakage_power : {number(worst_leakage(cell['leakage']))};"]
+
+    # Cells with no signal pin (taps, fillers) are placed by the flow, not chosen by synthesis
+    if not cell["pins"]:
+        lines += ["        dont_touch         : true;",
+                  "        dont_use           : true;"]
+
+    lines += _pg_pin_lines()
+    lines += _leakage_lines(cell["leakage"])
+    for pin in inputs_of(cell):
+        lines += _input_lines(cell, pin)
+    for pin in outputs_of(cell):
+        lines += _output_lines(cell, pin)
+    return lines + ["    }"]
+
+
+# ------------------------------------------------------------------------------
+# Library
+# ------------------------------------------------------------------------------
+
+def _same_corner(cell, corner, where):
+    for key in CORNER_KEYS:
+        stated, wanted = cell["corner"][key], corner[key]
+        same = (stated == wanted if isinstance(wanted, str)
+                else math.isclose(stated, wanted, rel_tol=1e-9, abs_tol=1e-9))
+        if not same:
+            raise PasizeError(f"{where}: key 'corner.{key}' = {stated!r} is not the "
+                              f"{corner['name']} corner's {wanted!r}")
+
+
+def liberty_text(library, corner, cells, source="the characterised tables"):
+    """Whole Liberty library of one corner, cells in the order given."""
+    check_corner(corner, f"library {library}")
+    names = set()
+    for cell in cells:
+        where = where_of(cell)
+        check_cell(cell, where)
+        if "area" not in cell:
+            raise PasizeError(f"{where}: missing key 'area'")
+        _same_corner(cell, corner, where)
+        if cell["cell"] in names:
+            raise PasizeError(f"{where}: cell {cell['cell']} is given twice")
+        names.add(cell["cell"])
+
+    lines = _header_lines(library, corner, source)
+    for cell in cells:
+        lines += _cell_lines(cell)
+    lines.append("}")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,178 @@
+# ==============================================================================
+# views.py    library Liberty, LEF and Verilog under build/
+# ==============================================================================
+
+import json
+from pathlib import Path
+
+from pasize import ROOT, PasizeError
+from pasize.config import load_toml, section, write_atomic
+from pasize.lef import FOOTER, HEADER, read_lef, site_text
+from pasize.liberty import check_cell, check_corner, liberty_text
+from pasize.template import load_template
+from pasize.verilog import check_ports, verilog_text
+
+# Verilog path delays come from this corner's tables
+DELAY_CORNER = "tt"
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def read_cell(path):
+    """Characterised tables of one cell at one corner, checked whole."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise PasizeError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise PasizeError(f"{path}: cannot be read ({error})") from None
+    try:
+        cell = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise PasizeError(f"{path}: not valid JSON ({error})") from None
+    check_cell(cell, str(path))
+    cell["path"] = str(path)
+    return cell
+
+
+def read_macro(path, cell):
+    """(LefMacro, the MACRO block's text) of a cell's own LEF."""
+    path = Path(path)
+    macro = read_lef(path).macros.get(cell)
+    if macro is None:
+        raise PasizeError(f"{path}: no MACRO {cell}")
+    lines = path.read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.split() == ["MACRO", cell])
+    end = next(index for index in range(start, len(lines)) if lines[index].split() == ["END", cell])
+    return macro, "\n".join(lines[start:end + 1]) + "\n"
+
+
+def macro_area(macro, path):
+    """Cell area in um2 from the abstract's SIZE."""
+    if len(macro.size) != 2:
+        raise PasizeError(f"{path}: MACRO {macro.name} has no SIZE")
+    width, height = macro.size
+    if width <= 0 or height <= 0:
+        raise PasizeError(f"{path}: MACRO {macro.name} has SIZE {width} BY {height}")
+    return round(width * height, 6)
+
+
+def load_corners(path):
+    """[[corner]] tables of the limits file, each with one Liberty file name."""
+    table = load_toml(path)
+    corners = table.get("corner")
+    if not isinstance(corners, list) or not corners:
+        raise PasizeError(f"{path}: missing [[corner]] tables")
+    names = set()
+    for index, corner in enumerate(corners):
+        key = f"corner[{index}]"
+        check_corner(corner, path, key)
+        libraries = corner.get("lib")
+        if not (isinstance(libraries, list) and len(libraries) == 1
+                and isinstance(libraries[0], str) and libraries[0].endswith(".lib")):
+            raise PasizeError(f"{path}: key '{key}.lib' must hold one .lib path, "
+                              f"not {libraries!r}")
+        if corner["name"] in names:
+            raise PasizeError(f"{path}: key '{key}.name' = {corner['name']!r} is given twice")
+        names.add(corner["name"])
+    return corners
+
+
+def library_cells(path):
+    cells = section(load_toml(path), "library", path).get("cells")
+    if not (isinstance(cells, list) and cells and all(isinstance(cell, str) for cell in cells)):
+        raise PasizeError(f"{path}: key 'library.cells' must be a list of cell names")
+    return cells
+
+
+# ------------------------------------------------------------------------------
+# Views
+# ------------------------------------------------------------------------------
+
+def write_views(build, cells, corners, template=None):
+    """Writes every library view, or nothing when an input is bad."""
+    build = Path(build)
+    template = template or load_template()
+    names = [template.full_name(cell) for cell in cells]
+    if len(set(names)) != len(names):
+        raise PasizeError(f"a cell is listed twice in {', '.join(names)}")
+    if DELAY_CORNER not in [corner["name"] for corner in corners]:
+        raise PasizeError(f"no corner named {DELAY_CORNER}, whose tables give the Verilog delays")
+
+    # First lines name paths from the build folder on, to keep the machine's
+    # folders out of views that are committed
+    def shown(path):
+        return (Path(build.name) / path.relative_to(build)).as_posix()
+
+    # Abstracts
+    macros = {}
+    for name in names:
+        path = build / "lef" / f"{name}.lef"
+        macro, block = read_macro(path, name)
+        ports = [(port, pin.direction) for port, pin in macro.pins.items()]
+        macros[name] = (path, ports, macro_area(macro, path), block)
+
+    # Characterised tables
+    texts = {}
+    delay_tables = {}
+    for corner in corners:
+        folder = build / "char" / corner["name"]
+        loaded = []
+        for name in names:
+            path = folder / f"{name}.json"
+            cell = read_cell(path)
+            if cell["cell"] != name:
+                raise PasizeError(f"{path}: key 'cell' = {cell['cell']!r} is not {name}")
+            lef_path, ports, area, _ = macros[name]
+            check_ports(cell, ports, f"{lef_path}: MACRO {name}")
+            cell["area"] = area
+            loaded.append(cell)
+            if corner["name"] == DELAY_CORNER:
+                delay_tables[name] = cell
+        file_name = Path(corner["lib"][0]).name
+        source = f"the tables in {shown(folder)} and the abstracts in {shown(build / 'lef')}"
+        texts[build / "lib" / file_name] = liberty_text(Path(file_name).stem, corner,
+                                                        loaded, source)
+
+    # Verilog
+    for name in names:
+        cell = delay_tables[name]
+        source = shown(Path(cell["path"]))
+        texts[build / "verilog" / f"{name}.v"] = verilog_text(cell, macros[name][1], source)
+
+    # Library LEF
+    path = build / "lef" / f"{template.library}.lef"
+    blocks = "\n".join(block for _, _, _, block in macros.values())
+    texts[path] = (f"# {path.name} written by pasize views from the abstracts "
+                   f"in {shown(build / 'lef')}\n"
+                   + HEADER + site_text(template) + "\n" + blocks + "\n" + FOOTER)
+
+    for path, text in texts.items():
+        write_atomic(path, text)
+    return list(texts)
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def command_views(arguments):
+    template = load_template()
+    signoff = ROOT / "signoff"
+    cells = arguments.cells or library_cells(signoff / f"{template.library}.toml")
+    corners = load_corners(signoff / f"{template.library}.limits.toml")
+    for path in write_views(arguments.out, cells, corners, template):
+        print(f"pasize: wrote {path}")
+    return 0
+
+
+def add_parser(commands):
+    views = commands.add_parser("views", help="write the library Liberty, LEF and Verilog")
+    views.add_argument("-o", "--out", default="build")
+    views.add_argument("--cells", nargs="+", default=None,
+                       help="cells to write (default: [library] cells of the sign-off configuration)")
+    views.set_defaults(run=command_views)
+    return views

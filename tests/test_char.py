@@ -1,0 +1,288 @@
+# ==============================================================================
+# test_char.py    characteriser parsing, picks, tables and bad input
+# ==============================================================================
+
+import copy
+import json
+
+import pytest
+
+from pasize import PasizeError
+from pasize import char
+from pasize.char import (Cell, check_record, geometric, load_corners, load_settings,
+                         pick_corners, read_netlist, worst)
+from pasize.logic import Expression, arcs, quiet_states
+from pasize.spice import parse_blocks, require
+
+# ------------------------------------------------------------------------------
+# ngspice logs
+# ------------------------------------------------------------------------------
+
+GOOD_LOG = """
+Circuit: * pa15t__inv_2 arc_A_Y at tt
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+@begin c0_s0_l0
+e1_delay            =  1.836313e-11 targ=  7.669648e-11 trig=  5.833335e-11
+q1                  =  1.83792e-15 from=  0.00000e+00 to=  5.84202e-10
+e1_end              =  3.952760e-07
+@end
+Reset re-loads circuit * pa15t__inv_2 arc_a_y at tt
+@begin leak_0
+leak = 3.826835e-12
+@end
+@done
+"""
+
+
+def test_good_log_gives_every_value():
+    blocks = parse_blocks("deck.sp", 0, GOOD_LOG)
+    assert blocks["c0_s0_l0"] == {"e1_delay": 1.836313e-11, "q1": 1.83792e-15,
+                                  "e1_end": 3.95276e-07}
+    assert require("deck.sp", blocks, "leak_0", ["leak"]) == [3.826835e-12]
+
+
+def test_truncated_log_fails():
+    truncated = GOOD_LOG[:GOOD_LOG.index("@begin leak_0")]
+    with pytest.raises(PasizeError, match="deck.sp: the log ends before '@done'"):
+        parse_blocks("deck.sp", 0, truncated)
+
+
+def test_garbled_line_in_a_block_fails():
+    garbled = GOOD_LOG.replace("e1_end              =  3.952760e-07", "e1_end ?? 3.95")
+    with pytest.raises(PasizeError, match="deck.sp: log line .*cannot parse"):
+        parse_blocks("deck.sp", 0, garbled)
+
+
+def test_value_that_is_not_a_number_fails():
+    garbled = GOOD_LOG.replace("3.952760e-07", "nan(ind)x")
+    with pytest.raises(PasizeError, match="'e1_end' is not a number"):
+        parse_blocks("deck.sp", 0, garbled)
+
+
+def test_unclosed_block_fails():
+    with pytest.raises(PasizeError, match="block 'leak_0' is not closed"):
+        parse_blocks("deck.sp", 0, GOOD_LOG.replace("e-12\n@end", "e-12", 1))
+
+
+def test_failed_run_fails():
+    with pytest.raises(PasizeError, match="ngspice exited with status 1"):
+        parse_blocks("deck.sp", 1, GOOD_LOG)
+
+
+def test_failed_measure_is_missing():
+    failed = GOOD_LOG.replace(
+        "q1                  =  1.83792e-15 from=  0.00000e+00 to=  5.84202e-10",
+        "Error: measure  q1  trig(TRIG) : out of interval\n"
+        " meas tran q1 integ i(vvpwr) from=0 to=0.58n failed!")
+    blocks = parse_blocks("deck.sp", 0, failed)
+    assert blocks["c0_s0_l0"]["q1"] is None
+    with pytest.raises(PasizeError, match="deck.sp: block 'c0_s0_l0' has no value for q1"):
+        require("deck.sp", blocks, "c0_s0_l0", ["e1_delay", "q1"])
+
+
+def test_missing_block_fails():
+    with pytest.raises(PasizeError, match="no result block 'leak_1'"):
+        require("deck.sp", parse_blocks("deck.sp", 0, GOOD_LOG), "leak_1", ["leak"])
+
+
+# ------------------------------------------------------------------------------
+# Missing measure through a whole characterisation
+# ------------------------------------------------------------------------------
+
+def fake_runs(drop):
+    """A run_all that answers every deck but leaves one measure out."""
+    def run_all(specs, workers=None):
+        answers = []
+        for folder, name, text in specs:
+            lines = []
+            for line in text.splitlines():
+                words = line.split()
+                if line.startswith("echo @"):
+                    lines.append(line[5:])
+                elif words[:2] == ["meas", "tran"] and words[2] != drop:
+                    value = 1.8 if words[2].endswith("_end") else 1e-11
+                    lines.append(f"{words[2]} = {value}")
+                elif line.startswith("print leak"):
+                    lines.append("leak = 1e-12")
+            answers.append((f"{folder}/{name}.sp", 0, "\n".join(lines)))
+        return answers
+    return run_all
+
+
+def inverter(tmp_path):
+    netlist = tmp_path / "inv.spice"
+    netlist.write_text(".subckt pa15t__inv_2 A VGND VNB VPB VPWR Y\n"
+                       "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15\n"
+                       "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15\n"
+                       "C0 A Y 1f\n.ends\n")
+    return read_netlist(Cell("pa15t__inv_2", netlist, ["A"], {"Y": "!A"}, 2))
+
+
+def test_missing_measure_stops_the_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(char, "run_all", fake_runs("e2_slew"))
+    with pytest.raises(PasizeError, match="arc_A_Y_retry.sp: no settled result for c0_s0_l0"):
+        char.characterise([inverter(tmp_path)], pick_corners(["tt"]), tmp_path / "out")
+
+
+# ------------------------------------------------------------------------------
+# Worst picks and tables
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.3), (0.3, 0.2)])
+def test_worst_keeps_the_larger_value_in_both_orders(first, second):
+    table = [[None]]
+    worst(table, 0, 0, first)
+    worst(table, 0, 0, second)
+    assert table[0][0] == 0.3
+
+
+def record(largest_slew=1.4):
+    full = [[0.1] * 7 for _ in range(7)]
+    slews = [[0.1] * 7 for _ in range(7)]
+    slews[6][6] = largest_slew
+    return {"slew_index": [0.01, 0.02, 0.05, 0.12, 0.28, 0.65, 1.5],
+            "arcs": [{"related_pin": "A", "pin": "Y", "timing_sense": "negative_unate",
+                      "cell_rise": full, "cell_fall": copy.deepcopy(full),
+                      "rise_transition": slews, "fall_transition": copy.deepcopy(full),
+                      "rise_power": copy.deepcopy(full), "fall_power": copy.deepcopy(full)}]}
+
+
+def test_output_slew_at_the_last_index_closes():
+    check_record(record(1.5), "x.json")
+
+
+def test_output_slew_just_past_the_last_index_fails():
+    with pytest.raises(PasizeError, match="x.json: A to Y rise_transition reaches 1.501 ns"):
+        check_record(record(1.501), "x.json")
+
+
+def test_table_with_a_point_missing_fails():
+    broken = record()
+    broken["arcs"][0]["cell_fall"][3][4] = None
+    with pytest.raises(PasizeError, match="cell_fall has no value at slew 3, load 4"):
+        check_record(broken, "x.json")
+
+
+# ------------------------------------------------------------------------------
+# Indices, corners and settings
+# ------------------------------------------------------------------------------
+
+def test_geometric_index_ends_and_ratio():
+    index = geometric(0.01, 1.5, 7)
+    assert index[0] == 0.01 and index[-1] == 1.5 and len(index) == 7
+    ratios = [index[step + 1] / index[step] for step in range(6)]
+    assert max(ratios) - min(ratios) < 1e-5
+
+
+def test_load_index_scales_with_drive():
+    settings = load_settings()
+    assert settings.load_index(2)[-1] == 0.33
+    assert settings.load_index(16)[-1] == 2.64
+
+
+def test_locked_corners_are_read():
+    corners = {corner.name: corner for corner in load_corners()}
+    assert (corners["tt"].vdd, corners["tt"].temp) == (1.8, 25)
+    assert (corners["ss"].vdd, corners["ss"].temp, corners["ss"].process) == (1.6, 100, "ss")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(PasizeError, match="unknown corner ff"):
+        pick_corners(["ff"])
+
+
+def test_corner_without_lib_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n')
+    with pytest.raises(PasizeError, match="key 'corner\\[0\\].lib' must hold one .lib path"):
+        load_corners(path)
+
+
+def test_garbled_settings_fail(tmp_path):
+    path = tmp_path / "char.toml"
+    path.write_text("[index\npoints = 7\n")
+    with pytest.raises(PasizeError, match="char.toml: not valid TOML"):
+        load_settings(path)
+
+
+def test_missing_settings_key_fails(tmp_path):
+    path = tmp_path / "char.toml"
+    path.write_text("[index]\npoints = 7\n")
+    with pytest.raises(PasizeError, match="missing key 'slew_min_ns'"):
+        load_settings(path).slew_index(pick_corners(["tt"])[0])
+
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(PasizeError, match="extracted netlist not found"):
+        read_netlist(Cell("pa15t__inv_2", tmp_path / "none.spice", ["A"], {"Y": "!A"}, 2))
+
+
+def test_netlist_without_the_pin_fails(tmp_path):
+    netlist = tmp_path / "inv.spice"
+    netlist.write_text(".subckt pa15t__inv_2 A VGND VNB VPB VPWR Z\n.ends\n")
+    with pytest.raises(PasizeError, match="has no port Y"):
+        read_netlist(Cell("pa15t__inv_2", netlist, ["A"], {"Y": "!A"}, 2))
+
+
+def test_netlist_devices_and_wiring(tmp_path):
+    cell = inverter(tmp_path)
+    assert cell.ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert sorted(device[0] for device in cell.devices) == ["n", "p"]
+    assert cell.wiring["Y"] == pytest.approx(1e-15)
+
+
+# ------------------------------------------------------------------------------
+# Functions and arcs
+# ------------------------------------------------------------------------------
+
+def test_majority_function():
+    majority = Expression("(A&B)|(B&C)|(C&A)")
+    assert [majority({"A": a, "B": b, "C": c}) for a in (0, 1) for b in (0, 1)
+            for c in (0, 1)] == [False, False, False, True, False, True, True, True]
+
+
+def test_other_spellings_agree():
+    assert Expression("A' + B*C")({"A": 1, "B": 1, "C": 1})
+    assert not Expression("!(A B)")({"A": 1, "B": 1})
+    assert Expression("A ^ B")({"A": 1, "B": 0})
+
+
+def test_garbled_function_fails():
+    with pytest.raises(PasizeError, match="function '\\(A&B': missing '\\)'"):
+        Expression("(A&B")
+    with pytest.raises(PasizeError, match="unknown character '%'"):
+        Expression("A % B")
+
+
+def test_arcs_and_senses():
+    inverter_arcs = arcs(["A"], {"Y": "!A"})
+    assert [(arc.related, arc.pin, arc.sense) for arc in inverter_arcs] == [("A", "Y",
+                                                                             "negative_unate")]
+    majority = arcs(["A", "B", "C"], {"X": "(A&B)|(B&C)|(C&A)"})
+    assert {arc.sense for arc in majority} == {"positive_unate"}
+    assert [len(arc.cases) for arc in majority] == [2, 2, 2]
+    assert arcs(["A", "B"], {"E": "A^B"})[0].sense == "non_unate"
+
+
+def test_quiet_states_of_a_majority_input():
+    assert quiet_states(["A", "B", "C"], {"X": "(A&B)|(B&C)|(C&A)"}, "A") == [
+        (("B", 0), ("C", 0)), (("B", 1), ("C", 1))]
+
+
+def test_function_naming_a_missing_input_fails():
+    with pytest.raises(PasizeError, match="function of Y names B, which are not inputs"):
+        arcs(["A"], {"Y": "A&B"})
+
+
+# ------------------------------------------------------------------------------
+# Written records
+# ------------------------------------------------------------------------------
+
+def test_record_round_trips_as_json(tmp_path):
+    path = tmp_path / "x.json"
+    path.write_text(json.dumps(record()))
+    check_record(json.loads(path.read_text()), path)
