@@ -317,7 +317,7 @@ def capacitance_points(cell, pin, corner, settings, factor=1.0):
               default=0.0)
     points = []
     for index, side in enumerate(sensitising(cell, pin)):
-        expected = {output: [Expression(text)({**dict(side), pin: level})
+        expected = {output: [Expression(text, cell.inputs)({**dict(side), pin: level})
                              for level in (1, 0)] for output, text in cell.functions.items()}
 
         def measures_of(point):

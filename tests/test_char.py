@@ -240,22 +240,21 @@ def test_netlist_devices_and_wiring(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_majority_function():
-    majority = Expression("(A&B)|(B&C)|(C&A)")
+    majority = Expression("(A&B)|(B&C)|(C&A)", ["A", "B", "C"])
     assert [majority({"A": a, "B": b, "C": c}) for a in (0, 1) for b in (0, 1)
             for c in (0, 1)] == [False, False, False, True, False, True, True, True]
 
 
-def test_other_spellings_agree():
-    assert Expression("A' + B*C")({"A": 1, "B": 1, "C": 1})
-    assert not Expression("!(A B)")({"A": 1, "B": 1})
-    assert Expression("A ^ B")({"A": 1, "B": 0})
+def test_xor_binds_before_and():
+    assert Expression("A&B^C", ["A", "B", "C"])({"A": 1, "B": 1, "C": 1}) is False
+    assert Expression("!(A&B)", ["A", "B"])({"A": 1, "B": 0}) is True
 
 
 def test_garbled_function_fails():
-    with pytest.raises(PasizeError, match="function '\\(A&B': missing '\\)'"):
-        Expression("(A&B")
-    with pytest.raises(PasizeError, match="unknown character '%'"):
-        Expression("A % B")
+    with pytest.raises(PasizeError, match="ends too early"):
+        Expression("(A&B", ["A", "B"])
+    with pytest.raises(PasizeError, match="holds '%'"):
+        Expression("A % B", ["A", "B"])
 
 
 def test_arcs_and_senses():
@@ -274,7 +273,7 @@ def test_quiet_states_of_a_majority_input():
 
 
 def test_function_naming_a_missing_input_fails():
-    with pytest.raises(PasizeError, match="function of Y names B, which are not inputs"):
+    with pytest.raises(PasizeError, match="function of Y: .*names 'B', which is not an input"):
         arcs(["A"], {"Y": "A&B"})
 
 
