@@ -12,7 +12,7 @@ from pathlib import Path
 
 from pasize import ROOT, PasizeError
 from pasize.char import Cell, characterise, read_netlist, topology_cell
-from pasize.config import kit_root, write_atomic
+from pasize.config import kit_root, read_text, write_atomic
 
 NEIGHBOURS = {
     "inv_2":      "sky130_fd_sc_hd__inv_2",
@@ -141,12 +141,10 @@ def compare(short, template, corners, build, reports, workers=None):
         records.setdefault(record["corner"]["name"], {})[record["cell"]] = record
     areas = {}
     our_lef = Path(build) / "lef" / f"{ours.name}.lef"
-    if not our_lef.is_file():
-        raise PasizeError(f"{our_lef}: file not found (run pasize draw first)")
-    width, height = macro_size(our_lef.read_text(), ours.name, our_lef)
+    width, height = macro_size(read_text(our_lef), ours.name, our_lef)
     areas[ours.name] = width * height
     kit_lef = kit_root(template.kit) / KIT_LEF
-    width, height = macro_size(kit_lef.read_text(), theirs, kit_lef)
+    width, height = macro_size(read_text(kit_lef), theirs, kit_lef)
     areas[theirs] = width * height
     path = Path(reports) / "compare" / f"{short}.csv"
     write_atomic(path, report_text(short, ours.name, theirs, records, areas, run_name()))

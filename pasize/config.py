@@ -10,6 +10,17 @@ from pathlib import Path
 from pasize import PasizeError
 
 
+def read_text(path):
+    """A text file's contents, or an error naming the file."""
+    path = Path(path)
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise PasizeError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise PasizeError(f"{path}: cannot be read ({error})") from None
+
+
 def load_toml(path):
     path = Path(path)
     try:

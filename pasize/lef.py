@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from pasize import PasizeError
-from pasize.config import write_atomic
+from pasize.config import read_text, write_atomic
 
 # ------------------------------------------------------------------------------
 # GDS layers and LEF names
@@ -511,13 +511,7 @@ class _Parser:
 
 def read_lef(lef_path):
     path = Path(lef_path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise PasizeError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise PasizeError(f"{path}: cannot be read ({error})") from None
-    return _Parser(path, text).library()
+    return _Parser(path, read_text(path)).library()
 
 
 def _macro(lef_path, cell):

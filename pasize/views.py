@@ -6,7 +6,7 @@ import json
 from pathlib import Path
 
 from pasize import ROOT, PasizeError
-from pasize.config import load_toml, section, write_atomic
+from pasize.config import load_toml, read_text, section, write_atomic
 from pasize.lef import FOOTER, HEADER, read_lef, site_text
 from pasize.liberty import check_cell, check_corner, liberty_text
 from pasize.template import load_template
@@ -23,12 +23,7 @@ DELAY_CORNER = "tt"
 def read_cell(path):
     """Characterised tables of one cell at one corner, checked whole."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise PasizeError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise PasizeError(f"{path}: cannot be read ({error})") from None
+    text = read_text(path)
     try:
         cell = json.loads(text)
     except json.JSONDecodeError as error:
