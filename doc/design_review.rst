@@ -20,7 +20,7 @@ The plan of pasize and pa15t was examined for three kinds of failure before any 
      - high
      - Liberty, Verilog and the library LEF with the site came only from `release`, which refuses while pending rows stand, so logic, liberty, arcs and lef could not pass and the block had no site.
      - `pasize views` writes the whole library into `build/` on every CI run, `signoff` and the block read it there, `[[rebuilt]]` holds the committed copies equal, and release gates on `signoff run --release`.
-     - The site LEF and cell LEF are written into `build/lef/` by `pasize draw` and compared by `[[rebuilt]]` now. `pasize views` is not built yet (`pasize:view:*` rows).
+     - `make views` runs `pasize views` before every `signoff run` in CI, and `[[rebuilt]]` compares `cells/`, `lef/`, `lib/` and `verilog/` with `build/`. The `logic`, `liberty` and `arcs` checks pass for inv_2 and tap_1. The release command is not built yet (`pasize:study:release`).
    * - DR-2
      - high
      - tie_1 has no input, so the sweep cost had no delay or energy for it.
@@ -65,12 +65,12 @@ The plan of pasize and pa15t was examined for three kinds of failure before any 
      - high
      - On 2 cores, characterisation with 10 ns windows took 29 min and CI about 71 min.
      - Windows sized per grid point, neighbour-started 8-step searches, one ngspice process per arc group, benches run once under `signoff`, kit comparisons out of CI.
-     - CI time on `taskset -c 0,1` reported with each cell (`pasize:study:ci_two_cores`).
+     - Windows are sized per grid point from an RC estimate of the output devices and checked for settling, with one wider retry, and each arc group runs in its own ngspice process (`pasize/char.py`). Setup and hold searches are not built yet (`pasize:study:characterisation`). CI time on `taskset -c 0,1` is reported with each cell (`pasize:study:ci_two_cores`).
    * - DR-11
      - low
      - At ss an inv_2 at 0.33 pF gives a 1.69 ns output slew, outside a 1.5 ns index.
      - The ss input index runs to 5 ns, and every output slew must lie inside its corner's index.
-     - Characterisation test of index closure (`pasize:study:characterisation`).
+     - Every `pasize char` run refuses a table whose output slew passes the last input slew (`check_record`), and `tests/test_char.py::test_output_slew_just_past_the_last_index_fails` holds a case 0.001 ns past it. inv_2 at 0.33 pF reaches 1.414 ns at tt and 2.493 ns at ss (`make views`, commit 00f102f).
    * - DR-12
      - low
      - Pins on tracks 0 and 14 lie under the 0.48 um rails.

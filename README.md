@@ -8,10 +8,10 @@ Two commands do all the set-up on a fresh machine. Both are run from the reposit
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages into `.venv`, draws every configured cell into `build/` and runs the drawn checks of `signoff` on them |
-| `make check` | draws the cells, runs the unit tests and runs `signoff run signoff/pa15t.toml` whole |
+| `make` | installs the Python packages into `.venv`, builds the library into `build/` (cells, extraction, characterisation at tt and ss, Liberty, LEF and Verilog) and runs the drawn checks of `signoff` on it |
+| `make check` | builds the library, runs the unit tests and the drawn test cases, and runs `signoff run signoff/pa15t.toml` whole |
 
-Single steps are available as targets too: `make cells`, `make test` and `make signoff`. `make views-committed` copies the drawn schematics and LEF views into `cells/` and `lef/`, where `signoff` compares them with the next build.
+Single steps are available as targets too: `make cells`, `make extract`, `make char`, `make views`, `make test` and `make signoff`. `make views-committed` copies the built schematics, LEF, Liberty and Verilog views into `cells/`, `lef/`, `lib/` and `verilog/`, where `signoff` compares them with the next build.
 
 The command line draws and checks one cell at a time:
 
@@ -22,6 +22,18 @@ pasize check inv_2
 
 `pasize draw` writes `build/gds/pa15t__CELL.gds`, `build/cdl/pa15t__CELL.cdl` and `build/lef/pa15t__CELL.lef`, plus the site LEF `build/lef/pa15t_site.lef`. `pasize check` runs the drawn group of `signoff` and passes its output and exit status through unchanged.
 
+The library views are built from the netlists that `signoff extract` writes into `build/extracted/`:
+
+```
+signoff extract signoff/pa15t.toml
+pasize char inv_2 tap_1 --corner tt,ss
+pasize views
+```
+
+`pasize char` runs one ngspice process for each arc group of each cell and corner, in parallel up to the usable cores, and writes `build/char/CORNER/pa15t__CELL.json`. Its grid, thresholds and transient windows are set in `char/pa15t.toml`, and the corners come from the locked `signoff/pa15t.limits.toml`. `pasize views` writes `build/lib/pa15t__tt_025C_1v80.lib`, `build/lib/pa15t__ss_100C_1v60.lib`, the library LEF `build/lef/pa15t.lef` and `build/verilog/pa15t__CELL.v`.
+
+`pasize compare inv_2` runs the same characterisation on the kit's `sky130_fd_sc_hd__inv_2`, extracted by `signoff extract`, and writes `reports/compare/inv_2.csv`. It runs outside CI.
+
 ## 2. Tools
 
 The tools below must be on the machine. pasize installs none of them.
@@ -29,7 +41,8 @@ The tools below must be on the machine. pasize installs none of them.
 | Tool | Use |
 |---|---|
 | `signoff` | the project's sign-off: DRC (Magic and the kit's KLayout deck), LVS, extraction, LEF, abutment and the model checks. It is required. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`. |
-| Magic, Netgen, KLayout, ngspice | called by `signoff` |
+| Magic, Netgen, KLayout, ngspice | called by `signoff`; ngspice also runs the characterisation |
+| OpenSTA (`sta`), Yosys, Icarus Verilog | read the written Liberty and Verilog in the unit tests |
 | sky130A in `$PDK_ROOT` | the process kit. `PDK_ROOT` must be set. |
 | Python 3.11 with `venv` | runs pasize |
 
@@ -49,9 +62,12 @@ The sources live in the folders below. Files under `build/` are generated and ne
 
 | Folder | Holds |
 |---|---|
-| `pasize/` | the package: template, rule table reader, router, layout generator, topologies, LEF writer |
+| `pasize/` | the package: template, rule table reader, router, layout generator, topologies, LEF writer, characteriser, Liberty and Verilog writers, kit comparison |
 | `template/`, `rules/`, `sizes/` | layout source numbers |
-| `cells/`, `lef/` | committed schematic and LEF views |
+| `char/` | characterisation grid, thresholds and transient windows |
+| `benches/` | the project's own `signoff` benches (`tap_bench` for tap_1) |
+| `cells/`, `lef/`, `lib/`, `verilog/` | committed schematic, LEF, Liberty and Verilog views |
+| `reports/` | short reports, each naming the run that made it |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | the design review table |
 | `tests/` | unit tests, with `cases/`, `fixtures/` and `faults/` for their inputs |
