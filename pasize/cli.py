@@ -6,6 +6,7 @@ import argparse
 import os
 import subprocess
 import sys
+import time
 
 from pasize import ROOT, PasizeError
 from pasize.draw import default_sizes, draw, setup
@@ -41,8 +42,11 @@ def command_char(arguments):
     corners = pick_corners([name for name in arguments.corner.split(",") if name])
     cells = [topology_cell(cell, template, arguments.out, arguments.kit)
              for cell in arguments.cell]
+    started = time.monotonic()
     for path in characterise(cells, corners, arguments.out, workers=arguments.jobs):
         print(f"pasize: wrote {path}")
+    print(f"pasize: characterised {len(cells)} cells at {len(corners)} corners in "
+          f"{time.monotonic() - started:.0f} s")
     return 0
 
 
