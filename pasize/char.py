@@ -234,12 +234,15 @@ class Point:
         return lines + write_block(self.name, self.measures)
 
 
-def make_point(name, side, slew, tau, load, settings, corner, factor, measures_of, meta):
+def make_point(name, switched, side, slew, tau, load, settings, corner, factor, measures_of,
+               meta):
     low, high = settings.threshold("slew_low_pct"), settings.threshold("slew_high_pct")
     ramp = slew / (high - low)
     half = half_window_ns(ramp, tau, settings, corner, factor)
-    params = {"ramp": ramp * 1e-9, "t1": (LEAD_NS + half) * 1e-9, "cload": load * 1e-12}
-    params.update({f"lv_{key}": value for key, value in side})
+    params = {"ramp": ramp * 1e-9, "t1": (LEAD_NS + half) * 1e-9, "cload": load * 1e-12,
+              f"lv_{switched}": 0, f"sw_{switched}": 1}
+    for key, value in side:
+        params.update({f"lv_{key}": value, f"sw_{key}": 0})
     step = max(1e-4, min(ramp, tau or ramp) / 20)
     point = Point(name, params, ramp, half, step, [], dict(meta, slew=slew, load=load))
     point.measures = measures_of(point)
@@ -302,8 +305,9 @@ def arc_points(cell, arc, corner, settings, factor=1.0):
                             + [f"meas tran e1_end find v({node}) at={t1:.6g}n",
                                f"meas tran e2_end find v({node}) at={t1 + point.half_ns:.6g}n"])
                 tau = output_tau_ns(cell, arc.pin, load, settings, corner)
-                points.append(make_point(f"c{case_index}_s{row}_l{column}", case.side, slew,
-                                         tau, load, settings, corner, factor, measures_of,
+                points.append(make_point(f"c{case_index}_s{row}_l{column}", arc.related,
+                                         case.side, slew, tau, load, settings, corner, factor,
+                                         measures_of,
                                          {"kind": "arc", "row": row, "column": column,
                                           "first_rises": first}))
     return points
@@ -330,9 +334,9 @@ def capacitance_points(cell, pin, corner, settings, factor=1.0):
                           f"meas tran end2_{output.lower()} find v(out_{output}) "
                           f"at={t1 + point.half_ns:.6g}n"]
             return lines
-        points.append(make_point(f"cap_{index}", side, slew, tau, load, settings, corner,
-                                 factor, measures_of, {"kind": "capacitance",
-                                                       "expected": expected}))
+        points.append(make_point(f"cap_{pin}_{index}", pin, side, slew, tau, load, settings,
+                                 corner, factor, measures_of,
+                                 {"kind": "capacitance", "pin": pin, "expected": expected}))
     return points
 
 
@@ -341,8 +345,8 @@ def input_energy_points(cell, pin, corner, settings, factor=1.0):
     quiet = quiet_states(cell.inputs, cell.functions, pin)
     if not quiet:
         return []
-    return [make_point(f"quiet_s{row}", quiet[0], slew, 0.0, 0.0, settings, corner, factor,
-                       supply_measures, {"kind": "input_energy", "row": row})
+    return [make_point(f"quiet_{pin}_s{row}", pin, quiet[0], slew, 0.0, 0.0, settings, corner,
+                       factor, supply_measures, {"kind": "input_energy", "pin": pin, "row": row})
             for row, slew in enumerate(settings.slew_index(corner))]
 
 
@@ -366,7 +370,6 @@ class Job:
     corner: Corner
     group: str
     folder: Path
-    switched: str
     points: list
     leakage: bool = False
     retry: bool = False
@@ -379,7 +382,7 @@ class Job:
         title = f"{self.cell.name} {self.group} at {self.corner.name}"
         lines = header(title, self.cell.kit, self.corner.process, self.corner.temp,
                        self.cell.netlist)
-        lines += circuit(self.cell, self.corner, self.switched)
+        lines += circuit(self.cell, self.corner)
         commands = []
         for point in self.points:
             commands += point.commands()
@@ -391,19 +394,20 @@ class Job:
         return (self.folder, self.deck_name, self.text())
 
 
-def circuit(cell, corner, switched):
-    """Supplies, input sources, the cell and its loads."""
-    side = [name for name in cell.inputs if name != switched]
+def circuit(cell, corner):
+    """Supplies, input sources, the cell and its loads.
+
+    Each input rests at lv_X times vdd, and where sw_X is 1 it also ramps up
+    to vdd at t0 and back down at t1.
+    """
     lines = [f".param vdd={corner.vdd:g} ramp=1e-11 t0={LEAD_NS:g}e-9 t1=1e-9 cload=1e-15"]
-    if side:
-        lines.append(".param " + " ".join(f"lv_{name}=0" for name in side))
+    for name in cell.inputs:
+        lines.append(f".param lv_{name}=0 sw_{name}=0")
     lines.append("vvpwr vpwr 0 {vdd}")
     for name in cell.inputs:
-        if name == switched:
-            lines.append(f"vin_{name} in_{name} 0 pwl(0 0 {{t0}} 0 {{t0+ramp}} {{vdd}} "
-                         f"{{t1}} {{vdd}} {{t1+ramp}} 0)")
-        else:
-            lines.append(f"vin_{name} in_{name} 0 {{lv_{name}*vdd}}")
+        rest, high = f"{{lv_{name}*vdd}}", f"{{(lv_{name}+sw_{name})*vdd}}"
+        lines.append(f"vin_{name} in_{name} 0 pwl(0 {rest} {{t0}} {rest} {{t0+ramp}} {high} "
+                     f"{{t1}} {high} {{t1+ramp}} {rest})")
     nodes = [POWER_PORTS.get(port) or (f"in_{port}" if port in cell.inputs else f"out_{port}")
              for port in cell.ports]
     lines.append(f"xdut {' '.join(nodes)} {cell.name}")
@@ -414,7 +418,8 @@ def circuit(cell, corner, switched):
 def leakage_commands(cell):
     lines = []
     for index, state in enumerate(states(cell.inputs)):
-        lines += [f"alterparam lv_{name}={value}" for name, value in state.items()]
+        for name, value in state.items():
+            lines += [f"alterparam lv_{name}={value}", f"alterparam sw_{name}=0"]
         lines += ["reset", "op", "let leak = -i(vvpwr)"]
         lines += write_block(f"leak_{index}", ["print leak"])
     return lines
@@ -425,14 +430,16 @@ def cell_jobs(cell, corner, settings, work, factor=1.0, only=None):
     jobs = []
     for arc in find_arcs(cell.inputs, cell.functions):
         group = f"arc_{arc.related}_{arc.pin}"
-        jobs.append(Job(cell, corner, group, work / group, arc.related,
+        jobs.append(Job(cell, corner, group, work / group,
                         arc_points(cell, arc, corner, settings, factor)))
+
+    # Pin charge, quiet input energy and leakage share one process, because
+    # loading the models costs more than their few runs
+    points = []
     for pin in cell.inputs:
-        points = (capacitance_points(cell, pin, corner, settings, factor)
-                  + input_energy_points(cell, pin, corner, settings, factor))
-        jobs.append(Job(cell, corner, f"pin_{pin}", work / f"pin_{pin}", pin, points))
-    if factor == 1.0:
-        jobs.append(Job(cell, corner, "leakage", work / "leakage", None, [], leakage=True))
+        points += (capacitance_points(cell, pin, corner, settings, factor)
+                   + input_energy_points(cell, pin, corner, settings, factor))
+    jobs.append(Job(cell, corner, "pins", work / "pins", points, leakage=factor == 1.0))
     if only is not None:
         for job in jobs:
             job.points = [point for point in job.points if point.name in only.get(job.group, ())]
@@ -529,15 +536,16 @@ def cell_record(cell, corner, settings, jobs, results, leakage):
     loads = settings.load_index(cell.drive)
     pins, arcs_out, input_power = {}, [], {}
     by_group = {job.group: job for job in jobs}
+    job = by_group["pins"]
     for pin in cell.inputs:
-        job = by_group[f"pin_{pin}"]
         capacitance = [results[job.group, point.name] for point in job.points
-                       if point.meta["kind"] == "capacitance"]
+                       if point.meta["kind"] == "capacitance" and point.meta["pin"] == pin]
         pins[pin] = {"direction": "input",
                      "rise_capacitance": max(item["rise_capacitance"] for item in capacitance),
                      "fall_capacitance": max(item["fall_capacitance"] for item in capacitance),
                      "max_transition": slews[-1]}
-        quiet = [point for point in job.points if point.meta["kind"] == "input_energy"]
+        quiet = [point for point in job.points
+                 if point.meta["kind"] == "input_energy" and point.meta["pin"] == pin]
         if quiet:
             input_power[pin] = {key: [results[job.group, point.name][key] for point in quiet]
                                 for key in ("rise_power", "fall_power")}
