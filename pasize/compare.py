@@ -94,9 +94,10 @@ def report_text(short, ours, theirs, records, areas, run):
     """CSV of every figure of both cells at every corner, with their ratio."""
     stream = io.StringIO()
     stream.write(f"# reports/compare/{short}.csv written by pasize compare {short} ({run})\n")
-    stream.write(f"# slew entry {SLEW_ENTRY} of each corner's index, loads at entries "
-                 f"{', '.join(map(str, LOAD_ENTRIES))}; {theirs} uses the kit's hvt pfet "
-                 f"and {ours} the standard-threshold pfet\n")
+    slews = ", ".join(f"{records[corner][ours]['slew_index'][SLEW_ENTRY]:.4g} ns at {corner}"
+                      for corner in records)
+    stream.write(f"# Input slew {slews}. {theirs} uses the kit's hvt pfet and {ours} the "
+                 f"standard-threshold pfet.\n")
     writer = csv.writer(stream, lineterminator="\n")
     writer.writerow(["corner", "figure", ours, theirs, "ratio"])
     for corner in records:
