@@ -17,6 +17,7 @@ from pathlib import Path
 CELL       = "pa15t__tap_1"
 PORTS      = ("VGND", "VNB", "VPB", "VPWR")
 TEST_AMPS  = 1e-4
+GUARD_OHMS = 1e9
 END_MARK   = "tap_bench_end"
 MEASURES   = ("vpb_ohm", "vnb_ohm", "leak_amps")
 
@@ -48,6 +49,8 @@ def subckt_ports(netlist_text):
 # that leakage through the wells does not count as tie resistance. Note that
 # Magic extracts each tap tie as a 1 milliohm resistor, so tie_ohm shows only
 # that the tie is connected, not the real contact and well resistance.
+# A 1 Gohm guard from each body to its own rail makes an open tie read about
+# GUARD_OHMS, because ngspice reads a node fed only by a current source as 1 ohm.
 def deck(header, netlist, ports, vdd, corner):
     return "\n".join([
         f"* tap_1 well-tie and isolation testbench at {corner}",
@@ -58,6 +61,8 @@ def deck(header, netlist, ports, vdd, corner):
         "Vgnd VGND 0 dc 0",
         "Ipb  VPWR VPB dc 0",
         "Inb  VGND VNB dc 0",
+        f"Rgpb VPB VPWR {GUARD_OHMS:g}",
+        f"Rgnb VNB VGND {GUARD_OHMS:g}",
         f"Xtap {' '.join(ports)} {CELL}",
         "",
         ".control",

@@ -96,7 +96,7 @@ library ("pa15t__ss_100C_1v60") {
             direction          : "input";
             capacitance        : 0.0052647688;
             rise_capacitance   : 0.0052647688;
-            fall_capacitance   : 0.0052614750;
+            fall_capacitance   : 0.0052646687;
             max_transition     : 5.0000000000;
             related_power_pin  : "VPWR";
             related_ground_pin : "VGND";
@@ -105,7 +105,7 @@ library ("pa15t__ss_100C_1v60") {
             direction          : "output";
             function           : "!A";
             max_capacitance    : 0.3300000000;
-            max_transition     : 2.4925990000;
+            max_transition     : 2.4925940000;
             related_power_pin  : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
@@ -113,24 +113,24 @@ library ("pa15t__ss_100C_1v60") {
                 rise_power ("power_7x7") {
                     index_1 ("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("0.0110072398, 0.0112078492, 0.0115185443, 0.0117652605, 0.0118956961, 0.0119614819, 0.0119611728", \
-                            "0.0106432856, 0.0107835207, 0.0110673095, 0.0114703294, 0.0117591633, 0.0119069994, 0.0119370906", \
-                            "0.0106284303, 0.0106293106, 0.0107138185, 0.0110445205, 0.0114893133, 0.0117560817, 0.0118760459", \
-                            "0.0111578343, 0.0111028828, 0.0110215473, 0.0110228512, 0.0112155749, 0.0114898373, 0.0117321456", \
-                            "0.0134049984, 0.0132313577, 0.0128942210, 0.0123883400, 0.0118832520, 0.0114770653, 0.0114728549", \
-                            "0.0208238996, 0.0204198669, 0.0195649104, 0.0181452850, 0.0162356333, 0.0141692767, 0.0122727678", \
-                            "0.0431701331, 0.0424710471, 0.0408113242, 0.0376193002, 0.0328648257, 0.0266170745, 0.0204511212");
+                    values ("0.0110074949, 0.0112077921, 0.0115187060, 0.0117654203, 0.0119116961, 0.0119614819, 0.0119771729", \
+                            "0.0106419888, 0.0107834059, 0.0110856638, 0.0114672581, 0.0117772139, 0.0119069997, 0.0119370907", \
+                            "0.0106047652, 0.0106344223, 0.0107662322, 0.0110785465, 0.0114955424, 0.0117563681, 0.0118760591", \
+                            "0.0111528488, 0.0111072739, 0.0110447798, 0.0110281341, 0.0111612900, 0.0115221157, 0.0117570067", \
+                            "0.0134034427, 0.0132349719, 0.0129037418, 0.0123936561, 0.0118658519, 0.0114754777, 0.0115711686", \
+                            "0.0208230005, 0.0204238737, 0.0195670436, 0.0181435179, 0.0162219537, 0.0141806995, 0.0122363904", \
+                            "0.0431700121, 0.0424742453, 0.0408116552, 0.0376150095, 0.0328536053, 0.0268461111, 0.0204458021");
                 }
                 fall_power ("power_7x7") {
                     index_1 ("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("-0.0027819706, -0.0025723968, -0.0023140799, -0.0021070976, -0.0020118255, -0.0019771490, -0.0019695869", \
-                            "-0.0033358393, -0.0031203581, -0.0027383619, -0.0023513287, -0.0021116840, -0.0020201588, -0.0019883569", \
-                            "-0.0037113300, -0.0035919841, -0.0031930261, -0.0028754007, -0.0023135810, -0.0021019845, -0.0020183894", \
-                            "-0.0034755571, -0.0034937742, -0.0034033712, -0.0031224793, -0.0027946088, -0.0024057611, -0.0020584229", \
-                            "-0.0015525555, -0.0017839230, -0.0021743754, -0.0025944008, -0.0026913001, -0.0024556243, -0.0020958882", \
-                            "0.0056371945, 0.0050814695, 0.0038802079, 0.0019065927, -0.0001501629, -0.0013976597, -0.0018210190", \
-                            "0.0278683510, 0.0269454674, 0.0247067659, 0.0202055445, 0.0134248276, 0.0066604562, 0.0021932736");
+                    values ("-0.0027577465, -0.0025796466, -0.0023136481, -0.0021067972, -0.0020118415, -0.0019771650, -0.0019695867", \
+                            "-0.0033126767, -0.0031199048, -0.0027533943, -0.0023520474, -0.0021159237, -0.0020200312, -0.0019883569", \
+                            "-0.0036727643, -0.0035540564, -0.0032810499, -0.0027837830, -0.0023318033, -0.0021009027, -0.0020134525", \
+                            "-0.0034638167, -0.0034771728, -0.0034378783, -0.0031919074, -0.0026996397, -0.0022879391, -0.0020863609", \
+                            "-0.0015465123, -0.0017759868, -0.0021898923, -0.0026258414, -0.0027365977, -0.0024572172, -0.0021842629", \
+                            "0.0056408471, 0.0050863710, 0.0038714095, 0.0018905484, -0.0001695692, -0.0014162626, -0.0017997131", \
+                            "0.0278712027, 0.0269492226, 0.0247002611, 0.0201950320, 0.0134140677, 0.0066528082, 0.0021967385");
                 }
             }
             timing () {
@@ -140,13 +140,13 @@ library ("pa15t__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("0.0197571300, 0.0237115200, 0.0346683500, 0.0652350800, 0.1535809000, 0.4132440000, 1.1790200000", \
-                            "0.0267132800, 0.0304550600, 0.0412541700, 0.0720764900, 0.1607731000, 0.4206268000, 1.1864790000", \
-                            "0.0410996800, 0.0473843100, 0.0616151600, 0.0925070100, 0.1813337000, 0.4414977000, 1.2075110000", \
-                            "0.0588041300, 0.0702633600, 0.0963871100, 0.1469543000, 0.2408315000, 0.5007451000, 1.2668930000", \
-                            "0.0770992100, 0.0958250300, 0.1404043000, 0.2313986000, 0.3912693000, 0.6702039000, 1.4350210000", \
-                            "0.0891713900, 0.1175859000, 0.1868129000, 0.3360785000, 0.6195796000, 1.0957980000, 1.9144130000", \
-                            "0.0700393600, 0.1110576000, 0.2139580000, 0.4425988000, 0.9020095000, 1.7430190000, 3.1287740000");
+                    values ("0.0197571900, 0.0237113800, 0.0346670200, 0.0652336000, 0.1535817000, 0.4132448000, 1.1790290000", \
+                            "0.0267131500, 0.0304549400, 0.0412531600, 0.0720754600, 0.1607720000, 0.4206282000, 1.1864650000", \
+                            "0.0410995700, 0.0473853200, 0.0616167400, 0.0925087300, 0.1813330000, 0.4414970000, 1.2075150000", \
+                            "0.0588042400, 0.0702635100, 0.0963873200, 0.1469546000, 0.2408320000, 0.5007431000, 1.2668990000", \
+                            "0.0770992100, 0.0958252800, 0.1404043000, 0.2313995000, 0.3912693000, 0.6701939000, 1.4350130000", \
+                            "0.0891713900, 0.1175859000, 0.1868128000, 0.3360782000, 0.6195796000, 1.0958070000, 1.9144000000", \
+                            "0.0700393600, 0.1110577000, 0.2139580000, 0.4425995000, 0.9020120000, 1.7430160000, 3.1287680000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
@@ -162,13 +162,13 @@ library ("pa15t__ss_100C_1v60") {
                 rise_transition ("delay_7x7") {
                     index_1 ("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("0.0145471400, 0.0196141800, 0.0345560700, 0.0786181900, 0.2086069000, 0.5921455000, 1.7238460000", \
-                            "0.0155592800, 0.0199224000, 0.0345750100, 0.0786274000, 0.2086117000, 0.5921478000, 1.7238480000", \
-                            "0.0284318000, 0.0327957200, 0.0423634500, 0.0798249500, 0.2086330000, 0.5921464000, 1.7238520000", \
-                            "0.0529338800, 0.0605990400, 0.0776450900, 0.1104619000, 0.2148537000, 0.5922465000, 1.7238550000", \
-                            "0.0974198100, 0.1113980000, 0.1434949000, 0.2041505000, 0.3069349000, 0.6113801000, 1.7240890000", \
-                            "0.1886826000, 0.2100702000, 0.2627698000, 0.3736645000, 0.5656705000, 0.8709180000, 1.7740130000", \
-                            "0.4117629000, 0.4393469000, 0.5137955000, 0.6874554000, 1.0318510000, 1.6035030000, 2.4925990000");
+                    values ("0.0145471400, 0.0196141900, 0.0345560500, 0.0786181800, 0.2086069000, 0.5921455000, 1.7238460000", \
+                            "0.0155592000, 0.0199223600, 0.0345749700, 0.0786273800, 0.2086117000, 0.5921478000, 1.7238480000", \
+                            "0.0284316100, 0.0327967800, 0.0423643300, 0.0798253900, 0.2086330000, 0.5921464000, 1.7238520000", \
+                            "0.0529340000, 0.0605991700, 0.0776453500, 0.1104623000, 0.2148539000, 0.5922465000, 1.7238550000", \
+                            "0.0974198100, 0.1113987000, 0.1434949000, 0.2041518000, 0.3069349000, 0.6113756000, 1.7240890000", \
+                            "0.1886826000, 0.2100697000, 0.2627692000, 0.3736637000, 0.5656705000, 0.8709262000, 1.7740120000", \
+                            "0.4117629000, 0.4393462000, 0.5137942000, 0.6874594000, 1.0318560000, 1.6035000000, 2.4925940000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from pasize import ROOT, PasizeError
-from pasize.config import load_toml, number, section, write_atomic
+from pasize.config import load_toml, number, read_text, section, write_atomic
 from pasize.logic import Expression, arcs as find_arcs, quiet_states, states, when
 from pasize.spice import control, header, parse_blocks, require, run_all, write_block
 
@@ -41,6 +41,8 @@ def load_corners(path=LIMITS_PATH):
 
 
 def pick_corners(names, path=LIMITS_PATH):
+    if not names or len(set(names)) != len(names):
+        raise PasizeError(f"corners {', '.join(names) or '(none)'} must be given once each")
     corners = {corner.name: corner for corner in load_corners(path)}
     unknown = [name for name in names if name not in corners]
     if unknown:
@@ -125,7 +127,7 @@ def read_netlist(cell):
     if not path.is_file():
         raise PasizeError(f"{path}: extracted netlist not found (run 'signoff extract' first)")
     inside = False
-    for number_, raw in enumerate(path.read_text().splitlines(), 1):
+    for number_, raw in enumerate(read_text(path).splitlines(), 1):
         line = raw.strip()
         words = line.split()
         if not words or line.startswith("*"):
@@ -142,14 +144,16 @@ def read_netlist(cell):
         device = DEVICE.match(line)
         if device:
             drain, gate, source, _, model, rest = device.groups()
-            width = re.search(r"\bw=([0-9.eE+-]+)", rest)
+            width = re.search(r"\bw=(\S+)", rest)
             if not width:
                 raise PasizeError(f"{path}: line {number_}: device without w=")
             kind = "p" if "pfet" in model else "n"
-            cell.devices.append((kind, drain, gate, source, float(width.group(1))))
+            microns = spice_number(width.group(1), f"{path}: line {number_}", scale=1e-6)
+            cell.devices.append((kind, drain, gate, source, microns))
         elif words[0][0] in "Cc" and len(words) >= 4:
             for net in words[1:3]:
-                cell.wiring[net] = cell.wiring.get(net, 0.0) + spice_number(words[3], path)
+                cell.wiring[net] = cell.wiring.get(net, 0.0) + spice_number(
+                    words[3], f"{path}: line {number_}")
     if not cell.ports:
         raise PasizeError(f"{path}: no subcircuit '{cell.name}'")
     for pin in cell.inputs + cell.outputs:
@@ -161,17 +165,22 @@ def read_netlist(cell):
     return cell
 
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+SUFFIX = (("meg", 1e6), ("mil", 25.4e-6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3),
+          ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18))
 
 
-def spice_number(text, where):
-    match = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]*)", text)
-    try:
-        value = float(match.group(1))
-    except (AttributeError, ValueError):
-        raise PasizeError(f"{where}: cannot read the number {text!r}") from None
-    unit = match.group(2).lower()
-    return value * SUFFIX.get(unit[:1], 1.0) if unit else value
+def spice_number(text, where, scale=1.0):
+    """A SPICE number with its scale suffix; a plain number is taken in units of scale."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text)
+    if not match:
+        raise PasizeError(f"{where}: cannot read the number {text!r}")
+    value, unit = float(match.group(1)), match.group(2).lower()
+    if not unit:
+        return value
+    for suffix, factor in SUFFIX:
+        if unit.startswith(suffix):
+            return value * factor / scale
+    raise PasizeError(f"{where}: unknown scale {match.group(2)!r} in {text!r}")
 
 
 def drive_of(name):
@@ -198,6 +207,11 @@ def output_tau_ns(cell, pin, load_pf, settings, corner):
     return resistance * (load_pf + self_pf)
 
 
+def slowest_tau_ns(cell, load_pf, settings, corner):
+    return max([output_tau_ns(cell, output, load_pf, settings, corner)
+                for output in cell.outputs], default=0.0)
+
+
 def half_window_ns(ramp_ns, tau_ns, settings, corner, factor):
     intrinsic = settings.by_corner("window", "intrinsic_ns", corner=corner)
     return factor * (ramp_ns + intrinsic + settings.get("window", "settle_tau") * tau_ns)
@@ -213,9 +227,11 @@ def settled(value, target, vdd, settings):
 
 @dataclass
 class Point:
-    """One transient: block name, parameters, window, measures and what it is."""
+    """One transient: the switched input, resting levels, load, window and measures."""
     name: str
-    params: dict
+    switched: str
+    levels: dict
+    load_pf: float
     ramp_ns: float
     half_ns: float
     step_ns: float
@@ -226,11 +242,28 @@ class Point:
     def t1_ns(self):
         return LEAD_NS + self.half_ns
 
-    def commands(self):
-        lines = [f"alterparam {key}={value:.6g}" for key, value in self.params.items()]
+    @property
+    def stop_ns(self):
+        return self.t1_ns + self.half_ns
+
+    def state(self, switched_level):
+        """Input state at rest, with the switched input at the given level."""
+        return {**self.levels, self.switched: switched_level}
+
+    def commands(self, cell, vdd):
+        """Sources and loads set by alter, which needs no reset, then the transient."""
+        lines = [f"alter cload_{output} = {self.load_pf * 1e-12:.6g}" for output in cell.outputs]
+        times = [0.0, LEAD_NS, LEAD_NS + self.ramp_ns, self.t1_ns, self.t1_ns + self.ramp_ns]
+        for name in cell.inputs:
+            rest = self.levels[name] * vdd
+            values = ([rest, rest, vdd, vdd, rest] if name == self.switched
+                      else [rest] * len(times))
+            pairs = " ".join(f"{time * 1e-9:.6g} {value:.6g}" for time, value in zip(times, values))
+            lines.append(f"alter @vin_{name}[pwl] = [ {pairs} ]")
+
         # The run goes a little past the last measure, which "find at" needs
-        stop = (self.t1_ns + self.half_ns) * 1.01 + self.step_ns
-        lines += ["reset", f"tran {self.step_ns:.4g}n {stop:.6g}n 0 {self.step_ns:.4g}n"]
+        stop = self.stop_ns * 1.01 + self.step_ns
+        lines.append(f"tran {self.step_ns:.4g}n {stop:.6g}n 0 {self.step_ns:.4g}n")
         return lines + write_block(self.name, self.measures)
 
 
@@ -239,34 +272,40 @@ def make_point(name, switched, side, slew, tau, load, settings, corner, factor, 
     low, high = settings.threshold("slew_low_pct"), settings.threshold("slew_high_pct")
     ramp = slew / (high - low)
     half = half_window_ns(ramp, tau, settings, corner, factor)
-    params = {"ramp": ramp * 1e-9, "t1": (LEAD_NS + half) * 1e-9, "cload": load * 1e-12,
-              f"lv_{switched}": 0, f"sw_{switched}": 1}
-    for key, value in side:
-        params.update({f"lv_{key}": value, f"sw_{key}": 0})
+    levels = {**dict(side), switched: 0}
     step = max(1e-4, min(ramp, tau or ramp) / 20)
-    point = Point(name, params, ramp, half, step, [], dict(meta, slew=slew, load=load))
+    point = Point(name, switched, levels, load, ramp, half, step, [], dict(meta, slew=slew))
     point.measures = measures_of(point)
     return point
 
 
 def supply_measures(point):
-    """Supply charge of each half and the supply current at rest around it."""
-    t1, stop = point.t1_ns, point.t1_ns + point.half_ns
-    return [f"meas tran q1 integ i(vvpwr) from=0 to={t1:.6g}n",
-            f"meas tran q2 integ i(vvpwr) from={t1:.6g}n to={stop:.6g}n",
-            f"meas tran i0 find i(vvpwr) at={LEAD_NS / 2:.6g}n",
-            f"meas tran i1 find i(vvpwr) at={t1:.6g}n",
-            f"meas tran i2 find i(vvpwr) at={stop:.6g}n"]
+    """Supply charge of each half and the supply current where each half ends."""
+    return [f"meas tran q1 integ i(vvpwr) from=0 to={point.t1_ns:.6g}n",
+            f"meas tran q2 integ i(vvpwr) from={point.t1_ns:.6g}n to={point.stop_ns:.6g}n",
+            f"meas tran i1 find i(vvpwr) at={point.t1_ns:.6g}n",
+            f"meas tran i2 find i(vvpwr) at={point.stop_ns:.6g}n"]
 
 
-def half_energies(point, values, vdd):
-    """Supply energy of each half in pJ less the leakage at rest (drawn is positive)."""
-    t1, stop = point.t1_ns, point.t1_ns + point.half_ns
+def half_energies(point, values, vdd, leakage, settings):
+    """Supply energy of each half in pJ less the DC leakage of the states it passes.
+
+    None where the supply current at the end of a half is still far from its
+    leakage: a later stage is still switching, and the tail would be lost.
+    """
+    before, after = leakage(point.state(0)), leakage(point.state(1))
     middle1 = LEAD_NS + point.ramp_ns / 2
-    middle2 = t1 + point.ramp_ns / 2
-    leak1 = -(values["i0"] * middle1 + values["i1"] * (t1 - middle1)) * 1e-9
-    leak2 = -(values["i1"] * (middle2 - t1) + values["i2"] * (stop - middle2)) * 1e-9
-    return ((-values["q1"] - leak1) * vdd * 1e12, (-values["q2"] - leak2) * vdd * 1e12)
+    middle2 = point.t1_ns + point.ramp_ns / 2
+    leak1 = (before * middle1 + after * (point.t1_ns - middle1)) * 1e-9
+    leak2 = (after * (middle2 - point.t1_ns) + before * (point.stop_ns - middle2)) * 1e-9
+    energies = ((-values["q1"] - leak1) * vdd * 1e12, (-values["q2"] - leak2) * vdd * 1e12)
+    tails = (abs(-values["i1"] - after), abs(-values["i2"] - before))
+    share = settings.get("window", "tail_pct") / 100
+    floor = settings.get("window", "tail_floor_fj") * 1e-3
+    for energy, tail in zip(energies, tails):
+        if tail * point.half_ns * 1e-9 * vdd * 1e12 > share * abs(energy) + floor:
+            return None
+    return energies
 
 
 def edge_measures(prefix, node, rising, source_edge, vdd, settings, after_ns):
@@ -303,8 +342,8 @@ def arc_points(cell, arc, corner, settings, factor=1.0):
                                             settings, t1)
                             + supply_measures(point)
                             + [f"meas tran e1_end find v({node}) at={t1:.6g}n",
-                               f"meas tran e2_end find v({node}) at={t1 + point.half_ns:.6g}n"])
-                tau = output_tau_ns(cell, arc.pin, load, settings, corner)
+                               f"meas tran e2_end find v({node}) at={point.stop_ns:.6g}n"])
+                tau = slowest_tau_ns(cell, load, settings, corner)
                 points.append(make_point(f"c{case_index}_s{row}_l{column}", arc.related,
                                          case.side, slew, tau, load, settings, corner, factor,
                                          measures_of,
@@ -317,8 +356,7 @@ def capacitance_points(cell, pin, corner, settings, factor=1.0):
     """Charge drawn through the pin for each side case, at one slew and load."""
     slew = settings.slew_index(corner)[int(settings.get("capacitance", "slew_entry"))]
     load = settings.load_index(cell.drive)[int(settings.get("capacitance", "load_entry"))]
-    tau = max([output_tau_ns(cell, output, load, settings, corner) for output in cell.outputs],
-              default=0.0)
+    tau = slowest_tau_ns(cell, load, settings, corner)
     points = []
     for index, side in enumerate(sensitising(cell, pin)):
         expected = {output: [Expression(text, cell.inputs)({**dict(side), pin: level})
@@ -327,12 +365,11 @@ def capacitance_points(cell, pin, corner, settings, factor=1.0):
         def measures_of(point):
             t1 = point.t1_ns
             lines = [f"meas tran qr integ i(vin_{pin}) from=0 to={t1:.6g}n",
-                     f"meas tran qf integ i(vin_{pin}) from={t1:.6g}n "
-                     f"to={t1 + point.half_ns:.6g}n"]
+                     f"meas tran qf integ i(vin_{pin}) from={t1:.6g}n to={point.stop_ns:.6g}n"]
             for output in cell.outputs:
                 lines += [f"meas tran end1_{output.lower()} find v(out_{output}) at={t1:.6g}n",
                           f"meas tran end2_{output.lower()} find v(out_{output}) "
-                          f"at={t1 + point.half_ns:.6g}n"]
+                          f"at={point.stop_ns:.6g}n"]
             return lines
         points.append(make_point(f"cap_{pin}_{index}", pin, side, slew, tau, load, settings,
                                  corner, factor, measures_of,
@@ -341,11 +378,17 @@ def capacitance_points(cell, pin, corner, settings, factor=1.0):
 
 
 def input_energy_points(cell, pin, corner, settings, factor=1.0):
-    """Supply energy of an input that toggles no output, at every slew."""
+    """Supply energy of an input that toggles no output, at every slew.
+
+    The inner nodes still switch, so the window is sized as for the outputs
+    and the supply current is checked for settling.
+    """
     quiet = quiet_states(cell.inputs, cell.functions, pin)
     if not quiet:
         return []
-    return [make_point(f"quiet_{pin}_s{row}", pin, quiet[0], slew, 0.0, 0.0, settings, corner,
+    load = settings.load_index(cell.drive)[0]
+    tau = slowest_tau_ns(cell, load, settings, corner)
+    return [make_point(f"quiet_{pin}_s{row}", pin, quiet[0], slew, tau, load, settings, corner,
                        factor, supply_measures, {"kind": "input_energy", "pin": pin, "row": row})
             for row, slew in enumerate(settings.slew_index(corner))]
 
@@ -384,10 +427,10 @@ class Job:
                        self.cell.netlist)
         lines += circuit(self.cell, self.corner)
         commands = []
-        for point in self.points:
-            commands += point.commands()
         if self.leakage:
-            commands += leakage_commands(self.cell)
+            commands += leakage_commands(self.cell, self.corner.vdd)
+        for point in self.points:
+            commands += point.commands(self.cell, self.corner.vdd)
         return "\n".join(lines + control(commands))
 
     def spec(self):
@@ -395,38 +438,31 @@ class Job:
 
 
 def circuit(cell, corner):
-    """Supplies, input sources, the cell and its loads.
-
-    Each input rests at lv_X times vdd, and where sw_X is 1 it also ramps up
-    to vdd at t0 and back down at t1.
-    """
-    lines = [f".param vdd={corner.vdd:g} ramp=1e-11 t0={LEAD_NS:g}e-9 t1=1e-9 cload=1e-15"]
+    """Supplies, input sources, the cell and its loads, all set later by alter."""
+    lines = [f"vvpwr vpwr 0 {corner.vdd:g}"]
     for name in cell.inputs:
-        lines.append(f".param lv_{name}=0 sw_{name}=0")
-    lines.append("vvpwr vpwr 0 {vdd}")
-    for name in cell.inputs:
-        rest, high = f"{{lv_{name}*vdd}}", f"{{(lv_{name}+sw_{name})*vdd}}"
-        lines.append(f"vin_{name} in_{name} 0 pwl(0 {rest} {{t0}} {rest} {{t0+ramp}} {high} "
-                     f"{{t1}} {high} {{t1+ramp}} {rest})")
+        lines.append(f"vin_{name} in_{name} 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0)")
     nodes = [POWER_PORTS.get(port) or (f"in_{port}" if port in cell.inputs else f"out_{port}")
              for port in cell.ports]
     lines.append(f"xdut {' '.join(nodes)} {cell.name}")
-    lines += [f"cload_{output} out_{output} 0 {{cload}}" for output in cell.outputs]
+    lines += [f"cload_{output} out_{output} 0 1f" for output in cell.outputs]
     return lines
 
 
-def leakage_commands(cell):
+def leakage_commands(cell, vdd):
     lines = []
     for index, state in enumerate(states(cell.inputs)):
         for name, value in state.items():
-            lines += [f"alterparam lv_{name}={value}", f"alterparam sw_{name}=0"]
-        lines += ["reset", "op", "let leak = -i(vvpwr)"]
+            level = value * vdd
+            lines.append(f"alter @vin_{name}[pwl] = [ 0 {level:g} 1e-9 {level:g} 2e-9 {level:g} "
+                         f"3e-9 {level:g} 4e-9 {level:g} ]")
+        lines += ["op", "let leak = -i(vvpwr)"]
         lines += write_block(f"leak_{index}", ["print leak"])
     return lines
 
 
 def cell_jobs(cell, corner, settings, work, factor=1.0, only=None):
-    """The arc, pin and leakage decks of one cell at one corner."""
+    """The arc decks and the pin and leakage deck of one cell at one corner."""
     jobs = []
     for arc in find_arcs(cell.inputs, cell.functions):
         group = f"arc_{arc.related}_{arc.pin}"
@@ -439,7 +475,7 @@ def cell_jobs(cell, corner, settings, work, factor=1.0, only=None):
     for pin in cell.inputs:
         points += (capacitance_points(cell, pin, corner, settings, factor)
                    + input_energy_points(cell, pin, corner, settings, factor))
-    jobs.append(Job(cell, corner, "pins", work / "pins", points, leakage=factor == 1.0))
+    jobs.append(Job(cell, corner, "pins", work / "pins", points, leakage=only is None))
     if only is not None:
         for job in jobs:
             job.points = [point for point in job.points if point.name in only.get(job.group, ())]
@@ -452,8 +488,8 @@ def cell_jobs(cell, corner, settings, work, factor=1.0, only=None):
 # Point results
 # ------------------------------------------------------------------------------
 
-def point_result(point, values, corner, settings):
-    """Figures of one point, or None where a measure failed or the output moved on."""
+def point_result(point, values, corner, settings, leakage):
+    """Figures of one point, or None where a measure failed or a node moved on."""
     if values is None or any(value is None for value in values.values()):
         return None
     needed = [line.split()[2] for line in point.measures]
@@ -466,8 +502,10 @@ def point_result(point, values, corner, settings):
         if not (settled(values["e1_end"], vdd if first else 0.0, vdd, settings)
                 and settled(values["e2_end"], 0.0 if first else vdd, vdd, settings)):
             return None
-        energy = half_energies(point, values, vdd)
-        load_energy = point.meta["load"] * vdd * vdd
+        energy = half_energies(point, values, vdd, leakage, settings)
+        if energy is None:
+            return None
+        load_energy = point.load_pf * vdd * vdd
         result = {}
         for rising, prefix, joules in ((first, "e1", energy[0]), (not first, "e2", energy[1])):
             edge = "rise" if rising else "fall"
@@ -484,28 +522,45 @@ def point_result(point, values, corner, settings):
         return {"rise_capacitance": abs(values["qr"]) / vdd * 1e12,
                 "fall_capacitance": abs(values["qf"]) / vdd * 1e12}
     if kind == "input_energy":
-        rise, fall = half_energies(point, values, vdd)
-        return {"rise_power": rise, "fall_power": fall}
+        energy = half_energies(point, values, vdd, leakage, settings)
+        if energy is None:
+            return None
+        return {"rise_power": energy[0], "fall_power": energy[1]}
     raise PasizeError(f"point '{point.name}' has an unknown kind {kind!r}")
 
 
-def job_results(job, run, corner, settings):
-    """Point figures by name, unsettled point names, and leakage by state."""
+def leakage_results(job, run):
+    """Leakage of every input state, in nW, from the pin and leakage deck."""
+    deck, status, log = run
+    blocks = parse_blocks(deck, status, log)
+    result = []
+    for index, state in enumerate(states(job.cell.inputs)):
+        (current,) = require(deck, blocks, f"leak_{index}", ["leak"])
+        result.append({"when": when(state), "value": current * job.corner.vdd * 1e9 + 0.0})
+    return result
+
+
+def leakage_lookup(cell, corner, leakage):
+    """Leakage current in amperes of a state given as a dict of input levels."""
+    by_state = {state["when"]: state["value"] for state in leakage}
+
+    def current(state):
+        return by_state[when({name: state[name] for name in cell.inputs})] * 1e-9 / corner.vdd
+    return current
+
+
+def job_results(job, run, settings, leakage):
+    """Point figures by group and name, and the names of unsettled points."""
     deck, status, log = run
     blocks = parse_blocks(deck, status, log)
     results, unsettled = {}, []
     for point in job.points:
-        result = point_result(point, blocks.get(point.name), corner, settings)
+        result = point_result(point, blocks.get(point.name), job.corner, settings, leakage)
         if result is None:
             unsettled.append(point.name)
         else:
             results[job.group, point.name] = result
-    leakage = []
-    if job.leakage:
-        for index, state in enumerate(states(job.cell.inputs)):
-            (current,) = require(deck, blocks, f"leak_{index}", ["leak"])
-            leakage.append({"when": when(state), "value": current * corner.vdd * 1e9 + 0.0})
-    return results, unsettled, leakage
+    return results, unsettled
 
 
 # ------------------------------------------------------------------------------
@@ -604,48 +659,54 @@ def characterise(cells, corners, out, settings=None, workers=None, closure=True)
     """Characterises every cell at every corner and writes one JSON file each."""
     settings = settings or load_settings()
     out = Path(out)
+    names = [corner.name for corner in corners]
+    if not corners or len(set(names)) != len(names):
+        raise PasizeError(f"corners {', '.join(names) or '(none)'} must be given once each")
     plans = []
     for corner in corners:
         for cell in cells:
             work = out / "char" / corner.name / "work" / cell.name
             shutil.rmtree(work, ignore_errors=True)
             plans.append((cell, corner, work, cell_jobs(cell, corner, settings, work)))
-    jobs = [job for _, _, _, cell_jobs_ in plans for job in cell_jobs_]
-    runs = run_all([job.spec() for job in jobs], workers)
 
-    # First pass and one retry with wider windows
-    outcome = {}
-    retry = {}
-    for job, run in zip(jobs, runs):
-        results, unsettled, leakage = job_results(job, run, job.corner, settings)
-        outcome[id(job)] = (results, leakage)
-        if unsettled:
-            retry.setdefault((job.cell.name, job.corner.name), {})[job.group] = unsettled
+    # Longest decks first, so that a large cell does not start last
+    jobs = sorted((job for _, _, _, jobs_ in plans for job in jobs_),
+                  key=lambda job: -sum(point.stop_ns / point.step_ns for point in job.points))
+    runs = dict(zip(map(id, jobs), run_all([job.spec() for job in jobs], workers)))
+
+    # First pass, with leakage first because the energies subtract it
+    leakages, results, retry = {}, {}, {}
+    for cell, corner, work, jobs_ in plans:
+        pins = next(job for job in jobs_ if job.group == "pins")
+        leakages[cell.name, corner.name] = leakage_results(pins, runs[id(pins)])
+        lookup = leakage_lookup(cell, corner, leakages[cell.name, corner.name])
+        for job in jobs_:
+            values, unsettled = job_results(job, runs[id(job)], settings, lookup)
+            results.setdefault((cell.name, corner.name), {}).update(values)
+            if unsettled:
+                retry.setdefault((cell.name, corner.name), {})[job.group] = unsettled
+
+    # One retry with wider windows
+    factor = settings.get("window", "retry_factor", minimum=1)
     retry_jobs = []
     for cell, corner, work, _ in plans:
-        only = retry.get((cell.name, corner.name))
-        if only:
-            factor = settings.get("window", "retry_factor", minimum=1)
-            retry_jobs += cell_jobs(cell, corner, settings, work, factor, only)
+        if (cell.name, corner.name) in retry:
+            retry_jobs += cell_jobs(cell, corner, settings, work, factor,
+                                    retry[cell.name, corner.name])
     retry_runs = run_all([job.spec() for job in retry_jobs], workers) if retry_jobs else []
-    retried = {}
     for job, run in zip(retry_jobs, retry_runs):
-        results, unsettled, _ = job_results(job, run, job.corner, settings)
+        lookup = leakage_lookup(job.cell, job.corner, leakages[job.cell.name, job.corner.name])
+        values, unsettled = job_results(job, run, settings, lookup)
         if unsettled:
             raise PasizeError(f"{run[0]}: no settled result for {', '.join(unsettled)} "
                               f"even with the wider window")
-        retried.setdefault((job.cell.name, job.corner.name), {}).update(results)
+        results[job.cell.name, job.corner.name].update(values)
 
     # Records
     written = []
-    for cell, corner, work, cell_jobs_ in plans:
-        results, leakage = {}, []
-        for job in cell_jobs_:
-            job_values, job_leakage = outcome[id(job)]
-            results.update(job_values)
-            leakage += job_leakage
-        results.update(retried.get((cell.name, corner.name), {}))
-        record = cell_record(cell, corner, settings, cell_jobs_, results, leakage)
+    for cell, corner, work, jobs_ in plans:
+        record = cell_record(cell, corner, settings, jobs_, results[cell.name, corner.name],
+                             leakages[cell.name, corner.name])
         path = out / "char" / corner.name / f"{cell.name}.json"
         check_record(record, path, closure)
         write_atomic(path, json.dumps(record, indent=1) + "\n")

@@ -60,9 +60,17 @@ def extract_kit_cell(name):
 
 
 def kit_cell(ours, name, build, kit):
-    cell = Cell(name, Path(build) / "extracted" / f"{name}.spice", list(ours.inputs),
-                dict(ours.functions), ours.drive, kit)
-    return read_netlist(cell)
+    """The kit cell with our inputs and those of our outputs that it has."""
+    netlist = Path(build) / "extracted" / f"{name}.spice"
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", read_text(netlist),
+                      re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise PasizeError(f"{netlist}: no subcircuit '{name}'")
+    ports = match.group(1).split()
+    functions = {pin: text for pin, text in ours.functions.items() if pin in ports}
+    if not functions:
+        raise PasizeError(f"{netlist}: '{name}' has none of the outputs of {ours.name}")
+    return read_netlist(Cell(name, netlist, list(ours.inputs), functions, ours.drive, kit))
 
 
 # ------------------------------------------------------------------------------
@@ -103,10 +111,15 @@ def report_text(short, ours, theirs, records, areas, run):
     for corner in records:
         mine = rows_of(records[corner][ours], areas[ours])
         kit = rows_of(records[corner][theirs], areas[theirs])
-        if set(mine) != set(kit):
-            raise PasizeError(f"{ours} and {theirs} give different figures at {corner}: "
-                              f"{sorted(set(mine) ^ set(kit))}")
+        if set(kit) - set(mine):
+            raise PasizeError(f"{theirs} gives figures that {ours} lacks at {corner}: "
+                              f"{', '.join(sorted(set(kit) - set(mine)))}")
+
+        # An output that the kit cell does not have is written with no counterpart
         for figure in mine:
+            if figure not in kit:
+                writer.writerow([corner, figure, f"{mine[figure]:.5g}", "", ""])
+                continue
             ratio = mine[figure] / kit[figure] if kit[figure] else float("nan")
             writer.writerow([corner, figure, f"{mine[figure]:.5g}", f"{kit[figure]:.5g}",
                              f"{ratio:.3f}"])

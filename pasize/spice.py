@@ -32,6 +32,8 @@ QUIET   = ("Warning: ", "Note: ")
 def header(title, kit, process, temp, netlist):
     """Title line, models of one process corner and the cell's netlist."""
     models = kit_root(kit) / MODELS
+    if not models.is_file():
+        raise PasizeError(f"{models}: the kit's combined models are missing")
     return [f"* {title}",
             f".lib \"{models}\" {process}",
             f".include \"{Path(netlist).resolve()}\"",

@@ -285,3 +285,104 @@ def test_record_round_trips_as_json(tmp_path):
     path = tmp_path / "x.json"
     path.write_text(json.dumps(record()))
     check_record(json.loads(path.read_text()), path)
+
+
+# ------------------------------------------------------------------------------
+# Supply energy and its tail
+# ------------------------------------------------------------------------------
+
+def quiet_point():
+    """A point with a step input whose second half lasts 1 ns."""
+    return char.Point("p", "A", {"A": 0}, 0.0005, 0.0, 1.0, 0.001, [], {})
+
+
+def energies_with_tail(tail_fj):
+    """Each half draws 1 fJ at 1 V, and the second ends with the given tail."""
+    settings = load_settings()
+    point = quiet_point()
+    values = {"q1": -1e-15, "q2": -1e-15, "i1": 0.0, "i2": -tail_fj * 1e-15 / 1e-9}
+    return char.half_energies(point, values, 1.0, lambda state: 0.0, settings)
+
+
+def test_tail_just_under_the_limit_is_kept():
+    share = load_settings().get("window", "tail_pct") / 100
+    floor = load_settings().get("window", "tail_floor_fj")
+    energies = energies_with_tail((share * 1.0 + floor) * 0.99)
+    assert energies == pytest.approx((1e-3, 1e-3))
+
+
+def test_tail_just_past_the_limit_is_run_again():
+    share = load_settings().get("window", "tail_pct") / 100
+    floor = load_settings().get("window", "tail_floor_fj")
+    assert energies_with_tail((share * 1.0 + floor) * 1.01) is None
+
+
+def test_leakage_of_each_state_is_subtracted():
+    """1 nA before the edge and 3 nA after it, at 1 V, over 1 ns halves."""
+    settings = load_settings()
+    point = quiet_point()
+    leakage = {0: 1e-9, 1: 3e-9}
+    values = {"q1": -10e-15, "q2": -10e-15, "i1": -3e-9, "i2": -1e-9}
+    first, second = char.half_energies(point, values, 1.0,
+                                       lambda state: leakage[state["A"]], settings)
+    lead = char.LEAD_NS
+    assert first == pytest.approx(10e-3 - (1 * lead + 3 * 1.0) * 1e-6)
+    assert second == pytest.approx(10e-3 - 1 * 1.0 * 1e-6)
+
+
+def test_leakage_lookup_by_state():
+    cell = Cell("x_1", "x.spice", ["A", "B"], {"Y": "A&B"}, 1)
+    lookup = char.leakage_lookup(cell, pick_corners(["tt"])[0],
+                                 [{"when": "!A&!B", "value": 1.8}, {"when": "!A&B", "value": 3.6},
+                                  {"when": "A&!B", "value": 5.4}, {"when": "A&B", "value": 7.2}])
+    assert lookup({"B": 1, "A": 0}) == pytest.approx(2e-9)
+
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("names", [[], ["tt", "tt"]])
+def test_empty_or_repeated_corners_fail(names):
+    with pytest.raises(PasizeError, match="must be given once each"):
+        pick_corners(names)
+
+
+@pytest.mark.parametrize("text, value", [("1meg", 1e6), ("2.5f", 2.5e-15), ("1.2e-17", 1.2e-17),
+                                         ("-3u", -3e-6)])
+def test_spice_numbers(text, value):
+    assert char.spice_number(text, "x") == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["1.0.0", "x1", "1q"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(PasizeError, match="x: "):
+        char.spice_number(text, "x")
+
+
+def test_garbled_width_names_the_line(tmp_path):
+    netlist = tmp_path / "inv.spice"
+    netlist.write_text(".subckt pa15t__inv_2 A VGND VNB VPB VPWR Y\n"
+                       "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0.0 l=0.15\n.ends\n")
+    with pytest.raises(PasizeError, match="inv.spice: line 2: cannot read the number '1.0.0'"):
+        read_netlist(Cell("pa15t__inv_2", netlist, ["A"], {"Y": "!A"}, 2))
+
+
+def test_undecodable_netlist_fails(tmp_path):
+    netlist = tmp_path / "inv.spice"
+    netlist.write_bytes(b".subckt pa15t__inv_2 A\n\xff\xfe\n")
+    with pytest.raises(PasizeError, match="inv.spice: cannot be read"):
+        read_netlist(Cell("pa15t__inv_2", netlist, ["A"], {"Y": "!A"}, 2))
+
+
+def test_kit_without_combined_models_fails(tmp_path, monkeypatch):
+    (tmp_path / "nokit" / "libs.tech").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(PasizeError, match="the kit's combined models are missing"):
+        char.header("title", "nokit", "tt", 25, tmp_path / "x.spice")
+
+
+def test_kit_that_is_not_there_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(PasizeError, match="kit 'nokit' is not under PDK_ROOT"):
+        char.header("title", "nokit", "tt", 25, tmp_path / "x.spice")

@@ -111,3 +111,12 @@ def test_bench_fails_when_ngspice_fails(tmp_path):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "tap_bench:" in done.stderr
+
+
+@pytest.mark.parametrize("body", ["Rpb VPWR VPB 1m", "Rnb VNB VGND 1m"])
+def test_open_tie_reads_as_the_guard(tmp_path, body):
+    done = run_bench(tmp_path, body)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(printed["tie_ohm"]) == pytest.approx(1e9, rel=1e-3)
+    assert float(printed["supply_leak_na"]) == pytest.approx(0, abs=1e-3)

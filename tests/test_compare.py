@@ -1,0 +1,67 @@
+# ==============================================================================
+# test_compare.py    kit comparison rows and pin maps
+# ==============================================================================
+
+import pytest
+
+from pasize import PasizeError
+from pasize.char import Cell
+from pasize.compare import kit_cell, macro_size, report_text, rows_of
+
+TABLE = [[0.1] * 7 for _ in range(7)]
+
+
+def record(name, outputs):
+    arcs = [{"related_pin": "A", "pin": pin, "cell_rise": TABLE, "cell_fall": TABLE,
+             "rise_transition": TABLE, "fall_transition": TABLE, "rise_power": TABLE,
+             "fall_power": TABLE} for pin in outputs]
+    return {"cell": name, "slew_index": [0.01 * 2 ** step for step in range(7)],
+            "load_index": [0.0005 * 3 ** step for step in range(7)], "arcs": arcs,
+            "leakage": [{"when": "!A", "value": 1.0}, {"when": "A", "value": 2.0}],
+            "pins": {"A": {"direction": "input", "rise_capacitance": 0.002,
+                           "fall_capacitance": 0.003}}}
+
+
+def test_rows_take_the_larger_pin_capacitance():
+    assert rows_of(record("x", ["X"]), 1.0)["A_capacitance_pf"] == 0.003
+
+
+def test_output_without_a_kit_counterpart_is_written_blank():
+    records = {"tt": {"ours": record("ours", ["X", "E"]), "kit": record("kit", ["X"])}}
+    text = report_text("vote3e_2", "ours", "kit", records, {"ours": 2.0, "kit": 1.0}, "run")
+    rows = [line.split(",") for line in text.splitlines() if line.startswith("tt,")]
+    blank = [row for row in rows if "_E_" in row[1]]
+    assert blank and all(row[3:] == ["", ""] for row in blank)
+    assert ["tt", "area_um2", "2", "1", "2.000"] in rows
+
+
+def test_kit_figure_that_ours_lacks_fails():
+    records = {"tt": {"ours": record("ours", ["X"]), "kit": record("kit", ["X", "E"])}}
+    with pytest.raises(PasizeError, match="kit gives figures that ours lacks at tt"):
+        report_text("vote3e_2", "ours", "kit", records, {"ours": 2.0, "kit": 1.0}, "run")
+
+
+def test_kit_cell_keeps_the_outputs_it_has(tmp_path):
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "kit_2.spice").write_text(
+        ".subckt kit_2 A B C VGND VNB VPB VPWR X\n"
+        "X0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends\n")
+    ours = Cell("ours_2", tmp_path / "ours.spice", ["A", "B", "C"],
+                {"X": "(A&B)|(B&C)|(C&A)", "E": "!((A&B&C)|(!A&!B&!C))"}, 2)
+    assert kit_cell(ours, "kit_2", tmp_path, "sky130A").functions == {"X": ours.functions["X"]}
+
+
+def test_kit_cell_with_no_shared_output_fails(tmp_path):
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "kit_2.spice").write_text(".subckt kit_2 A VGND VNB VPB VPWR Z\n"
+                                                        ".ends\n")
+    ours = Cell("ours_2", tmp_path / "ours.spice", ["A"], {"Y": "!A"}, 2)
+    with pytest.raises(PasizeError, match="has none of the outputs of ours_2"):
+        kit_cell(ours, "kit_2", tmp_path, "sky130A")
+
+
+def test_macro_size_and_a_missing_macro():
+    text = "MACRO a\n  SIZE 1.380 BY 5.100 ;\nEND a\n"
+    assert macro_size(text, "a", "x.lef") == (1.38, 5.1)
+    with pytest.raises(PasizeError, match="x.lef: no MACRO b"):
+        macro_size(text, "b", "x.lef")
