@@ -174,7 +174,71 @@ These decisions were examined by a separate reading with short runs on scratch t
      - Not fixed. The block fixes its core origin to those multiples, and a second crossing per pin is planned. This finding was reached by reasoning, without a run.
      - The `routed` check, with the block (`pasize:block:pin_grid`).
 
-3. Cases watched
+3. Characterisation and views
+=============================
+
+The characteriser runs one ngspice process for each arc of each cell and corner, and one more for pin charge, quiet-input energy and leakage. Each grid point is a transient in which the related input rises and then falls, with sources and loads set by `alter`. Its half windows are sized from an RC estimate of the output devices, and a point whose output has not settled, or whose supply current has not fallen back to the leakage of its state, is run once more with four times the window. Internal energy is the supply energy of each half less the DC leakage of the states it passes and, on a rising output, the load's C V squared. The Liberty writer takes the larger of rise and fall pin capacitance and the largest leakage state.
+
+One fresh helper examined this design by working concrete cases on its own netlists of tie_1, maj3_1, vote3e_2 and buf_16, at commit 00f102f. The findings are listed in the table below, in the same form as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - CR-1
+     - high
+     - A buf_16 with a 1x first stage at tt (0.01 ns, 0.5 fF) gave 0.1685 pJ of rise plus fall energy, where a long window gave 0.2363 pJ, because the supply current at the window ends (65 uA) was taken as leakage once the output had settled.
+     - Fixed. The DC leakage of each state is subtracted, and a point is run again where the current left at the end of a half, held for another half, would add more than 1% of its energy plus 0.1 fJ.
+     - `tests/test_char_two_stage.py` compares a buffer with a 1x first stage and a 16x output (`tests/cases/buf_weak_16.spice`) with a 20 ns window, within 5% for energy. `tests/test_char.py::test_tail_just_past_the_limit_is_run_again` and `test_leakage_of_each_state_is_subtracted` hold the limit and the subtraction.
+   * - CR-2
+     - medium
+     - The quiet-input energy of maj3_1 pin A at 1.5 ns was 15 times low, because its window was the ramp plus 0.1 ns and was never checked.
+     - Fixed. Quiet-input windows are sized from the outputs, and the supply current test of CR-1 applies to them.
+     - Covered only by the unit tests of CR-1. A maj3_1 cross-check against a long window comes with maj3_1 (`pasize:cell:maj3_1`).
+   * - CR-3
+     - high
+     - On two cores vote3e_2 alone took 637 s at tt and ss and maj3_1 207 s, against about 10 minutes for all 11 cells. Each `reset` cost 0.17 s.
+     - Partly fixed. `alter` replaces `alterparam` and `reset` (inv_2 arc deck 16 s to 12 s), pin and leakage runs share one process, and the longest decks start first. Screening side states is not built.
+     - CI time on `taskset -c 0,1` with each cell (`pasize:study:ci_two_cores`).
+   * - CR-4
+     - medium
+     - inv_2 reaches a tt output slew of 1.454 ns at 0.33 pF, under the 1.5 ns index by 3%. With 0.9 um pfet fingers the run stops at 1.535 ns, so a sweep down-step on the pfet would read as a failed measurement.
+     - Not fixed. The index and load ranges are the plan's, so index closure becomes a stated feasibility limit of the sweep.
+     - `pasize:sweep:slew_closure`, with the sweep.
+   * - CR-5
+     - medium
+     - `pasize compare vote3e_2` stopped because sky130_fd_sc_hd__maj3_2 has no pin E.
+     - Fixed. The kit cell keeps the outputs it has, and the others are written with no counterpart.
+     - `tests/test_compare.py::test_output_without_a_kit_counterpart_is_written_blank`.
+   * - CR-6
+     - medium
+     - tap_bench printed tie_ohm = 1 for a tap with no VNB tie, because ngspice reads a node fed only by a current source as 1 ohm.
+     - Fixed. A 1 Gohm guard ties each body to its rail, so an open tie reads 1e9 ohm.
+     - `tests/test_tap_bench.py::test_open_tie_reads_as_the_guard`.
+   * - CR-7
+     - low
+     - The characteriser bound & before ^, and the views bound ^ first, so "A&B^C" gave different arcs in the tables and in Liberty.
+     - Fixed before the review ended. One parser serves both.
+     - `tests/test_char.py::test_xor_binds_before_and`.
+   * - CR-8
+     - low
+     - `w=1.0.0` and undecodable netlists gave tracebacks, a kit without combined models gave only an ngspice exit status, `--corner ""` and `--corner tt,tt` ran, and `1meg` read as 1e-3.
+     - Fixed. Each stops with a message naming the file and value.
+     - The bad-input tests at the end of `tests/test_char.py`.
+   * - CR-9
+     - medium
+     - Magic extracts each tap tie as a 1 mOhm wire, so tap_bench meets the 50 ohm tie limit whatever the contacts. tap_1 has four licons on each tap, which at the contact resistances of the kit's Magic tech file gives 155.6 ohm for VNB and 55.6 ohm for VPB. Found by reading the extracted netlist, not by the helper.
+     - Not fixed. A contact-count estimate stands in (`pasize/ties.py`), and tap_1 must get more tap contacts.
+     - `tests/test_ties.py::test_tap_1_ties_meet_the_limit`, a listed miss (`pasize:tap_1:tie_resistance`).
+
+The helper also suspected, without showing them: the energy of two outputs that switch together (only the arc pin's load is subtracted), the drive of stacked outputs in the window estimate (retries cover it), a transient that aborts with "timestep too small" (the run stops with the deck named), and the leakage operating point of a bistable DICE cell, which may settle in either stored value.
+
+4. Cases watched
 ================
 
 The cases below were suspected but not shown. They are watched as the parts that they concern are built.

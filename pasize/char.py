@@ -79,6 +79,14 @@ class Settings:
         return geometric(self.get("index", "load_min_pf", minimum=1e-7),
                          self.get("index", "load_max_pf", minimum=1e-6) * drive / 2, self.points)
 
+    def entry(self, key):
+        """An index entry of the capacitance runs, inside the index."""
+        value = self.get("capacitance", key, minimum=0)
+        if value != int(value) or value >= self.points:
+            raise PasizeError(f"{self.path}: key 'capacitance.{key}' = {value:g} must be a whole "
+                              f"index entry under {self.points}")
+        return int(value)
+
     def threshold(self, key):
         return self.get("thresholds", key, minimum=0) / 100
 
@@ -354,8 +362,8 @@ def arc_points(cell, arc, corner, settings, factor=1.0):
 
 def capacitance_points(cell, pin, corner, settings, factor=1.0):
     """Charge drawn through the pin for each side case, at one slew and load."""
-    slew = settings.slew_index(corner)[int(settings.get("capacitance", "slew_entry"))]
-    load = settings.load_index(cell.drive)[int(settings.get("capacitance", "load_entry"))]
+    slew = settings.slew_index(corner)[settings.entry("slew_entry")]
+    load = settings.load_index(cell.drive)[settings.entry("load_entry")]
     tau = slowest_tau_ns(cell, load, settings, corner)
     points = []
     for index, side in enumerate(sensitising(cell, pin)):

@@ -386,3 +386,13 @@ def test_kit_that_is_not_there_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(PasizeError, match="kit 'nokit' is not under PDK_ROOT"):
         char.header("title", "nokit", "tt", 25, tmp_path / "x.spice")
+
+
+def test_capacitance_entry_just_past_the_index_fails(tmp_path):
+    path = tmp_path / "char.toml"
+    text = (load_settings().path.read_text()
+            .replace("slew_entry = 3", "slew_entry = 7"))
+    path.write_text(text)
+    with pytest.raises(PasizeError, match="'capacitance.slew_entry' = 7 must be a whole index"):
+        load_settings(path).entry("slew_entry")
+    assert load_settings().entry("slew_entry") == 3
