@@ -12,6 +12,7 @@ from pasize import ROOT, PasizeError
 from pasize.config import load_toml, number, read_text, section, write_atomic
 from pasize.logic import Expression, arcs as find_arcs, quiet_states, states, when
 from pasize.spice import control, header, parse_blocks, require, run_all, write_block
+from pasize.views import load_corners as read_corners
 
 LIMITS_PATH   = ROOT / "signoff" / "pa15t.limits.toml"
 SETTINGS_PATH = ROOT / "char" / "pa15t.toml"
@@ -34,8 +35,6 @@ class Corner:
 
 
 def load_corners(path=LIMITS_PATH):
-    from pasize.views import load_corners as read_corners
-
     return [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
                    entry["lib"][0]) for entry in read_corners(path)]
 
@@ -209,7 +208,8 @@ def output_tau_ns(cell, pin, load_pf, settings, corner):
         if pin in (drain, source):
             width[kind] += size
     width = {kind: max(value, 0.42) for kind, value in width.items()}
-    self_pf = 0.002 * sum(width.values()) + cell.wiring.get(pin, 0.0) * 1e12
+    junction_pf = settings.get("window", "junction_ff_per_um", minimum=0) * 1e-3
+    self_pf = junction_pf * sum(width.values()) + cell.wiring.get(pin, 0.0) * 1e12
     resistance = max(settings.by_corner("window", "r_n_kohm_um", corner=corner) / width["n"],
                      settings.by_corner("window", "r_p_kohm_um", corner=corner) / width["p"])
     return resistance * (load_pf + self_pf)
