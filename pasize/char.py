@@ -201,23 +201,38 @@ def drive_of(name):
 # Windows
 # ------------------------------------------------------------------------------
 
-def output_tau_ns(cell, pin, load_pf, settings, corner):
-    """An upper RC estimate of the output edge, from the devices on the pin."""
+def net_tau_ns(cell, net, load_pf, settings, corner):
+    """An upper RC estimate of one driven net, from the devices on it.
+
+    The net carries the junctions of the devices on it, the gates of the
+    devices that it drives, its extracted wiring and, on an output, the load.
+    """
     width = {"n": 0.0, "p": 0.0}
-    for kind, drain, _, source, size in cell.devices:
-        if pin in (drain, source):
+    gates = 0.0
+    for kind, drain, gate, source, size in cell.devices:
+        if net in (drain, source):
             width[kind] += size
+        if gate == net:
+            gates += size
     width = {kind: max(value, 0.42) for kind, value in width.items()}
-    junction_pf = settings.get("window", "junction_ff_per_um", minimum=0) * 1e-3
-    self_pf = junction_pf * sum(width.values()) + cell.wiring.get(pin, 0.0) * 1e12
+    per_um = settings.get("window", "junction_ff_per_um", minimum=0) * 1e-3
+    self_pf = per_um * (sum(width.values()) + gates) + cell.wiring.get(net, 0.0) * 1e12
     resistance = max(settings.by_corner("window", "r_n_kohm_um", corner=corner) / width["n"],
                      settings.by_corner("window", "r_p_kohm_um", corner=corner) / width["p"])
-    return resistance * (load_pf + self_pf)
+    return resistance * ((load_pf if net in cell.outputs else 0.0) + self_pf)
 
 
-def slowest_tau_ns(cell, load_pf, settings, corner):
-    return max([output_tau_ns(cell, output, load_pf, settings, corner)
+def edge_tau_ns(cell, load_pf, settings, corner):
+    """The slowest output edge, which sets the time step."""
+    return max([net_tau_ns(cell, output, load_pf, settings, corner)
                 for output in cell.outputs], default=0.0)
+
+
+def chain_tau_ns(cell, load_pf, settings, corner):
+    """Every driven net in turn, which sets the window of a multi-stage cell."""
+    driven = {net for _, drain, _, source, _ in cell.devices for net in (drain, source)}
+    driven -= set(POWER_PORTS) | set(cell.inputs)
+    return sum(net_tau_ns(cell, net, load_pf, settings, corner) for net in sorted(driven))
 
 
 def half_window_ns(ramp_ns, tau_ns, settings, corner, factor):
@@ -275,13 +290,15 @@ class Point:
         return lines + write_block(self.name, self.measures)
 
 
-def make_point(name, switched, side, slew, tau, load, settings, corner, factor, measures_of,
+def make_point(name, cell, switched, side, slew, load, settings, corner, factor, measures_of,
                meta):
     low, high = settings.threshold("slew_low_pct"), settings.threshold("slew_high_pct")
     ramp = slew / (high - low)
-    half = half_window_ns(ramp, tau, settings, corner, factor)
+    half = half_window_ns(ramp, chain_tau_ns(cell, load, settings, corner), settings, corner,
+                          factor)
     levels = {**dict(side), switched: 0}
-    step = max(1e-4, min(ramp, tau or ramp) / 20)
+    edge = edge_tau_ns(cell, load, settings, corner)
+    step = max(1e-4, min(ramp, edge or ramp) / 20)
     point = Point(name, switched, levels, load, ramp, half, step, [], dict(meta, slew=slew))
     point.measures = measures_of(point)
     return point
@@ -351,9 +368,8 @@ def arc_points(cell, arc, corner, settings, factor=1.0):
                             + supply_measures(point)
                             + [f"meas tran e1_end find v({node}) at={t1:.6g}n",
                                f"meas tran e2_end find v({node}) at={point.stop_ns:.6g}n"])
-                tau = slowest_tau_ns(cell, load, settings, corner)
-                points.append(make_point(f"c{case_index}_s{row}_l{column}", arc.related,
-                                         case.side, slew, tau, load, settings, corner, factor,
+                points.append(make_point(f"c{case_index}_s{row}_l{column}", cell, arc.related,
+                                         case.side, slew, load, settings, corner, factor,
                                          measures_of,
                                          {"kind": "arc", "row": row, "column": column,
                                           "first_rises": first}))
@@ -364,7 +380,6 @@ def capacitance_points(cell, pin, corner, settings, factor=1.0):
     """Charge drawn through the pin for each side case, at one slew and load."""
     slew = settings.slew_index(corner)[settings.entry("slew_entry")]
     load = settings.load_index(cell.drive)[settings.entry("load_entry")]
-    tau = slowest_tau_ns(cell, load, settings, corner)
     points = []
     for index, side in enumerate(sensitising(cell, pin)):
         expected = {output: [Expression(text, cell.inputs)({**dict(side), pin: level})
@@ -379,7 +394,7 @@ def capacitance_points(cell, pin, corner, settings, factor=1.0):
                           f"meas tran end2_{output.lower()} find v(out_{output}) "
                           f"at={point.stop_ns:.6g}n"]
             return lines
-        points.append(make_point(f"cap_{pin}_{index}", pin, side, slew, tau, load, settings,
+        points.append(make_point(f"cap_{pin}_{index}", cell, pin, side, slew, load, settings,
                                  corner, factor, measures_of,
                                  {"kind": "capacitance", "pin": pin, "expected": expected}))
     return points
@@ -395,8 +410,7 @@ def input_energy_points(cell, pin, corner, settings, factor=1.0):
     if not quiet:
         return []
     load = settings.load_index(cell.drive)[0]
-    tau = slowest_tau_ns(cell, load, settings, corner)
-    return [make_point(f"quiet_{pin}_s{row}", pin, quiet[0], slew, tau, load, settings, corner,
+    return [make_point(f"quiet_{pin}_s{row}", cell, pin, quiet[0], slew, load, settings, corner,
                        factor, supply_measures, {"kind": "input_energy", "pin": pin, "row": row})
             for row, slew in enumerate(settings.slew_index(corner))]
 
