@@ -229,10 +229,11 @@ def edge_tau_ns(cell, load_pf, settings, corner):
 
 
 def chain_tau_ns(cell, load_pf, settings, corner):
-    """Every driven net in turn, which sets the window of a multi-stage cell."""
-    driven = {net for _, drain, _, source, _ in cell.devices for net in (drain, source)}
-    driven -= set(POWER_PORTS) | set(cell.inputs)
-    return sum(net_tau_ns(cell, net, load_pf, settings, corner) for net in sorted(driven))
+    """The slowest inner net and then the slowest output, which set the window."""
+    inner = {net for _, drain, _, source, _ in cell.devices for net in (drain, source)}
+    inner -= set(POWER_PORTS) | set(cell.inputs) | set(cell.outputs)
+    return edge_tau_ns(cell, load_pf, settings, corner) + max(
+        [net_tau_ns(cell, net, load_pf, settings, corner) for net in inner], default=0.0)
 
 
 def half_window_ns(ramp_ns, tau_ns, settings, corner, factor):
