@@ -228,12 +228,32 @@ def edge_tau_ns(cell, load_pf, settings, corner):
                 for output in cell.outputs], default=0.0)
 
 
-def chain_tau_ns(cell, load_pf, settings, corner):
-    """The slowest inner net and then the slowest output, which set the window."""
-    inner = {net for _, drain, _, source, _ in cell.devices for net in (drain, source)}
-    inner -= set(POWER_PORTS) | set(cell.inputs) | set(cell.outputs)
-    return edge_tau_ns(cell, load_pf, settings, corner) + max(
-        [net_tau_ns(cell, net, load_pf, settings, corner) for net in inner], default=0.0)
+def path_tau_ns(cell, start, load_pf, settings, corner, end=None):
+    """The largest sum of net estimates along a gate-to-drain path from start.
+
+    The path ends at the net end, or anywhere where end is None. A net
+    already on the path is not entered again, so loops in storage cells end.
+    """
+    fanout = {}
+    for _, drain, gate, source, _ in cell.devices:
+        for net in (drain, source):
+            if net not in POWER_PORTS and net != gate:
+                fanout.setdefault(gate, set()).add(net)
+
+    def longest(net, path):
+        if net == end:
+            return 0.0
+        best = 0.0 if end is None else None
+        for following in sorted(fanout.get(net, ())):
+            if following in path:
+                continue
+            rest = longest(following, path | {following})
+            if rest is not None:
+                total = net_tau_ns(cell, following, load_pf, settings, corner) + rest
+                best = total if best is None else max(best, total)
+        return best
+
+    return longest(start, {start}) or 0.0
 
 
 def half_window_ns(ramp_ns, tau_ns, settings, corner, factor):
@@ -292,11 +312,11 @@ class Point:
 
 
 def make_point(name, cell, switched, side, slew, load, settings, corner, factor, measures_of,
-               meta):
+               meta, end=None):
     low, high = settings.threshold("slew_low_pct"), settings.threshold("slew_high_pct")
     ramp = slew / (high - low)
-    half = half_window_ns(ramp, chain_tau_ns(cell, load, settings, corner), settings, corner,
-                          factor)
+    chain = path_tau_ns(cell, switched, load, settings, corner, end)
+    half = half_window_ns(ramp, chain, settings, corner, factor)
     levels = {**dict(side), switched: 0}
     edge = edge_tau_ns(cell, load, settings, corner)
     step = max(1e-4, min(ramp, edge or ramp) / 20)
@@ -373,7 +393,7 @@ def arc_points(cell, arc, corner, settings, factor=1.0):
                                          case.side, slew, load, settings, corner, factor,
                                          measures_of,
                                          {"kind": "arc", "row": row, "column": column,
-                                          "first_rises": first}))
+                                          "first_rises": first}, arc.pin))
     return points
 
 

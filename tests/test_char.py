@@ -396,3 +396,42 @@ def test_capacitance_entry_just_past_the_index_fails(tmp_path):
     with pytest.raises(PasizeError, match="'capacitance.slew_entry' = 7 must be a whole index"):
         load_settings(path).entry("slew_entry")
     assert load_settings().entry("slew_entry") == 3
+
+
+# ------------------------------------------------------------------------------
+# Window estimate
+# ------------------------------------------------------------------------------
+
+def chain_cell(tmp_path, body, outputs):
+    netlist = tmp_path / "chain.spice"
+    netlist.write_text(f".subckt chain_1 A VGND VNB VPB VPWR {' '.join(outputs)}\n{body}\n.ends\n")
+    return read_netlist(Cell("chain_1", netlist, ["A"], {pin: "A" for pin in outputs}, 1))
+
+
+BUFFER = ("X0 m A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+          "X1 m A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+          "X2 X m VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+          "X3 X m VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15")
+
+
+def test_path_sums_the_stages(tmp_path):
+    cell = chain_cell(tmp_path, BUFFER, ["X"])
+    settings, corner = load_settings(), pick_corners(["tt"])[0]
+    inner = char.net_tau_ns(cell, "m", 0.01, settings, corner)
+    output = char.net_tau_ns(cell, "X", 0.01, settings, corner)
+    assert char.path_tau_ns(cell, "A", 0.01, settings, corner, "X") == pytest.approx(inner + output)
+    assert output > char.net_tau_ns(cell, "X", 0.0, settings, corner)
+
+
+def test_path_through_a_loop_ends(tmp_path):
+    loop = BUFFER + ("\nX4 m X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                     "X5 m X VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15")
+    cell = chain_cell(tmp_path, loop, ["X"])
+    settings, corner = load_settings(), pick_corners(["tt"])[0]
+    assert char.path_tau_ns(cell, "A", 0.01, settings, corner, "X") > 0
+
+
+def test_path_to_a_net_out_of_reach_is_zero(tmp_path):
+    cell = chain_cell(tmp_path, BUFFER, ["X"])
+    settings, corner = load_settings(), pick_corners(["tt"])[0]
+    assert char.path_tau_ns(cell, "X", 0.01, settings, corner, "m") == 0.0
