@@ -193,7 +193,7 @@ One fresh helper examined this design by working concrete cases on its own netli
    * - CR-1
      - high
      - A buf_16 with a 1x first stage at tt (0.01 ns, 0.5 fF) gave 0.1685 pJ of rise plus fall energy, where a long window gave 0.2363 pJ, because the supply current at the window ends (65 uA) was taken as leakage once the output had settled.
-     - Fixed. The DC leakage of each state is subtracted, and a point is run again where the current left at the end of a half, held for another half, would add more than 5% of its energy plus 0.1 fJ. Windows follow the longest gate-to-drain path from the switched input, so the inner stage of a buffer is given its own time.
+     - Fixed. The DC leakage of each state is subtracted, and a point is run again where the current left at the ends of the halves, held for another half, would add more than 5% of the rise plus fall energy plus 0.1 fJ. Windows follow the longest gate-to-drain path from the switched input, so the inner stage of a buffer is given its own time.
      - `tests/test_char_two_stage.py` compares a buffer with a 1x first stage and a 16x output (`tests/cases/buf_weak_16.spice`) with a 20 ns window, within 5% for energy. `tests/test_char.py::test_tail_just_past_the_limit_is_run_again` and `test_leakage_of_each_state_is_subtracted` hold the limit and the subtraction.
    * - CR-2
      - medium

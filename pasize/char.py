@@ -336,8 +336,8 @@ def supply_measures(point):
 def half_energies(point, values, vdd, leakage, settings):
     """Supply energy of each half in pJ less the DC leakage of the states it passes.
 
-    None where the supply current at the end of a half is still far from its
-    leakage: a later stage is still switching, and the tail would be lost.
+    None where the supply current at the ends of the halves is still far from
+    the leakage: a later stage is still switching, and the tail would be lost.
     """
     before, after = leakage(point.state(0)), leakage(point.state(1))
     middle1 = LEAD_NS + point.ramp_ns / 2
@@ -345,12 +345,11 @@ def half_energies(point, values, vdd, leakage, settings):
     leak1 = (before * middle1 + after * (point.t1_ns - middle1)) * 1e-9
     leak2 = (after * (middle2 - point.t1_ns) + before * (point.stop_ns - middle2)) * 1e-9
     energies = ((-values["q1"] - leak1) * vdd * 1e12, (-values["q2"] - leak2) * vdd * 1e12)
-    tails = (abs(-values["i1"] - after), abs(-values["i2"] - before))
+    tails = (abs(-values["i1"] - after) + abs(-values["i2"] - before)) * point.half_ns * vdd * 1e3
     share = settings.get("window", "tail_pct") / 100
     floor = settings.get("window", "tail_floor_fj") * 1e-3
-    for energy, tail in zip(energies, tails):
-        if tail * point.half_ns * 1e-9 * vdd * 1e12 > share * abs(energy) + floor:
-            return None
+    if tails > share * (abs(energies[0]) + abs(energies[1])) + floor:
+        return None
     return energies
 
 

@@ -307,14 +307,14 @@ def energies_with_tail(tail_fj):
 def test_tail_just_under_the_limit_is_kept():
     share = load_settings().get("window", "tail_pct") / 100
     floor = load_settings().get("window", "tail_floor_fj")
-    energies = energies_with_tail((share * 1.0 + floor) * 0.99)
+    energies = energies_with_tail((share * 2.0 + floor) * 0.99)
     assert energies == pytest.approx((1e-3, 1e-3))
 
 
 def test_tail_just_past_the_limit_is_run_again():
     share = load_settings().get("window", "tail_pct") / 100
     floor = load_settings().get("window", "tail_floor_fj")
-    assert energies_with_tail((share * 1.0 + floor) * 1.01) is None
+    assert energies_with_tail((share * 2.0 + floor) * 1.01) is None
 
 
 def test_leakage_of_each_state_is_subtracted():
