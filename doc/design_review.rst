@@ -204,7 +204,7 @@ One fresh helper examined this design by working concrete cases on its own netli
      - high
      - On two cores vote3e_2 alone took 637 s at tt and ss and maj3_1 207 s, against about 10 minutes for all 11 cells. Each `reset` cost 0.17 s.
      - Partly fixed. `alter` replaces `alterparam` and `reset` (inv_2 arc deck 16 s to 12 s), pin and leakage runs share one process, and the longest decks start first. Screening side states is not built.
-     - CI time on `taskset -c 0,1` with each cell (`pasize:study:ci_two_cores`).
+     - CI time on `taskset -c 0,1` with each cell (`pasize:study:ci_two_cores`). With the fixes, the stand-in netlists of five cells ran 1000 s on two cores before CR-10 stopped them.
    * - CR-4
      - medium
      - inv_2 reaches a tt output slew of 1.454 ns at 0.33 pF, under the 1.5 ns index by 3%. With 0.9 um pfet fingers the run stops at 1.535 ns, so a sweep down-step on the pfet would read as a failed measurement.
@@ -235,6 +235,23 @@ One fresh helper examined this design by working concrete cases on its own netli
      - Magic extracts each tap tie as a 1 mOhm wire, so tap_bench meets the 50 ohm tie limit whatever the contacts. tap_1 has four licons on each tap, which at the contact resistances of the kit's Magic tech file gives 155.6 ohm for VNB and 55.6 ohm for VPB. Found by reading the extracted netlist, not by the helper.
      - Not fixed. A contact-count estimate stands in (`pasize/ties.py`), and tap_1 must get more tap contacts.
      - `tests/test_ties.py::test_tap_1_ties_meet_the_limit`, a listed miss (`pasize:tap_1:tie_resistance`).
+
+The table below adds a case found afterwards, in a two-core run of the characteriser on the helper's stand-in netlists of tie_1, inv_2, maj3_1, vote3e_2 and buf_16 with the fixes above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - CR-10
+     - medium
+     - At ss the vote3e_2 stand-in (arc B to E, slew entry 3, load entry 3) still drew 204 nA at the end of a 19 ns half, against 7.5 nA of leakage from the operating point of the same state. The tail test compares the two, so it never passed, and the run stopped after 1000 s with no settled result.
+     - Not fixed. The tail test should ask whether the current has stopped changing, and the leakage it subtracts should be the current that it settles to.
+     - `pasize:char:steady_current`. No cell of the library has such a netlist yet.
 
 The helper also suspected, without showing them: the energy of two outputs that switch together (only the arc pin's load is subtracted), the drive of stacked outputs in the window estimate (retries cover it), a transient that aborts with "timestep too small" (the run stops with the deck named), and the leakage operating point of a bistable DICE cell, which may settle in either stored value.
 
