@@ -3,12 +3,10 @@
 # ==============================================================================
 
 import json
-import os
-import re
-import subprocess
 
 import pytest
 
+from conftest import models_path, run_spice
 from pasize import ROOT
 
 CELL    = "pa15t__inv_2"
@@ -73,22 +71,12 @@ def separate(tables, tmp_path_factory):
     """Figures of the separate simulation, by measure name."""
     folder = tmp_path_factory.mktemp("crosscheck")
     slew = tables["slew_index"][0]
-    deck = DECK.format(cell=CELL, vdd=VDD, netlist=NETLIST,
-                       models=f"{os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/"
-                              "sky130.lib.spice",
+    deck = DECK.format(cell=CELL, vdd=VDD, netlist=NETLIST, models=models_path(),
                        ramp=f"{slew / 0.6}n", load=f"{tables['load_index'][-1]}p",
                        small=f"{tables['load_index'][0]}p")
-    (folder / "crosscheck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "crosscheck.sp"], cwd=folder, capture_output=True,
-                            text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    assert result.returncode == 0 and "done" in log, log[-2000:]
-    for name in ("qslow_rise", "qslow_fall", "fall_delay", "rise_delay", "q_small", "i_low",
-                 "i_high", "leak_low", "leak_high"):
-        assert re.search(rf"^{name}\s*=", log, re.MULTILINE), f"no {name} in {log[-2000:]}"
-    values = {name: float(value) for name, value in
-              re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)}
-    return values
+    return run_spice(folder, "crosscheck", deck,
+                     ("qslow_rise", "qslow_fall", "fall_delay", "rise_delay", "q_small", "i_low",
+                      "i_high", "leak_low", "leak_high"))
 
 
 # ------------------------------------------------------------------------------

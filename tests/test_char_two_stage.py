@@ -4,12 +4,10 @@
 
 import copy
 import json
-import os
-import re
-import subprocess
 
 import pytest
 
+from conftest import models_path, run_spice
 from pasize import ROOT
 from pasize.char import Cell, Settings, characterise, load_settings, pick_corners, read_netlist
 
@@ -67,20 +65,9 @@ def tables(tmp_path_factory):
 def long_window(tables, tmp_path_factory):
     folder = tmp_path_factory.mktemp("long")
     ramp = tables["slew_index"][0] / 0.6
-    deck = DECK.format(models=f"{os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/"
-                              "sky130.lib.spice",
-                       netlist=NETLIST, vdd=VDD, ramp=ramp, t1=1 + HALF_NS,
-                       stop=1 + 2 * HALF_NS, load=tables["load_index"][0])
-    (folder / "long.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "long.sp"], cwd=folder, capture_output=True,
-                            text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    assert result.returncode == 0 and "done" in log, log[-2000:]
-    values = {name: float(value) for name, value in
-              re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)}
-    for name in ("leak_low", "leak_high", "q_cycle", "delay_rise"):
-        assert name in values, f"no {name} in {log[-2000:]}"
-    return values
+    deck = DECK.format(models=models_path(), netlist=NETLIST, vdd=VDD, ramp=ramp,
+                       t1=1 + HALF_NS, stop=1 + 2 * HALF_NS, load=tables["load_index"][0])
+    return run_spice(folder, "long", deck, ("leak_low", "leak_high", "q_cycle", "delay_rise"))
 
 
 def test_energy_against_a_long_window(tables, long_window):
