@@ -10,9 +10,9 @@ from pathlib import Path
 
 from pasize import ROOT, PasizeError
 from pasize.config import load_toml, number, read_text, section, write_atomic
+from pasize.liberty import Grid, load_corners as read_corners
 from pasize.logic import Expression, arcs as find_arcs, quiet_states, states, when
 from pasize.spice import control, header, parse_blocks, require, run_all, write_block
-from pasize.views import load_corners as read_corners
 
 LIMITS_PATH   = ROOT / "signoff" / "pa15t.limits.toml"
 SETTINGS_PATH = ROOT / "char" / "pa15t.toml"
@@ -88,6 +88,11 @@ class Settings:
 
     def threshold(self, key):
         return self.get("thresholds", key, minimum=0) / 100
+
+    def grid(self):
+        """The index length and thresholds that the Liberty header states."""
+        return Grid(self.points, *(self.get("thresholds", key, minimum=0)
+                                   for key in ("delay_pct", "slew_low_pct", "slew_high_pct")))
 
 
 def load_settings(path=SETTINGS_PATH):

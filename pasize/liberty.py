@@ -4,15 +4,16 @@
 
 import math
 import re
+from dataclasses import dataclass
 
 from pasize import PasizeError
+from pasize.config import load_toml
 
 # ------------------------------------------------------------------------------
 # Table format
 # ------------------------------------------------------------------------------
 
 FORMAT        = "pasize-char-1"
-TABLE_SIZE    = 7
 DELAY_TABLES  = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES  = ("rise_power", "fall_power")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
@@ -39,11 +40,28 @@ SUPPLIES = {
 POWER_PIN  = "VPWR"
 GROUND_PIN = "VGND"
 
-DELAY_TEMPLATE       = f"delay_{TABLE_SIZE}x{TABLE_SIZE}"
-POWER_TEMPLATE       = f"power_{TABLE_SIZE}x{TABLE_SIZE}"
-INPUT_POWER_TEMPLATE = f"power_{TABLE_SIZE}"
-
 NAME = re.compile(r"[A-Za-z_]\w*")
+
+
+@dataclass(frozen=True)
+class Grid:
+    """Index length and thresholds that every table of a library was measured with."""
+    points: int
+    delay_pct: float
+    slew_low_pct: float
+    slew_high_pct: float
+
+    @property
+    def delay_template(self):
+        return f"delay_{self.points}x{self.points}"
+
+    @property
+    def power_template(self):
+        return f"power_{self.points}x{self.points}"
+
+    @property
+    def input_power_template(self):
+        return f"power_{self.points}"
 
 
 def number(value):
@@ -170,30 +188,31 @@ def _text(value, where, key):
     return value
 
 
-def _vector(values, where, key, minimum=None, above=None):
+def _vector(values, where, key, size, minimum=None, above=None):
     if not isinstance(values, list):
-        raise PasizeError(f"{where}: key '{key}' must be a list of {TABLE_SIZE} numbers")
-    if len(values) != TABLE_SIZE:
-        raise PasizeError(f"{where}: key '{key}' has {len(values)} values, not {TABLE_SIZE}")
+        raise PasizeError(f"{where}: key '{key}' must be a list of {size} numbers")
+    if len(values) != size:
+        raise PasizeError(f"{where}: key '{key}' has {len(values)} values, not {size}")
     return [_number(value, where, f"{key}[{index}]", minimum, above)
             for index, value in enumerate(values)]
 
 
-def _index(values, where, key):
-    values = _vector(values, where, key, above=0)
-    for index in range(1, TABLE_SIZE):
+def _index(values, where, key, size):
+    values = _vector(values, where, key, size, above=0)
+    for index in range(1, size):
         if values[index] <= values[index - 1]:
             raise PasizeError(f"{where}: key '{key}[{index}]' = {values[index]} does not "
                               f"rise above the value before it ({values[index - 1]})")
     return values
 
 
-def _table(rows, where, key, above=None):
+def _table(rows, where, key, size, above=None):
     if not isinstance(rows, list):
-        raise PasizeError(f"{where}: key '{key}' must be {TABLE_SIZE} rows of {TABLE_SIZE} numbers")
-    if len(rows) != TABLE_SIZE:
-        raise PasizeError(f"{where}: key '{key}' has {len(rows)} rows, not {TABLE_SIZE}")
-    return [_vector(row, where, f"{key}[{index}]", above=above) for index, row in enumerate(rows)]
+        raise PasizeError(f"{where}: key '{key}' must be {size} rows of {size} numbers")
+    if len(rows) != size:
+        raise PasizeError(f"{where}: key '{key}' has {len(rows)} rows, not {size}")
+    return [_vector(row, where, f"{key}[{index}]", size, above=above)
+            for index, row in enumerate(rows)]
 
 
 def check_corner(corner, where, key="corner"):
@@ -202,6 +221,27 @@ def check_corner(corner, where, key="corner"):
         _text(corner[name], where, f"{key}.{name}")
     _number(corner["vdd"], where, f"{key}.vdd", above=0)
     _number(corner["temp"], where, f"{key}.temp", minimum=-273.15)
+
+
+def load_corners(path):
+    """[[corner]] tables of the limits file, each with one Liberty file name."""
+    table = load_toml(path)
+    corners = table.get("corner")
+    if not isinstance(corners, list) or not corners:
+        raise PasizeError(f"{path}: missing [[corner]] tables")
+    names = set()
+    for index, corner in enumerate(corners):
+        key = f"corner[{index}]"
+        check_corner(corner, path, key)
+        libraries = corner.get("lib")
+        if not (isinstance(libraries, list) and len(libraries) == 1
+                and isinstance(libraries[0], str) and libraries[0].endswith(".lib")):
+            raise PasizeError(f"{path}: key '{key}.lib' must hold one .lib path, "
+                              f"not {libraries!r}")
+        if corner["name"] in names:
+            raise PasizeError(f"{path}: key '{key}.name' = {corner['name']!r} is given twice")
+        names.add(corner["name"])
+    return corners
 
 
 def _check_pins(cell, where):
@@ -259,7 +299,7 @@ def _check_leakage(cell, where):
         seen.add(when)
 
 
-def _check_arcs(cell, where):
+def _check_arcs(cell, where, size):
     arcs = cell["arcs"]
     if not isinstance(arcs, list):
         raise PasizeError(f"{where}: key 'arcs' must be a list")
@@ -285,21 +325,21 @@ def _check_arcs(cell, where):
         seen.add(pair)
         for table in DELAY_TABLES:
             above = 0 if table.endswith("transition") else None
-            _table(arc[table], where, f"{key}.{table}", above=above)
+            _table(arc[table], where, f"{key}.{table}", size, above=above)
         for table in POWER_TABLES:
-            _table(arc[table], where, f"{key}.{table}")
+            _table(arc[table], where, f"{key}.{table}", size)
 
 
-def _check_input_power(cell, where):
+def _check_input_power(cell, where, size):
     _keys(cell["input_power"], (), where, "input_power", optional=inputs_of(cell))
     for name, tables in cell["input_power"].items():
         key = f"input_power.{name}"
         _keys(tables, POWER_TABLES, where, key)
         for table in POWER_TABLES:
-            _vector(tables[table], where, f"{key}.{table}")
+            _vector(tables[table], where, f"{key}.{table}", size)
 
 
-def check_cell(cell, where=None):
+def check_cell(cell, grid, where=None):
     """Stops on any key or value of the tables that the writers do not handle."""
     where = where or where_of(cell)
     _keys(cell, CELL_KEYS, where, "", optional=SOURCE_KEYS | ADDED_KEYS)
@@ -307,12 +347,12 @@ def check_cell(cell, where=None):
         raise PasizeError(f"{where}: key 'format' = {cell['format']!r} is not {FORMAT!r}")
     _text(cell["cell"], where, "cell")
     check_corner(cell["corner"], where)
-    _index(cell["slew_index"], where, "slew_index")
-    _index(cell["load_index"], where, "load_index")
+    _index(cell["slew_index"], where, "slew_index", grid.points)
+    _index(cell["load_index"], where, "load_index", grid.points)
     _check_pins(cell, where)
     _check_leakage(cell, where)
-    _check_arcs(cell, where)
-    _check_input_power(cell, where)
+    _check_arcs(cell, where, grid.points)
+    _check_input_power(cell, where, grid.points)
     if "area" in cell:
         _number(cell["area"], where, "area", above=0)
     return cell
@@ -363,8 +403,8 @@ def condition_name(corner):
     return f"{corner['process']}_{degrees}C_{volts}"
 
 
-def _template_lines(kind, name, variables):
-    points = ", ".join(str(point) for point in range(1, TABLE_SIZE + 1))
+def _template_lines(kind, name, variables, size):
+    points = ", ".join(str(point) for point in range(1, size + 1))
     lines = [f"    {kind} (\"{name}\") {{"]
     for position, variable in enumerate(variables, start=1):
         lines.append(f"        variable_{position} : {variable};")
@@ -373,7 +413,7 @@ def _template_lines(kind, name, variables):
     return lines + ["    }"]
 
 
-def _header_lines(library, corner, source):
+def _header_lines(library, corner, source, grid):
     vdd, temp = corner["vdd"], corner["temp"]
     condition = condition_name(corner)
     lines = [
@@ -393,14 +433,14 @@ def _header_lines(library, corner, source):
         "    capacitive_load_unit (1, \"pf\");",
         "",
         "    /* Thresholds */",
-        "    input_threshold_pct_rise      : 50;",
-        "    input_threshold_pct_fall      : 50;",
-        "    output_threshold_pct_rise     : 50;",
-        "    output_threshold_pct_fall     : 50;",
-        "    slew_lower_threshold_pct_rise : 20;",
-        "    slew_lower_threshold_pct_fall : 20;",
-        "    slew_upper_threshold_pct_rise : 80;",
-        "    slew_upper_threshold_pct_fall : 80;",
+        f"    input_threshold_pct_rise      : {grid.delay_pct:g};",
+        f"    input_threshold_pct_fall      : {grid.delay_pct:g};",
+        f"    output_threshold_pct_rise     : {grid.delay_pct:g};",
+        f"    output_threshold_pct_fall     : {grid.delay_pct:g};",
+        f"    slew_lower_threshold_pct_rise : {grid.slew_low_pct:g};",
+        f"    slew_lower_threshold_pct_fall : {grid.slew_low_pct:g};",
+        f"    slew_upper_threshold_pct_rise : {grid.slew_high_pct:g};",
+        f"    slew_upper_threshold_pct_fall : {grid.slew_high_pct:g};",
         "    slew_derate_from_library      : 1.0;",
         "",
         "    /* Operating conditions */",
@@ -421,12 +461,13 @@ def _header_lines(library, corner, source):
         lines.append(f"    voltage_map (\"{pin}\", {vdd if high else 0:g});")
 
     lines += ["", "    /* Table templates */"]
-    lines += _template_lines("lu_table_template", DELAY_TEMPLATE,
-                             ("input_net_transition", "total_output_net_capacitance"))
-    lines += _template_lines("power_lut_template", POWER_TEMPLATE,
-                             ("input_transition_time", "total_output_net_capacitance"))
-    lines += _template_lines("power_lut_template", INPUT_POWER_TEMPLATE,
-                             ("input_transition_time",))
+    lines += _template_lines("lu_table_template", grid.delay_template,
+                             ("input_net_transition", "total_output_net_capacitance"), grid.points)
+    lines += _template_lines("power_lut_template", grid.power_template,
+                             ("input_transition_time", "total_output_net_capacitance"),
+                             grid.points)
+    lines += _template_lines("power_lut_template", grid.input_power_template,
+                             ("input_transition_time",), grid.points)
     return lines
 
 
@@ -479,7 +520,7 @@ def _leakage_lines(states):
     return lines
 
 
-def _input_lines(cell, name):
+def _input_lines(cell, name, grid):
     pin = cell["pins"][name]
     lines = [f"        pin (\"{name}\") {{",
              "            direction          : \"input\";",
@@ -493,13 +534,13 @@ def _input_lines(cell, name):
     if power:
         lines.append("            internal_power () {")
         for table in POWER_TABLES:
-            lines += _values_lines(table, INPUT_POWER_TEMPLATE, [cell["slew_index"]],
+            lines += _values_lines(table, grid.input_power_template, [cell["slew_index"]],
                                    [power[table]], 16)
         lines.append("            }")
     return lines + ["        }"]
 
 
-def _output_lines(cell, name):
+def _output_lines(cell, name, grid):
     pin = cell["pins"][name]
     arcs = [arc for arc in cell["arcs"] if arc["pin"] == name]
     indexes = [cell["slew_index"], cell["load_index"]]
@@ -517,7 +558,7 @@ def _output_lines(cell, name):
         lines += ["            internal_power () {",
                   f"                related_pin : \"{arc['related_pin']}\";"]
         for table in POWER_TABLES:
-            lines += _values_lines(table, POWER_TEMPLATE, indexes, arc[table], 16)
+            lines += _values_lines(table, grid.power_template, indexes, arc[table], 16)
         lines.append("            }")
 
     for arc in sorted(arcs, key=lambda arc: arc["related_pin"]):
@@ -526,12 +567,12 @@ def _output_lines(cell, name):
                   f"                timing_sense : \"{arc['timing_sense']}\";",
                   f"                timing_type  : \"{arc['timing_type']}\";"]
         for table in DELAY_TABLES:
-            lines += _values_lines(table, DELAY_TEMPLATE, indexes, arc[table], 16)
+            lines += _values_lines(table, grid.delay_template, indexes, arc[table], 16)
         lines.append("            }")
     return lines + ["        }"]
 
 
-def _cell_lines(cell):
+def _cell_lines(cell, grid):
     name = cell["cell"]
     lines = ["",
              f"    cell (\"{name}\") {{",
@@ -547,9 +588,9 @@ def _cell_lines(cell):
     lines += _pg_pin_lines()
     lines += _leakage_lines(cell["leakage"])
     for pin in inputs_of(cell):
-        lines += _input_lines(cell, pin)
+        lines += _input_lines(cell, pin, grid)
     for pin in outputs_of(cell):
-        lines += _output_lines(cell, pin)
+        lines += _output_lines(cell, pin, grid)
     return lines + ["    }"]
 
 
@@ -567,13 +608,13 @@ def _same_corner(cell, corner, where):
                               f"{corner['name']} corner's {wanted!r}")
 
 
-def liberty_text(library, corner, cells, source="the characterised tables"):
+def liberty_text(library, corner, cells, grid, source="the characterised tables"):
     """Whole Liberty library of one corner, cells in the order given."""
     check_corner(corner, f"library {library}")
     names = set()
     for cell in cells:
         where = where_of(cell)
-        check_cell(cell, where)
+        check_cell(cell, grid, where)
         if "area" not in cell:
             raise PasizeError(f"{where}: missing key 'area'")
         _same_corner(cell, corner, where)
@@ -581,8 +622,8 @@ def liberty_text(library, corner, cells, source="the characterised tables"):
             raise PasizeError(f"{where}: cell {cell['cell']} is given twice")
         names.add(cell["cell"])
 
-    lines = _header_lines(library, corner, source)
+    lines = _header_lines(library, corner, source, grid)
     for cell in cells:
-        lines += _cell_lines(cell)
+        lines += _cell_lines(cell, grid)
     lines.append("}")
     return "\n".join(lines) + "\n"

@@ -81,10 +81,10 @@ def _port_list(name, ports):
     return f"module {name} ({listed});" if ports else f"module {name};"
 
 
-def verilog_text(cell, ports, source="its characterised tables"):
+def verilog_text(cell, ports, grid, source="its characterised tables"):
     """Model of one cell, ports in the order given as (name, LEF direction)."""
     where = where_of(cell)
-    check_cell(cell, where)
+    check_cell(cell, grid, where)
     check_ports(cell, ports, where)
     name = cell["cell"]
     order = [port for port, _ in ports]

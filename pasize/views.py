@@ -7,8 +7,9 @@ from pathlib import Path
 
 from pasize import ROOT, PasizeError
 from pasize.config import load_toml, read_text, section, write_atomic
+from pasize.char import load_settings
 from pasize.lef import FOOTER, HEADER, read_lef, site_text
-from pasize.liberty import check_cell, check_corner, liberty_text
+from pasize.liberty import check_cell, liberty_text, load_corners
 from pasize.template import load_template
 from pasize.verilog import check_ports, verilog_text
 
@@ -20,7 +21,7 @@ DELAY_CORNER = "tt"
 # Inputs
 # ------------------------------------------------------------------------------
 
-def read_cell(path):
+def read_cell(path, grid):
     """Characterised tables of one cell at one corner, checked whole."""
     path = Path(path)
     text = read_text(path)
@@ -28,7 +29,7 @@ def read_cell(path):
         cell = json.loads(text)
     except json.JSONDecodeError as error:
         raise PasizeError(f"{path}: not valid JSON ({error})") from None
-    check_cell(cell, str(path))
+    check_cell(cell, grid, str(path))
     cell["path"] = str(path)
     return cell
 
@@ -55,27 +56,6 @@ def macro_area(macro, path):
     return round(width * height, 6)
 
 
-def load_corners(path):
-    """[[corner]] tables of the limits file, each with one Liberty file name."""
-    table = load_toml(path)
-    corners = table.get("corner")
-    if not isinstance(corners, list) or not corners:
-        raise PasizeError(f"{path}: missing [[corner]] tables")
-    names = set()
-    for index, corner in enumerate(corners):
-        key = f"corner[{index}]"
-        check_corner(corner, path, key)
-        libraries = corner.get("lib")
-        if not (isinstance(libraries, list) and len(libraries) == 1
-                and isinstance(libraries[0], str) and libraries[0].endswith(".lib")):
-            raise PasizeError(f"{path}: key '{key}.lib' must hold one .lib path, "
-                              f"not {libraries!r}")
-        if corner["name"] in names:
-            raise PasizeError(f"{path}: key '{key}.name' = {corner['name']!r} is given twice")
-        names.add(corner["name"])
-    return corners
-
-
 def library_cells(path):
     cells = section(load_toml(path), "library", path).get("cells")
     if not (isinstance(cells, list) and cells and all(isinstance(cell, str) for cell in cells)):
@@ -87,10 +67,11 @@ def library_cells(path):
 # Views
 # ------------------------------------------------------------------------------
 
-def write_views(build, cells, corners, template=None):
+def write_views(build, cells, corners, template=None, settings=None):
     """Writes every library view, or nothing when an input is bad."""
     build = Path(build)
     template = template or load_template()
+    grid = (settings or load_settings()).grid()
     names = [template.full_name(cell) for cell in cells]
     if len(set(names)) != len(names):
         raise PasizeError(f"a cell is listed twice in {', '.join(names)}")
@@ -118,7 +99,7 @@ def write_views(build, cells, corners, template=None):
         loaded = []
         for name in names:
             path = folder / f"{name}.json"
-            cell = read_cell(path)
+            cell = read_cell(path, grid)
             if cell["cell"] != name:
                 raise PasizeError(f"{path}: key 'cell' = {cell['cell']!r} is not {name}")
             lef_path, ports, area, _ = macros[name]
@@ -130,13 +111,13 @@ def write_views(build, cells, corners, template=None):
         file_name = Path(corner["lib"][0]).name
         source = f"the tables in {shown(folder)} and the abstracts in {shown(build / 'lef')}"
         texts[build / "lib" / file_name] = liberty_text(Path(file_name).stem, corner,
-                                                        loaded, source)
+                                                        loaded, grid, source)
 
     # Verilog
     for name in names:
         cell = delay_tables[name]
         source = shown(Path(cell["path"]))
-        texts[build / "verilog" / f"{name}.v"] = verilog_text(cell, macros[name][1], source)
+        texts[build / "verilog" / f"{name}.v"] = verilog_text(cell, macros[name][1], grid, source)
 
     # Library LEF
     path = build / "lef" / f"{template.library}.lef"

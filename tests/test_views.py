@@ -12,7 +12,8 @@ import pytest
 
 from pasize import ROOT, PasizeError
 from pasize.lef import read_lef
-from pasize.liberty import liberty_text, worst_capacitance, worst_leakage, worst_transition
+from pasize.char import load_settings
+from pasize.liberty import Grid, liberty_text, worst_capacitance, worst_leakage, worst_transition
 from pasize.verilog import verilog_text
 from pasize.views import add_parser, load_corners, write_views
 
@@ -238,7 +239,7 @@ def test_corner_with_two_libraries_is_refused(tmp_path):
 def test_liberty_needs_area():
     cell = case("tt", "pa15t__inv_2")
     with pytest.raises(PasizeError, match="cell pa15t__inv_2: missing key 'area'"):
-        liberty_text("pa15t__tt_025C_1v80", CORNERS[0], [cell])
+        liberty_text("pa15t__tt_025C_1v80", CORNERS[0], [cell], load_settings().grid())
 
 
 # ------------------------------------------------------------------------------
@@ -293,14 +294,14 @@ def test_negative_picked_delay_is_refused():
     ports = [(name, "INOUT") for name in ("VGND", "VNB", "VPB", "VPWR")]
     ports += [("A", "INPUT"), ("Y", "OUTPUT")]
     with pytest.raises(PasizeError, match=re.escape("arcs[0].cell_fall[3][3]' = -0.001 is negative")):
-        verilog_text(cell, ports)
+        verilog_text(cell, ports, load_settings().grid())
 
 
 def test_model_ports_must_match_lef():
     cell = case("tt", "pa15t__inv_2")
     ports = [(name, "INOUT") for name in ("VGND", "VNB", "VPB", "VPWR")] + [("A", "INPUT")]
     with pytest.raises(PasizeError, match="no pin Y"):
-        verilog_text(cell, ports)
+        verilog_text(cell, ports, load_settings().grid())
 
 
 # ------------------------------------------------------------------------------
@@ -315,3 +316,11 @@ def test_views_command_writes_listed_cells(build, capsys):
     assert list(read_lef(build / "lef" / "pa15t.lef").macros) == ["pa15t__inv_2"]
     assert sorted(path.name for path in (build / "verilog").iterdir()) == ["pa15t__inv_2.v"]
     assert "pa15t__tt_025C_1v80.lib" in capsys.readouterr().out
+
+
+def test_header_states_the_grid_thresholds():
+    cell = dict(case("tt", "pa15t__inv_2"), area=7.038)
+    text = liberty_text("pa15t__tt_025C_1v80", CORNERS[0], [cell], Grid(7, 50, 10, 90))
+    assert "slew_lower_threshold_pct_rise : 10;" in text
+    assert "slew_upper_threshold_pct_fall : 90;" in text
+    assert 'lu_table_template ("delay_7x7")' in text
