@@ -146,8 +146,8 @@ These decisions were examined by a separate reading with short runs on scratch t
    * - AR-4
      - high
      - tie_1 gives no pin for LO, whose only contact column lies 0.03 um off the nearest grid column.
-     - Not fixed. An li1 stub along a free track to the nearest crossing is needed.
-     - `tests/test_planned.py::test_tie_outputs_get_pins`, a listed miss (`pasize:generator:offgrid_pin`).
+     - Fixed. A net with no crossing on its own li1 gets an li1 stub along a pin track to the nearest grid crossing that keeps `li.3` to other nets, before a poly contact is tried.
+     - `tests/test_draw.py::test_tie_output_off_grid_gets_stub`, with the stub tests beside it (nearest crossing on either side, `li.3` at 0.17 um and 0.165 um, no room, no pin row). tie_1 passes drc, lvs and lef in `signoff run`.
    * - AR-5
      - high
      - Magic keeps a poly contact 0.235 um (licon.9 plus psd.5a) from p diffusion, more than licon.14. A pfet finger over 1.95 um with a contact on track 7 failed DRC.

@@ -215,4 +215,47 @@ library ("pa15t__ss_100C_1v60") {
             value : 0.0000000000;
         }
     }
+
+    cell ("pa15t__tie_1") {
+        area               : 11.7300000000;
+        cell_footprint     : "pa15t__tie";
+        cell_leakage_power : 0.0000000513;
+        pg_pin ("VGND") {
+            pg_type      : "primary_ground";
+            voltage_name : "VGND";
+            related_bias_pin : "VNB";
+        }
+        pg_pin ("VNB") {
+            pg_type      : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPB") {
+            pg_type      : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPWR") {
+            pg_type      : "primary_power";
+            voltage_name : "VPWR";
+            related_bias_pin : "VPB";
+        }
+        leakage_power () {
+            value : 0.0000000513;
+        }
+        pin ("HI") {
+            direction          : "output";
+            function           : "1";
+            max_capacitance    : 0.1650000000;
+            related_power_pin  : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("LO") {
+            direction          : "output";
+            function           : "0";
+            max_capacitance    : 0.1650000000;
+            related_power_pin  : "VPWR";
+            related_ground_pin : "VGND";
+        }
+    }
 }

@@ -116,8 +116,8 @@ library ("pa15t__tt_025C_1v80") {
                     values ("0.0133991529, 0.0136417876, 0.0141166154, 0.0146202806, 0.0148953504, 0.0150163173, 0.0150803072", \
                             "0.0131188458, 0.0132679165, 0.0136212442, 0.0141992495, 0.0146737593, 0.0149461061, 0.0150208960", \
                             "0.0132019621, 0.0132423308, 0.0133742586, 0.0137506639, 0.0143115737, 0.0147444805, 0.0149434704", \
-                            "0.0138459431, 0.0137939718, 0.0137140395, 0.0137158648, 0.0139962947, 0.0144870215, 0.0148210114", \
-                            "0.0158403509, 0.0156606156, 0.0153178834, 0.0148185887, 0.0143794184, 0.0143068853, 0.0146280125", \
+                            "0.0138459431, 0.0137939718, 0.0137140395, 0.0137158648, 0.0139650146, 0.0144870215, 0.0148210114", \
+                            "0.0158403509, 0.0156606156, 0.0153178834, 0.0148185887, 0.0143794184, 0.0143068853, 0.0146282752", \
                             "0.0211841831, 0.0207825618, 0.0199804696, 0.0187132948, 0.0170998046, 0.0156205715, 0.0147827614", \
                             "0.0345356797, 0.0338221184, 0.0322469261, 0.0295854714, 0.0259599412, 0.0216660481, 0.0177808380");
                 }
@@ -127,8 +127,8 @@ library ("pa15t__tt_025C_1v80") {
                     values ("-0.0039026675, -0.0036747331, -0.0033087363, -0.0029958827, -0.0028446446, -0.0027870830, -0.0027680389", \
                             "-0.0044058326, -0.0041983822, -0.0037556154, -0.0032608358, -0.0029550497, -0.0028274861, -0.0027809560", \
                             "-0.0047775942, -0.0046336659, -0.0042602711, -0.0036947694, -0.0031823793, -0.0029228397, -0.0028226517", \
-                            "-0.0046433013, -0.0046468289, -0.0045385201, -0.0041262525, -0.0035040532, -0.0030694908, -0.0028722467", \
-                            "-0.0031057874, -0.0033885491, -0.0038271163, -0.0040577187, -0.0037776365, -0.0032757629, -0.0029644882", \
+                            "-0.0046433013, -0.0046468289, -0.0045385201, -0.0041262525, -0.0035046744, -0.0030694908, -0.0028722467", \
+                            "-0.0031057874, -0.0033885491, -0.0038271163, -0.0040577187, -0.0037776365, -0.0032757629, -0.0029647049", \
                             "0.0019467147, 0.0012919615, -0.0000615101, -0.0019089225, -0.0030472764, -0.0031852488, -0.0029751167", \
                             "0.0151610693, 0.0140990337, 0.0116237125, 0.0071159141, 0.0018614642, -0.0011375794, -0.0021974481");
                 }
@@ -165,7 +165,7 @@ library ("pa15t__tt_025C_1v80") {
                     values ("0.0108391100, 0.0148306400, 0.0265928000, 0.0612784300, 0.1635982000, 0.4654923000, 1.3562820000", \
                             "0.0122740800, 0.0155556300, 0.0266045900, 0.0612841200, 0.1636010000, 0.4654923000, 1.3562830000", \
                             "0.0200943900, 0.0234245800, 0.0312206400, 0.0617190800, 0.1636122000, 0.4654982000, 1.3562830000", \
-                            "0.0318822000, 0.0370447700, 0.0486547200, 0.0734416100, 0.1642880000, 0.4655088000, 1.3562840000", \
+                            "0.0318822000, 0.0370447700, 0.0486547200, 0.0734416100, 0.1642669000, 0.4655088000, 1.3562840000", \
                             "0.0509383100, 0.0589824000, 0.0775246000, 0.1133253000, 0.1878846000, 0.4657319000, 1.3563610000", \
                             "0.0853553500, 0.0961945000, 0.1232977000, 0.1804277000, 0.2802510000, 0.5064409000, 1.3566570000", \
                             "0.1569650000, 0.1699690000, 0.2047913000, 0.2866062000, 0.4462058000, 0.7115700000, 1.4142940000");
@@ -213,6 +213,49 @@ library ("pa15t__tt_025C_1v80") {
         }
         leakage_power () {
             value : 0.0000000000;
+        }
+    }
+
+    cell ("pa15t__tie_1") {
+        area               : 11.7300000000;
+        cell_footprint     : "pa15t__tie";
+        cell_leakage_power : 0.0000000000;
+        pg_pin ("VGND") {
+            pg_type      : "primary_ground";
+            voltage_name : "VGND";
+            related_bias_pin : "VNB";
+        }
+        pg_pin ("VNB") {
+            pg_type      : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPB") {
+            pg_type      : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPWR") {
+            pg_type      : "primary_power";
+            voltage_name : "VPWR";
+            related_bias_pin : "VPB";
+        }
+        leakage_power () {
+            value : 0.0000000000;
+        }
+        pin ("HI") {
+            direction          : "output";
+            function           : "1";
+            max_capacitance    : 0.1650000000;
+            related_power_pin  : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("LO") {
+            direction          : "output";
+            function           : "0";
+            max_capacitance    : 0.1650000000;
+            related_power_pin  : "VPWR";
+            related_ground_pin : "VGND";
         }
     }
 }

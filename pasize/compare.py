@@ -98,14 +98,21 @@ def rows_of(record, area):
     return rows
 
 
-def report_text(short, ours, theirs, records, areas, run):
+def device_models(text):
+    """Kit device models that the element lines of a netlist name, in order."""
+    found = re.findall(r"^X\S*\s.*?\s(sky130_fd_pr__\w+)", text, re.MULTILINE | re.IGNORECASE)
+    return sorted(set(found))
+
+
+def report_text(short, ours, theirs, records, areas, run, models):
     """CSV of every figure of both cells at every corner, with their ratio."""
     stream = io.StringIO()
     stream.write(f"# reports/compare/{short}.csv written by pasize compare {short} ({run})\n")
     slews = ", ".join(f"{records[corner][ours]['slew_index'][SLEW_ENTRY]:.4g} ns at {corner}"
                       for corner in records)
-    stream.write(f"# Input slew {slews}. {theirs} uses the kit's hvt pfet and {ours} the "
-                 f"standard-threshold pfet.\n")
+    drawn = " and ".join(f"{name} with {', '.join(models[name]) or 'no device'}"
+                         for name in (theirs, ours))
+    stream.write(f"# Input slew {slews}. Devices: {drawn}.\n")
     writer = csv.writer(stream, lineterminator="\n")
     writer.writerow(["corner", "figure", ours, theirs, "ratio"])
     for corner in records:
@@ -161,5 +168,6 @@ def compare(short, template, corners, build, reports, workers=None):
     width, height = macro_size(read_text(kit_lef), theirs, kit_lef)
     areas[theirs] = width * height
     path = Path(reports) / "compare" / f"{short}.csv"
-    write_atomic(path, report_text(short, ours.name, theirs, records, areas, run_name()))
+    models = {cell.name: device_models(read_text(cell.netlist)) for cell in (ours, kit)}
+    write_atomic(path, report_text(short, ours.name, theirs, records, areas, run_name(), models))
     return path

@@ -407,6 +407,28 @@ def pin_on_li(canvas, frame, net, width):
     return None
 
 
+def pin_on_stub(canvas, frame, net, width):
+    """An li1 stub from the net's li1 sideways to the nearest free track crossing."""
+    half = frame.mcon // 2
+    candidates = []
+    for shape in canvas.on("li1"):
+        if shape.net != net:
+            continue
+        box = shape.box
+        for y in frame.pin_rows:
+            if y - half < box[1] or y + half > box[3]:
+                continue
+            for x in frame.grid_columns(width):
+                stub = (min(x - half, box[0]), y - half, max(x + half, box[2]), y + half)
+                candidates.append((stub[2] - stub[0] - (box[2] - box[0]), y, x, stub))
+
+    for _, y, x, stub in sorted(candidates):
+        if clear_of(canvas, frame, net, [("li1", stub)]):
+            canvas.rect("li1", *stub, net)
+            return x, y
+    return None
+
+
 def pin_on_poly(canvas, frame, net, width):
     """A poly contact on a channel track and grid column, joined to the net's poly."""
     half = frame.contact // 2
@@ -452,7 +474,8 @@ def pin_on_poly(canvas, frame, net, width):
 def place_pins(canvas, frame, topology, width):
     half = frame.mcon // 2
     for net in topology.signals:
-        where = pin_on_li(canvas, frame, net, width) or pin_on_poly(canvas, frame, net, width)
+        where = (pin_on_li(canvas, frame, net, width) or pin_on_stub(canvas, frame, net, width)
+                 or pin_on_poly(canvas, frame, net, width))
         if where is None:
             raise PasizeError(f"{topology.name}: no track crossing can hold pin {net}")
         x, y = where

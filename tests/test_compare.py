@@ -6,9 +6,10 @@ import pytest
 
 from pasize import PasizeError
 from pasize.char import Cell
-from pasize.compare import kit_cell, macro_size, report_text, rows_of
+from pasize.compare import device_models, kit_cell, macro_size, report_text, rows_of
 
 TABLE = [[0.1] * 7 for _ in range(7)]
+MODELS = {"ours": ["sky130_fd_pr__nfet_01v8"], "kit": []}
 
 
 def record(name, outputs):
@@ -28,7 +29,7 @@ def test_rows_take_the_larger_pin_capacitance():
 
 def test_output_without_a_kit_counterpart_is_written_blank():
     records = {"tt": {"ours": record("ours", ["X", "E"]), "kit": record("kit", ["X"])}}
-    text = report_text("vote3e_2", "ours", "kit", records, {"ours": 2.0, "kit": 1.0}, "run")
+    text = report_text("vote3e_2", "ours", "kit", records, {"ours": 2.0, "kit": 1.0}, "run", MODELS)
     rows = [line.split(",") for line in text.splitlines() if line.startswith("tt,")]
     blank = [row for row in rows if "_E_" in row[1]]
     assert blank and all(row[3:] == ["", ""] for row in blank)
@@ -38,7 +39,7 @@ def test_output_without_a_kit_counterpart_is_written_blank():
 def test_kit_figure_that_ours_lacks_fails():
     records = {"tt": {"ours": record("ours", ["X"]), "kit": record("kit", ["X", "E"])}}
     with pytest.raises(PasizeError, match="kit gives figures that ours lacks at tt"):
-        report_text("vote3e_2", "ours", "kit", records, {"ours": 2.0, "kit": 1.0}, "run")
+        report_text("vote3e_2", "ours", "kit", records, {"ours": 2.0, "kit": 1.0}, "run", MODELS)
 
 
 def test_kit_cell_keeps_the_outputs_it_has(tmp_path):
@@ -65,3 +66,19 @@ def test_macro_size_and_a_missing_macro():
     assert macro_size(text, "a", "x.lef") == (1.38, 5.1)
     with pytest.raises(PasizeError, match="x.lef: no MACRO b"):
         macro_size(text, "b", "x.lef")
+
+
+def test_device_models_of_a_netlist():
+    text = (".subckt c A VGND VPWR Y\n"
+            "X0 VPWR Y sky130_fd_pr__res_generic_po w=0.48 l=0.045\n"
+            "x1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+            "X2 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+            "Cw0 A Y 1e-17\n.ends\n")
+    assert device_models(text) == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt",
+                                   "sky130_fd_pr__res_generic_po"]
+
+
+def test_report_names_the_devices_of_both_cells():
+    records = {"tt": {"ours": record("ours", ["X"]), "kit": record("kit", ["X"])}}
+    text = report_text("inv_2", "ours", "kit", records, {"ours": 2.0, "kit": 1.0}, "run", MODELS)
+    assert "Devices: kit with no device and ours with sky130_fd_pr__nfet_01v8." in text

@@ -12,7 +12,7 @@ from conftest import write_sizes
 from pasize import ROOT, PasizeError
 from pasize.cli import main
 from pasize.draw import draw
-from pasize.layout import Frame, build
+from pasize.layout import Canvas, Frame, build, inside, pin_on_stub
 from pasize.lef import pins_of
 from pasize.rules import Rules
 from pasize.sizes import load_sizes
@@ -156,6 +156,62 @@ def test_column_spacing_from_the_rules(template, rules):
     # Pad 0.27 beside a gate 0.15 with poly.2 0.21 over a 0.215 step: 0.42 / 0.215
     # rounds up to 2; two pads: 0.48 / 0.215 rounds up to 3
     assert Frame(template, rules).column_spacing() == (2, 3)
+
+
+# ------------------------------------------------------------------------------
+# Pin stubs
+# ------------------------------------------------------------------------------
+
+def strip_canvas(x, other=None):
+    """An li1 contact strip of net LO at column x, and another net's li1."""
+    canvas = Canvas()
+    canvas.rect("li1", x - 85, 270, x + 85, 940, "LO")
+    if other:
+        canvas.rect("li1", *other, "VGND")
+    return canvas
+
+
+def test_tie_output_off_grid_gets_stub(tmp_path, template, rules):
+    cell = topology("tie_1", template)
+    path = ROOT / "sizes" / "tie_1.toml"
+    widths = cell.widths(load_sizes(path, cell.groups, rules), template, rules, path)
+    canvas, width = build(cell, widths, template, rules)
+    frame = Frame(template, rules)
+    pins = {text: (x, y) for layer, text, x, y in canvas.labels if layer == "li1.label"}
+    assert set(pins) == {"HI", "LO"}
+    for net, (x, y) in pins.items():
+        assert x in frame.grid_columns(width) and y in frame.pin_rows
+        square = (x - 85, y - 85, x + 85, y + 85)
+        assert any(shape.net == net and inside(square, shape.box) for shape in canvas.on("li1"))
+
+
+@pytest.mark.parametrize("x, grid_x", [(1640, 1610), (1100, 1150)])
+def test_stub_takes_the_nearest_crossing(template, rules, x, grid_x):
+    frame = Frame(template, rules)
+    canvas = strip_canvas(x)
+    assert pin_on_stub(canvas, frame, "LO", 2300) == (grid_x, frame.pin_rows[0])
+
+
+@pytest.mark.parametrize("right, grid_x", [(1355, 1610), (1360, 2070)])
+def test_stub_keeps_li_spacing(template, rules, right, grid_x):
+    # The stub to x = 1.61 starts at 1.525, so li.3 of 0.17 ends at 1.355
+    frame = Frame(template, rules)
+    canvas = strip_canvas(1640, (right - 170, 270, right, 940))
+    assert pin_on_stub(canvas, frame, "LO", 2300) == (grid_x, frame.pin_rows[0])
+
+
+def test_stub_without_room_gives_none(template, rules):
+    frame = Frame(template, rules)
+    canvas = strip_canvas(1640, (1300, 270, 1360, 940))
+    canvas.rect("li1", 1900, 270, 2000, 940, "VPWR")
+    assert pin_on_stub(canvas, frame, "LO", 2300) is None
+
+
+def test_stub_needs_a_pin_row_on_the_net(template, rules):
+    frame = Frame(template, rules)
+    canvas = Canvas()
+    canvas.rect("li1", 1555, 600, 1725, 760, "LO")
+    assert pin_on_stub(canvas, frame, "LO", 2300) is None
 
 
 # ------------------------------------------------------------------------------

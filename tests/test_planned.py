@@ -32,11 +32,6 @@ def draw_case(topology, tmp_path, template, rules, width_n=1.0, width_p=1.5):
     return build(topology, topology.widths(sizes, template, rules, path), template, rules)
 
 
-@miss("pasize:generator:offgrid_pin")
-def test_tie_outputs_get_pins(tmp_path, template, rules):
-    draw_case(planned.TIE, tmp_path, template, rules)
-
-
 @miss("pasize:generator:gate_from_drain")
 def test_buffer_with_two_output_fingers_routes(tmp_path, template, rules):
     draw_case(planned.BUFFER, tmp_path, template, rules, width_n=2.6, width_p=4.0)

@@ -3,11 +3,12 @@
 # ==============================================================================
 
 from pasize import PasizeError
-from pasize.topology import inv, tap
+from pasize.topology import inv, tap, tie
 
 CELLS = {
     "inv_2": inv.INV_2,
     "tap_1": tap.TAP_1,
+    "tie_1": tie.TIE_1,
 }
 
 

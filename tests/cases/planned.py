@@ -15,12 +15,6 @@ def inverter(gate, out, n_group="n", p_group="p"):
 # Stage lists
 # ------------------------------------------------------------------------------
 
-# Tie-high and tie-low, each output on one contact column
-TIE = Topology("tie_1", "", [("HI", "OUTPUT"), ("LO", "OUTPUT")] + SUPPLIES,
-               stages=[Stage("N", "VGND", "N", "VPWR", "HI"),
-                       Stage("M", "VGND", "LO", "VPWR", "M")],
-               groups=("n", "p"))
-
 # Buffer whose output stage takes its gate from the first stage's drain
 BUFFER = Topology("buf_2", "A", [("A", "INPUT")] + SUPPLIES + [("X", "OUTPUT")],
                   stages=[inverter("A", "XB", "n0", "p0"), inverter("XB", "X", "n1", "p1")],
