@@ -13,7 +13,7 @@ CORNERS := tt,ss
 CELLS   := $(shell $(PYTHON) -c "import tomllib; \
              print(' '.join(c.split('__', 1)[1] for c in tomllib.load(open('$(CONFIG)', 'rb'))['library']['cells']))")
 
-.PHONY: all install cells extract char views drawn views-committed cases test signoff check clean
+.PHONY: all install cells extract char views drawn views-committed cases block test signoff check clean
 
 all: drawn
 
@@ -48,7 +48,7 @@ char: extract
 views: char
 	$(PASIZE) views
 
-drawn: views
+drawn: views block
 	signoff run $(CONFIG) --only drawn
 
 # Refreshes the committed schematic, LEF, Liberty and Verilog copies from build/
@@ -72,6 +72,22 @@ cases: install
 	done
 
 # ------------------------------------------------------------------------------
+# Routed block
+# ------------------------------------------------------------------------------
+
+export FLOW_HOME ?= /opt/orfs/flow
+BLOCK_WORK := $(BUILD)/block
+BLOCK_DONE := $(BLOCK_WORK)/results/pa15t/pa15t_block/base
+
+# Each run starts from empty flow folders, because the platform is made anew
+block: views
+	$(PY) block/generate.py --config $(CONFIG) -o $(BLOCK_WORK)/pa15t_block.v
+	$(PY) block/make_platform.py --config $(CONFIG) -o $(BUILD)/platform/pa15t
+	rm -rf $(BLOCK_WORK)/results $(BLOCK_WORK)/logs $(BLOCK_WORK)/reports $(BLOCK_WORK)/objects
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=block/config.mk finish
+	$(PY) block/generate.py -o $(BLOCK_WORK)/pa15t_block.v --kept $(BLOCK_DONE)/6_final.v
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -81,7 +97,7 @@ test: views
 	@$(PY) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest ran no test"; exit 1; fi; exit $$status
 
-signoff: views
+signoff: views block
 	signoff run $(CONFIG)
 
 check: views test cases signoff

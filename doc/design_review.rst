@@ -80,7 +80,7 @@ The plan of pasize and pa15t was examined for three kinds of failure before any 
      - medium
      - The sky130hd platform names other hd cells, and buffer removal could delete buf_16 from the block.
      - Every hd name is replaced or removed, and the block's instances are kept through the flow.
-     - The `routed` check and a block instance count test (`pasize:study:block`).
+     - The `routed` check passes with every configured cell used as drawn. `make block` runs `block/generate.py --kept`, which fails when the final netlist has lost, changed or added an instance, and `block/make_platform.py` fails when a platform file still names a sky130hd cell. `tests/test_block.py` covers both with planted changes. buf_16 is not drawn yet, so its removal is not tried.
    * - DR-14
      - medium
      - Parallel sweep workers calling `signoff extract` share `build/extracted` and `build/signoff/pa15t`.

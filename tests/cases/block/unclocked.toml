@@ -1,0 +1,9 @@
+# ==============================================================================
+# unclocked.toml    block test library with no clock pin
+# ==============================================================================
+
+name = "cells"
+
+[library]
+cells = ["pa15t__inv_2", "pa15t__tap_1", "pa15t__tie_1"]
+tap   = "pa15t__tap_1"

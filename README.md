@@ -8,10 +8,10 @@ Two commands do all the set-up on a fresh machine. Both are run from the reposit
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages into `.venv`, builds the library into `build/` (cells, extraction, characterisation at tt and ss, Liberty, LEF and Verilog) and runs the drawn checks of `signoff` on it |
-| `make check` | builds the library, runs the unit tests and the drawn test cases, and runs `signoff run signoff/pa15t.toml` whole |
+| `make` | installs the Python packages into `.venv`, builds the library into `build/` (cells, extraction, characterisation at tt and ss, Liberty, LEF and Verilog), routes the block and runs the drawn checks of `signoff` on it |
+| `make check` | builds the library and the block, runs the unit tests and the drawn test cases, and runs `signoff run signoff/pa15t.toml` whole |
 
-Single steps are available as targets too: `make cells`, `make extract`, `make char`, `make views`, `make test` and `make signoff`. `make views-committed` copies the built schematics, LEF, Liberty and Verilog views into `cells/`, `lef/`, `lib/` and `verilog/`, where `signoff` compares them with the next build.
+Single steps are available as targets too: `make cells`, `make extract`, `make char`, `make views`, `make block`, `make test` and `make signoff`. `make views-committed` copies the built schematics, LEF, Liberty and Verilog views into `cells/`, `lef/`, `lib/` and `verilog/`, where `signoff` compares them with the next build.
 
 The command line draws and checks one cell at a time:
 
@@ -32,6 +32,8 @@ pasize views
 
 `pasize char` runs one ngspice process for each arc group of each cell and corner, in parallel up to the usable cores, and writes `build/char/CORNER/pa15t__CELL.json`. Its grid, thresholds and transient windows are set in `char/pa15t.toml`, and the corners come from the locked `signoff/pa15t.limits.toml`. `pasize views` writes `build/lib/pa15t__tt_025C_1v80.lib`, `build/lib/pa15t__ss_100C_1v60.lib`, the library LEF `build/lef/pa15t.lef` and `build/verilog/pa15t__CELL.v`.
 
+The routed block is built by `make block`. `block/generate.py` writes a structural netlist with at least 20 instances of every configured cell that has signal pins, `block/make_platform.py` makes the flow platform `build/platform/pa15t/` from the kit's sky130hd platform with the library's site, LEF, Liberty, GDS and schematics, and OpenROAD-flow-scripts places and routes the block into `build/block/results/pa15t/pa15t_block/base/6_final.odb` and `6_final.gds`, which the `routed` check of `signoff` reads. tap_1 is placed by the flow as the tap cell and, until fill_1 exists, as the filler, and tie_1 is the tie cell. Every instance is marked dont_touch, so the flow neither removes nor resizes any of them, and the target fails when the final netlist does not keep them all.
+
 `pasize compare inv_2` runs the same characterisation on the kit's `sky130_fd_sc_hd__inv_2`, extracted by `signoff extract`, and writes `reports/compare/inv_2.csv`. `pasize compare tie_1` does the same against `sky130_fd_sc_hd__conb_1`. Comparisons run outside CI.
 
 ## 2. Tools
@@ -42,6 +44,7 @@ The tools below must be on the machine. pasize installs none of them.
 |---|---|
 | `signoff` | the project's sign-off: DRC (Magic and the kit's KLayout deck), LVS, extraction, LEF, abutment and the model checks. It is required. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`. |
 | Magic, Netgen, KLayout, ngspice | called by `signoff`; ngspice also runs the characterisation |
+| OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), with OpenROAD | place and route the block |
 | OpenSTA (`sta`), Yosys, Icarus Verilog | read the written Liberty and Verilog in the unit tests |
 | sky130A in `$PDK_ROOT` | the process kit. `PDK_ROOT` must be set. |
 | Python 3.11 with `venv` | runs pasize |
@@ -66,6 +69,7 @@ The sources live in the folders below. Files under `build/` are generated and ne
 | `template/`, `rules/`, `sizes/` | layout source numbers |
 | `char/` | characterisation grid, thresholds and transient windows |
 | `benches/` | the project's own `signoff` benches (`tap_bench` for tap_1) |
+| `block/` | the routed block's netlist generator, platform maker, SDC and flow configuration |
 | `cells/`, `lef/`, `lib/`, `verilog/` | committed schematic, LEF, Liberty and Verilog views |
 | `reports/` | short reports, each naming the run that made it |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
