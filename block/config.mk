@@ -19,11 +19,8 @@ export SDC_FILE            = $(BLOCK_HOME)/pa15t_block.sdc
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# Single-column pins sit on one mcon, so the core starts on the 0.46 um
-# site grid in x and the 0.34 um met1 grid in y. It holds 12 rows of
-# 5.10 um and leaves room for two met4 and two met5 stripes.
-export DIE_AREA  = 0 0 78.2 81.6
-export CORE_AREA = 9.2 10.2 69.0 71.4
+# block/generate.py sizes the core and die from the cell widths
+include $(WORK_HOME)/area.mk
 
 # ------------------------------------------------------------------------------
 # Instances kept

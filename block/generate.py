@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import math
 import re
 import sys
 from collections import deque
@@ -13,6 +14,7 @@ from pathlib import Path
 from pasize import ROOT, PasizeError
 from pasize.config import load_toml, read_text, section, write_atomic
 from pasize.lef import read_lef
+from pasize.template import load_template
 from pasize.views import library_cells
 
 DESIGN     = "pa15t_block"
@@ -24,6 +26,18 @@ OUT_PORT   = "dout"
 TYPICAL    = "tt_025C_1v80"
 
 SUPPLY_USES = ("POWER", "GROUND")
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+# The core starts on the 0.46 um site grid and the 0.34 um met1 grid, because
+# single-column pins sit on one mcon. Its rows are 130 sites long, and there
+# are at least 12 of them, so two met4 and two met5 stripes cross it.
+CORE_ORIGIN = (9.2, 10.2)
+ROW_SITES   = 130
+MIN_ROWS    = 12
+UTILISATION = 0.4
 
 
 # ------------------------------------------------------------------------------
@@ -62,13 +76,12 @@ def library_liberty(library):
 # LEF pins
 # ------------------------------------------------------------------------------
 
-def read_lef_pins(paths):
-    """{macro: {pin: (DIRECTION, USE)}} over LEF files, the first file holding a macro winning."""
+def read_lef_macros(paths):
+    """{name: macro} over LEF files, the first file holding a macro winning."""
     macros = {}
     for path in paths:
         for name, macro in read_lef(path).macros.items():
-            macros.setdefault(name, {pin: (value.direction, value.use)
-                                     for pin, value in macro.pins.items()})
+            macros.setdefault(name, macro)
     return macros
 
 
@@ -76,7 +89,7 @@ def read_lef_pins(paths):
 # Liberty pins
 # ------------------------------------------------------------------------------
 
-GROUP     = re.compile(r'(\w+)\s*\(\s*"?([^")]*?)"?\s*\)\s*\{')
+GROUP     = re.compile(r'(\w+)\s*\(([^)]*)\)\s*\{')
 ATTRIBUTE = re.compile(r'(\w+)\s*:\s*"?([^";]*?)"?\s*;')
 
 
@@ -93,12 +106,20 @@ def _groups(text, start, end):
             index += 1
         if depth:
             raise PasizeError(f"group {match[1]} ({match[2]}) has no closing brace")
-        yield match[1], match[2], match.end(), index - 1
+        yield match[1], match[2].strip().strip('"'), match.end(), index - 1
         position = index
 
 
+# Storage groups of a cell and the attribute that names their clock
+STORAGE = {"ff": "clocked_on", "ff_bank": "clocked_on",
+           "latch": "enable", "latch_bank": "enable"}
+
+
 def read_liberty_pins(path):
-    """{cell: {pin: {"direction": ..., "clock": bool}}} of a Liberty file's signal pins."""
+    """{cell: {pin: {"direction": ..., "clock": bool}}} of a Liberty file's signal pins.
+
+    A clock pin is one marked `clock : true` or one named by the clocked_on or
+    enable expression of a flip-flop or latch group."""
     text = re.sub(r"/\*.*?\*/", "", read_text(path), flags=re.S)
     library = next((group for group in _groups(text, 0, len(text)) if group[0] == "library"), None)
     if library is None:
@@ -109,13 +130,21 @@ def read_liberty_pins(path):
             if kind != "cell":
                 continue
             pins = cells.setdefault(name, {})
-            for pin_kind, pin, pin_start, pin_end in _groups(text, start, end):
-                if pin_kind != "pin":
-                    continue
-                top = _top_level(text, pin_start, pin_end)
-                values = dict(ATTRIBUTE.findall(top))
-                pins[pin] = {"direction": values.get("direction", ""),
-                             "clock": values.get("clock", "false") == "true"}
+            clocks = []
+            for group, label, group_start, group_end in _groups(text, start, end):
+                values = dict(ATTRIBUTE.findall(_top_level(text, group_start, group_end)))
+                if group == "pin":
+                    pins[label] = {"direction": values.get("direction", ""),
+                                   "clock": values.get("clock", "false") == "true"}
+                elif group in STORAGE:
+                    clocks.append((group, values.get(STORAGE[group], "")))
+            for group, expression in clocks:
+                named = [word for word in re.findall(r"\w+", expression) if word in pins]
+                if not named:
+                    raise PasizeError(f"cell {name}: {group} group has no {STORAGE[group]} pin "
+                                      f"(found {expression!r})")
+                for pin in named:
+                    pins[pin]["clock"] = True
     except PasizeError as error:
         raise PasizeError(f"{path}: {error}") from None
     return cells
@@ -141,6 +170,7 @@ def _top_level(text, start, end):
 @dataclass
 class Cell:
     name: str
+    width: float = 0.0
     inputs: list = field(default_factory=list)
     outputs: list = field(default_factory=list)
     clocks: list = field(default_factory=list)
@@ -156,7 +186,7 @@ class Cell:
 
 def block_cells(cells, lef_paths, liberty_path):
     """Each configured cell's signal pins, agreed between its LEF macro and Liberty cell."""
-    macros = read_lef_pins(lef_paths)
+    macros = read_lef_macros(lef_paths)
     liberty = read_liberty_pins(liberty_path)
     searched = ", ".join(str(path) for path in lef_paths)
     found = []
@@ -165,8 +195,12 @@ def block_cells(cells, lef_paths, liberty_path):
             raise PasizeError(f"cell {name} has no LEF macro in {searched}")
         if name not in liberty:
             raise PasizeError(f"cell {name} has no Liberty cell in {liberty_path}")
-        cell = Cell(name)
-        signals = {pin: direction for pin, (direction, use) in macros[name].items() if use not in SUPPLY_USES}
+        macro = macros[name]
+        if not macro.size:
+            raise PasizeError(f"cell {name} has no SIZE in {searched}")
+        cell = Cell(name, macro.size[0])
+        signals = {pin: value.direction for pin, value in macro.pins.items()
+                   if value.use not in SUPPLY_USES}
         if set(signals) != set(liberty[name]):
             raise PasizeError(f"cell {name}: LEF signal pins {sorted(signals)} differ from "
                              f"Liberty pins {sorted(liberty[name])}")
@@ -279,6 +313,29 @@ def verilog_text(netlist, sources):
     return "\n".join(lines)
 
 
+def core_area(netlist, cells, template):
+    """Core and die boxes in um whose rows hold the instances at the utilisation."""
+    widths = {cell.name: cell.width for cell in cells}
+    used = sum(widths[cell] for cell, _, _ in netlist.instances)
+    row = ROW_SITES * template.site_width
+    rows = max(MIN_ROWS, math.ceil(used / (UTILISATION * row)))
+    left, bottom = CORE_ORIGIN
+    right, top = left + row, bottom + rows * template.height
+    core = tuple(round(value, 3) for value in (left, bottom, right, top))
+    die = (0.0, 0.0, round(right + left, 3), round(top + bottom, 3))
+    return core, die, used
+
+
+def area_text(netlist, cells, template):
+    core, die, used = core_area(netlist, cells, template)
+    return "\n".join([
+        f"# area.mk written by block/generate.py for {len(netlist.instances)} instances "
+        f"of {used:.2f} um in all",
+        f"export CORE_AREA = {' '.join(f'{value:g}' for value in core)}",
+        f"export DIE_AREA  = {' '.join(f'{value:g}' for value in die)}",
+        ""])
+
+
 # ------------------------------------------------------------------------------
 # Instances kept by the flow
 # ------------------------------------------------------------------------------
@@ -338,6 +395,7 @@ def generate(config, output, build=None, lefs=None, liberty=None, copies=COPIES)
     cells = block_cells(library.cells, lefs, liberty)
     netlist = connect(cells, copies)
     write_atomic(output, verilog_text(netlist, [shown(config), *map(shown, lefs), shown(liberty)]))
+    write_atomic(Path(output).with_name("area.mk"), area_text(netlist, cells, load_template()))
     return netlist
 
 

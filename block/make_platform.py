@@ -120,7 +120,7 @@ def tapcell_text():
             f"tapcell -distance {TAP_DISTANCE} -tapcell_master \"$::env(TAP_CELL_NAME)\"\n")
 
 
-def config_text(kit, library, template, tie):
+def config_text(kit, library, template, tie, fillers):
     lines = [
         f"# config.mk written by block/make_platform.py from {shown(kit_platform(kit))} "
         f"and {shown(library.build)}",
@@ -132,8 +132,8 @@ def config_text(kit, library, template, tie):
         f"export LIB_FILES = $(PLATFORM_DIR)/lib/{PLATFORM}__{CORNERS[0]}.lib $(ADDITIONAL_LIBS)",
         "export GDS_FILES = $(wildcard $(PLATFORM_DIR)/gds/*.gds) $(ADDITIONAL_GDS)",
         "",
-        f"export DONT_USE_CELLS += {library.tap}",
-        f"export FILL_CELLS ?= {library.tap}",
+        f"export DONT_USE_CELLS += {' '.join([library.tap] + fillers)}",
+        f"export FILL_CELLS ?= {' '.join(fillers or [library.tap])}",
         "",
     ]
     if tie:
@@ -220,6 +220,10 @@ def make_platform(config, output, kit=KIT, build=None):
     if DRIVER not in cells:
         raise PasizeError(f"{config}: driver cell '{DRIVER}' is not a configured cell")
     tie = TIE_CELL in cells
+
+    # Cells with no signal pin other than the tap fill the rows, and the tap
+    # does while the library has no filler
+    fillers = [name for name, cell in cells.items() if not cell.signal and name != library.tap]
     if tie and tuple(cells[TIE_CELL].outputs) != TIE_PINS:
         raise PasizeError(f"cell {TIE_CELL} has outputs {cells[TIE_CELL].outputs}, not {list(TIE_PINS)}")
     check_tracks(source / "make_tracks.tcl", template)
@@ -231,7 +235,7 @@ def make_platform(config, output, kit=KIT, build=None):
         for name, target in COPIED.items():
             (staging / target).parent.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(source / name, staging / target)
-        write_atomic(staging / "config.mk", config_text(kit, library, template, tie))
+        write_atomic(staging / "config.mk", config_text(kit, library, template, tie, fillers))
         write_atomic(staging / "pdn.tcl", pdn_text(template))
         write_atomic(staging / "connect.tcl", connect_text())
         write_atomic(staging / "tapcell.tcl", tapcell_text())

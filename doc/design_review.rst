@@ -255,7 +255,46 @@ The table below adds a case found afterwards, in a two-core run of the character
 
 The helper also suspected, without showing them: the energy of two outputs that switch together (only the arc pin's load is subtracted), the drive of stacked outputs in the window estimate (retries cover it), a transient that aborts with "timestep too small" (the run stops with the deck named), and the leakage operating point of a bistable DICE cell, which may settle in either stored value.
 
-4. Cases watched
+4. Routed block and tie_1
+=========================
+
+The block generator writes a structural netlist of every configured cell with signal pins, and OpenROAD-flow-scripts places and routes it on a platform made from sky130hd. Every instance and signal net is marked dont_touch, and the steps that need a buffer are replaced while the library has none. tie_1 takes its LO pin through an li1 stub to the nearest track crossing.
+
+One fresh helper examined these changes at commit 7464489, with runs on a copy of the project and on scratch libraries. It found no failure of the pin stub in 1360 drawn variants, three of which also passed the drawn checks of `signoff`. Its findings are listed in the table below, in the same form as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - BR-1
+     - medium
+     - The generator found clock pins only by `clock : true`, which the library's Liberty writer does not write. A stand-in dice_lat_1 whose GATE was marked only by its latch group had every GATE tied to a tie output or a data net, with no error.
+     - Fixed. A pin named by the `enable` of a latch group or the `clocked_on` of a flip-flop group is a clock pin, and a storage group that names no pin of its cell is an error.
+     - `tests/test_block.py::test_latch_enable_marks_the_clock_pin` and `test_latch_without_an_enable_pin_fails`.
+   * - BR-2
+     - medium
+     - With a stand-in buf_16 and 30 stand-in flip-flops, clock tree synthesis stopped on the dont_touch clock sinks (ODB-0370). The kept-instance check would also report the inserted clock buffers as added instances.
+     - Not fixed. Before the clock tree is built, a hook must clear dont_touch on the clock nets and their sinks and set it again after CTS, and the kept-instance check must accept buffers that lie only on clock nets.
+     - `pasize:block:clock_tree`, with buf_16.
+   * - BR-3
+     - medium
+     - The platform always named tap_1 as the filler, so a configured fill_1 would never be placed and the `routed` check would fail its `uses` item.
+     - Fixed. Configured cells with no signal pin other than the tap are the fillers, and tap_1 fills only while there is none.
+     - `tests/test_block.py::test_filler_cell_fills_the_rows`.
+   * - BR-4
+     - medium
+     - The core was fixed at 12 rows of 130 sites. With the second batch at the widths of the kit neighbours, 24 copies of each cell would need about 146% of it. Reached by arithmetic, without a run.
+     - Fixed. The generator sizes the core from the LEF widths of the instances at 40% utilisation, in whole rows of 130 sites and at least 12 rows, and writes it to `build/block/area.mk`, which `block/config.mk` includes.
+     - `tests/test_block.py::test_core_grows_to_hold_the_cells` and `test_core_rows_on_pin_grid` at 24 and 400 copies.
+
+The helper also checked, by runs, that `remove_buffers` keeps a dont_touch buffer, that taps placed at the kit's distance of 14 um meet the latch-up rules in Magic's full rules with a filler that has no tap, and that the `block` target takes 85 s on two cores. It suspected, without showing them: that no pin function yet keeps the met1 of an L1M1_PR via clear of in-cell met1 (no cell draws in-cell met1 yet), that one net's stub could take the only crossing of a net placed later, that a 0.03 um wide rectangle in a LEF pin may trouble a strict LEF reader, and that `repair_clock_inverters` would meet dont_touch if an inverter ever drove clock sinks.
+
+5. Cases watched
 ================
 
 The cases below were suspected but not shown. They are watched as the parts that they concern are built.

@@ -128,6 +128,41 @@ def test_clock_goes_to_clock_pins(tmp_path):
     assert all("clk" not in pins.values() for pins in others)
 
 
+LATCH = '''        latch ("IQ", "IQ_N") {
+            enable  : "%s";
+            data_in : "D";
+        }
+        pin ("GATE") {'''
+
+
+def latch_liberty(tmp_path, enable):
+    """The case Liberty with GATE marked only by the latch group's enable."""
+    text = CASE_LIB.read_text()
+    assert text.count("            clock : true;\n") == 1
+    text = text.replace("            clock : true;\n", "")
+    text = text.replace('        pin ("GATE") {', LATCH % enable, 1)
+    path = tmp_path / "latch.lib"
+    path.write_text(text)
+    return path
+
+
+def test_latch_enable_marks_the_clock_pin(tmp_path):
+    liberty = latch_liberty(tmp_path, "GATE")
+    cells = generate.block_cells(generate.read_config(CASES / "good.toml").cells, [CASE_LEF], liberty)
+    latch = next(cell for cell in cells if cell.name == "pa15t__dice_lat_1")
+    assert latch.clocks == ["GATE"] and latch.inputs == ["D"]
+    netlist = generate.connect(cells)
+    assert all(pins["GATE"] == generate.CLOCK_PORT for cell, _, pins in netlist.instances
+               if cell == "pa15t__dice_lat_1")
+
+
+def test_latch_without_an_enable_pin_fails(tmp_path):
+    liberty = latch_liberty(tmp_path, "EN")
+    with pytest.raises(PasizeError, match=r"latch\.lib: cell pa15t__dice_lat_1: latch group has no "
+                                          r"enable pin \(found 'EN'\)"):
+        generate.block_cells(generate.read_config(CASES / "good.toml").cells, [CASE_LEF], liberty)
+
+
 def test_ties_drive_second_inputs(tmp_path):
     _, text = write_case(tmp_path, "good.toml")
     _, instances = parse(text)
@@ -190,28 +225,47 @@ def test_flow_changes_are_caught(tmp_path, change, word):
 # Floorplan
 # ------------------------------------------------------------------------------
 
-def area(name):
-    text = (ROOT / "block" / "config.mk").read_text()
-    return [float(value) for value in re.search(rf"^export {name}\s*=\s*(.*)$", text, re.M)[1].split()]
+def configured_area(copies=generate.COPIES, config=CONFIG, lefs=(ROOT / "lef" / "pa15t.lef",),
+                    liberty=ROOT / "lib" / "pa15t__tt_025C_1v80.lib"):
+    cells = generate.block_cells(generate.read_config(config).cells, list(lefs), liberty)
+    return generate.core_area(generate.connect(cells, copies), cells, load_template())
 
 
 def on_grid(value, step):
     return abs(value / step - round(value / step)) < GRID
 
 
-def test_core_rows_on_pin_grid():
+@pytest.mark.parametrize("copies", [generate.COPIES, 400])
+def test_core_rows_on_pin_grid(copies):
     template = load_template()
     site, pitch, height = template.site_width, template.pitch, template.height
-    left, bottom, right, top = area("CORE_AREA")
+    (left, bottom, right, top), die, _ = configured_area(copies)
     assert on_grid(left, site) and on_grid(right - left, site)
     assert on_grid(bottom, pitch) and on_grid(top - bottom, height)
-    assert area("DIE_AREA")[:2] == [0, 0]
+    assert die[:2] == (0, 0) and die[2] > right and die[3] > top
 
 
 def test_core_holds_met4_and_met5_grid():
-    left, bottom, right, top = area("CORE_AREA")
+    left, bottom, right, top = configured_area()[0]
     for _, _, pitch, _ in make_platform.STRIPES:
         assert min(right - left, top - bottom) >= 2 * pitch
+
+
+def test_core_grows_to_hold_the_cells():
+    # 400 copies of the test library need more than the 12 rows of the floor
+    template = load_template()
+    (left, bottom, right, top), _, used = configured_area(400, CASES / "good.toml", [CASE_LEF], CASE_LIB)
+    rows = round((top - bottom) / template.height)
+    room = generate.UTILISATION * (right - left)
+    assert rows > generate.MIN_ROWS
+    assert (rows - 1) * room < used <= rows * room
+
+
+def test_area_file_is_written_beside_the_netlist(tmp_path):
+    write_case(tmp_path, "unclocked.toml")
+    text = (tmp_path / "area.mk").read_text()
+    assert text.startswith("# area.mk written by block/generate.py")
+    assert "export CORE_AREA = 9.2 10.2 69 71.4" in text
 
 
 # ------------------------------------------------------------------------------
@@ -239,9 +293,13 @@ def stand_in_kit(home, leftover=""):
 
 @pytest.fixture
 def build(tmp_path):
-    """A build folder with the unclocked case's views, under the names the platform reads."""
+    return case_build(tmp_path, "unclocked.toml")
+
+
+def case_build(tmp_path, config):
+    """A build folder with a case's views, under the names the platform reads."""
     folder = tmp_path / "build"
-    cells = generate.read_config(CASES / "unclocked.toml").cells
+    cells = generate.read_config(CASES / config).cells
     for sub in ("lef", "lib", "gds", "cdl"):
         (folder / sub).mkdir(parents=True)
     (folder / "lef" / "cells.lef").write_text(CASE_LEF.read_text())
@@ -267,6 +325,16 @@ def test_platform_from_stand_in_kit(tmp_path, build, monkeypatch):
     assert "-width {0.480}" in (output / "pdn.tcl").read_text()
     assert (output / "cdl" / "pa15t.cdl").read_text().count(".SUBCKT") == 3
     assert make_platform.kit_leftovers(output) == []
+
+
+def test_filler_cell_fills_the_rows(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    stand_in_kit(tmp_path)
+    build = case_build(tmp_path, "filled.toml")
+    output = make_platform.make_platform(CASES / "filled.toml", tmp_path / "pa15t", "sky130hd", build)
+    config = (output / "config.mk").read_text()
+    assert "export FILL_CELLS ?= pa15t__fill_1\n" in config
+    assert "export DONT_USE_CELLS += pa15t__tap_1 pa15t__fill_1\n" in config
 
 
 def test_platform_with_kit_cell_left_is_refused(tmp_path, build, monkeypatch):

@@ -336,4 +336,42 @@ MACRO pa15t__inv_8
   END Y
 END pa15t__inv_8
 
+MACRO pa15t__fill_1
+  CLASS CORE ;
+  SIZE 0.460 BY 5.100 ;
+  SITE pa15t ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 2.125 0.315 2.295 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 2.125 0.315 2.295 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 2.125 0.315 2.295 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 2.125 0.315 2.295 ;
+    END
+  END VPWR
+END pa15t__fill_1
+
 END LIBRARY

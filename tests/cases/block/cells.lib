@@ -146,4 +146,19 @@ library ("cells") {
             }
         }
     }
+    cell ("pa15t__fill_1") {
+        area : 7.0;
+        pg_pin ("VGND") {
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            voltage_name : "VPWR";
+        }
+    }
 }
