@@ -75,12 +75,12 @@ cases: install
 # Routed block
 # ------------------------------------------------------------------------------
 
-export FLOW_HOME ?= /opt/orfs/flow
 BLOCK_WORK := $(BUILD)/block
 BLOCK_DONE := $(BLOCK_WORK)/results/pa15t/pa15t_block/base
 
 # Each run starts from empty flow folders, because the platform is made anew
 block: views
+	@if [ -z "$(FLOW_HOME)" ]; then echo "FLOW_HOME is not set (OpenROAD-flow-scripts)" >&2; exit 1; fi
 	$(PY) block/generate.py --config $(CONFIG) -o $(BLOCK_WORK)/pa15t_block.v
 	$(PY) block/make_platform.py --config $(CONFIG) -o $(BUILD)/platform/pa15t
 	rm -rf $(BLOCK_WORK)/results $(BLOCK_WORK)/logs $(BLOCK_WORK)/reports $(BLOCK_WORK)/objects

@@ -44,7 +44,7 @@ The tools below must be on the machine. pasize installs none of them.
 |---|---|
 | `signoff` | the project's sign-off: DRC (Magic and the kit's KLayout deck), LVS, extraction, LEF, abutment and the model checks. It is required. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`. |
 | Magic, Netgen, KLayout, ngspice | called by `signoff`; ngspice also runs the characterisation |
-| OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), with OpenROAD | place and route the block |
+| OpenROAD-flow-scripts with OpenROAD | place and route the block. `FLOW_HOME` must name its `flow` folder, which holds the kit's sky130hd platform. |
 | OpenSTA (`sta`), Yosys, Icarus Verilog | read the written Liberty and Verilog in the unit tests |
 | sky130A in `$PDK_ROOT` | the process kit. `PDK_ROOT` must be set. |
 | Python 3.11 with `venv` | runs pasize |
