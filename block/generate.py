@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from pasize import ROOT, PasizeError
-from pasize.config import load_toml, read_text, section, write_atomic
+from pasize.config import load_toml, read_text, relative, section, write_atomic
 from pasize.lef import read_lef
 from pasize.template import load_template
 from pasize.views import library_cells
@@ -371,11 +371,6 @@ def check_kept(netlist_path, final_path):
 # Command line
 # ------------------------------------------------------------------------------
 
-def shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
-
-
 def reported(program, action):
     """Runs action, printing its message, or the error and exit status 1."""
     try:
@@ -394,7 +389,7 @@ def generate(config, output, build=None, lefs=None, liberty=None, copies=COPIES)
     liberty = liberty or library_liberty(library)
     cells = block_cells(library.cells, lefs, liberty)
     netlist = connect(cells, copies)
-    write_atomic(output, verilog_text(netlist, [shown(config), *map(shown, lefs), shown(liberty)]))
+    write_atomic(output, verilog_text(netlist, [relative(config), *map(relative, lefs), relative(liberty)]))
     write_atomic(Path(output).with_name("area.mk"), area_text(netlist, cells, load_template()))
     return netlist
 
@@ -413,13 +408,13 @@ def main(argv=None):
     if arguments.copies < 20:
         parser.error("--copies must be at least 20")
     if arguments.kept:
-        return reported("generate.py", lambda: f"{shown(arguments.kept)} keeps all "
+        return reported("generate.py", lambda: f"{relative(arguments.kept)} keeps all "
                         f"{check_kept(arguments.output, arguments.kept)} instances")
 
     def write():
         netlist = generate(arguments.config, arguments.output, arguments.build, arguments.lef,
                            arguments.liberty, arguments.copies)
-        return f"wrote {shown(arguments.output)} with {len(netlist.instances)} instances"
+        return f"wrote {relative(arguments.output)} with {len(netlist.instances)} instances"
     return reported("generate.py", write)
 
 if __name__ == "__main__":

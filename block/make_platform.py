@@ -9,10 +9,10 @@ import shutil
 import sys
 from pathlib import Path
 
-from generate import block_cells, library_lef, library_liberty, read_config, reported, shown
+from generate import block_cells, library_lef, library_liberty, read_config, reported
 
 from pasize import ROOT, PasizeError
-from pasize.config import read_text, write_atomic
+from pasize.config import read_text, relative, write_atomic
 from pasize.template import load_template
 
 PLATFORM  = "pa15t"
@@ -122,8 +122,8 @@ def tapcell_text():
 
 def config_text(kit, library, template, tie, fillers):
     lines = [
-        f"# config.mk written by block/make_platform.py from {shown(kit_platform(kit))} "
-        f"and {shown(library.build)}",
+        f"# config.mk written by block/make_platform.py from {relative(kit_platform(kit))} "
+        f"and {relative(library.build)}",
         "",
         "export PROCESS = 130",
         "",
@@ -179,11 +179,11 @@ def config_text(kit, library, template, tie, fillers):
 
 
 def cdl_text(library):
-    pieces = [f"* {PLATFORM}.cdl written by block/make_platform.py from {shown(library.build / 'cdl')}\n"]
+    pieces = [f"* {PLATFORM}.cdl written by block/make_platform.py from {relative(library.build / 'cdl')}\n"]
     for cell in library.cells:
         path = library.build / "cdl" / f"{cell}.cdl"
         if not path.is_file():
-            raise PasizeError(f"cell {cell} has no schematic {shown(path)}")
+            raise PasizeError(f"cell {cell} has no schematic {relative(path)}")
         pieces.append(read_text(path).rstrip("\n") + "\n")
     return "\n".join(pieces)
 
@@ -248,13 +248,13 @@ def make_platform(config, output, kit=KIT, build=None):
         for corner in CORNERS:
             path = library.build / "lib" / f"{library.name}__{corner}.lib"
             if not path.is_file():
-                raise PasizeError(f"{shown(path)}: file not found")
+                raise PasizeError(f"{relative(path)}: file not found")
             shutil.copyfile(path, staging / "lib" / f"{PLATFORM}__{corner}.lib")
         (staging / "gds").mkdir()
         for cell in library.cells:
             path = library.build / "gds" / f"{cell}.gds"
             if not path.is_file():
-                raise PasizeError(f"cell {cell} has no layout {shown(path)}")
+                raise PasizeError(f"cell {cell} has no layout {relative(path)}")
             shutil.copyfile(path, staging / "gds" / path.name)
 
         leftovers = kit_leftovers(staging)
@@ -280,7 +280,7 @@ def main(argv=None):
     parser.add_argument("--build", type=Path, help="build folder (default: [vars] build of the config)")
     parser.add_argument("-o", "--output", type=Path, default=ROOT / "build" / "platform" / PLATFORM)
     arguments = parser.parse_args(argv)
-    return reported("make_platform.py", lambda: "wrote " + shown(
+    return reported("make_platform.py", lambda: "wrote " + relative(
         make_platform(arguments.config, arguments.output, arguments.kit, arguments.build)))
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from pasize import ROOT, PasizeError
-from pasize.config import load_toml, number, read_text, section, write_atomic
+from pasize.config import load_toml, number, read_text, relative, section, write_atomic
 from pasize.liberty import Grid, load_corners as read_corners
 from pasize.logic import Expression, arcs as find_arcs, quiet_states, states, when
 from pasize.spice import control, header, parse_blocks, require, run_all, write_block
@@ -688,14 +688,6 @@ def check_record(record, path, closure=True):
                 raise PasizeError(f"{path}: {arc['related_pin']} to {arc['pin']} {key} reaches "
                                   f"{largest:.4g} ns, past the largest input slew {slews[-1]} ns")
     return record
-
-
-def relative(path):
-    path = Path(path).resolve()
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 # ------------------------------------------------------------------------------

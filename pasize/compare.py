@@ -99,7 +99,7 @@ def rows_of(record, area):
 
 
 def device_models(text):
-    """Kit device models that the element lines of a netlist name, in order."""
+    """Kit device models that the element lines of a netlist name, sorted."""
     found = re.findall(r"^X\S*\s.*?\s(sky130_fd_pr__\w+)", text, re.MULTILINE | re.IGNORECASE)
     return sorted(set(found))
 

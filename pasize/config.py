@@ -7,7 +7,7 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from pasize import PasizeError
+from pasize import ROOT, PasizeError
 
 
 def read_text(path):
@@ -19,6 +19,12 @@ def read_text(path):
         raise PasizeError(f"{path}: file not found") from None
     except (OSError, UnicodeDecodeError) as error:
         raise PasizeError(f"{path}: cannot be read ({error})") from None
+
+
+def relative(path):
+    """A path as it is written in reports, relative to the repository where it lies in it."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def load_toml(path):

@@ -171,7 +171,7 @@ def strip_canvas(x, other=None):
     return canvas
 
 
-def test_tie_output_off_grid_gets_stub(tmp_path, template, rules):
+def test_tie_output_off_grid_gets_stub(template, rules):
     cell = topology("tie_1", template)
     path = ROOT / "sizes" / "tie_1.toml"
     widths = cell.widths(load_sizes(path, cell.groups, rules), template, rules, path)
