@@ -9,24 +9,25 @@ import klayout.db as kdb
 
 from pasize import PasizeError
 from pasize.config import read_text, write_atomic
+from pasize.layers import LAYERS
 
 # ------------------------------------------------------------------------------
 # GDS layers and LEF names
 # ------------------------------------------------------------------------------
 
-BOUNDARY  = (235, 4)
-LI1       = (67, 20)
-MCON      = (67, 44)
-MET1      = (68, 20)
-NWELL     = (64, 20)
-PWELL_PIN = (122, 16)
+BOUNDARY  = LAYERS["prBoundary"]
+LI1       = LAYERS["li1"]
+MCON      = LAYERS["mcon"]
+MET1      = LAYERS["met1"]
+NWELL     = LAYERS["nwell"]
+PWELL_PIN = LAYERS["pwell.pin"]
 
 # Label layer, LEF layer of its pin and the GDS layer the pin is cut from
 LABEL_LAYERS = {
-    (67, 5):  ("li1",   LI1),
-    (68, 5):  ("met1",  MET1),
-    (64, 5):  ("nwell", NWELL),
-    (64, 59): ("pwell", PWELL_PIN),
+    LAYERS["li1.label"]:   ("li1",   LI1),
+    LAYERS["met1.label"]:  ("met1",  MET1),
+    LAYERS["nwell.label"]: ("nwell", NWELL),
+    LAYERS["pwell.label"]: ("pwell", PWELL_PIN),
 }
 
 ROUTING_LAYERS = ("li1", "met1")

@@ -298,7 +298,7 @@ def test_check_passes_signoff_through(tmp_path, monkeypatch, capfd):
     monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
     assert main(["check", "inv_2"]) == 3
     out = capfd.readouterr().out
-    assert "fake signoff run signoff/pa15t.toml --only drawn" in out
+    assert "fake signoff run build/check/pa15t__inv_2.toml --only drc,abutment,lvs,pex,lef,original" in out
     assert out.rstrip().endswith("SIGNOFF FAIL pa15t")
 
 

@@ -7,6 +7,7 @@ import klayout.db as kdb
 import pytest
 
 from pasize import PasizeError
+from pasize.layers import LAYERS
 from pasize.lef import obs_of, pins_of, read_lef, write_cell_lef, write_site_lef
 from pasize.template import load_template
 
@@ -21,8 +22,11 @@ def box(left, bottom, right, top):
 # Fake cell, 1.38 x 5.10
 # ------------------------------------------------------------------------------
 
-DRAWING = {"li1": (67, 20), "met1": (68, 20), "nwell": (64, 20), "pwell": (122, 16)}
-PIN     = {"li1": (67, 16), "met1": (68, 16), "nwell": (64, 16)}
+DRAWING = {"li1": LAYERS["li1"], "met1": LAYERS["met1"], "nwell": LAYERS["nwell"],
+           "pwell": LAYERS["pwell.pin"]}
+PIN     = {"li1": LAYERS["li1.pin"], "met1": LAYERS["met1.pin"], "nwell": LAYERS["nwell.pin"]}
+LABEL   = {"li1": LAYERS["li1.label"], "met1": LAYERS["met1.label"],
+           "nwell": LAYERS["nwell.label"], "pwell": LAYERS["pwell.label"]}
 
 DIRECTIONS = {
     "A":    "INPUT",
@@ -48,12 +52,12 @@ NETS = {
 
 # Label layer and position of each net
 LABELS = {
-    "VGND": ((68, 5),  (0.69, 0.00)),
-    "VPWR": ((68, 5),  (0.69, 5.10)),
-    "VPB":  ((64, 5),  (0.69, 4.00)),
-    "VNB":  ((64, 59), (0.60, 0.50)),
-    "A":    ((67, 5),  (0.30, 1.30)),
-    "Y":    ((67, 5),  (1.10, 1.00)),
+    "VGND": (LABEL["met1"],  (0.69, 0.00)),
+    "VPWR": (LABEL["met1"],  (0.69, 5.10)),
+    "VPB":  (LABEL["nwell"], (0.69, 4.00)),
+    "VNB":  (LABEL["pwell"], (0.60, 0.50)),
+    "A":    (LABEL["li1"],   (0.30, 1.30)),
+    "Y":    (LABEL["li1"],   (1.10, 1.00)),
 }
 
 # mcon joining the lower li1 of Y to its met1 strap and the strap to the upper li1
@@ -67,7 +71,8 @@ def build_gds(path, boundary=True, dropped=(), extra=(), precision=1e-9):
     library = gdstk.Library(unit=1e-6, precision=precision)
     cell = library.new_cell(CELL)
     if boundary:
-        cell.add(gdstk.rectangle((0, 0), (1.38, 5.10), layer=235, datatype=4))
+        layer, datatype = LAYERS["prBoundary"]
+        cell.add(gdstk.rectangle((0, 0), (1.38, 5.10), layer=layer, datatype=datatype))
 
     # Nets, with a pin shape over each labelled shape
     for name, layers in NETS.items():
@@ -77,7 +82,7 @@ def build_gds(path, boundary=True, dropped=(), extra=(), precision=1e-9):
             if layer in PIN:
                 cell.add(gdstk.Polygon(shapes[0], *PIN[layer]))
     for points in VIAS:
-        cell.add(gdstk.Polygon(points, 67, 44))
+        cell.add(gdstk.Polygon(points, *LAYERS["mcon"]))
     for layer, shapes in UNLABELLED.items():
         for points in shapes:
             cell.add(gdstk.Polygon(points, *DRAWING[layer]))
@@ -208,7 +213,7 @@ def test_missing_boundary_fails(tmp_path, template):
 
 
 def test_label_on_empty_space_fails(tmp_path, template):
-    gds = build_gds(tmp_path / "stray.gds", extra=[("B", (67, 5), (0.69, 2.00))])
+    gds = build_gds(tmp_path / "stray.gds", extra=[("B", LABEL["li1"], (0.69, 2.00))])
     with pytest.raises(PasizeError, match=r"cell 'pa15t__fake': label 'B' .* touches no li1"):
         write_cell_lef(gds, CELL, {**DIRECTIONS, "B": "INPUT"}, template, tmp_path / "x.lef")
 
@@ -220,13 +225,13 @@ def test_port_without_label_fails(tmp_path, template):
 
 
 def test_label_not_a_port_fails(tmp_path, template):
-    gds = build_gds(tmp_path / "extra.gds", extra=[("C", (67, 5), (0.30, 1.10))])
+    gds = build_gds(tmp_path / "extra.gds", extra=[("C", LABEL["li1"], (0.30, 1.10))])
     with pytest.raises(PasizeError, match="label 'C' .* is not a port"):
         write_cell_lef(gds, CELL, DIRECTIONS, template, tmp_path / "x.lef")
 
 
 def test_two_names_on_one_net_fail(tmp_path, template):
-    gds = build_gds(tmp_path / "short.gds", extra=[("Z", (68, 5), (1.10, 2.80))])
+    gds = build_gds(tmp_path / "short.gds", extra=[("Z", LABEL["met1"], (1.10, 2.80))])
     with pytest.raises(PasizeError, match="labels 'Y' and 'Z'|labels 'Z' and 'Y'"):
         write_cell_lef(gds, CELL, {**DIRECTIONS, "Z": "OUTPUT"}, template, tmp_path / "x.lef")
 

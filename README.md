@@ -20,7 +20,7 @@ pasize draw inv_2 --sizes sizes/inv_2.toml -o build/
 pasize check inv_2
 ```
 
-`pasize draw` writes `build/gds/pa15t__CELL.gds`, `build/cdl/pa15t__CELL.cdl` and `build/lef/pa15t__CELL.lef`, plus the site LEF `build/lef/pa15t_site.lef`. `pasize check` runs the drawn group of `signoff` and passes its output and exit status through unchanged.
+`pasize draw` writes `build/gds/pa15t__CELL.gds`, `build/cdl/pa15t__CELL.cdl` and `build/lef/pa15t__CELL.lef`, plus the site LEF `build/lef/pa15t_site.lef`. `pasize check` judges the named cell alone. It writes `build/check/pa15t__CELL.toml`, which takes the library configuration of `signoff/pa15t.toml` with only the cell and the tap cell tap_1 listed, and runs the drawn checks that need no routed block (drc, abutment, lvs, pex, lef and original) on it. The output and exit status of `signoff` are passed through unchanged, and the command fails with exit status 2 when `signoff` is not installed.
 
 The library views are built from the netlists that `signoff extract` writes into `build/extracted/`:
 
@@ -74,7 +74,7 @@ The sources live in the folders below. Files under `build/` are generated and ne
 | `reports/` | short reports, each naming the run that made it |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | the design review table |
-| `tests/` | unit tests, with `cases/`, `fixtures/` and `faults/` for their inputs |
+| `tests/` | unit tests, with `cases/` for their inputs |
 
 ## 5. Open items
 
