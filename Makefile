@@ -8,7 +8,6 @@ PY      := $(VENV)/bin/python
 PASIZE  := $(VENV)/bin/pasize
 BUILD   := build
 CONFIG  := signoff/pa15t.toml
-CASES   := inv_2:inv_2_wide inv_2:inv_2_narrow
 CORNERS := tt,ss
 CELLS   := $(shell $(PYTHON) -c "import tomllib; \
              print(' '.join(c.split('__', 1)[1] for c in tomllib.load(open('$(CONFIG)', 'rb'))['library']['cells']))")
@@ -59,17 +58,10 @@ views-committed: views
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/
 
-# Each case draws its cell from tests/cases/NAME.toml beside the other cells
-# and runs the drawn checks on that build
+# Each build of tests/cases/builds.toml draws the library and test cells
+# into build/cases/NAME and runs the drawn checks on them
 cases: install
-	@for case in $(CASES); do \
-	    cell=$${case%%:*}; name=$${case#*:}; out=$(BUILD)/cases/$$name; \
-	    for other in $(CELLS); do \
-	        if [ $$other = $$cell ]; then sizes="--sizes tests/cases/$$name.toml"; else sizes=""; fi; \
-	        $(PASIZE) draw $$other $$sizes -o $$out || exit 1; \
-	    done; \
-	    signoff run $(CONFIG) -D build=$$out --only drc,abutment,lvs,lef || exit 1; \
-	done
+	$(PY) tests/run_cases.py
 
 # ------------------------------------------------------------------------------
 # Routed block

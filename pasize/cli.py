@@ -115,7 +115,8 @@ def write_check_config(cells, template, path):
 def command_draw(arguments):
     template, _ = setup(arguments.kit)
     sizes = arguments.sizes or default_sizes(arguments.cell, template)
-    gds = draw(arguments.cell, sizes, arguments.out, kit=arguments.kit)
+    gds = draw(arguments.cell, sizes, arguments.out, kit=arguments.kit,
+               topology_path=arguments.topology)
     print(f"pasize: wrote {gds}")
     return 0
 
@@ -167,6 +168,8 @@ def parser():
     drawing = commands.add_parser("draw", help="draw a cell into GDS, CDL and LEF")
     drawing.add_argument("cell")
     drawing.add_argument("--sizes", default=None)
+    drawing.add_argument("--topology", default=None,
+                         help="Python file whose TOPOLOGY is drawn instead of a library cell")
     drawing.add_argument("-o", "--out", default="build")
     drawing.set_defaults(run=command_draw)
 

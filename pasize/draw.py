@@ -12,6 +12,7 @@ from pasize.rules import Rules
 from pasize.sizes import load_sizes
 from pasize.template import load_template
 from pasize.topology import topology as find_topology
+from pasize.topology import topology_file
 from pasize.topology.base import write_cdl
 
 
@@ -22,19 +23,19 @@ def setup(kit=None):
     return template, rules
 
 
-def cell_widths(cell, sizes_path, template, rules):
-    topology = find_topology(cell, template)
+def cell_widths(cell, sizes_path, template, rules, topology_path=None):
+    topology = topology_file(topology_path) if topology_path else find_topology(cell, template)
     if not topology.groups:
         return topology, {}
     sizes = load_sizes(sizes_path, topology.groups, rules)
     return topology, topology.widths(sizes, template, rules, sizes_path)
 
 
-def draw(cell, sizes_path, out, kit=None):
+def draw(cell, sizes_path, out, kit=None, topology_path=None):
     """Writes gds/, cdl/ and lef/ views of one cell under out."""
     template, rules = setup(kit)
     out = Path(out)
-    topology, widths = cell_widths(cell, sizes_path, template, rules)
+    topology, widths = cell_widths(cell, sizes_path, template, rules, topology_path)
     name = template.full_name(topology.name)
     canvas, _ = build(topology, widths, template, rules)
 

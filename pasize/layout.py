@@ -2,15 +2,16 @@
 # layout.py    cell assembly, contacts and pin access over gdstk
 # ==============================================================================
 
-import math
 from dataclasses import dataclass, field
 
 import gdstk
 import klayout.db as kdb
 
 from pasize import PasizeError
+from pasize.channel import Channel, gap, narrow_gaps
 from pasize.layers import LAYERS
-from pasize.router import Column, route
+from pasize.placer import RAILS, SIDES, plan_of, plans
+from pasize.router import Column, UnroutableError, route
 
 
 def nm(value):
@@ -54,13 +55,6 @@ class Canvas:
         library.write_gds(str(path))
 
 
-def gap(first, second):
-    """Euclidean distance between two boxes, 0 when they touch or overlap."""
-    dx = max(first[0] - second[2], second[0] - first[2], 0)
-    dy = max(first[1] - second[3], second[1] - first[3], 0)
-    return math.hypot(dx, dy)
-
-
 def inside(inner, outer):
     return (outer[0] <= inner[0] and outer[1] <= inner[1]
             and inner[2] <= outer[2] and inner[3] <= outer[3])
@@ -89,6 +83,7 @@ class Frame:
         self.poly_contact_pdiff = rule("licon.9") + rule("psd.5a")
         self.npc_enclose        = rule("licon.15")
         self.npc_space          = rule("npc.2")
+        self.npc_width          = rule("npc.1")
         self.gate_length        = rule("poly.1a")
         self.poly_space         = rule("poly.2")
         self.poly_diff          = rule("poly.4")
@@ -107,22 +102,12 @@ class Frame:
         self.ndiff_top          = nm(template.ndiff_top)
         self.pdiff_bottom       = nm(template.pdiff_bottom)
         self.pdiff_top          = nm(template.pdiff_top)
+        self.well_bottom        = nm(template.nwell_bottom)
         self.diff_gate          = self.contact // 2 + self.contact_gate + self.gate_length // 2
         self.edge_column        = self.diff_space // 2 + self.diff_enclose + self.contact // 2
-        self.channel            = sorted((nm(template.track_y(track))
-                                          for track in template.channel_tracks), reverse=True)
+        self.track_ys           = [nm(template.track_y(track)) for track in range(template.track_count)]
         first, last = template.pin_tracks
-        self.pin_rows           = [nm(template.track_y(track)) for track in range(first, last + 1)]
-
-    def column_spacing(self):
-        """Column steps that keep poly.2 and li.3 between channel contacts."""
-        step = self.diff_gate
-        pad = self.contact + 2 * self.poly_enclose
-        li_pad = self.contact + 2 * self.li_enclose
-        beside = max(pad // 2 + self.gate_length // 2 + self.poly_space,
-                     li_pad // 2 + self.contact // 2 + self.li_space)
-        between = max(pad + self.poly_space, li_pad + self.li_space)
-        return math.ceil(beside / step), math.ceil(between / step)
+        self.pin_rows           = self.track_ys[first:last + 1]
 
     def snap(self, value):
         grid = nm(self.rules.grid)
@@ -185,15 +170,17 @@ def draw_frame(canvas, frame, width, swap_implants=False):
 # Device primitives
 # ------------------------------------------------------------------------------
 
-def contact_stack(frame, bottom, top, end):
-    """Centres of licons that fit between bottom and top with end enclosure."""
+def contact_stack(frame, bottom, top, end, toward=None):
+    """Centres of licons that fit between bottom and top with end enclosure,
+    centred, or packed toward "bottom" or "top"."""
     room = top - bottom - 2 * end
     pitch = frame.contact + frame.contact_space
     count = (room - frame.contact) // pitch + 1
     if count < 1:
         raise PasizeError(f"no room for a contact between {bottom / 1000} and {top / 1000} um")
     used = frame.contact + (count - 1) * pitch
-    start = frame.snap(bottom + end + (room - used) / 2) + frame.contact // 2
+    slack = {"bottom": 0, "top": room - used}.get(toward, (room - used) / 2)
+    start = frame.snap(bottom + end + slack) + frame.contact // 2
     return [start + index * pitch for index in range(count)]
 
 
@@ -206,167 +193,130 @@ def draw_contacts(canvas, frame, x, centres, net):
                        x + half, centres[-1] + half + frame.li_enclose, net)
 
 
-def poly_contact(frame, licon_x, y, crossing=None):
-    """Licon, poly pad, li1 pad and npc of a poly contact, as (layer, box).
-
-    The li1 pad also covers the mcon square of a pin crossing at x = crossing
-    and keeps the li.6 area."""
-    half = frame.contact // 2
-    pad = (licon_x - half - frame.poly_enclose, y - half - frame.poly_end,
-           licon_x + half + frame.poly_enclose, y + half + frame.poly_end)
-    left = licon_x - half - frame.li_enclose
-    right = licon_x + half + frame.li_enclose
-    if crossing is not None:
-        left, right = min(left, crossing - half), max(right, crossing + half)
-    length = -(-frame.li_area // frame.contact)
-    if right - left < length:
-        if crossing is not None and crossing < licon_x:
-            left = right - length
-        else:
-            right = left + length
-    return [("licon1", (licon_x - half, y - half, licon_x + half, y + half)),
-            ("poly", pad),
-            ("li1", (frame.snap(left), y - half, frame.snap(right), y + half)),
-            ("npc", (licon_x - half - frame.npc_enclose, y - half - frame.npc_enclose,
-                     licon_x + half + frame.npc_enclose, y + half + frame.npc_enclose))]
-
-
 # ------------------------------------------------------------------------------
 # Transistor rows
 # ------------------------------------------------------------------------------
 
-@dataclass
-class Site:
-    """One column of the transistor rows, in nanometres."""
-    x: int
-    kind: str
-    n_net: str | None
-    p_net: str | None
+def draw_rows(canvas, frame, columns):
+    """Diffusion, gates and diffusion contacts of a column plan.
 
-
-def place_stages(topology, widths, frame):
-    """Columns of every stage, packed from the left edge with diffusion breaks."""
-    columns, strips = [], []
-    x = frame.edge_column
-    for stage in topology.stages:
-        count, _ = widths[stage.n_group]
-        first = x
-        for finger in range(count + 1):
-            source = finger % 2 == 0
-            columns.append(Site(x, "diff",
-                                stage.n_source if source else stage.n_drain,
-                                stage.p_source if source else stage.p_drain))
-            if finger < count:
-                columns.append(Site(x + frame.diff_gate, "gate", stage.gate, stage.gate))
-                x += 2 * frame.diff_gate
-        strips.append((stage, first, x))
-        x += 2 * (frame.contact // 2 + frame.diff_enclose) + frame.diff_space
-    last = columns[-1].x if columns else 0
-    edge = last + frame.contact // 2 + frame.diff_enclose + frame.diff_space // 2
-    width = max(1, math.ceil(edge / frame.site)) * frame.site
-    return columns, strips, width
-
-
-def draw_rows(canvas, frame, topology, widths, columns, strips):
-    """Diffusion, gates and diffusion contacts; returns the contact strips."""
+    Returns the contact strips by column and the diffusion boxes."""
     half = frame.contact // 2
     reach = half + frame.diff_enclose
-    rows = {}
-    for stage, left, right in strips:
-        _, n_width = widths[stage.n_group]
-        _, p_width = widths[stage.p_group]
-        n_box = (left - reach, frame.ndiff_bottom, right + reach, frame.ndiff_bottom + nm(n_width))
-        p_box = (left - reach, frame.pdiff_top - nm(p_width), right + reach, frame.pdiff_top)
-        canvas.rect("diff", *n_box)
-        canvas.rect("diff", *p_box)
-        rows[(left, right)] = (n_box, p_box)
-
-    strips_by_column = {}
-    for site in columns:
-        n_box, p_box = next(boxes for (left, right), boxes in rows.items() if left <= site.x <= right)
-        if site.kind == "gate":
-            canvas.rect("poly", site.x - frame.gate_length // 2, n_box[1] - frame.poly_endcap,
-                        site.x + frame.gate_length // 2, p_box[3] + frame.poly_endcap, site.n_net)
+    gate = frame.gate_length // 2
+    diffusion = []
+    for index, column in enumerate(columns):
+        if column.kind != "gate":
             continue
-        n_centres = contact_stack(frame, n_box[1], n_box[3], frame.diff_end)
-        p_centres = contact_stack(frame, p_box[1], p_box[3], frame.diff_end)
-        n_strip = draw_contacts(canvas, frame, site.x, n_centres, site.n_net)
-        p_strip = draw_contacts(canvas, frame, site.x, p_centres, site.p_net)
-        if site.n_net == "VGND":
-            canvas.rect("li1", site.x - half, 0, site.x + half, n_strip[3], "VGND")
-        if site.p_net == "VPWR":
-            canvas.rect("li1", site.x - half, p_strip[1], site.x + half, frame.height, "VPWR")
-        strips_by_column[site.x] = (n_strip, p_strip)
-    return strips_by_column
+        left, right = columns[index - 1].x - reach, columns[index + 1].x + reach
+        for side in SIDES:
+            net = column.net(side)
+            if net is None:
+                continue
+            width = column.width(side)
+            if side == "n":
+                box = (left, frame.ndiff_bottom, right, frame.ndiff_bottom + width)
+            else:
+                box = (left, frame.pdiff_top - width, right, frame.pdiff_top)
+            canvas.rect("diff", *box)
+            diffusion.append((box, side))
+            canvas.rect("poly", column.x - gate, box[1] - frame.poly_endcap,
+                        column.x + gate, box[3] + frame.poly_endcap, net)
+
+    strips = {}
+    for index, column in enumerate(columns):
+        if column.kind != "diff":
+            continue
+        found = []
+        for side in SIDES:
+            if not column.contact(side):
+                found.append(None)
+                continue
+            net = column.net(side)
+            if side == "n":
+                bottom, top = frame.ndiff_bottom, frame.ndiff_bottom + column.width(side)
+            else:
+                bottom, top = frame.pdiff_top - column.width(side), frame.pdiff_top
+            # Contacts are packed toward the rail to leave the channel more tracks
+            toward = "bottom" if side == "n" else "top"
+            strip = draw_contacts(canvas, frame, column.x,
+                                  contact_stack(frame, bottom, top, frame.diff_end, toward), net)
+            if net == "VGND" and side == "n":
+                canvas.rect("li1", column.x - half, 0, column.x + half, strip[3], net)
+            if net == "VPWR" and side == "p":
+                canvas.rect("li1", column.x - half, strip[1], column.x + half, frame.height, net)
+            found.append(strip)
+        strips[index] = tuple(found)
+    return strips, diffusion
 
 
 # ------------------------------------------------------------------------------
 # Channel
 # ------------------------------------------------------------------------------
 
-RAILS = {"VGND", "VPWR"}
-
-
 def channel_columns(columns):
-    """Router columns: gates on poly, contact columns on li1, rails left out."""
+    """Router columns: gates on poly, contacts on li1, rails and uncontacted junctions left out."""
     result = []
-    for site in columns:
-        if site.kind == "gate":
-            result.append(Column(site.p_net, site.n_net, "poly"))
-        else:
-            top = None if site.p_net in RAILS else site.p_net
-            bottom = None if site.n_net in RAILS else site.n_net
-            result.append(Column(top, bottom, "li1"))
+    for column in columns:
+        if column.kind == "gate":
+            result.append(Column(column.p, column.n, "poly"))
+            continue
+        top = column.p if column.p_contact and column.p not in RAILS else None
+        bottom = column.n if column.n_contact and column.n not in RAILS else None
+        result.append(Column(top, bottom, "li1"))
     return result
 
 
-def draw_channel(canvas, frame, columns, strips):
+def terminals_of(router_columns):
+    terminals = {}
+    for index, column in enumerate(router_columns):
+        for side, net in (("top", column.top), ("bottom", column.bottom)):
+            if net is not None:
+                terminals.setdefault(net, {}).setdefault(index, set()).add(side)
+    return terminals
+
+
+def draw_channel(canvas, frame, plan, strips, diffusion, signals):
+    """Routes the channel with the pin contacts of nets on poly and draws it.
+
+    Returns the pins placed, by net, as track crossings."""
+    columns = plan.columns
     router_columns = channel_columns(columns)
-    diff_nets = {net for site, column in zip(columns, router_columns) if site.kind == "diff"
+    terminals = terminals_of(router_columns)
+    diff_nets = {net for column in router_columns if column.layer == "li1"
                  for net in (column.top, column.bottom) if net}
-    gate_nets = {site.n_net for site in columns if site.kind == "gate"}
+    gate_nets = {net for column in router_columns if column.layer == "poly"
+                 for net in (column.top, column.bottom) if net}
     layers = {net: "poly" for net in gate_nets - diff_nets}
-    routing = route(router_columns, len(frame.channel), layers, frame.column_spacing())
-    half = frame.contact // 2
-    poly_half = frame.gate_length // 2
 
-    def y_of(track):
-        return frame.channel[track]
+    # Contacts on their own columns first, because sideways places widen the search
+    for sideways in (False, True):
+        channel = Channel(frame, columns, terminals, strips, diffusion, plan.width, sideways)
+        pins = [(net, channel.pin_places(net)) for net in signals if net in layers]
+        try:
+            routing = route(router_columns, len(channel.tracks), layers, channel, pins)
+            break
+        except UnroutableError:
+            if sideways:
+                raise
 
-    for trunk in routing.trunks:
-        left = columns[trunk.left].x
-        right = columns[trunk.right].x
-        y = y_of(trunk.track)
-        if trunk.layer == "poly":
-            canvas.rect("poly", left - poly_half, y - poly_half, right + poly_half, y + poly_half, trunk.net)
-        else:
-            canvas.rect("li1", left - half, y - half, right + half, y + half, trunk.net)
-        for index in range(trunk.left, trunk.right + 1):
-            site, column = columns[index], router_columns[index]
-            if column.layer != trunk.layer and trunk.net in (column.top, column.bottom):
-                for layer, box in poly_contact(frame, site.x, y):
-                    canvas.rect(layer, *box, None if layer == "npc" else trunk.net)
-
+    placed = {}
+    for piece in routing.pieces:
+        for kind, box in channel.shapes(piece):
+            canvas.rect(kind, *box, piece[1])
+        if piece[0] == "pin":
+            placed[piece[1]] = (piece[2][2], channel.ys[piece[3]])
     for branch in routing.branches:
-        if branch.layer != "li1":
-            continue
-        site = columns[branch.column]
-        n_strip, p_strip = strips[site.x]
-        top = p_strip[1] if branch.top < 0 else y_of(branch.top) + half
-        bottom = n_strip[3] if branch.bottom >= routing.tracks else y_of(branch.bottom) - half
-        canvas.rect("li1", site.x - half, bottom, site.x + half, top, branch.net)
-    return routing
+        if branch.top == -1 and branch.bottom == routing.tracks and not any(
+                piece[1] == branch.net for piece in routing.pieces):
+            for kind, box in channel.through(branch.column):
+                canvas.rect(kind, *box, branch.net)
+    return placed
 
 
 # ------------------------------------------------------------------------------
 # Pin access
 # ------------------------------------------------------------------------------
-
-def narrow_gaps(boxes, space):
-    """Spaces and notches under the spacing in the merged boxes."""
-    region = kdb.Region([kdb.Box(*box) for box in boxes]).merged()
-    return region.space_check(space).count()
-
 
 def clear_of(canvas, frame, net, proposals):
     """True when proposed shapes keep their spacing to the shapes drawn so far.
@@ -429,58 +379,47 @@ def pin_on_stub(canvas, frame, net, width):
     return None
 
 
-def pin_on_poly(canvas, frame, net, width):
-    """A poly contact on a channel track and grid column, joined to the net's poly."""
-    half = frame.contact // 2
-    npc_edge = frame.npc_space // 2
-    inset = max(frame.poly_space // 2 + half + frame.poly_enclose,
-                frame.li_space // 2 + frame.li_enclose + half)
-    candidates = []
-    for y in frame.channel:
-        through = [shape.box for shape in canvas.on("poly")
-                   if shape.net == net and shape.box[1] <= y <= shape.box[3]]
-        for x in frame.grid_columns(width) if through else []:
-            licon_x = min(max(x, inset), width - inset)
-            target = min(through, key=lambda box: max(box[0] - licon_x, licon_x - box[2], 0))
-            candidates.append((max(target[0] - licon_x, licon_x - target[2], 0), y, x, licon_x, target))
-
-    for _, y, x, licon_x, target in sorted(candidates):
-        shapes = poly_contact(frame, licon_x, y, crossing=x)
-
-        # The strap is as tall as the pad, so no notch is left between them
-        pad = shapes[1][1]
-        shapes.append(("poly", (min(licon_x, target[0]), pad[1], max(licon_x, target[2]), pad[3])))
-        if not clear_of(canvas, frame, net, shapes):
-            continue
-
-        # npc that ends near a cell edge is taken to the edge and over every
-        # channel track, so that it merges with a mirrored neighbour's npc on
-        # any track instead of breaking npc.1 or npc.2
-        npc = list(shapes[3][1])
-        if npc[0] < npc_edge or npc[2] > width - npc_edge:
-            npc[1] = min(frame.channel) - half - frame.npc_enclose
-            npc[3] = max(frame.channel) + half + frame.npc_enclose
-        if npc[0] < npc_edge:
-            npc[0] = 0
-        if npc[2] > width - npc_edge:
-            npc[2] = width
-        shapes[3] = ("npc", tuple(npc))
-        for layer, box in shapes:
-            canvas.rect(layer, *box, None if layer == "npc" else net)
-        return x, y
-    return None
-
-
-def place_pins(canvas, frame, topology, width):
+def place_pins(canvas, frame, topology, width, placed):
+    """Pins of the nets on li1, then the labels of every pin."""
     half = frame.mcon // 2
     for net in topology.signals:
-        where = (pin_on_li(canvas, frame, net, width) or pin_on_stub(canvas, frame, net, width)
-                 or pin_on_poly(canvas, frame, net, width))
+        where = placed.get(net) or pin_on_li(canvas, frame, net, width) or pin_on_stub(
+            canvas, frame, net, width)
         if where is None:
             raise PasizeError(f"{topology.name}: no track crossing can hold pin {net}")
         x, y = where
         canvas.rect("li1.pin", x - half, y - half, x + half, y + half)
         canvas.label("li1.label", net, x, y)
+
+
+def draw_npc(canvas, frame):
+    """npc over every poly contact. Pieces closer than npc.2 are joined by
+    their bounding box, which stays inside the channel."""
+    poly = kdb.Region([kdb.Box(*shape.box) for shape in canvas.on("poly")])
+    reach = frame.contact // 2 + frame.npc_enclose
+    boxes = []
+    for shape in canvas.on("licon1"):
+        box = kdb.Box(*shape.box)
+        if not (poly & kdb.Region(box)).is_empty():
+            x0, y0, x1, y1 = shape.box
+            boxes.append((x0 - reach + frame.contact // 2, y0 - reach + frame.contact // 2,
+                          x1 + reach - frame.contact // 2, y1 + reach - frame.contact // 2))
+    joined = True
+    while joined:
+        joined = False
+        for first in range(len(boxes)):
+            for second in range(first + 1, len(boxes)):
+                if gap(boxes[first], boxes[second]) < frame.npc_space:
+                    one, two = boxes[first], boxes[second]
+                    boxes[first] = (min(one[0], two[0]), min(one[1], two[1]),
+                                    max(one[2], two[2]), max(one[3], two[3]))
+                    del boxes[second]
+                    joined = True
+                    break
+            if joined:
+                break
+    for box in boxes:
+        canvas.rect("npc", *box)
 
 
 # ------------------------------------------------------------------------------
@@ -512,18 +451,77 @@ def draw_ties(canvas, frame, topology, width):
 # Whole cell
 # ------------------------------------------------------------------------------
 
+def draw_plan(topology, plan, frame):
+    canvas = Canvas()
+    draw_frame(canvas, frame, plan.width)
+    strips, diffusion = draw_rows(canvas, frame, plan.columns)
+    placed = draw_channel(canvas, frame, plan, strips, diffusion, topology.signals)
+    place_pins(canvas, frame, topology, plan.width, placed)
+    draw_npc(canvas, frame)
+    return canvas
+
+
+# Rounds of widening around a net that finds no room. Each round adds
+# half a site beside a diffusion column, which lets a contact sit 0.125 um
+# off its gate with poly.2 to the next gate.
+WIDEN_ROUNDS = 4
+
+
+def widen(plan, wide, net, frame):
+    """Wider diffusion columns beside every gate of a net. A shared
+    junction first goes to the contacted pitch, then each round adds room."""
+    step = frame.site // 2
+    shared = plan.shared
+    wider = dict(wide)
+    for index, column in enumerate(plan.columns):
+        if column.kind != "gate" or net not in (column.n, column.p):
+            continue
+        for side in (index - 1, index + 1):
+            if side in wider:
+                wider[side] += step
+            else:
+                wider[side] = 0 if side in shared else step
+    return wider
+
+
 def build(topology, widths, template, rules):
     """The cell's canvas and width in nanometres."""
     frame = Frame(template, rules)
-    canvas = Canvas()
-    if topology.ties and not topology.stages:
+    if topology.ties and not topology.devices:
+        canvas = Canvas()
         width = frame.site
         draw_frame(canvas, frame, width, swap_implants=True)
         draw_ties(canvas, frame, topology, width)
         return canvas, width
-    columns, strips, width = place_stages(topology, widths, frame)
-    draw_frame(canvas, frame, width)
-    contact_strips = draw_rows(canvas, frame, topology, widths, columns, strips)
-    draw_channel(canvas, frame, columns, contact_strips)
-    place_pins(canvas, frame, topology, width)
-    return canvas, width
+
+    ports = set(topology.signals)
+    best = None
+    errors = []
+    tried = 0
+    for plan, order in plans(topology, widths, frame):
+        if best and best[1] <= plan.width:
+            break
+        tried += 1
+        wide = {}
+        for _ in range(WIDEN_ROUNDS + 1):
+            trial = plan_of(order, ports, frame, wide)
+            try:
+                canvas = draw_plan(topology, trial, frame)
+            except UnroutableError as error:
+                errors.append(str(error))
+                wider = widen(trial, wide, error.stuck, frame) if error.stuck else wide
+                if wider == wide:
+                    break
+                wide = wider
+                continue
+            except PasizeError as error:
+                errors.append(str(error))
+                break
+            if best is None or trial.width < best[1]:
+                best = (canvas, trial.width)
+            break
+    if best is None:
+        distinct = list(dict.fromkeys(errors))
+        raise PasizeError(f"{topology.name}: none of the {tried} placements tried routes, "
+                          f"for example: {'; '.join(distinct[:3])}")
+    return best

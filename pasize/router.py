@@ -2,7 +2,7 @@
 # router.py    in-cell channel router for li1 and poly
 # ==============================================================================
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from pasize import PasizeError
 
@@ -17,10 +17,12 @@ LAYER         = "layer"
 
 
 class UnroutableError(PasizeError):
-    """A channel that cannot be routed, with the nets involved."""
+    """A channel that cannot be routed, with the nets involved and the net
+    that found no room, where one did."""
 
-    def __init__(self, nets, reason):
+    def __init__(self, nets, reason, stuck=None):
         self.nets = sorted(set(nets))
+        self.stuck = stuck
         super().__init__(f"cannot route nets {', '.join(self.nets)}: {reason}")
 
 
@@ -58,6 +60,7 @@ class Routing:
     tracks: int
     trunks: list[Trunk]
     branches: list[Branch]
+    pieces: list = field(default_factory=list)
 
     def track_of(self, net, column):
         """At a dogleg column two trunks meet, and the one nearest the terminal is returned."""
@@ -77,11 +80,118 @@ class Subnet:
     left: int
     right: int
     net: str
+    layer: str = DEFAULT_LAYER
+
+
+@dataclass(frozen=True, order=True)
+class Pin:
+    """A pin contact of a net, placed on a track at one of its places."""
+    net: str
+    places: tuple
 
 
 # ------------------------------------------------------------------------------
-# Router
+# Track assignment
 # ------------------------------------------------------------------------------
+
+# Depth-first search steps before a channel is called unroutable
+SEARCH_LIMIT = 600
+
+
+def piece_of(item, track, choice=None):
+    """What geometry judges: ("trunk", net, left, right, layer, track, ends)
+    with the chosen end of each side, or ("pin", net, place, track)."""
+    if isinstance(item, Pin):
+        return ("pin", item.net, choice, track)
+    return ("trunk", item.net, item.left, item.right, item.layer, track, choice or (None, None))
+
+
+def assign(subnets, uppers, tracks, geometry, pins):
+    """Track and ends of every subnet and the place of every pin.
+
+    The search is depth first, and at each step it takes the item with the
+    fewest choices left, so that a channel that cannot be routed fails
+    early. An upper subnet lies on a track above its lowers, and trunks of
+    different nets on one track do not overlap."""
+    items = sorted(subnets) + [Pin(net, tuple(places)) for net, places in pins]
+    lowers = {subnet: set() for subnet in subnets}
+    for subnet in subnets:
+        for upper in uppers[subnet]:
+            lowers[upper].add(subnet)
+
+    def options(item):
+        if isinstance(item, Pin):
+            found = [(track, place) for track in range(tracks) for place in item.places]
+        else:
+            ends = [None]
+            if geometry is not None:
+                ends = [(left, right) for left in geometry.ends(item.net, item.left, item.layer)
+                        for right in geometry.ends(item.net, item.right, item.layer)]
+            found = [(track, end) for track in range(tracks) for end in ends]
+        if geometry is None:
+            return found
+        return [option for option in found if geometry.allowed(piece_of(item, *option))]
+
+    def compatible(item, option, other, value):
+        """True when item at option can stand beside other, placed at value."""
+        track, choice = option
+        other_track, other_choice = value
+        if isinstance(item, Subnet) and isinstance(other, Subnet):
+            if other in uppers[item] and other_track >= track:
+                return False
+            if other in lowers[item] and other_track <= track:
+                return False
+            if (other_track == track and other.net != item.net
+                    and other.left <= item.right and item.left <= other.right):
+                return False
+        if geometry is None:
+            return True
+        return not geometry.clash(piece_of(item, track, choice), piece_of(other, other_track, other_choice))
+
+    placed = {}
+    steps = [0]
+    stuck = [items[0] if items else None, -1]
+
+    def note(item):
+        if len(placed) > stuck[1]:
+            stuck[:] = [item, len(placed)]
+
+    def walk(domains):
+        if not domains:
+            return True
+        item = min(domains, key=lambda other: (len(domains[other]), items.index(other)))
+        if not domains[item]:
+            note(item)
+            return False
+        for option in domains[item]:
+            steps[0] += 1
+            if steps[0] > SEARCH_LIMIT:
+                return False
+            placed[item] = option
+            narrowed = {}
+            for other, choices in domains.items():
+                if other is item:
+                    continue
+                narrowed[other] = [choice for choice in choices
+                                   if compatible(other, choice, item, option)]
+                if not narrowed[other]:
+                    note(other)
+                    break
+            else:
+                if walk(narrowed):
+                    return True
+            del placed[item]
+        return False
+
+    if not walk({item: options(item) for item in items}):
+        item = stuck[0]
+        what = (f"the pin of {item.net}" if isinstance(item, Pin)
+                else f"the {item.layer} trunk of {item.net} from column {item.left} to {item.right}")
+        limit = f" within {SEARCH_LIMIT} search steps" if steps[0] > SEARCH_LIMIT else ""
+        raise UnroutableError({other.net for other in placed} | {item.net},
+                              f"no track of the {tracks} holds {what}{limit}", item.net)
+    return placed
+
 
 def check_input(columns, tracks, trunk_layers):
     if isinstance(tracks, bool) or not isinstance(tracks, int) or tracks < 0:
@@ -105,13 +215,14 @@ def find_cycle(subnets, uppers, lowers):
         remaining -= loose
 
 
-def route(columns, tracks, trunk_layers=None, spacing=None):
-    """Trunks and branches of a channel.
+def route(columns, tracks, trunk_layers=None, geometry=None, pins=()):
+    """Trunks and branches of a channel, tracks counted from the top.
 
-    spacing gives, in column steps, how far poly of two nets on the same or
-    neighbouring tracks must stay apart: (beside, between) for poly beside
-    a contact and for two contacts. The caller derives it from the rules,
-    and None leaves poly spacing to the caller."""
+    geometry, when given, judges each piece in micrometres: allowed(piece)
+    against the rows, and clash(first, second) between two placed pieces.
+    Without it only the crossings are judged. pins lists (net, places) of
+    pin contacts that need a track and one of their places. A net with an
+    li1 trunk needs none, because its trunk gives the pin."""
     columns = list(columns)
     trunk_layers = dict(trunk_layers or {})
     check_input(columns, tracks, trunk_layers)
@@ -123,7 +234,15 @@ def route(columns, tracks, trunk_layers=None, spacing=None):
             if net is not None:
                 terminals.setdefault(net, {}).setdefault(index, set()).add(side)
 
-    # Subnets between consecutive terminal columns
+    def blocked(left, right, net, layer):
+        """True when another net runs from row to row on this layer between the columns."""
+        return any(columns[index].layer == layer
+                   and any(len(terminals[name][index]) == 2
+                           for name in {columns[index].top, columns[index].bottom} - {None, net})
+                   for index in range(left, right + 1))
+
+    # Subnets between consecutive terminal columns, each on the preferred
+    # layer unless only the other one crosses the columns between
     subnets = []
     through = []
     for net in sorted(terminals):
@@ -134,7 +253,13 @@ def route(columns, tracks, trunk_layers=None, spacing=None):
         if len(places) == 1:
             through.append(Branch(net, places[0], -1, tracks, columns[places[0]].layer))
             continue
-        subnets += [Subnet(left, right, net) for left, right in zip(places, places[1:])]
+        preferred = trunk_layers.get(net, DEFAULT_LAYER)
+        other = LAYERS[1 - LAYERS.index(preferred)]
+        for left, right in zip(places, places[1:]):
+            layer = preferred
+            if blocked(left, right, net, preferred) and not blocked(left, right, net, other):
+                layer = other
+            subnets.append(Subnet(left, right, net, layer))
     subnets.sort()
 
     meeting = {}
@@ -158,7 +283,7 @@ def route(columns, tracks, trunk_layers=None, spacing=None):
     # Same-layer crossings become edges, or a short on every track
     shorts = []
     for subnet in subnets:
-        layer = trunk_layers.get(subnet.net, DEFAULT_LAYER)
+        layer = subnet.layer
         for index in range(subnet.left, subnet.right + 1):
             column = columns[index]
             if column.layer != layer:
@@ -192,78 +317,31 @@ def route(columns, tracks, trunk_layers=None, spacing=None):
                               f"{' and '.join(kinds)} constraints form a cycle "
                               f"that doglegs do not break")
 
-    # Poly that each subnet draws: its trunk, or poly contacts where an li1
-    # trunk ends on a gate column
-    pads = {}
-    footprint = {}
-    for subnet in subnets:
-        if trunk_layers.get(subnet.net, DEFAULT_LAYER) == "poly":
-            pads[subnet] = set()
-            footprint[subnet] = set(range(subnet.left, subnet.right + 1))
-        else:
-            pads[subnet] = {index for index in (subnet.left, subnet.right)
-                            if columns[index].layer == "poly"}
-            footprint[subnet] = pads[subnet]
-
-    def crowds(subnet, other, same_track):
-        if spacing is None or other.net == subnet.net:
-            return False
-        beside, between = spacing
-        need = between if pads[subnet] and pads[other] else beside
-        if any(abs(first - second) < need for first in footprint[subnet]
-               for second in footprint[other]):
-            return True
-        if same_track:
-            left, right = sorted((subnet, other))
-            if left.right in pads[left] or right.left in pads[right]:
-                return right.left - left.right < beside
-        return False
-
-    # Constrained left edge, one track at a time from the top
-    placed = {}
-    used = 0
-    above = []
-    while len(placed) < len(subnets):
-        row = []
-        for subnet in subnets:
-            if subnet in placed or any(upper not in placed for upper in uppers[subnet]):
-                continue
-            if any(other.net != subnet.net and other.left <= subnet.right
-                   and subnet.left <= other.right for other in row):
-                continue
-            if any(crowds(subnet, other, True) for other in row):
-                continue
-            if any(crowds(subnet, other, False) for other in above):
-                continue
-            row.append(subnet)
-        for subnet in row:
-            placed[subnet] = used
-        above = row
-        used += 1
-    if used > tracks:
-        raise UnroutableError({subnet.net for subnet, track in placed.items() if track >= tracks},
-                              f"needs {used} tracks, the channel has {tracks}")
+    on_li1 = {subnet.net for subnet in subnets if subnet.layer == "li1"}
+    placed = assign(subnets, uppers, tracks, geometry,
+                    [(net, places) for net, places in pins if net not in on_li1])
 
     # Trunks, with same-track subnets of one net joined
     trunks = []
     for subnet in sorted(subnets, key=lambda subnet: (subnet.net, subnet.left)):
-        track = placed[subnet]
+        track = placed[subnet][0]
         last = trunks[-1] if trunks else None
-        if last and last.net == subnet.net and last.track == track and last.right == subnet.left:
+        if (last and last.net == subnet.net and last.track == track and last.right == subnet.left
+                and last.layer == subnet.layer):
             trunks[-1] = Trunk(last.net, track, last.left, subnet.right, last.layer)
         else:
-            layer = trunk_layers.get(subnet.net, DEFAULT_LAYER)
-            trunks.append(Trunk(subnet.net, track, subnet.left, subnet.right, layer))
+            trunks.append(Trunk(subnet.net, track, subnet.left, subnet.right, subnet.layer))
 
     # Branches from the terminal edges, including dogleg jogs
     branches = list(through)
     for (net, index), reaching in meeting.items():
         sides = terminals[net][index]
-        found = [placed[subnet] for subnet in reaching]
+        found = [placed[subnet][0] for subnet in reaching]
         top = -1 if "top" in sides else min(found)
         bottom = tracks if "bottom" in sides else max(found)
         branches.append(Branch(net, index, top, bottom, columns[index].layer))
 
     trunks.sort(key=lambda trunk: (trunk.track, trunk.left, trunk.net))
     branches.sort(key=lambda branch: (branch.column, branch.top, branch.net))
-    return Routing(tracks, trunks, branches)
+    pieces = [piece_of(item, *value) for item, value in placed.items()]
+    return Routing(tracks, trunks, branches, sorted(pieces, key=repr))

@@ -19,11 +19,11 @@ def load_sizes(path, groups, rules):
             raise PasizeError(f"{path}: missing table [{group}]")
         entry = table[group]
         width = rules.snap(number(entry, "width", f"{path} [{group}]"))
-        fingers = number(entry, "fingers", f"{path} [{group}]", minimum=1)
+        limit = number(entry, "max_fingers", f"{path} [{group}]", minimum=1)
         if width < rules["difftap.2"] - 1e-9:
             raise PasizeError(f"{path}: key '{group}.width' = {width} is under the limit "
                               f"{rules['difftap.2']} (difftap.2)")
-        sizes[group] = {"width": width, "fingers": int(fingers)}
+        sizes[group] = {"width": width, "max_fingers": int(limit)}
     extra = sorted(set(table) - set(groups))
     if extra:
         raise PasizeError(f"{path}: unknown group(s) {', '.join(extra)}")
@@ -34,17 +34,15 @@ def finger_count(width, finger_max):
     return max(1, math.ceil(width / finger_max - 1e-9))
 
 
-def split(sizes, groups, maxima, rules, path):
-    """Shared finger count of groups drawn side by side, and each finger's width."""
-    count = max(finger_count(sizes[group]["width"], maxima[group]) for group in groups)
-    result = {}
-    for group in groups:
-        if count > sizes[group]["fingers"]:
-            raise PasizeError(f"{path}: key '{group}.fingers' = {sizes[group]['fingers']} "
-                              f"does not fit the row, which needs {count} fingers")
-        finger = rules.snap(sizes[group]["width"] / count)
-        if finger < rules["difftap.2"] - 1e-9:
-            raise PasizeError(f"{path}: key '{group}.width' gives {count} fingers of {finger} um, "
-                              f"under the limit {rules['difftap.2']} (difftap.2)")
-        result[group] = (count, finger)
-    return result
+def split(sizes, group, finger_max, rules, path):
+    """Least finger count that keeps each finger within finger_max, and the finger width."""
+    width = sizes[group]["width"]
+    count = finger_count(width, finger_max)
+    if count > sizes[group]["max_fingers"]:
+        raise PasizeError(f"{path}: key '{group}.max_fingers' = {sizes[group]['max_fingers']} "
+                          f"does not fit the row, which needs {count} fingers")
+    finger = rules.snap(width / count)
+    if finger < rules["difftap.2"] - 1e-9:
+        raise PasizeError(f"{path}: key '{group}.width' gives {count} fingers of {finger} um, "
+                          f"under the limit {rules['difftap.2']} (difftap.2)")
+    return count, finger

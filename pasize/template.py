@@ -37,7 +37,6 @@ class Template:
     psdm_top: float
     ndiff_bottom: float
     pdiff_top: float
-    channel_tracks: tuple
     nfet_finger_max: float
     pfet_finger_max: float
 
@@ -70,16 +69,15 @@ class Template:
         return cell[len(self.prefix):] if cell.startswith(self.prefix) else cell
 
     def check(self, rules):
-        """The rows must leave the channel's poly contacts their spacing."""
+        """Rows at the finger maxima must leave one poly-contact track between them."""
         half = rules["licon.1"] / 2
-        low = self.track_y(min(self.channel_tracks)) - half
-        high = self.track_y(max(self.channel_tracks)) + half
-        if self.ndiff_top + rules["licon.14"] > low + 1e-9:
-            raise PasizeError(f"{self.path}: key 'nfet_finger_max' = {self.nfet_finger_max} "
-                              f"brings n diffusion within licon.14 of the channel")
-        if self.pdiff_bottom - rules["licon.9"] - rules["psd.5a"] < high - 1e-9:
-            raise PasizeError(f"{self.path}: key 'pfet_finger_max' = {self.pfet_finger_max} "
-                              f"brings p diffusion within licon.9 + psd.5a of the channel")
+        low = self.ndiff_top + rules["licon.14"] + half
+        high = self.pdiff_bottom - rules["licon.9"] - rules["psd.5a"] - half
+        if not any(low - 1e-9 <= self.track_y(track) <= high + 1e-9
+                   for track in range(self.track_count)):
+            raise PasizeError(f"{self.path}: keys 'nfet_finger_max' = {self.nfet_finger_max} and "
+                              f"'pfet_finger_max' = {self.pfet_finger_max} leave no track for a "
+                              f"poly contact (licon.14, licon.9 + psd.5a)")
         if self.pdiff_bottom - rules["difftap.8"] < self.nwell_bottom - 1e-9:
             raise PasizeError(f"{self.path}: p diffusion is not enclosed by nwell (difftap.8)")
         if self.ndiff_top + rules["difftap.9"] > self.nwell_bottom + 1e-9:
@@ -98,11 +96,8 @@ def load_template(path=TEMPLATE_PATH, rules=None):
         if not isinstance(table.get(key), str):
             raise PasizeError(f"{path}: missing key '{key}'")
     pins = tracks.get("pins")
-    channel = rows.get("channel_tracks")
     if not (isinstance(pins, list) and len(pins) == 2):
         raise PasizeError(f"{path}: key 'pins' must be [first, last]")
-    if not (isinstance(channel, list) and channel):
-        raise PasizeError(f"{path}: key 'channel_tracks' must be a list of track numbers")
     template = Template(
         path=path,
         library=table["library"],
@@ -129,7 +124,6 @@ def load_template(path=TEMPLATE_PATH, rules=None):
         psdm_top=number(wells, "psdm_top", path),
         ndiff_bottom=number(rows, "ndiff_bottom", path, minimum=0),
         pdiff_top=number(rows, "pdiff_top", path, minimum=0),
-        channel_tracks=tuple(int(value) for value in channel),
         nfet_finger_max=number(rows, "nfet_finger_max", path, minimum=0.001),
         pfet_finger_max=number(rows, "pfet_finger_max", path, minimum=0.001),
     )

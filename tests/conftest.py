@@ -26,7 +26,7 @@ def write_sizes(path, widths, fingers=8):
     """A sizes file with one width per group."""
     lines = []
     for group, width in widths.items():
-        lines += [f"[{group}]", f"width = {width}", f"fingers = {fingers}", ""]
+        lines += [f"[{group}]", f"width = {width}", f"max_fingers = {fingers}", ""]
     path.write_text("\n".join(lines))
     return path
 

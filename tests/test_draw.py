@@ -83,15 +83,27 @@ def test_template_missing_table_fails(tmp_path, rules):
         load_template(path, rules)
 
 
-@pytest.mark.parametrize("key, value, past", [("nfet_finger_max", "1.655", "1.66"),
-                                              ("pfet_finger_max", "1.95", "1.955")])
-def test_finger_maximum_into_channel_fails(tmp_path, rules, key, value, past):
+def template_with(tmp_path, nfet, pfet):
     text = (ROOT / "template" / "pa15t.toml").read_text()
-    assert f"{key} = {value}" in text
+    assert "nfet_finger_max = 1.655" in text and "pfet_finger_max = 1.95" in text
     path = tmp_path / "pa15t.toml"
-    path.write_text(text.replace(f"{key} = {value}", f"{key} = {past}"))
-    with pytest.raises(PasizeError, match=key):
+    path.write_text(text.replace("nfet_finger_max = 1.655", f"nfet_finger_max = {nfet}")
+                    .replace("pfet_finger_max = 1.95", f"pfet_finger_max = {pfet}"))
+    return path
+
+
+@pytest.mark.parametrize("nfet, pfet, fits", [(1.655, 2.0, True), (1.66, 2.0, False),
+                                              (1.7, 1.95, True), (1.7, 1.955, False)])
+def test_finger_maxima_leave_a_poly_contact_track(tmp_path, rules, nfet, pfet, fits):
+    # With p at 2.0 um only track 6 (2.21 um) can hold a contact, which needs
+    # n diffusion under 2.21 - 0.085 - 0.19 = 1.935 um; with n at 1.7 um only
+    # track 7 (2.55 um) can, which needs p diffusion over 2.55 + 0.085 + 0.235
+    path = template_with(tmp_path, nfet, pfet)
+    if fits:
         load_template(path, rules)
+    else:
+        with pytest.raises(PasizeError, match="leave no track for a poly contact"):
+            load_template(path, rules)
 
 
 # ------------------------------------------------------------------------------
@@ -120,42 +132,43 @@ def test_width_past_finger_maximum_gives_two_fingers(tmp_path, template, rules):
     assert widths["p"][0] * widths["p"][1] == pytest.approx(past, abs=rules.grid)
 
 
-def test_shared_finger_count_takes_the_larger_group(tmp_path, template, rules):
-    past_n = rules.snap(template.nfet_finger_max + rules.grid)
-    _, widths = inv_widths(sizes_file(tmp_path, n_width=past_n, p_width=1.0), template, rules)
-    assert widths["n"][0] == widths["p"][0] == 2
-    past_p = rules.snap(template.pfet_finger_max + rules.grid)
-    _, widths = inv_widths(sizes_file(tmp_path, n_width=1.0, p_width=past_p), template, rules)
-    assert widths["n"][0] == widths["p"][0] == 2
+@pytest.mark.parametrize("n_width, p_width, counts", [(1.66, 1.0, (2, 1)), (1.0, 1.955, (1, 2))])
+def test_groups_take_their_own_finger_counts(tmp_path, template, rules, n_width, p_width, counts):
+    _, widths = inv_widths(sizes_file(tmp_path, n_width=n_width, p_width=p_width), template, rules)
+    assert (widths["n"][0], widths["p"][0]) == counts
 
 
 def test_finger_limit_fails(tmp_path, template, rules):
-    with pytest.raises(PasizeError, match=r"'n.fingers' = 1 does not fit the row"):
+    # p at 2.0 um needs two fingers under the 1.95 um maximum
+    with pytest.raises(PasizeError, match=r"'p.max_fingers' = 1 does not fit the row, "
+                                          r"which needs 2 fingers"):
         inv_widths(sizes_file(tmp_path, fingers=1), template, rules)
 
 
+def gates_over(canvas, bottom, top):
+    return [shape for shape in canvas.on("poly") if shape.box[1] < bottom and shape.box[3] > top]
+
+
 def test_gates_follow_finger_count(tmp_path, template, rules):
+    frame = Frame(template, rules)
     for width, gates in ((1.95, 1), (1.955, 2)):
-        cell, widths = inv_widths(sizes_file(tmp_path, p_width=width), template, rules)
+        cell, widths = inv_widths(sizes_file(tmp_path, n_width=1.3, p_width=width), template, rules)
         canvas, _ = build(cell, widths, template, rules)
-        tall = [shape for shape in canvas.on("poly") if shape.box[3] - shape.box[1] > 3000]
-        assert len(tall) == gates
+        assert len(gates_over(canvas, frame.pdiff_top - round(width / 2 * 1000), frame.pdiff_top)) == gates
+        assert len(gates_over(canvas, frame.ndiff_bottom, frame.ndiff_bottom + 650)) == 1
 
 
-def test_edge_npc_spans_every_channel_track(tmp_path, template, rules):
-    cell, widths = inv_widths(sizes_file(tmp_path), template, rules)
-    canvas, width = build(cell, widths, template, rules)
-    low = round((template.track_y(min(template.channel_tracks)) - 0.185) * 1000)
-    high = round((template.track_y(max(template.channel_tracks)) + 0.185) * 1000)
-    edge = [shape.box for shape in canvas.on("npc") if shape.box[0] == 0 or shape.box[2] == width]
-    assert edge
-    assert all(box[1] == low and box[3] == high for box in edge)
-
-
-def test_column_spacing_from_the_rules(template, rules):
-    # Pad 0.27 beside a gate 0.15 with poly.2 0.21 over a 0.215 step: 0.42 / 0.215
-    # rounds up to 2; two pads: 0.48 / 0.215 rounds up to 3
-    assert Frame(template, rules).column_spacing() == (2, 3)
+@pytest.mark.parametrize("cell", ["inv_2", "tie_1"])
+def test_npc_keeps_off_the_cell_edges(template, rules, cell):
+    # Half of npc.2 on each side, so that neighbours keep npc.2 in any flip
+    cell_topology = topology(cell, template)
+    path = ROOT / "sizes" / f"{cell}.toml"
+    widths = cell_topology.widths(load_sizes(path, cell_topology.groups, rules), template, rules, path)
+    canvas, width = build(cell_topology, widths, template, rules)
+    npc = canvas.on("npc")
+    assert npc
+    for shape in npc:
+        assert shape.box[0] >= 135 and shape.box[2] <= width - 135
 
 
 # ------------------------------------------------------------------------------

@@ -32,7 +32,6 @@ def draw_case(topology, tmp_path, template, rules, width_n=1.0, width_p=1.5):
     return build(topology, topology.widths(sizes, template, rules, path), template, rules)
 
 
-@miss("pasize:generator:gate_from_drain")
 def test_buffer_with_two_output_fingers_routes(tmp_path, template, rules):
     draw_case(planned.BUFFER, tmp_path, template, rules, width_n=2.6, width_p=4.0)
 
@@ -42,14 +41,15 @@ def test_dice_core_routes_in_the_channel(tmp_path, template, rules):
     draw_case(planned.DICE, tmp_path, template, rules)
 
 
-@miss("pasize:generator:split_gates")
+@miss("pasize:router:met1_trunks")
 def test_majority_gate_routes(tmp_path, template, rules):
     draw_case(planned.MAJORITY, tmp_path, template, rules)
 
 
-@miss("pasize:generator:shared_fingers")
 def test_seed_a_up_step_draws(tmp_path, template, rules):
-    # Seed A with the pfet stepped up 25% (3.5 to 4.375 um)
+    # Seed A with the pfet stepped up 25% (3.5 to 4.375 um): three p fingers
+    # over one n finger
     from pasize.topology import topology
     cell = topology("inv_2", template)
-    draw_case(cell, tmp_path, template, rules, width_n=1.0, width_p=4.375)
+    canvas, _ = draw_case(cell, tmp_path, template, rules, width_n=1.0, width_p=4.375)
+    assert canvas.on("poly")

@@ -67,11 +67,20 @@ def test_inverter_poly_trunk_crosses_li1_branch():
     check_clean(routing, INVERTER)
 
 
-def test_inverter_li1_trunk_shorts():
+def test_gate_net_on_li1_falls_back_to_poly():
+    # li1 is blocked by Y from row to row, so A's trunk takes poly
+    routing = route(INVERTER, tracks=1, trunk_layers={"A": "li1"})
+    assert routing.trunks == [Trunk("A", 0, 1, 3, "poly")]
+
+
+def test_trunk_blocked_on_both_layers_shorts():
+    columns = [Column("A", "A", "poly"), Column("Y", "Y", "li1"), Column("B", "B", "poly"),
+               Column("A", "A", "poly")]
     with pytest.raises(UnroutableError) as caught:
-        route(INVERTER, tracks=1, trunk_layers={"A": "li1"})
-    assert caught.value.nets == ["A", "Y"]
-    assert "A" in str(caught.value) and "Y" in str(caught.value)
+        route(columns, tracks=4, trunk_layers={"A": "poly", "B": "poly"})
+    assert caught.value.nets == ["A", "B"]
+    assert str(caught.value) == ("cannot route nets A, B: poly trunk of A crosses the poly "
+                                 "branch of B through column 2")
 
 
 def test_dogleg_breaks_cycle():
@@ -85,7 +94,8 @@ def test_cycle_without_dogleg_fails():
     with pytest.raises(UnroutableError) as caught:
         route([Column("a", "b"), Column("b", "a")], tracks=4)
     assert caught.value.nets == ["a", "b"]
-    assert "a, b" in str(caught.value)
+    assert str(caught.value) == ("cannot route nets a, b: vertical constraints form a cycle "
+                                 "that doglegs do not break")
 
 
 def test_track_count():
@@ -97,7 +107,7 @@ def test_track_count():
         assert net in str(caught.value)
 
     check_clean(route(DOGLEG, tracks=3), DOGLEG)
-    with pytest.raises(UnroutableError, match="needs 3 tracks"):
+    with pytest.raises(UnroutableError, match="^cannot route nets .*: no track of the 2 holds "):
         route(DOGLEG, tracks=2)
 
 
@@ -107,13 +117,70 @@ def test_deterministic():
     assert route(DOGLEG, 3) == route(DOGLEG, 3)
 
 
-def test_poly_contacts_three_columns_apart():
-    # Two li1 trunks ending in poly contacts two columns apart need separate tracks
-    columns = [Column("a", None), Column("a", "a", "poly"), Column(),
-               Column("b", "b", "poly"), Column("b", None)]
-    routing = route(columns, 3, spacing=(2, 3))
+# ------------------------------------------------------------------------------
+# Geometry and pins
+# ------------------------------------------------------------------------------
+
+def track(piece):
+    return piece[5] if piece[0] == "trunk" else piece[3]
+
+
+class Judge:
+    """Geometry stand-in: pieces are judged by their track alone."""
+
+    def __init__(self, banned=(), apart=()):
+        self.banned = set(banned)
+        self.apart = set(apart)
+
+    def ends(self, net, index, layer):
+        return [None]
+
+    def allowed(self, piece):
+        return (piece[1], track(piece)) not in self.banned
+
+    def clash(self, first, second):
+        nets = {first[1], second[1]}
+        return nets in [set(pair) for pair in self.apart] and abs(track(first) - track(second)) < 2
+
+
+def test_geometry_moves_a_trunk_off_a_banned_track():
+    routing = route(INVERTER, 2, {"A": "poly"}, geometry=Judge(banned={("A", 0)}))
+    assert routing.trunks == [Trunk("A", 1, 1, 3, "poly")]
+
+
+def test_geometry_keeps_clashing_pieces_two_tracks_apart():
+    columns = [Column("a", None), Column(None, None), Column("a", None),
+               Column("b", None), Column(None, None), Column("b", None)]
+    routing = route(columns, 3, geometry=Judge(apart=[("a", "b")]))
     tracks = {trunk.net: trunk.track for trunk in routing.trunks}
-    assert abs(tracks["a"] - tracks["b"]) >= 2
-    with pytest.raises(UnroutableError, match="a, b|b"):
-        route(columns, 2, spacing=(2, 3))
-    assert len(route(columns, 2).trunks) == 2
+    assert abs(tracks["a"] - tracks["b"]) == 2
+    with pytest.raises(UnroutableError) as caught:
+        route(columns, 2, geometry=Judge(apart=[("a", "b")]))
+    assert caught.value.stuck in ("a", "b")
+
+
+def test_pin_takes_a_track_and_a_place():
+    routing = route(INVERTER, 2, {"A": "poly"}, geometry=Judge(banned={("A", 0)}),
+                    pins=[("A", ("left", "right"))])
+    pins = [piece for piece in routing.pieces if piece[0] == "pin"]
+    assert pins == [("pin", "A", "left", 1)]
+
+
+def test_pin_with_no_room_fails():
+    with pytest.raises(UnroutableError) as caught:
+        route(INVERTER, 1, {"A": "poly"}, geometry=Judge(banned={("A", 0)}),
+              pins=[("A", ("left",))])
+    assert caught.value.stuck == "A"
+
+
+def test_net_on_li1_needs_no_pin_contact():
+    columns = [Column("Y", None), Column("Y", "Y", "poly"), Column(None, "Y")]
+    routing = route(columns, 2, pins=[("Y", ("left",))])
+    assert [piece for piece in routing.pieces if piece[0] == "pin"] == []
+
+
+def test_search_limit_is_a_failure(monkeypatch):
+    import pasize.router as router
+    monkeypatch.setattr(router, "SEARCH_LIMIT", 1)
+    with pytest.raises(UnroutableError, match="within 1 search steps"):
+        route(STAIRS, tracks=3)

@@ -2,8 +2,12 @@
 # __init__.py    cell topologies of the pa15t library
 # ==============================================================================
 
+import importlib.util
+from pathlib import Path
+
 from pasize import PasizeError
 from pasize.topology import inv, tap, tie
+from pasize.topology.base import Topology
 
 CELLS = {
     "inv_2": inv.INV_2,
@@ -17,3 +21,20 @@ def topology(name, template):
     if short not in CELLS:
         raise PasizeError(f"unknown cell '{name}' (known: {', '.join(sorted(CELLS))})")
     return CELLS[short]
+
+
+def topology_file(path):
+    """The topology named TOPOLOGY in a Python file outside the library, such as a test cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise PasizeError(f"{path}: file not found")
+    spec = importlib.util.spec_from_file_location(f"pasize_case_{path.stem}", path)
+    module = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(module)
+    except Exception as error:
+        raise PasizeError(f"{path}: cannot be loaded ({error})") from None
+    found = getattr(module, "TOPOLOGY", None)
+    if not isinstance(found, Topology):
+        raise PasizeError(f"{path}: defines no TOPOLOGY")
+    return found

@@ -1,9 +1,10 @@
 # ==============================================================================
-# base.py    device lists, stages and the CDL writer
+# base.py    device lists and the CDL writer
 # ==============================================================================
 
 from dataclasses import dataclass, field
 
+from pasize import PasizeError
 from pasize.sizes import LENGTH, split
 
 MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
@@ -22,18 +23,6 @@ class Device:
 
 
 @dataclass(frozen=True)
-class Stage:
-    """A gate net over an n and a p strip with alternating source and drain."""
-    gate: str
-    n_source: str
-    n_drain: str
-    p_source: str
-    p_drain: str
-    n_group: str = "n"
-    p_group: str = "p"
-
-
-@dataclass(frozen=True)
 class Tie:
     """A well or substrate tap joined to a rail."""
     body: str
@@ -46,10 +35,10 @@ class Topology:
     function: str
     ports: list
     devices: list = field(default_factory=list)
-    stages: list = field(default_factory=list)
     ties: list = field(default_factory=list)
     groups: tuple = ()
     storage: tuple = ()
+    order: tuple = ()
 
     @property
     def signals(self):
@@ -59,15 +48,19 @@ class Topology:
     def directions(self):
         return dict(self.ports)
 
+    def kinds(self):
+        """Device kind of each group, which must be one kind."""
+        kinds = {}
+        for device in self.devices:
+            if kinds.setdefault(device.group, device.kind) != device.kind:
+                raise PasizeError(f"{self.name}: group '{device.group}' holds both n and p devices")
+        return kinds
+
     def widths(self, sizes, template, rules, path):
-        """Finger count and finger width of every group, stage by stage."""
-        maxima = {}
-        result = {}
-        for stage in self.stages:
-            maxima[stage.n_group] = template.nfet_finger_max
-            maxima[stage.p_group] = template.pfet_finger_max
-            result.update(split(sizes, (stage.n_group, stage.p_group), maxima, rules, path))
-        return result
+        """Finger count and finger width of every group, each group on its own."""
+        maxima = {"n": template.nfet_finger_max, "p": template.pfet_finger_max}
+        return {group: split(sizes, group, maxima[kind], rules, path)
+                for group, kind in self.kinds().items()}
 
 
 # ------------------------------------------------------------------------------

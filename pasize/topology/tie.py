@@ -2,7 +2,7 @@
 # tie.py    tie-high and tie-low topology
 # ==============================================================================
 
-from pasize.topology.base import Device, Stage, Topology
+from pasize.topology.base import Device, Topology
 
 # Each output is driven by a device whose gate is held by a diode-connected
 # device of the other type, so no output reaches a gate or a rail directly.
@@ -16,7 +16,5 @@ TIE_1 = Topology(
              Device("MPH", "p", "HI", "HIG", "VPWR", "p"),
              Device("MNL", "n", "LO", "LOG", "VGND", "n"),
              Device("MPL", "p", "LOG", "LOG", "VPWR", "p")],
-    stages=[Stage(gate="HIG", n_source="VGND", n_drain="HIG", p_source="VPWR", p_drain="HI"),
-            Stage(gate="LOG", n_source="VGND", n_drain="LO", p_source="VPWR", p_drain="LOG")],
     groups=("n", "p"),
 )

@@ -3,9 +3,9 @@
 # ==============================================================================
 
 [n]
-width   = 0.42
-fingers = 1
+width       = 0.42
+max_fingers = 1
 
 [p]
-width   = 0.42
-fingers = 1
+width       = 0.42
+max_fingers = 1

@@ -3,9 +3,9 @@
 # ==============================================================================
 
 [n]
-width   = 16.0
-fingers = 32
+width       = 16.0
+max_fingers = 32
 
 [p]
-width   = 56.0
-fingers = 32
+width       = 56.0
+max_fingers = 32
