@@ -19,7 +19,8 @@ MACRO pa15t__inv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.085 2.125 0.415 2.295 ;
+        RECT 0.265 3.065 0.435 3.395 ;
+        RECT 0.145 3.145 0.265 3.315 ;
     END
   END A
   PIN VGND
@@ -29,8 +30,7 @@ MACRO pa15t__inv_2
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 1.380 0.085 ;
-        RECT 0.175 0.085 0.345 0.940 ;
-        RECT 1.035 0.085 1.205 0.940 ;
+        RECT 0.175 0.085 0.345 1.270 ;
       LAYER met1 ;
         RECT 0.000 -0.240 1.380 0.240 ;
     END
@@ -57,8 +57,8 @@ MACRO pa15t__inv_2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.175 3.815 0.345 5.015 ;
-        RECT 1.035 3.815 1.205 5.015 ;
+        RECT 0.175 3.830 0.345 5.015 ;
+        RECT 1.035 3.830 1.205 5.015 ;
         RECT 0.000 5.015 1.380 5.185 ;
       LAYER met1 ;
         RECT 0.000 4.860 1.380 5.340 ;
@@ -69,7 +69,7 @@ MACRO pa15t__inv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.270 0.775 4.825 ;
+        RECT 0.605 0.260 0.775 4.840 ;
     END
   END Y
 END pa15t__inv_2

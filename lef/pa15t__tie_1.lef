@@ -11,7 +11,7 @@ MACRO pa15t__tie_1
   CLASS CORE ;
   FOREIGN pa15t__tie_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 2.300 BY 5.100 ;
+  SIZE 1.380 BY 5.100 ;
   SYMMETRY X Y ;
   SITE pa15t ;
   PIN HI
@@ -19,7 +19,8 @@ MACRO pa15t__tie_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 3.815 0.775 4.825 ;
+        RECT 0.175 3.830 0.345 4.840 ;
+        RECT 0.145 4.165 0.175 4.335 ;
     END
   END HI
   PIN LO
@@ -27,8 +28,8 @@ MACRO pa15t__tie_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.555 0.270 1.725 0.940 ;
-        RECT 1.525 0.425 1.555 0.595 ;
+        RECT 1.035 0.260 1.205 0.930 ;
+        RECT 1.205 0.425 1.235 0.595 ;
     END
   END LO
   PIN VGND
@@ -37,11 +38,10 @@ MACRO pa15t__tie_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 2.300 0.085 ;
-        RECT 0.175 0.085 0.345 0.940 ;
-        RECT 1.125 0.085 1.295 0.940 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+        RECT 0.605 0.085 0.775 0.930 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 2.300 0.240 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
     END
   END VGND
   PIN VNB
@@ -57,7 +57,7 @@ MACRO pa15t__tie_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 2.380 2.490 5.290 ;
+        RECT -0.190 2.380 1.570 5.290 ;
     END
   END VPB
   PIN VPWR
@@ -66,19 +66,18 @@ MACRO pa15t__tie_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.175 3.815 0.345 5.015 ;
-        RECT 1.125 3.815 1.295 5.015 ;
-        RECT 0.000 5.015 2.300 5.185 ;
+        RECT 0.605 3.830 0.775 5.015 ;
+        RECT 0.000 5.015 1.380 5.185 ;
       LAYER met1 ;
-        RECT 0.000 4.860 2.300 5.340 ;
+        RECT 0.000 4.860 1.380 5.340 ;
     END
   END VPWR
   OBS
       LAYER li1 ;
-        RECT 0.605 0.270 0.775 2.465 ;
-        RECT 0.310 2.465 0.775 2.635 ;
-        RECT 1.260 2.465 1.725 2.635 ;
-        RECT 1.555 2.635 1.725 4.825 ;
+        RECT 0.175 0.260 0.345 3.145 ;
+        RECT 0.740 2.465 1.205 2.635 ;
+        RECT 1.035 2.635 1.205 4.840 ;
+        RECT 0.175 3.145 0.640 3.315 ;
   END
 END pa15t__tie_1
 

@@ -63,7 +63,7 @@ library ("pa15t__ss_100C_1v60") {
     cell ("pa15t__inv_2") {
         area               : 7.0380000000;
         cell_footprint     : "pa15t__inv";
-        cell_leakage_power : 5.4122480000;
+        cell_leakage_power : 5.4122528000;
         pg_pin ("VGND") {
             pg_type      : "primary_ground";
             voltage_name : "VGND";
@@ -86,17 +86,17 @@ library ("pa15t__ss_100C_1v60") {
         }
         leakage_power () {
             when  : "!A";
-            value : 0.0155999664;
+            value : 0.0137206736;
         }
         leakage_power () {
             when  : "A";
-            value : 5.4122480000;
+            value : 5.4122528000;
         }
         pin ("A") {
             direction          : "input";
-            capacitance        : 0.0052647688;
-            rise_capacitance   : 0.0052647688;
-            fall_capacitance   : 0.0052646687;
+            capacitance        : 0.0049514312;
+            rise_capacitance   : 0.0049514312;
+            fall_capacitance   : 0.0049504875;
             max_transition     : 5.0000000000;
             related_power_pin  : "VPWR";
             related_ground_pin : "VGND";
@@ -105,7 +105,7 @@ library ("pa15t__ss_100C_1v60") {
             direction          : "output";
             function           : "!A";
             max_capacitance    : 0.3300000000;
-            max_transition     : 2.4925940000;
+            max_transition     : 2.4875440000;
             related_power_pin  : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
@@ -113,24 +113,24 @@ library ("pa15t__ss_100C_1v60") {
                 rise_power ("power_7x7") {
                     index_1 ("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("0.0110074949, 0.0112077921, 0.0115187060, 0.0117654203, 0.0119116961, 0.0119614819, 0.0119771729", \
-                            "0.0106419888, 0.0107834059, 0.0110856638, 0.0114672581, 0.0117772139, 0.0119069997, 0.0119370907", \
-                            "0.0106047652, 0.0106344223, 0.0107662322, 0.0110785465, 0.0114955424, 0.0117563681, 0.0118760591", \
-                            "0.0111528488, 0.0111072739, 0.0110447798, 0.0110281341, 0.0111612900, 0.0115221157, 0.0117570067", \
-                            "0.0134034427, 0.0132349719, 0.0129037418, 0.0123936561, 0.0118658519, 0.0114754777, 0.0115711686", \
-                            "0.0208230005, 0.0204238737, 0.0195670436, 0.0181435179, 0.0162219537, 0.0141806995, 0.0122363904", \
-                            "0.0431700121, 0.0424742453, 0.0408116552, 0.0376150095, 0.0328536053, 0.0268461111, 0.0204458021");
+                    values ("0.0114234644, 0.0116014257, 0.0118881480, 0.0121537434, 0.0122974627, 0.0123358984, 0.0123708189", \
+                            "0.0110597823, 0.0111774555, 0.0114307858, 0.0118415013, 0.0121289005, 0.0122926163, 0.0123467367", \
+                            "0.0110263828, 0.0110459600, 0.0111577543, 0.0114348698, 0.0118257890, 0.0121467848, 0.0122617052", \
+                            "0.0116240346, 0.0115811958, 0.0115038221, 0.0114615776, 0.0115540968, 0.0118805326, 0.0121330531", \
+                            "0.0140362612, 0.0138714545, 0.0135363847, 0.0130058202, 0.0123991394, 0.0118962952, 0.0119600157", \
+                            "0.0219377248, 0.0215523580, 0.0207129683, 0.0192801638, 0.0172787630, 0.0150335188, 0.0128636393", \
+                            "0.0457239414, 0.0450435347, 0.0434059050, 0.0402244604, 0.0354025797, 0.0291629354, 0.0222330559");
                 }
                 fall_power ("power_7x7") {
                     index_1 ("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("-0.0027577465, -0.0025796466, -0.0023136481, -0.0021067972, -0.0020118415, -0.0019771650, -0.0019695867", \
-                            "-0.0033126767, -0.0031199048, -0.0027533943, -0.0023520474, -0.0021159237, -0.0020200312, -0.0019883569", \
-                            "-0.0036727643, -0.0035540564, -0.0032810499, -0.0027837830, -0.0023318033, -0.0021009027, -0.0020134525", \
-                            "-0.0034638167, -0.0034771728, -0.0034378783, -0.0031919074, -0.0026996397, -0.0022879391, -0.0020863609", \
-                            "-0.0015465123, -0.0017759868, -0.0021898923, -0.0026258414, -0.0027365977, -0.0024572172, -0.0021842629", \
-                            "0.0056408471, 0.0050863710, 0.0038714095, 0.0018905484, -0.0001695692, -0.0014162626, -0.0017997131", \
-                            "0.0278712027, 0.0269492226, 0.0247002611, 0.0201950320, 0.0134140677, 0.0066528082, 0.0021967385");
+                    values ("-0.0026244839, -0.0024656960, -0.0022266735, -0.0020335987, -0.0019423550, -0.0019084624, -0.0019006762", \
+                            "-0.0031529661, -0.0029795862, -0.0026471717, -0.0022684328, -0.0020425651, -0.0019499206, -0.0019189024", \
+                            "-0.0035189736, -0.0034060737, -0.0031512272, -0.0026829683, -0.0022518206, -0.0020284241, -0.0019433259", \
+                            "-0.0032857378, -0.0033028859, -0.0032789994, -0.0030566605, -0.0025934808, -0.0022031883, -0.0020113381", \
+                            "-0.0012240376, -0.0014575137, -0.0018941167, -0.0023845139, -0.0025565982, -0.0023272497, -0.0020874955", \
+                            "0.0064405604, 0.0058876203, 0.0046530428, 0.0025754777, 0.0003197518, -0.0011003413, -0.0015946079", \
+                            "0.0301150651, 0.0291993250, 0.0269418835, 0.0223376143, 0.0152083940, 0.0078325746, 0.0028882168");
                 }
             }
             timing () {
@@ -140,46 +140,46 @@ library ("pa15t__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("0.0197571900, 0.0237113800, 0.0346670200, 0.0652336000, 0.1535817000, 0.4132448000, 1.1790290000", \
-                            "0.0267131500, 0.0304549400, 0.0412531600, 0.0720754600, 0.1607720000, 0.4206282000, 1.1864650000", \
-                            "0.0410995700, 0.0473853200, 0.0616167400, 0.0925087300, 0.1813330000, 0.4414970000, 1.2075150000", \
-                            "0.0588042400, 0.0702635100, 0.0963873200, 0.1469546000, 0.2408320000, 0.5007431000, 1.2668990000", \
-                            "0.0770992100, 0.0958252800, 0.1404043000, 0.2313995000, 0.3912693000, 0.6701939000, 1.4350130000", \
-                            "0.0891713900, 0.1175859000, 0.1868128000, 0.3360782000, 0.6195796000, 1.0958070000, 1.9144000000", \
-                            "0.0700393600, 0.1110577000, 0.2139580000, 0.4425995000, 0.9020120000, 1.7430160000, 3.1287680000");
+                    values ("0.0204781700, 0.0243718000, 0.0352629100, 0.0658255400, 0.1541947000, 0.4138734000, 1.1796630000", \
+                            "0.0273995600, 0.0310888700, 0.0418342800, 0.0726191400, 0.1613513000, 0.4212379000, 1.1871180000", \
+                            "0.0425143400, 0.0485292100, 0.0623449600, 0.0930479300, 0.1818575000, 0.4420761000, 1.2081300000", \
+                            "0.0620563700, 0.0729643100, 0.0982385800, 0.1479342000, 0.2414114000, 0.5012946000, 1.2674890000", \
+                            "0.0849878600, 0.1027267000, 0.1455629000, 0.2344687000, 0.3927185000, 0.6709595000, 1.4356370000", \
+                            "0.1094632000, 0.1363054000, 0.2024573000, 0.3470748000, 0.6256025000, 1.0983650000, 1.9156730000", \
+                            "0.1241954000, 0.1629155000, 0.2609284000, 0.4811628000, 0.9284230000, 1.7569220000, 3.1342670000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("0.0165410800, 0.0192730700, 0.0268365900, 0.0480139300, 0.1094074000, 0.2900014000, 0.8226602000", \
-                            "0.0235398300, 0.0262536300, 0.0339239500, 0.0554033500, 0.1170369000, 0.2977380000, 0.8304374000", \
-                            "0.0368633000, 0.0418911300, 0.0533955200, 0.0767819000, 0.1386723000, 0.3195701000, 0.8523579000", \
-                            "0.0574864100, 0.0664139500, 0.0869532500, 0.1276591000, 0.2004530000, 0.3813249000, 0.9141975000", \
-                            "0.0885021200, 0.1039440000, 0.1397399000, 0.2115345000, 0.3398208000, 0.5569746000, 1.0890050000", \
-                            "0.1345856000, 0.1601817000, 0.2204876000, 0.3437833000, 0.5685708000, 0.9503348000, 1.5851840000", \
-                            "0.2061821000, 0.2457018000, 0.3420759000, 0.5462859000, 0.9299965000, 1.5980490000, 2.7105680000");
+                    values ("0.0157641300, 0.0182112900, 0.0250308800, 0.0442178100, 0.0999055200, 0.2637356000, 0.7469561000", \
+                            "0.0226768300, 0.0252126000, 0.0321316300, 0.0515712700, 0.1074627000, 0.2713862000, 0.7546420000", \
+                            "0.0353360100, 0.0400125400, 0.0509257600, 0.0728165500, 0.1288868000, 0.2929779000, 0.7763062000", \
+                            "0.0544757000, 0.0627530100, 0.0820788500, 0.1207613000, 0.1901171000, 0.3540932000, 0.8374325000", \
+                            "0.0815603500, 0.0959256600, 0.1295718000, 0.1976917000, 0.3203581000, 0.5279828000, 1.0102850000", \
+                            "0.1165430000, 0.1404356000, 0.1972501000, 0.3143988000, 0.5290212000, 0.8949609000, 1.5014220000", \
+                            "0.1561303000, 0.1931797000, 0.2842177000, 0.4786147000, 0.8454274000, 1.4849380000, 2.5523950000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("0.0145471400, 0.0196141900, 0.0345560500, 0.0786181800, 0.2086069000, 0.5921455000, 1.7238460000", \
-                            "0.0155592000, 0.0199223600, 0.0345749700, 0.0786273800, 0.2086117000, 0.5921478000, 1.7238480000", \
-                            "0.0284316100, 0.0327967800, 0.0423643300, 0.0798253900, 0.2086330000, 0.5921464000, 1.7238520000", \
-                            "0.0529340000, 0.0605991700, 0.0776453500, 0.1104623000, 0.2148539000, 0.5922465000, 1.7238550000", \
-                            "0.0974198100, 0.1113987000, 0.1434949000, 0.2041518000, 0.3069349000, 0.6113756000, 1.7240890000", \
-                            "0.1886826000, 0.2100697000, 0.2627692000, 0.3736637000, 0.5656705000, 0.8709262000, 1.7740120000", \
-                            "0.4117629000, 0.4393462000, 0.5137942000, 0.6874594000, 1.0318560000, 1.6035000000, 2.4925940000");
+                    values ("0.0156169600, 0.0206766900, 0.0356082600, 0.0796692900, 0.2096573000, 0.5931947000, 1.7248940000", \
+                            "0.0164957800, 0.0208819300, 0.0356329900, 0.0796773400, 0.2096579000, 0.5931961000, 1.7248960000", \
+                            "0.0292840800, 0.0334888700, 0.0430833600, 0.0808116700, 0.2096931000, 0.5932031000, 1.7249000000", \
+                            "0.0539503700, 0.0614016300, 0.0781473000, 0.1109272000, 0.2157701000, 0.5932819000, 1.7248980000", \
+                            "0.0982333700, 0.1117361000, 0.1432424000, 0.2037780000, 0.3070369000, 0.6122601000, 1.7251240000", \
+                            "0.1885363000, 0.2090568000, 0.2601410000, 0.3695040000, 0.5623772000, 0.8695754000, 1.7765580000", \
+                            "0.4088345000, 0.4353110000, 0.5068664000, 0.6756608000, 1.0163630000, 1.5917840000, 2.4875440000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("0.0087853180, 0.0119578900, 0.0213164800, 0.0489556700, 0.1305368000, 0.3712573000, 1.0815540000", \
-                            "0.0100614700, 0.0126840800, 0.0213442500, 0.0489826700, 0.1305462000, 0.3712604000, 1.0815550000", \
-                            "0.0191368500, 0.0223164000, 0.0297137200, 0.0514272700, 0.1305891000, 0.3712777000, 1.0815650000", \
-                            "0.0374552400, 0.0429331400, 0.0554384900, 0.0807260200, 0.1416113000, 0.3714612000, 1.0815970000", \
-                            "0.0770084400, 0.0863732400, 0.1076510000, 0.1499406000, 0.2275266000, 0.4051465000, 1.0821950000", \
-                            "0.1661553000, 0.1818102000, 0.2181663000, 0.2905059000, 0.4209700000, 0.6508008000, 1.1774910000", \
-                            "0.3851878000, 0.4074396000, 0.4650671000, 0.5883169000, 0.8125798000, 1.1985670000, 1.8662220000");
+                    values ("0.0084674310, 0.0113164400, 0.0197051400, 0.0444743500, 0.1175758000, 0.3332835000, 0.9697732000", \
+                            "0.0100161600, 0.0122321600, 0.0198156200, 0.0445012100, 0.1175825000, 0.3332854000, 0.9697744000", \
+                            "0.0191062500, 0.0220655400, 0.0289724800, 0.0476510900, 0.1176741000, 0.3333109000, 0.9697841000", \
+                            "0.0374128200, 0.0423996800, 0.0540774200, 0.0778405200, 0.1310752000, 0.3334352000, 0.9698568000", \
+                            "0.0770016700, 0.0855466000, 0.1053045000, 0.1450792000, 0.2183109000, 0.3750892000, 0.9705104000", \
+                            "0.1659549000, 0.1803562000, 0.2141848000, 0.2821708000, 0.4055531000, 0.6234231000, 1.0845170000", \
+                            "0.3833450000, 0.4040103000, 0.4578924000, 0.5742819000, 0.7868358000, 1.1531090000, 1.7857430000");
                 }
             }
         }
@@ -217,9 +217,9 @@ library ("pa15t__ss_100C_1v60") {
     }
 
     cell ("pa15t__tie_1") {
-        area               : 11.7300000000;
+        area               : 7.0380000000;
         cell_footprint     : "pa15t__tie";
-        cell_leakage_power : 0.0000000513;
+        cell_leakage_power : 0.0000000555;
         pg_pin ("VGND") {
             pg_type      : "primary_ground";
             voltage_name : "VGND";
@@ -241,7 +241,7 @@ library ("pa15t__ss_100C_1v60") {
             related_bias_pin : "VPB";
         }
         leakage_power () {
-            value : 0.0000000513;
+            value : 0.0000000555;
         }
         pin ("HI") {
             direction          : "output";

@@ -63,7 +63,7 @@ library ("pa15t__tt_025C_1v80") {
     cell ("pa15t__inv_2") {
         area               : 7.0380000000;
         cell_footprint     : "pa15t__inv";
-        cell_leakage_power : 1.0152963000;
+        cell_leakage_power : 1.0152964800;
         pg_pin ("VGND") {
             pg_type      : "primary_ground";
             voltage_name : "VGND";
@@ -86,17 +86,17 @@ library ("pa15t__tt_025C_1v80") {
         }
         leakage_power () {
             when  : "!A";
-            value : 0.0068883030;
+            value : 0.0039399336;
         }
         leakage_power () {
             when  : "A";
-            value : 1.0152963000;
+            value : 1.0152964800;
         }
         pin ("A") {
             direction          : "input";
-            capacitance        : 0.0053509667;
-            rise_capacitance   : 0.0053509667;
-            fall_capacitance   : 0.0053499889;
+            capacitance        : 0.0050335056;
+            rise_capacitance   : 0.0050335056;
+            fall_capacitance   : 0.0050321722;
             max_transition     : 1.5000000000;
             related_power_pin  : "VPWR";
             related_ground_pin : "VGND";
@@ -105,7 +105,7 @@ library ("pa15t__tt_025C_1v80") {
             direction          : "output";
             function           : "!A";
             max_capacitance    : 0.3300000000;
-            max_transition     : 1.4142940000;
+            max_transition     : 1.4145110000;
             related_power_pin  : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
@@ -113,24 +113,24 @@ library ("pa15t__tt_025C_1v80") {
                 rise_power ("power_7x7") {
                     index_1 ("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("0.0133991529, 0.0136417876, 0.0141166154, 0.0146202806, 0.0148953504, 0.0150163173, 0.0150803072", \
-                            "0.0131188458, 0.0132679165, 0.0136212442, 0.0141992495, 0.0146737593, 0.0149461061, 0.0150208960", \
-                            "0.0132019621, 0.0132423308, 0.0133742586, 0.0137506639, 0.0143115737, 0.0147444805, 0.0149434704", \
-                            "0.0138459431, 0.0137939718, 0.0137140395, 0.0137158648, 0.0139650146, 0.0144870215, 0.0148210114", \
-                            "0.0158403509, 0.0156606156, 0.0153178834, 0.0148185887, 0.0143794184, 0.0143068853, 0.0146282752", \
-                            "0.0211841831, 0.0207825618, 0.0199804696, 0.0187132948, 0.0170998046, 0.0156205715, 0.0147827614", \
-                            "0.0345356797, 0.0338221184, 0.0322469261, 0.0295854714, 0.0259599412, 0.0216660481, 0.0177808380");
+                    values ("0.0137903660, 0.0139963888, 0.0144562769, 0.0149336631, 0.0152468955, 0.0153979302, 0.0154259433", \
+                            "0.0135180689, 0.0136496978, 0.0139681058, 0.0145189320, 0.0149995644, 0.0152773191, 0.0154079322", \
+                            "0.0136146674, 0.0136462522, 0.0137540603, 0.0140869064, 0.0146290989, 0.0150828936, 0.0153233066", \
+                            "0.0143032885, 0.0142497333, 0.0141633214, 0.0141206875, 0.0143334800, 0.0147930347, 0.0151666478", \
+                            "0.0164128787, 0.0162387775, 0.0158947856, 0.0153728118, 0.0148510242, 0.0146848989, 0.0149775120", \
+                            "0.0220334258, 0.0216444046, 0.0208552727, 0.0195814388, 0.0178878513, 0.0162217860, 0.0152327991", \
+                            "0.0360745045, 0.0353769633, 0.0338267914, 0.0311732575, 0.0274888700, 0.0229800647, 0.0187114777");
                 }
                 fall_power ("power_7x7") {
                     index_1 ("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("-0.0039026675, -0.0036747331, -0.0033087363, -0.0029958827, -0.0028446446, -0.0027870830, -0.0027680389", \
-                            "-0.0044058326, -0.0041983822, -0.0037556154, -0.0032608358, -0.0029550497, -0.0028274861, -0.0027809560", \
-                            "-0.0047775942, -0.0046336659, -0.0042602711, -0.0036947694, -0.0031823793, -0.0029228397, -0.0028226517", \
-                            "-0.0046433013, -0.0046468289, -0.0045385201, -0.0041262525, -0.0035046744, -0.0030694908, -0.0028722467", \
-                            "-0.0031057874, -0.0033885491, -0.0038271163, -0.0040577187, -0.0037776365, -0.0032757629, -0.0029647049", \
-                            "0.0019467147, 0.0012919615, -0.0000615101, -0.0019089225, -0.0030472764, -0.0031852488, -0.0029751167", \
-                            "0.0151610693, 0.0140990337, 0.0116237125, 0.0071159141, 0.0018614642, -0.0011375794, -0.0021974481");
+                    values ("-0.0037443379, -0.0035356276, -0.0031975128, -0.0029025152, -0.0027564610, -0.0027003754, -0.0026815834", \
+                            "-0.0042296110, -0.0040470727, -0.0036272199, -0.0031557683, -0.0028644541, -0.0027401485, -0.0026943565", \
+                            "-0.0046048286, -0.0044695402, -0.0041196714, -0.0035730698, -0.0030841157, -0.0028327121, -0.0027349720", \
+                            "-0.0044457675, -0.0044577911, -0.0043641523, -0.0039810447, -0.0033898506, -0.0029718210, -0.0027820109", \
+                            "-0.0027989212, -0.0030860209, -0.0035545581, -0.0038485925, -0.0036185503, -0.0031551067, -0.0028642987", \
+                            "0.0025333378, 0.0018851402, 0.0005159136, -0.0014436356, -0.0027535672, -0.0029879837, -0.0028372876", \
+                            "0.0164384085, 0.0153907369, 0.0129229757, 0.0083308293, 0.0027107274, -0.0006778830, -0.0019213409");
                 }
             }
             timing () {
@@ -140,46 +140,46 @@ library ("pa15t__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("0.0152881000, 0.0183714400, 0.0270458300, 0.0512430600, 0.1206810000, 0.3242865000, 0.9245191000", \
-                            "0.0203411100, 0.0232020600, 0.0315797400, 0.0558051900, 0.1255086000, 0.3292971000, 0.9296211000", \
-                            "0.0283864700, 0.0329478100, 0.0433596000, 0.0671824000, 0.1368872000, 0.3409099000, 0.9413386000", \
-                            "0.0388865400, 0.0459991500, 0.0622882400, 0.0944678400, 0.1640109000, 0.3679275000, 0.9685220000", \
-                            "0.0534808700, 0.0637190700, 0.0881936800, 0.1383564000, 0.2284493000, 0.4312148000, 1.0314330000", \
-                            "0.0766730500, 0.0906188500, 0.1247270000, 0.1988195000, 0.3390536000, 0.5804124000, 1.1778880000", \
-                            "0.1169932000, 0.1355343000, 0.1817151000, 0.2845922000, 0.4927157000, 0.8671326000, 1.5210090000");
+                    values ("0.0157407500, 0.0187764700, 0.0273966600, 0.0515764500, 0.1210368000, 0.3246570000, 0.9248937000", \
+                            "0.0207689200, 0.0235959200, 0.0319363900, 0.0561153400, 0.1258331000, 0.3296546000, 0.9299669000", \
+                            "0.0292274800, 0.0336229900, 0.0437955100, 0.0675115000, 0.1371915000, 0.3412406000, 0.9417218000", \
+                            "0.0404817200, 0.0473255000, 0.0632041100, 0.0949523700, 0.1643518000, 0.3682433000, 0.9688442000", \
+                            "0.0566055800, 0.0664347100, 0.0902090700, 0.1395429000, 0.2289950000, 0.4316051000, 1.0317630000", \
+                            "0.0831499800, 0.0964921300, 0.1294656000, 0.2019899000, 0.3407327000, 0.5811514000, 1.1783660000", \
+                            "0.1309729000, 0.1487130000, 0.1932068000, 0.2933202000, 0.4980907000, 0.8697342000, 1.5222070000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("0.0115676100, 0.0133643700, 0.0183631300, 0.0323366900, 0.0727411900, 0.1915169000, 0.5418118000", \
-                            "0.0155589300, 0.0177964000, 0.0229848400, 0.0370778800, 0.0776066000, 0.1964427000, 0.5467607000", \
-                            "0.0205376800, 0.0240670700, 0.0321641700, 0.0483005600, 0.0889057100, 0.2078206000, 0.5581748000", \
-                            "0.0258289100, 0.0312885200, 0.0439310300, 0.0691752900, 0.1153134000, 0.2341635000, 0.5845218000", \
-                            "0.0296857000, 0.0379530400, 0.0571795600, 0.0962286300, 0.1671655000, 0.2954152000, 0.6454336000", \
-                            "0.0270235600, 0.0393155100, 0.0681149400, 0.1271759000, 0.2366316000, 0.4261440000, 0.7867545000", \
-                            "0.0056129550, 0.0231710900, 0.0652686800, 0.1532954000, 0.3189440000, 0.6118685000, 1.1086570000");
+                    values ("0.0112328400, 0.0128996500, 0.0175555700, 0.0306156600, 0.0684213900, 0.1795719000, 0.5073834000", \
+                            "0.0150988300, 0.0172174300, 0.0221419900, 0.0353093400, 0.0732258400, 0.1844302000, 0.5122622000", \
+                            "0.0197642400, 0.0231255600, 0.0308667800, 0.0464133700, 0.0843838800, 0.1956524000, 0.5235153000", \
+                            "0.0244617300, 0.0296223200, 0.0416793200, 0.0660345100, 0.1104733000, 0.2216398000, 0.5494938000", \
+                            "0.0271068600, 0.0348908200, 0.0531657200, 0.0906537300, 0.1593659000, 0.2821572000, 0.6095806000", \
+                            "0.0216595600, 0.0332458500, 0.0606210800, 0.1171974000, 0.2227883000, 0.4069742000, 0.7491045000", \
+                            "-0.0063129580, 0.0102829400, 0.0503493300, 0.1346976000, 0.2941044000, 0.5773968000, 1.0607860000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("0.0108391100, 0.0148306400, 0.0265928000, 0.0612784300, 0.1635982000, 0.4654923000, 1.3562820000", \
-                            "0.0122740800, 0.0155556300, 0.0266045900, 0.0612841200, 0.1636010000, 0.4654923000, 1.3562830000", \
-                            "0.0200943900, 0.0234245800, 0.0312206400, 0.0617190800, 0.1636122000, 0.4654982000, 1.3562830000", \
-                            "0.0318822000, 0.0370447700, 0.0486547200, 0.0734416100, 0.1642669000, 0.4655088000, 1.3562840000", \
-                            "0.0509383100, 0.0589824000, 0.0775246000, 0.1133253000, 0.1878846000, 0.4657319000, 1.3563610000", \
-                            "0.0853553500, 0.0961945000, 0.1232977000, 0.1804277000, 0.2802510000, 0.5064409000, 1.3566570000", \
-                            "0.1569650000, 0.1699690000, 0.2047913000, 0.2866062000, 0.4462058000, 0.7115700000, 1.4142940000");
+                    values ("0.0115173300, 0.0155026700, 0.0272632200, 0.0619452200, 0.1642632000, 0.4661567000, 1.3569460000", \
+                            "0.0128746900, 0.0161767600, 0.0272855900, 0.0619545900, 0.1642676000, 0.4661578000, 1.3569480000", \
+                            "0.0206355500, 0.0237566400, 0.0317655900, 0.0623475900, 0.1642666000, 0.4661645000, 1.3569480000", \
+                            "0.0324778200, 0.0375204900, 0.0490105100, 0.0738818100, 0.1648853000, 0.4661646000, 1.3569520000", \
+                            "0.0513049800, 0.0592010700, 0.0775885600, 0.1133322000, 0.1883389000, 0.4664047000, 1.3570260000", \
+                            "0.0849292000, 0.0955468400, 0.1223147000, 0.1793150000, 0.2796569000, 0.5067394000, 1.3573120000", \
+                            "0.1546057000, 0.1673562000, 0.2015368000, 0.2826068000, 0.4426248000, 0.7098306000, 1.4145110000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("0.0054947150, 0.0075672890, 0.0136331600, 0.0315602400, 0.0844775000, 0.2406339000, 0.7014034000", \
-                            "0.0077115850, 0.0091152860, 0.0141700600, 0.0315842400, 0.0844879600, 0.2406371000, 0.7014041000", \
-                            "0.0127165400, 0.0150208700, 0.0204005000, 0.0341149900, 0.0845241900, 0.2406553000, 0.7014073000", \
-                            "0.0216852900, 0.0251904900, 0.0331702700, 0.0493918200, 0.0901417800, 0.2406726000, 0.7014422000", \
-                            "0.0384385000, 0.0435803100, 0.0554798400, 0.0797373900, 0.1250713000, 0.2492156000, 0.7015514000", \
-                            "0.0716031500, 0.0789788900, 0.0963087200, 0.1320468000, 0.1996266000, 0.3216301000, 0.7103388000", \
-                            "0.1410916000, 0.1507716000, 0.1752455000, 0.2274453000, 0.3271533000, 0.5084088000, 0.8488115000");
+                    values ("0.0054350120, 0.0073289560, 0.0129465700, 0.0295593600, 0.0785860500, 0.2232495000, 0.6501121000", \
+                            "0.0077564150, 0.0090800690, 0.0136610600, 0.0295723000, 0.0785949200, 0.2232514000, 0.6501133000", \
+                            "0.0127870800, 0.0149530600, 0.0199653800, 0.0325527100, 0.0786098900, 0.2232724000, 0.6501197000", \
+                            "0.0216922900, 0.0249748300, 0.0325775000, 0.0481010500, 0.0852410000, 0.2233413000, 0.6501286000", \
+                            "0.0383437000, 0.0431390900, 0.0543902600, 0.0776312000, 0.1213043000, 0.2341737000, 0.6502006000", \
+                            "0.0711752100, 0.0780747400, 0.0944363400, 0.1285598000, 0.1937012000, 0.3109476000, 0.6626195000", \
+                            "0.1395649000, 0.1487116000, 0.1719042000, 0.2217248000, 0.3173779000, 0.4927438000, 0.8122644000");
                 }
             }
         }
@@ -217,9 +217,9 @@ library ("pa15t__tt_025C_1v80") {
     }
 
     cell ("pa15t__tie_1") {
-        area               : 11.7300000000;
+        area               : 7.0380000000;
         cell_footprint     : "pa15t__tie";
-        cell_leakage_power : 0.0000000000;
+        cell_leakage_power : 0.0000000375;
         pg_pin ("VGND") {
             pg_type      : "primary_ground";
             voltage_name : "VGND";
@@ -241,7 +241,7 @@ library ("pa15t__tt_025C_1v80") {
             related_bias_pin : "VPB";
         }
         leakage_power () {
-            value : 0.0000000000;
+            value : 0.0000000375;
         }
         pin ("HI") {
             direction          : "output";
