@@ -131,18 +131,18 @@ These decisions were examined by a separate reading with short runs on scratch t
    * - AR-1
      - high
      - The DICE storage core (stage k with gate Xk, p drain X(k+1), n drain X(k-1)) needs 6 channel tracks in the best of the 384 stage orders and flips that were routed, and 376 of them form constraint cycles. The channel has 2.
-     - Not fixed. A template change (wider channel, met1 trunks or shared storage diffusion) must be made and reviewed before dice_lat_1 is drawn.
+     - Not fixed. The channel now takes every track that the rules allow (GR-1), but the core still forms layer and vertical constraint cycles in li1 and poly, which met1 trunks must break.
      - `tests/test_planned.py::test_dice_core_routes_in_the_channel`, a listed miss (`pasize:generator:dice_channel`).
    * - AR-2
      - high
      - A stage has one gate net over full-height poly, so series stacks, split gates and clocked inverters cannot be expressed. The majority mirror gate on shared stages does not route.
-     - Not fixed. Split-gate columns, series chains and a per-net layer choice are needed before maj3_1.
-     - `tests/test_planned.py::test_majority_gate_routes`, a listed miss (`pasize:generator:split_gates`).
+     - Fixed in part. Cells are placed from their device lists, with series chains, split gate columns and a layer per subnet. The majority gate now fails only where a net must cross the li1 of its output XB from row to row, which needs met1 trunks.
+     - `tests/test_planned.py::test_majority_gate_routes`, a listed miss (`pasize:router:met1_trunks`). nand2_1 and clkinv_1 run in `make cases`.
    * - AR-3
      - high
      - A buffer whose output stage has two fingers needs the first stage's drain as a gate trunk across its own drain column, and the li1 trunk would short.
-     - Not fixed. The gate fingers of a stage must be strapped in poly with one contact at the stage end.
-     - `tests/test_planned.py::test_buffer_with_two_output_fingers_routes`, a listed miss (`pasize:generator:gate_from_drain`).
+     - Fixed. A gate net with a drain routes in li1 with poly contacts at its gates, or in poly where li1 is blocked, and the contacts may sit beside their gates.
+     - `tests/test_planned.py::test_buffer_with_two_output_fingers_routes`, and buf_2 at seed A (four p fingers in its output stage) and seed B in `make cases`.
    * - AR-4
      - high
      - tie_1 gives no pin for LO, whose only contact column lies 0.03 um off the nearest grid column.
@@ -152,7 +152,7 @@ These decisions were examined by a separate reading with short runs on scratch t
      - high
      - Magic keeps a poly contact 0.235 um (licon.9 plus psd.5a) from p diffusion, more than licon.14. A pfet finger over 1.95 um with a contact on track 7 failed DRC.
      - Fixed. The rule table holds licon.9 and psd.5a, the template check uses them, the pfet finger maximum is 1.95 um, and pin contacts keep the larger spacing to p diffusion.
-     - `tests/test_draw.py::test_finger_maximum_into_channel_fails` with a pfet maximum of 1.955 um.
+     - `tests/test_channel.py::test_poly_track_keeps_licon9_and_psd5a_from_p_diffusion`, and `tests/test_draw.py::test_finger_maxima_leave_a_poly_contact_track` with a pfet maximum of 1.955 um.
    * - AR-6
      - high
      - inv_2 at n 16 um and p 56 um (29 fingers) placed its pin contact 0.015 um from a gate of the same net, which broke poly.2 in both decks.
@@ -161,13 +161,13 @@ These decisions were examined by a separate reading with short runs on scratch t
    * - AR-7
      - medium
      - Edge npc shapes of pin contacts on different channel tracks overlapped by 0.03 um at a shared cell edge, which broke npc.1 in the abutment check. The case was drawn by forcing one inv_2's pin contact onto track 7.
-     - Fixed. npc that is taken to a cell edge spans every channel track.
-     - `tests/test_draw.py::test_edge_npc_spans_every_channel_track`.
+     - Fixed, and replaced when the channel came to follow each cell's rows. npc now keeps half of npc.2 from the cell edges, so neighbours in any flip keep npc.2, and npc pieces of one cell closer than npc.2 are joined.
+     - `tests/test_draw.py::test_npc_keeps_off_the_cell_edges`, and the `abutment` check of every case build.
    * - AR-8
      - medium
      - The shared finger count rejects ordinary sweep steps. Seed A with the pfet stepped up to 4.375 um needs 3 fingers and leaves n fingers of 0.335 um.
-     - Not fixed. The narrower group must be allowed fewer fingers.
-     - `tests/test_planned.py::test_seed_a_up_step_draws`, a listed miss (`pasize:generator:shared_fingers`).
+     - Fixed. Each group takes the least finger count that keeps its fingers within the maximum, and gate columns with one side only carry the extra fingers.
+     - `tests/test_planned.py::test_seed_a_up_step_draws`, `tests/test_draw.py::test_groups_take_their_own_finger_counts`, and inv_2 at seed A with the pfet stepped up 25% in `make cases`.
    * - AR-9
      - low
      - Single-column pins are one mcon wide, so a block whose rows are off the 0.46 um and 0.34 um grids leaves no access point. Two pins reached only at one x on tracks 6 and 7 would crowd met1.
@@ -294,7 +294,49 @@ One fresh helper examined these changes at commit 7464489, with runs on a copy o
 
 The helper also checked, by runs, that `remove_buffers` keeps a dont_touch buffer, that taps placed at the kit's distance of 14 um meet the latch-up rules in Magic's full rules with a filler that has no tap, and that the `block` target takes 85 s on two cores. It suspected, without showing them: that no pin function yet keeps the met1 of an L1M1_PR via clear of in-cell met1 (no cell draws in-cell met1 yet), that one net's stub could take the only crossing of a net placed later, that a 0.03 um wide rectangle in a LEF pin may trouble a strict LEF reader, and that `repair_clock_inverters` would meet dont_touch if an inverter ever drove clock sinks.
 
-5. Cases watched
+5. Placement and channel
+========================
+
+The generator places each cell from the device list of its topology, which also writes the schematic. Each group takes its own finger count. n and p fingers on one gate net share a gate column, and the other fingers are paired as split columns, with the poly cut in the channel. An order search chains shared diffusion, with at most one break more than the fewest, and keeps the 24 narrowest distinct plans. A junction that joins nothing else has no contact and sits at the poly pitch. The channel's tracks follow from each cell's rows, and the router places trunks, contact ends and the pin contacts of gate nets by a search that judges every shape in nanometres against the rows and the pieces already placed. A net that finds no room widens the diffusion columns beside its gates, and then the next plan is tried. Contacts of the rows are packed toward the rails, and npc keeps half of npc.2 from the cell edges.
+
+The change was examined before it was built, and the findings GR-1 to GR-5 below come from that reading. They are given in the same form as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - GR-1
+     - high
+     - At the maj3_1 stack widths of seed B (n 1.3 um, p 2.0 um), counting every track between the contact strips takes tracks 4 to 7, but an li1 trunk on track 4 lies 0.01 um from a centred n strip, and a poly contact on track 7 lies 0.185 um from the p diffusion, where 0.235 um is needed.
+     - Fixed. Two track sets come from the rule table and the cell's own rows: li1 tracks keep li.3 from the contact strips, and poly-contact tracks keep licon.14 from n diffusion and licon.9 plus psd.5a from p diffusion. Contacts packed toward the rails free track 4 for li1 at these widths.
+     - `tests/test_channel.py::test_gr1_widths` and `test_gr1_widths_with_strips_toward_the_rails`, with a case at each of the four limits and one 0.005 um past it.
+   * - GR-2
+     - high
+     - A gate beside a shared junction (0.36 um pitch) has no room for its 0.27 um poly pad with poly.2 to the next gate, which needs 0.42 um. Column steps would have accepted a pad 0.15 um from that gate.
+     - Fixed. Every contact is judged in nanometres against the rows and the other pieces. A net that finds no room widens the diffusion columns beside its gates, a shared junction first to the contacted pitch and then by half a site a round, up to 4 rounds, and contacts may also sit 0.125 um or 0.205 um beside their gates.
+     - `tests/test_channel.py::test_gr2_stack_gate_contact` (0.42 um fits, 0.415 um and 0.36 um do not). nand2_1 and clkinv_1 pass drc and lvs at seed B, and nand2_1 at seed A, in `make cases`. maj3_1 itself is drawn with its own issue.
+   * - GR-3
+     - high
+     - A split column (GATE on n, GATE_B on p) needs its two pads 0.54 um apart, more than one track of 0.34 um. dice_lat_1 has eight such columns.
+     - Fixed. Split columns are judged like any other pair of pieces, so their contacts land two tracks apart or beside each other.
+     - `tests/test_channel.py::test_gr3_split_column` (0.54 um apart passes, 0.535 um and 0.34 um clash). clkinv_1 at seed B passes drc and lvs in `make cases`. dice_lat_1 is drawn with its own issue.
+   * - GR-4
+     - high
+     - With only outer limits, inv_8 at seed B has 1.735 um n and 2.0 um p fingers and no track for the poly contact of A, and buf_16 cannot reach its second stage's gates.
+     - Not fixed here. The finger maxima stay as upper limits, and folding to more, shorter fingers until the channel holds its tracks is the second part of the generator work.
+     - `pasize:generator:folding`, with the inverter at the GR-4 widths as a test cell.
+   * - GR-5
+     - high
+     - OpenROAD reaches an li1 pin with L1M1_PR, whose met1 is 0.29 x 0.23 um. A crossing beside in-cell met1 or another mcon meets the LEF check but cannot be reached.
+     - Not fixed here, because no cell draws in-cell met1 yet. Each pin must keep a crossing where the whole L1M1_PR footprint keeps m1.2 and ct.2, and in-cell met1 must be OBS in the LEF.
+     - `pasize:block:pin_grid` and `pasize:router:met1_trunks`, with the pin test of the second part of the generator work.
+
+6. Cases watched
 ================
 
 The cases below were suspected but not shown. They are watched as the parts that they concern are built.

@@ -22,6 +22,10 @@ pasize check inv_2
 
 `pasize draw` writes `build/gds/pa15t__CELL.gds`, `build/cdl/pa15t__CELL.cdl` and `build/lef/pa15t__CELL.lef`, plus the site LEF `build/lef/pa15t_site.lef`. `pasize check` judges the named cell alone. It writes `build/check/pa15t__CELL.toml`, which takes the library configuration of `signoff/pa15t.toml` with only the cell and the tap cell tap_1 listed, and runs the drawn checks that need no routed block (drc, abutment, lvs, pex, lef and original) on it. The output and exit status of `signoff` are passed through unchanged, and the command fails with exit status 2 when `signoff` is not installed.
 
+`pasize draw` also takes a cell that is not in the library, such as a test cell, with `--topology FILE`, where the Python file defines `TOPOLOGY`. `make cases` draws every build of `tests/cases/builds.toml` into `build/cases/NAME` (the library cells and the test cells nand2_1, clkinv_1 and buf_2, at seed A or seed B sizes) and runs drc, abutment, lvs and lef on each build. A cell that fails to draw is allowed only where `signoff/pending` lists it as `pasize:case:BUILD:CELL`.
+
+The generator places each cell from the device list of its topology. Each device is split into fingers, with the least count that keeps a finger within the template's finger maximum (n 1.655 um, p 1.95 um), counted for the n and p groups apart. n and p fingers on one gate net share a gate column, and the other fingers are paired as split columns with a poly cut in the channel. The fingers are ordered to chain shared diffusion, and a junction that joins nothing else is left without a contact at the poly pitch. The channel tracks follow from the cell's own rows and the rule table, and the channel router places li1 and poly trunks, poly contacts and the pin contacts of gate nets by a search in which every shape is checked in nanometres. A placement that does not route is tried again with wider diffusion columns beside the net that found no room, and then the next placement is tried.
+
 The library views are built from the netlists that `signoff extract` writes into `build/extracted/`:
 
 ```
@@ -65,7 +69,7 @@ The sources live in the folders below. Files under `build/` are generated and ne
 
 | Folder | Holds |
 |---|---|
-| `pasize/` | the package: template, rule table reader, router, layout generator, topologies, LEF writer, characteriser, Liberty and Verilog writers, kit comparison, tap tie estimate |
+| `pasize/` | the package: template, rule table reader, placer, channel geometry, router, layout generator, topologies, LEF writer, characteriser, Liberty and Verilog writers, kit comparison, tap tie estimate |
 | `template/`, `rules/`, `sizes/` | layout source numbers |
 | `char/` | characterisation grid, thresholds and transient windows |
 | `benches/` | the project's own `signoff` benches (`tap_bench` for tap_1) |
@@ -74,7 +78,7 @@ The sources live in the folders below. Files under `build/` are generated and ne
 | `reports/` | short reports, each naming the run that made it |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | the design review table |
-| `tests/` | unit tests, with `cases/` for their inputs |
+| `tests/` | unit tests and the case runner `run_cases.py`, with `cases/` for their inputs and the test cells |
 
 ## 5. Open items
 
