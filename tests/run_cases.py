@@ -29,6 +29,17 @@ def listed_misses():
     return rows
 
 
+def stale_rows(misses, table, library):
+    """Case rows that name no build or no cell."""
+    cells = set(table["cells"]) | set(library)
+    stale = []
+    for row in sorted(misses):
+        _, _, build, cell = (row.split(":") + ["", ""])[:4]
+        if build not in table["build"] or cell not in cells:
+            stale.append(row)
+    return stale
+
+
 def cells_of(build, table, library):
     """(cell, topology file or None, sizes file) of every cell of a build."""
     sizes = table["build"][build]
@@ -90,8 +101,7 @@ def main(argv=None):
     problems = []
     for build in builds:
         problems += run_build(build, table, library, misses)
-    stale = {row for row in misses if row.split(":")[2] not in table["build"]}
-    problems += [f"the row {row} names no build" for row in sorted(stale)]
+    problems += [f"the row {row} names no build or cell" for row in stale_rows(misses, table, library)]
     for problem in problems:
         print(f"cases: {problem}", file=sys.stderr)
     return 1 if problems else 0

@@ -1,0 +1,127 @@
+# ==============================================================================
+# test_placer.py    column plans from device lists
+# ==============================================================================
+
+import pytest
+
+from pasize import PasizeError
+from pasize.layout import Frame
+from pasize.placer import free_units, plan_of, plans
+from pasize.topology import topology, topology_file
+from pasize.topology.base import Device, Topology
+
+from conftest import write_sizes
+
+from pasize import ROOT
+
+CASES = ROOT / "tests" / "cases"
+
+
+def widths_of(cell, template, rules, tmp_path, n=1.0, p=1.0):
+    path = write_sizes(tmp_path / "sizes.toml",
+                       {group: n if group.startswith("n") else p for group in cell.groups})
+    from pasize.sizes import load_sizes
+    return cell.widths(load_sizes(path, cell.groups, rules), template, rules, path)
+
+
+def nets(plan):
+    return [(column.kind, column.n, column.p) for column in plan.columns]
+
+
+# ------------------------------------------------------------------------------
+# Columns
+# ------------------------------------------------------------------------------
+
+def test_inverter_with_more_p_fingers(template, rules, tmp_path):
+    cell = topology("inv_2", template)
+    widths = widths_of(cell, template, rules, tmp_path, n=1.3, p=2.0)
+    plan, _ = plans(cell, widths, Frame(template, rules))[0]
+    assert nets(plan) == [("diff", "VGND", "VPWR"), ("gate", "A", "A"), ("diff", "Y", "Y"),
+                          ("gate", None, "A"), ("diff", None, "VPWR")]
+    assert [column.x for column in plan.columns] == [260, 475, 690, 905, 1120]
+    assert plan.width == 1380
+
+
+def test_stack_junction_has_no_contact_at_the_poly_pitch(template, rules, tmp_path):
+    cell = topology_file(CASES / "nand2_1.py")
+    widths = widths_of(cell, template, rules, tmp_path, n=1.3, p=1.0)
+    plan, _ = plans(cell, widths, Frame(template, rules))[0]
+    junction = next(column for column in plan.columns if column.n == "NS")
+    assert not junction.n_contact
+    gates = [column.x for column in plan.columns if column.kind == "gate"]
+    assert gates[1] - gates[0] == 430          # the p side of the junction holds Y
+    clocked = topology_file(CASES / "clkinv_1.py")
+    widths = widths_of(clocked, template, rules, tmp_path, n=1.3, p=0.9)
+    plan, _ = plans(clocked, widths, Frame(template, rules))[0]
+    gates = [column.x for column in plan.columns if column.kind == "gate"]
+    assert gates[1] - gates[0] == 360          # poly.1a plus poly.2
+
+
+def test_split_column_pairs_gate_and_gate_b(template, rules, tmp_path):
+    cell = topology_file(CASES / "clkinv_1.py")
+    widths = widths_of(cell, template, rules, tmp_path, n=1.3, p=0.9)
+    plan, _ = plans(cell, widths, Frame(template, rules))[0]
+    gates = [(column.n, column.p) for column in plan.columns if column.kind == "gate"]
+    assert sorted(gates) == [("A", "A"), ("GATE", "GATE_B")]
+
+
+@pytest.mark.parametrize("extra, step", [(0, 430), (460, 890)])
+def test_widened_junction(template, rules, tmp_path, extra, step):
+    cell = topology_file(CASES / "clkinv_1.py")
+    widths = widths_of(cell, template, rules, tmp_path, n=1.3, p=0.9)
+    frame = Frame(template, rules)
+    plan, order = plans(cell, widths, frame)[0]
+    junction = plan.shared[0]
+    wider = plan_of(order, set(cell.signals), frame, {junction: extra})
+    gates = [column.x for column in wider.columns if column.kind == "gate"]
+    assert gates[1] - gates[0] == step
+
+
+def test_plans_come_narrowest_first(template, rules, tmp_path):
+    cell = topology_file(CASES / "nand2_1.py")
+    widths = widths_of(cell, template, rules, tmp_path, n=2.0, p=3.5)
+    found = plans(cell, widths, Frame(template, rules))
+    costs = [plan.cost for plan, _ in found]
+    assert costs == sorted(costs) and len(found) > 1
+
+
+# ------------------------------------------------------------------------------
+# Pairing and fixed orders
+# ------------------------------------------------------------------------------
+
+def clocked_devices(reverse):
+    devices = [Device("MNA", "n", "NS", "A", "VGND", "n"),
+               Device("MNG", "n", "Y", "GATE", "NS", "n"),
+               Device("MPB", "p", "Y", "GATE_B", "PS", "p"),
+               Device("MPX", "p", "Q", "GATE_B", "VPWR", "p")]
+    return devices[::-1] if reverse else devices
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_split_partner_shares_a_net_in_either_order(template, rules, tmp_path, reverse):
+    # MNG shares Y with MPB and nothing with MPX, whichever comes first
+    cell = Topology("pair", "", [("A", "INPUT")], devices=clocked_devices(reverse), groups=("n", "p"))
+    widths = {"n": (1, 1.0), "p": (1, 1.0)}
+    units = free_units(cell, widths)
+    split = [unit for unit in units if unit.n and unit.p]
+    assert [(unit.n.device, unit.p.device) for unit in split] == [("MNG", "MPB")]
+
+
+def test_fixed_order_is_kept(template, rules):
+    cell = topology("inv_2", template)
+    devices = cell.devices + [Device("MN2", "n", "Z", "Y", "VGND", "n"),
+                              Device("MP2", "p", "Z", "Y", "VPWR", "p")]
+    ordered = Topology("two", "", cell.ports, devices=devices, groups=("n", "p"),
+                       order=(("MN2", "MP2"), ("MN", "MP")))
+    found = plans(ordered, {"n": (1, 1.0), "p": (1, 1.0)}, Frame(template, rules))
+    for plan, _ in found:
+        gates = [column.n for column in plan.columns if column.kind == "gate"]
+        assert gates == ["Y", "A"]
+
+
+def test_fixed_order_must_name_every_device(template, rules):
+    cell = topology("inv_2", template)
+    ordered = Topology("one", "", cell.ports, devices=cell.devices, groups=("n", "p"),
+                       order=(("MN", None),))
+    with pytest.raises(PasizeError, match="must name every device once"):
+        plans(ordered, {"n": (1, 1.0), "p": (1, 1.0)}, Frame(template, rules))
