@@ -115,9 +115,9 @@ def write_check_config(cells, template, path):
 def command_draw(arguments):
     template, _ = setup(arguments.kit)
     sizes = arguments.sizes or default_sizes(arguments.cell, template)
-    gds = draw(arguments.cell, sizes, arguments.out, kit=arguments.kit,
-               topology_path=arguments.topology)
-    print(f"pasize: wrote {gds}")
+    gds, summary = draw(arguments.cell, sizes, arguments.out, kit=arguments.kit,
+                        topology_path=arguments.topology)
+    print(f"pasize: wrote {gds} ({summary})")
     return 0
 
 

@@ -37,7 +37,7 @@ def draw(cell, sizes_path, out, kit=None, topology_path=None):
     out = Path(out)
     topology, widths = cell_widths(cell, sizes_path, template, rules, topology_path)
     name = template.full_name(topology.name)
-    canvas, _ = build(topology, widths, template, rules)
+    canvas, width = build(topology, widths, template, rules)
 
     gds = out / "gds" / f"{name}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
@@ -47,7 +47,16 @@ def draw(cell, sizes_path, out, kit=None, topology_path=None):
     write_atomic(out / "cdl" / f"{name}.cdl", write_cdl(topology, name, widths))
     write_cell_lef(gds, name, topology.directions, template, out / "lef" / f"{name}.lef")
     write_site_lef(template, out / "lef" / f"{template.library}_site.lef")
-    return gds
+    return gds, summary(canvas, width, template)
+
+
+def summary(canvas, width, template):
+    """Width in sites and the channel tracks that each layer uses."""
+    sites = round(width / 1000 / template.site_width)
+    used = [f"{kind} on {', '.join(str(track) for track in sorted(tracks))}"
+            for kind, tracks in sorted(canvas.tracks.items())]
+    text = f"{sites} site" + ("s" if sites != 1 else "")
+    return text + (f", tracks: {'; '.join(used)}" if used else "")
 
 
 def default_sizes(cell, template):

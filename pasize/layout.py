@@ -30,6 +30,7 @@ class Shape:
 class Canvas:
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
+    tracks: dict = field(default_factory=dict)
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
         box = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
@@ -279,7 +280,8 @@ def terminals_of(router_columns):
 def draw_channel(canvas, frame, plan, strips, diffusion, signals):
     """Routes the channel with the pin contacts of nets on poly and draws it.
 
-    Returns the pins placed, by net, as track crossings."""
+    Returns the pins placed, by net, as track crossings, and notes in the
+    canvas the met1 tracks that each layer and the poly contacts use."""
     columns = plan.columns
     router_columns = channel_columns(columns)
     terminals = terminals_of(router_columns)
@@ -306,6 +308,12 @@ def draw_channel(canvas, frame, plan, strips, diffusion, signals):
             canvas.rect(kind, *box, piece[1])
         if piece[0] == "pin":
             placed[piece[1]] = (piece[2][2], channel.ys[piece[3]])
+            canvas.tracks.setdefault("contact", set()).add(channel.tracks[piece[3]])
+        else:
+            track = channel.tracks[piece[5]]
+            canvas.tracks.setdefault(piece[4], set()).add(track)
+            if any(piece[6]):
+                canvas.tracks.setdefault("contact", set()).add(track)
     for branch in routing.branches:
         if branch.top == -1 and branch.bottom == routing.tracks and not any(
                 piece[1] == branch.net for piece in routing.pieces):

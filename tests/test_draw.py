@@ -319,3 +319,15 @@ def test_check_without_signoff_fails(tmp_path, monkeypatch, capfd):
     monkeypatch.setenv("PATH", str(tmp_path))
     assert main(["check", "inv_2"]) == 2
     assert "'signoff' is not installed" in capfd.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Summary of a drawn cell
+# ------------------------------------------------------------------------------
+
+def test_summary_gives_sites_and_tracks(template):
+    from pasize.draw import summary
+    canvas = Canvas()
+    canvas.tracks = {"li1": {7, 5}, "contact": {9}}
+    assert summary(canvas, 1380, template) == "3 sites, tracks: contact on 9; li1 on 5, 7"
+    assert summary(Canvas(), 460, template) == "1 site"
