@@ -62,13 +62,15 @@ def run_build(build, table, library, misses):
     for cell, topology_path, sizes in cells_of(build, table, library):
         key = f"pasize:case:{build}:{cell}"
         try:
-            draw(cell, sizes or default_sizes(cell, template), out, topology_path=topology_path)
+            _, summary = draw(cell, sizes or default_sizes(cell, template), out,
+                              topology_path=topology_path)
         except PasizeError as error:
             if key in misses:
                 print(f"cases: {build}/{cell} is a listed miss ({key}): {error}")
             else:
                 problems.append(f"{build}/{cell} does not draw: {error}")
             continue
+        print(f"cases: {build}/{cell}: {summary}")
         if key in misses:
             problems.append(f"{build}/{cell} draws, so the row {key} must be removed")
         drawn.append(template.full_name(cell))

@@ -23,6 +23,7 @@ def runner(monkeypatch, tmp_path):
         if cell in failing:
             raise PasizeError(f"{cell}: none of the 3 placements tried routes")
         drawn.append((cell, sizes.name, topology_path.name if topology_path else None))
+        return out / "gds" / f"pa15t__{cell}.gds", "3 sites"
 
     monkeypatch.setattr(run_cases, "draw", fake_draw)
     monkeypatch.setattr(run_cases, "write_check_config", lambda cells, template, path: path)
