@@ -187,16 +187,24 @@ class Channel:
             shapes.append(("li1", (column.x - half, n_strip[3], column.x + half, y)))
         return shapes
 
-    def contact_at(self, index, place, y):
-        """A poly contact at place (x, direction) joined to column index at y."""
+    def contact_at(self, net, index, place, y):
+        """A poly contact of a net at place (x, direction), joined to column index at y."""
         column = self.columns[index]
         x, direction = place
         shapes = self.pad(x, y, direction)
         if column.kind == "gate":
             poly = shapes[1][1]
             half = self.frame.gate_length // 2
-            shapes.append(("poly", (min(column.x - half, poly[0]), poly[1],
-                                    max(column.x + half, poly[2]), poly[3])))
+            left, right = min(column.x - half, poly[0]), max(column.x + half, poly[2])
+
+            # The strap takes in a gate of the same net that runs through the
+            # channel closer than poly.2, so that no notch is left between them
+            for other, sides in self.terminals.get(net, {}).items():
+                through = self.columns[other]
+                if through.kind == "gate" and len(sides) == 2:
+                    if gap((left, 0, right, 1), (through.x - half, 0, through.x + half, 1)) < self.frame.poly_space:
+                        left, right = min(left, through.x - half), max(right, through.x + half)
+            shapes.append(("poly", (left, poly[1], right, poly[3])))
         else:
             half = self.frame.contact // 2
             shapes.append(("li1", (min(column.x, x) - half, y - half, max(column.x, x) + half, y + half)))
@@ -243,7 +251,7 @@ class Channel:
         pads = []
         for index, place in zip((left, right), ends):
             if place is not None:
-                contact = self.contact_at(index, place, y)
+                contact = self.contact_at(net, index, place, y)
                 pads.append(contact[1][1])
                 shapes += contact
             shapes += self.branch(net, index, y)
@@ -274,7 +282,7 @@ class Channel:
         index, contact, crossing = place
         y = self.ys[track]
         half = self.frame.contact // 2
-        shapes = self.contact_at(index, contact, y) + self.branch(net, index, y)
+        shapes = self.contact_at(net, index, contact, y) + self.branch(net, index, y)
         shapes.append(("li1", (min(contact[0], crossing) - half, y - half,
                                max(contact[0], crossing) + half, y + half)))
         return shapes

@@ -506,28 +506,43 @@ def build(topology, widths, template, rules):
     best = None
     errors = []
     tried = 0
+
+    def attempt(order, wide):
+        trial = plan_of(order, ports, frame, wide)
+        try:
+            return trial, draw_plan(topology, trial, frame)
+        except UnroutableError as error:
+            errors.append(str(error))
+            return trial, error
+        except PasizeError as error:
+            errors.append(str(error))
+            return trial, None
+
     for plan, order in plans(topology, widths, frame):
         if best and best[1] <= plan.width:
             break
         tried += 1
         wide = {}
         for _ in range(WIDEN_ROUNDS + 1):
-            trial = plan_of(order, ports, frame, wide)
-            try:
-                canvas = draw_plan(topology, trial, frame)
-            except UnroutableError as error:
-                errors.append(str(error))
-                wider = widen(trial, wide, error.stuck, frame) if error.stuck else wide
-                if wider == wide:
-                    break
-                wide = wider
-                continue
-            except PasizeError as error:
-                errors.append(str(error))
+            trial, result = attempt(order, wide)
+            if isinstance(result, Canvas):
                 break
-            if best is None or trial.width < best[1]:
-                best = (canvas, trial.width)
-            break
+            wider = widen(trial, wide, result.stuck, frame) if result and result.stuck else wide
+            if wider == wide:
+                break
+            wide = wider
+        if not isinstance(result, Canvas):
+            continue
+
+        # Room that the search added beside nets that were not short of it
+        # is taken back one column at a time
+        for index in sorted(wide):
+            narrower = {key: value for key, value in wide.items() if key != index}
+            narrow_trial, narrow_result = attempt(order, narrower)
+            if isinstance(narrow_result, Canvas):
+                wide, trial, result = narrower, narrow_trial, narrow_result
+        if best is None or trial.width < best[1]:
+            best = (result, trial.width)
     if best is None:
         distinct = list(dict.fromkeys(errors))
         raise PasizeError(f"{topology.name}: none of the {tried} placements tried routes, "
