@@ -87,14 +87,15 @@ class Channel:
         self.li1 = [track in li1 for track in self.tracks]
         self.pads = [track in poly for track in self.tracks]
         self.spacing = {"li1": frame.li_space, "poly": frame.poly_space,
-                        "licon1": frame.contact_space}
+                        "licon1": frame.contact_space, "via.mcon": frame.mcon_space,
+                        "via.met1": frame.met1_space}
         self.fixed = self.row_shapes()
         self.own = {}
         for layer, box, net in self.fixed:
             self.own.setdefault((net, layer), []).append(box)
         self.cache = {}
         self.extents = {}
-        self.reach = max(self.spacing.values())
+        self.reach = max(*self.spacing.values(), frame.poly_contact_pdiff, frame.poly_contact_diff)
         self.judged = {}
         self.clashes = {}
 
@@ -157,7 +158,8 @@ class Channel:
         half = frame.contact // 2
         poly_x = half + frame.poly_enclose
         poly_y = half + frame.poly_end
-        reach = half + frame.li_enclose
+        # The pad is long enough for li.6 and keeps li.5 at its ends
+        reach = max(half + frame.li_enclose, -(-frame.li_area // (2 * frame.contact)))
         if direction == "across":
             li1 = (x - reach, y - half, x + reach, y + half)
         else:
@@ -285,6 +287,13 @@ class Channel:
         shapes = self.contact_at(net, index, contact, y) + self.branch(net, index, y)
         shapes.append(("li1", (min(contact[0], crossing) - half, y - half,
                                max(contact[0], crossing) + half, y + half)))
+
+        # Room for the router's via at the crossing, in either turn, which is
+        # judged against other pins and never drawn
+        frame = self.frame
+        reach = half + frame.via_end
+        shapes.append(("via.mcon", (crossing - half, y - half, crossing + half, y + half)))
+        shapes.append(("via.met1", (crossing - reach, y - reach, crossing + reach, y + reach)))
         return shapes
 
     # --------------------------------------------------------------------------
@@ -333,8 +342,10 @@ class Channel:
         if any(self.too_close("licon1", first, net, "licon1", second, net)
                for first in contacts for second in contacts):
             return False
+        extent = self.extent(piece)
+        near = [shape for shape in self.fixed if gap(shape[1], extent) < self.reach]
         for kind, box in shapes:
-            for other_kind, other_box, other_net in self.fixed:
+            for other_kind, other_box, other_net in near:
                 if self.too_close(kind, box, net, other_kind, other_box, other_net):
                     return False
         return not self.notched(net, shapes)

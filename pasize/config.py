@@ -2,6 +2,7 @@
 # config.py    TOML sources, kit lookup and atomic writes
 # ==============================================================================
 
+import math
 import os
 import tempfile
 import tomllib
@@ -43,8 +44,8 @@ def number(table, key, path, minimum=None):
     if key not in table:
         raise PasizeError(f"{path}: missing key '{key}'")
     value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise PasizeError(f"{path}: key '{key}' must be a number, not {value!r}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PasizeError(f"{path}: key '{key}' must be a finite number, not {value!r}")
     if minimum is not None and value < minimum:
         raise PasizeError(f"{path}: key '{key}' = {value} is under the limit {minimum}")
     return float(value)

@@ -10,8 +10,8 @@ import klayout.db as kdb
 from pasize import PasizeError
 from pasize.channel import Channel, gap, narrow_gaps
 from pasize.layers import LAYERS
-from pasize.placer import RAILS, SIDES, plan_of, plans
-from pasize.router import Column, UnroutableError, route
+from pasize.placer import SIDES, channel_columns, plan_of, plans, terminals_of, trunk_layers
+from pasize.router import UnroutableError, route
 
 
 def nm(value):
@@ -84,7 +84,6 @@ class Frame:
         self.poly_contact_pdiff = rule("licon.9") + rule("psd.5a")
         self.npc_enclose        = rule("licon.15")
         self.npc_space          = rule("npc.2")
-        self.npc_width          = rule("npc.1")
         self.gate_length        = rule("poly.1a")
         self.poly_space         = rule("poly.2")
         self.poly_diff          = rule("poly.4")
@@ -95,6 +94,9 @@ class Frame:
         self.li_enclose         = rule("li.5")
         self.li_area            = int(round(rules["li.6"] * 1e6))
         self.mcon               = rule("ct.1")
+        self.mcon_space         = rule("ct.2")
+        self.via_end            = rule("m1.5")
+        self.met1_space         = rule("m1.2")
         self.height             = nm(template.height)
         self.site               = nm(template.site_width)
         self.x_pitch            = nm(template.x_pitch)
@@ -255,28 +257,6 @@ def draw_rows(canvas, frame, columns):
 # Channel
 # ------------------------------------------------------------------------------
 
-def channel_columns(columns):
-    """Router columns: gates on poly, contacts on li1, rails and uncontacted junctions left out."""
-    result = []
-    for column in columns:
-        if column.kind == "gate":
-            result.append(Column(column.p, column.n, "poly"))
-            continue
-        top = column.p if column.p_contact and column.p not in RAILS else None
-        bottom = column.n if column.n_contact and column.n not in RAILS else None
-        result.append(Column(top, bottom, "li1"))
-    return result
-
-
-def terminals_of(router_columns):
-    terminals = {}
-    for index, column in enumerate(router_columns):
-        for side, net in (("top", column.top), ("bottom", column.bottom)):
-            if net is not None:
-                terminals.setdefault(net, {}).setdefault(index, set()).add(side)
-    return terminals
-
-
 def draw_channel(canvas, frame, plan, strips, diffusion, signals):
     """Routes the channel with the pin contacts of nets on poly and draws it.
 
@@ -285,11 +265,7 @@ def draw_channel(canvas, frame, plan, strips, diffusion, signals):
     columns = plan.columns
     router_columns = channel_columns(columns)
     terminals = terminals_of(router_columns)
-    diff_nets = {net for column in router_columns if column.layer == "li1"
-                 for net in (column.top, column.bottom) if net}
-    gate_nets = {net for column in router_columns if column.layer == "poly"
-                 for net in (column.top, column.bottom) if net}
-    layers = {net: "poly" for net in gate_nets - diff_nets}
+    layers = trunk_layers(router_columns)
 
     # Contacts on their own columns first, because sideways places widen the search
     for sideways in (False, True):
@@ -305,7 +281,8 @@ def draw_channel(canvas, frame, plan, strips, diffusion, signals):
     placed = {}
     for piece in routing.pieces:
         for kind, box in channel.shapes(piece):
-            canvas.rect(kind, *box, piece[1])
+            if kind in LAYERS:
+                canvas.rect(kind, *box, piece[1])
         if piece[0] == "pin":
             placed[piece[1]] = (piece[2][2], channel.ys[piece[3]])
             canvas.tracks.setdefault("contact", set()).add(channel.tracks[piece[3]])
@@ -354,18 +331,33 @@ def clear_of(canvas, frame, net, proposals):
     return True
 
 
-def pin_on_li(canvas, frame, net, width):
+def via_clear(frame, crossing, taken):
+    """True when the kit's L1M1_PR via at a crossing, in either turn, keeps
+    ct.2 and m1.2 to the vias at the crossings already taken by other pins."""
+    x, y = crossing
+    for other_x, other_y in taken:
+        dx, dy = abs(x - other_x), abs(y - other_y)
+        mcon = gap((0, 0, frame.mcon, frame.mcon), (dx, dy, dx + frame.mcon, dy + frame.mcon))
+        side = frame.mcon + 2 * frame.via_end
+        met1 = gap((0, 0, side, side), (dx, dy, dx + side, dy + side))
+        if mcon < frame.mcon_space or met1 < frame.met1_space:
+            return False
+    return True
+
+
+def pin_on_li(canvas, frame, net, width, taken=()):
     """A track crossing whose mcon square lies on the net's li1."""
     half = frame.mcon // 2
     for y in frame.pin_rows:
         for x in frame.grid_columns(width):
             square = (x - half, y - half, x + half, y + half)
-            if any(shape.net == net and inside(square, shape.box) for shape in canvas.on("li1")):
+            if (any(shape.net == net and inside(square, shape.box) for shape in canvas.on("li1"))
+                    and via_clear(frame, (x, y), taken)):
                 return x, y
     return None
 
 
-def pin_on_stub(canvas, frame, net, width):
+def pin_on_stub(canvas, frame, net, width, taken=()):
     """An li1 stub from the net's li1 sideways to the nearest free track crossing."""
     half = frame.mcon // 2
     candidates = []
@@ -381,18 +373,24 @@ def pin_on_stub(canvas, frame, net, width):
                 candidates.append((stub[2] - stub[0] - (box[2] - box[0]), y, x, stub))
 
     for _, y, x, stub in sorted(candidates):
-        if clear_of(canvas, frame, net, [("li1", stub)]):
+        if via_clear(frame, (x, y), taken) and clear_of(canvas, frame, net, [("li1", stub)]):
             canvas.rect("li1", *stub, net)
             return x, y
     return None
 
 
 def place_pins(canvas, frame, topology, width, placed):
-    """Pins of the nets on li1, then the labels of every pin."""
+    """Pins of the nets on li1, then the labels of every pin. Each pin keeps
+    room for the router's via beside the pins placed before it."""
     half = frame.mcon // 2
+    taken = list(placed.values())
     for net in topology.signals:
-        where = placed.get(net) or pin_on_li(canvas, frame, net, width) or pin_on_stub(
-            canvas, frame, net, width)
+        where = placed.get(net)
+        if where is None:
+            where = (pin_on_li(canvas, frame, net, width, taken)
+                     or pin_on_stub(canvas, frame, net, width, taken))
+            if where is not None:
+                taken.append(where)
         if where is None:
             raise PasizeError(f"{topology.name}: no track crossing can hold pin {net}")
         x, y = where
@@ -469,22 +467,25 @@ def draw_plan(topology, plan, frame):
     return canvas
 
 
-# Rounds of widening around a net that finds no room. Each round adds
+# Rounds of widening around a piece that finds no room. Each round adds
 # half a site beside a diffusion column, which lets a contact sit 0.125 um
 # off its gate with poly.2 to the next gate.
-WIDEN_ROUNDS = 4
+WIDEN_ROUNDS  = 4
+ATTEMPT_LIMIT = 32      # routed trials of one cell, over all plans and rounds
 
 
-def widen(plan, wide, net, frame):
-    """Wider diffusion columns beside every gate of a net. A shared
+def widen(plan, wide, columns, frame):
+    """Wider diffusion columns beside the columns of a piece that found no
+    room: beside a gate column, or the contact column itself. A shared
     junction first goes to the contacted pitch, then each round adds room."""
     step = frame.site // 2
     shared = plan.shared
     wider = dict(wide)
-    for index, column in enumerate(plan.columns):
-        if column.kind != "gate" or net not in (column.n, column.p):
-            continue
-        for side in (index - 1, index + 1):
+    for index in columns:
+        beside = (index - 1, index + 1) if plan.columns[index].kind == "gate" else (index,)
+        for side in beside:
+            if not 0 <= side < len(plan.columns):
+                continue
             if side in wider:
                 wider[side] += step
             else:
@@ -509,6 +510,8 @@ def build(topology, widths, template, rules):
 
     def attempt(order, wide):
         trial = plan_of(order, ports, frame, wide)
+        if len(errors) >= ATTEMPT_LIMIT:
+            return trial, None
         try:
             return trial, draw_plan(topology, trial, frame)
         except UnroutableError as error:
@@ -519,7 +522,7 @@ def build(topology, widths, template, rules):
             return trial, None
 
     for plan, order in plans(topology, widths, frame):
-        if best and best[1] <= plan.width:
+        if best and best[1] <= plan.width or len(errors) >= ATTEMPT_LIMIT:
             break
         tried += 1
         wide = {}
@@ -527,8 +530,13 @@ def build(topology, widths, template, rules):
             trial, result = attempt(order, wide)
             if isinstance(result, Canvas):
                 break
-            wider = widen(trial, wide, result.stuck, frame) if result and result.stuck else wide
-            if wider == wide:
+
+            # A search stopped by its step limit is widened too, because a
+            # tight channel often stops it before it can prove the lack of room
+            if result is None or not result.columns:
+                break
+            wider = widen(trial, wide, result.columns, frame)
+            if wider == wide or best and plan_of(order, ports, frame, wider).width >= best[1]:
                 break
             wide = wider
         if not isinstance(result, Canvas):
@@ -545,6 +553,6 @@ def build(topology, widths, template, rules):
             best = (result, trial.width)
     if best is None:
         distinct = list(dict.fromkeys(errors))
-        raise PasizeError(f"{topology.name}: none of the {tried} placements tried routes, "
-                          f"for example: {'; '.join(distinct[:3])}")
+        raise PasizeError(f"{topology.name}: none of the {tried} placements tried routes "
+                          f"in {len(errors)} attempts, for example: {'; '.join(distinct[:3])}")
     return best

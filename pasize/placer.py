@@ -6,6 +6,8 @@ import math
 from dataclasses import dataclass, field, replace
 
 from pasize import PasizeError
+from pasize.router import Column as RouterColumn
+from pasize.router import UnroutableError, constraints
 
 RAILS = {"VGND", "VPWR"}
 SIDES = ("n", "p")
@@ -155,6 +157,12 @@ def fixed_units(topology, widths):
     placed = [name for pair in topology.order for name in pair if name]
     if sorted(placed) != sorted(names):
         raise PasizeError(f"{topology.name}: the device order must name every device once")
+    kinds = {device.name: device.kind for device in topology.devices}
+    for n_name, p_name in topology.order:
+        for name, kind in ((n_name, "n"), (p_name, "p")):
+            if name and kinds[name] != kind:
+                raise PasizeError(f"{topology.name}: device {name} stands in the {kind} place "
+                                  f"of the device order but is a {kinds[name]} device")
     units = []
     for n_name, p_name in topology.order:
         n_fingers = by_device.get(n_name, [])
@@ -225,7 +233,12 @@ def search(units, fixed):
         if fixed:
             choices = [len(prefix)]
         else:
-            choices = [index for index, left in enumerate(remaining) if left]
+            # Fingers on the gates just placed come first, so that a gate
+            # net's fingers stay together in the first orders found
+            gates = {finger.gate for finger in (previous.n, previous.p) if finger} if previous else set()
+            choices = sorted((index for index, left in enumerate(remaining) if left),
+                             key=lambda index: not {finger.gate for finger in (kinds[index].n, kinds[index].p)
+                                                    if finger} & gates)
         for index in choices:
             unit = units[index] if fixed else kinds[index]
             for turned in orientations(unit, previous):
@@ -358,6 +371,52 @@ def plan_of(order, ports, frame, wide=None):
     return Plan(columns, width, (width, columns[-1].x, contacts))
 
 
+# ------------------------------------------------------------------------------
+# The plan as the router sees it
+# ------------------------------------------------------------------------------
+
+def channel_columns(columns):
+    """Router columns: gates on poly, contacts on li1, rails and uncontacted junctions left out."""
+    result = []
+    for column in columns:
+        if column.kind == "gate":
+            result.append(RouterColumn(column.p, column.n, "poly"))
+            continue
+        top = column.p if column.p_contact and column.p not in RAILS else None
+        bottom = column.n if column.n_contact and column.n not in RAILS else None
+        result.append(RouterColumn(top, bottom, "li1"))
+    return result
+
+
+def terminals_of(router_columns):
+    terminals = {}
+    for index, column in enumerate(router_columns):
+        for side, net in (("top", column.top), ("bottom", column.bottom)):
+            if net is not None:
+                terminals.setdefault(net, {}).setdefault(index, set()).add(side)
+    return terminals
+
+
+def trunk_layers(router_columns):
+    """Nets with gates only take poly trunks, the rest li1."""
+    diff_nets = {net for column in router_columns if column.layer == "li1"
+                 for net in (column.top, column.bottom) if net}
+    gate_nets = {net for column in router_columns if column.layer == "poly"
+                 for net in (column.top, column.bottom) if net}
+    return {net: "poly" for net in gate_nets - diff_nets}
+
+
+def crossable(plan):
+    """True when the plan's channel has no short and no constraint cycle,
+    which no track assignment could mend."""
+    router_columns = channel_columns(plan.columns)
+    try:
+        constraints(router_columns, trunk_layers(router_columns))
+    except UnroutableError:
+        return False
+    return True
+
+
 def plans(topology, widths, frame):
     """Column plans of a cell, narrowest first."""
     fixed = bool(topology.order)
@@ -371,7 +430,10 @@ def plans(topology, widths, frame):
         key = tuple((column.kind, column.n, column.p) for column in plan.columns)
 
         # A plan and its mirror image route alike
-        if key not in found and key[::-1] not in found:
+        if key not in found and key[::-1] not in found and crossable(plan):
             found[key] = (plan, order)
+    if not found:
+        raise PasizeError(f"{topology.name}: every order of its devices leaves a short or a "
+                          f"constraint cycle in the channel")
     ranked = sorted(found.values(), key=lambda item: item[0].cost)
     return [(plan, order) for plan, order in ranked[:PLAN_LIMIT]]

@@ -20,9 +20,11 @@ class UnroutableError(PasizeError):
     """A channel that cannot be routed, with the nets involved and the net
     that found no room, where one did."""
 
-    def __init__(self, nets, reason, stuck=None):
+    def __init__(self, nets, reason, stuck=None, columns=(), limited=False):
         self.nets = sorted(set(nets))
         self.stuck = stuck
+        self.columns = tuple(columns)
+        self.limited = limited
         super().__init__(f"cannot route nets {', '.join(self.nets)}: {reason}")
 
 
@@ -95,7 +97,8 @@ class Pin:
 # ------------------------------------------------------------------------------
 
 # Depth-first search steps before a channel is called unroutable
-SEARCH_LIMIT = 600
+SEARCH_LIMIT    = 600
+SEARCH_PER_ITEM = 20      # more steps for each trunk and pin of the channel
 
 
 def piece_of(item, track, choice=None):
@@ -151,6 +154,7 @@ def assign(subnets, uppers, tracks, geometry, pins):
     placed = {}
     steps = [0]
     stuck = [items[0] if items else None, -1]
+    limit = SEARCH_LIMIT + SEARCH_PER_ITEM * len(items)
 
     def note(item):
         if len(placed) > stuck[1]:
@@ -165,7 +169,7 @@ def assign(subnets, uppers, tracks, geometry, pins):
             return False
         for option in domains[item]:
             steps[0] += 1
-            if steps[0] > SEARCH_LIMIT:
+            if steps[0] > limit:
                 return False
             placed[item] = option
             narrowed = {}
@@ -185,11 +189,17 @@ def assign(subnets, uppers, tracks, geometry, pins):
 
     if not walk({item: options(item) for item in items}):
         item = stuck[0]
-        what = (f"the pin of {item.net}" if isinstance(item, Pin)
-                else f"the {item.layer} trunk of {item.net} from column {item.left} to {item.right}")
-        limit = f" within {SEARCH_LIMIT} search steps" if steps[0] > SEARCH_LIMIT else ""
+        if isinstance(item, Pin):
+            what, columns = f"the pin of {item.net}", sorted({place[0] for place in item.places
+                                                               if isinstance(place, tuple)})
+        else:
+            what = f"the {item.layer} trunk of {item.net} from column {item.left} to {item.right}"
+            columns = [item.left, item.right]
+        limited = steps[0] > limit
+        within = f" within {limit} search steps" if limited else ""
         raise UnroutableError({other.net for other in placed} | {item.net},
-                              f"no track of the {tracks} holds {what}{limit}", item.net)
+                              f"no track of the {tracks} holds {what}{within}", item.net,
+                              columns, limited)
     return placed
 
 
@@ -215,17 +225,10 @@ def find_cycle(subnets, uppers, lowers):
         remaining -= loose
 
 
-def route(columns, tracks, trunk_layers=None, geometry=None, pins=()):
-    """Trunks and branches of a channel, tracks counted from the top.
-
-    geometry, when given, judges each piece in micrometres: allowed(piece)
-    against the rows, and clash(first, second) between two placed pieces.
-    Without it only the crossings are judged. pins lists (net, places) of
-    pin contacts that need a track and one of their places. A net with an
-    li1 trunk needs none, because its trunk gives the pin."""
-    columns = list(columns)
-    trunk_layers = dict(trunk_layers or {})
-    check_input(columns, tracks, trunk_layers)
+def constraints(columns, trunk_layers, tracks=0):
+    """Subnets of a channel, each with its layer, and the subnets that must
+    lie above each one. Shorts and cycles that no track order mends raise
+    UnroutableError. Returns (terminals, subnets, through, meeting, uppers)."""
 
     # Terminal sides of each net by column
     terminals = {}
@@ -316,6 +319,22 @@ def route(columns, tracks, trunk_layers=None, geometry=None, pins=()):
         raise UnroutableError({subnet.net for subnet in cycle},
                               f"{' and '.join(kinds)} constraints form a cycle "
                               f"that doglegs do not break")
+
+    return terminals, subnets, through, meeting, uppers
+
+
+def route(columns, tracks, trunk_layers=None, geometry=None, pins=()):
+    """Trunks and branches of a channel, tracks counted from the top.
+
+    geometry, when given, judges each piece in micrometres: allowed(piece)
+    against the rows, and clash(first, second) between two placed pieces.
+    Without it only the crossings are judged. pins lists (net, places) of
+    pin contacts that need a track and one of their places. A net with an
+    li1 trunk needs none, because its trunk gives the pin."""
+    columns = list(columns)
+    trunk_layers = dict(trunk_layers or {})
+    check_input(columns, tracks, trunk_layers)
+    terminals, subnets, through, meeting, uppers = constraints(columns, trunk_layers, tracks)
 
     on_li1 = {subnet.net for subnet in subnets if subnet.layer == "li1"}
     placed = assign(subnets, uppers, tracks, geometry,

@@ -20,6 +20,8 @@ def load_sizes(path, groups, rules):
         entry = table[group]
         width = rules.snap(number(entry, "width", f"{path} [{group}]"))
         limit = number(entry, "max_fingers", f"{path} [{group}]", minimum=1)
+        if limit != int(limit):
+            raise PasizeError(f"{path}: key '{group}.max_fingers' = {limit:g} must be a whole number")
         if width < rules["difftap.2"] - 1e-9:
             raise PasizeError(f"{path}: key '{group}.width' = {width} is under the limit "
                               f"{rules['difftap.2']} (difftap.2)")

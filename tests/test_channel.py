@@ -136,3 +136,26 @@ def test_gr3_split_column(frame, distance, clash):
     upper = ("pin", "GATE_B", (1, (1000, "across"), 920), 0)
     lower = ("pin", "GATE", (1, (1000, "across"), 920), len(channel.ys) - 1)
     assert channel.clash(upper, lower) is clash
+
+
+# ------------------------------------------------------------------------------
+# Contact pads and pin vias
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("direction", ["across", "along"])
+def test_pad_keeps_li5_and_li6(frame, direction):
+    channel = single_gate_channel(frame, [((135, 280, 845, 1280), "n")])
+    _, poly, li1 = channel.pad(1000, 2210, direction)
+    width, height = li1[1][2] - li1[1][0], li1[1][3] - li1[1][1]
+    assert width * height >= frame.li_area
+    assert max(width, height) - frame.contact >= 2 * frame.li_enclose
+    assert poly[1][2] - poly[1][0] == frame.contact + 2 * frame.poly_enclose
+
+
+@pytest.mark.parametrize("dx, dy, clear", [(0, 340, False), (0, 680, True), (460, 0, True),
+                                           (460, 340, True), (430, 0, True), (425, 0, False)])
+def test_pin_vias_keep_ct2_and_m12(frame, dx, dy, clear):
+    # The via's met1 is taken as 0.29 um square, for either turn, and needs
+    # m1.2 of 0.14 um: 0.43 um between centres; its mcons need ct.2 of 0.19 um
+    from pasize.layout import via_clear
+    assert via_clear(frame, (1000 + dx, 2210 + dy), [(1000, 2210)]) is clear

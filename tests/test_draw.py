@@ -331,3 +331,18 @@ def test_summary_gives_sites_and_tracks(template):
     canvas.tracks = {"li1": {7, 5}, "contact": {9}}
     assert summary(canvas, 1380, template) == "3 sites, tracks: contact on 9; li1 on 5, 7"
     assert summary(Canvas(), 460, template) == "1 site"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[n]\nwidth = nan\nmax_fingers = 4\n[p]\nwidth = 1.0\nmax_fingers = 4\n",
+     "key 'width' must be a finite number, not nan"),
+    ("[n]\nwidth = 1.0\nmax_fingers = inf\n[p]\nwidth = 1.0\nmax_fingers = 4\n",
+     "key 'max_fingers' must be a finite number, not inf"),
+    ("[n]\nwidth = 1.0\nmax_fingers = 1.5\n[p]\nwidth = 1.0\nmax_fingers = 4\n",
+     r"key 'n.max_fingers' = 1.5 must be a whole number"),
+])
+def test_sizes_need_finite_and_whole_values(tmp_path, template, rules, text, message):
+    path = tmp_path / "inv_2.toml"
+    path.write_text(text)
+    with pytest.raises(PasizeError, match=message):
+        inv_widths(path, template, rules)

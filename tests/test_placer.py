@@ -125,3 +125,18 @@ def test_fixed_order_must_name_every_device(template, rules):
                        order=(("MN", None),))
     with pytest.raises(PasizeError, match="must name every device once"):
         plans(ordered, {"n": (1, 1.0), "p": (1, 1.0)}, Frame(template, rules))
+
+
+def test_fixed_order_keeps_kinds_in_their_rows(template, rules):
+    cell = topology("inv_2", template)
+    swapped = Topology("swapped", "", cell.ports, devices=cell.devices, groups=("n", "p"),
+                       order=(("MP", "MN"),))
+    with pytest.raises(PasizeError, match="device MP stands in the n place"):
+        plans(swapped, {"n": (1, 1.0), "p": (1, 1.0)}, Frame(template, rules))
+
+
+def test_unknown_device_kind_fails(template, rules):
+    cell = Topology("odd", "", [("A", "INPUT")], devices=[Device("MX", "N", "Y", "A", "VGND", "n")],
+                    groups=("n",))
+    with pytest.raises(PasizeError, match="device MX has kind 'N', not one of n, p"):
+        cell.kinds()

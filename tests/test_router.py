@@ -182,5 +182,6 @@ def test_net_on_li1_needs_no_pin_contact():
 def test_search_limit_is_a_failure(monkeypatch):
     import pasize.router as router
     monkeypatch.setattr(router, "SEARCH_LIMIT", 1)
+    monkeypatch.setattr(router, "SEARCH_PER_ITEM", 0)
     with pytest.raises(UnroutableError, match="within 1 search steps"):
         route(STAIRS, tracks=3)

@@ -52,6 +52,9 @@ class Topology:
         """Device kind of each group, which must be one kind."""
         kinds = {}
         for device in self.devices:
+            if device.kind not in MODELS:
+                raise PasizeError(f"{self.name}: device {device.name} has kind '{device.kind}', "
+                                  f"not one of {', '.join(MODELS)}")
             if kinds.setdefault(device.group, device.kind) != device.kind:
                 raise PasizeError(f"{self.name}: group '{device.group}' holds both n and p devices")
         return kinds
