@@ -318,23 +318,95 @@ The change was examined before it was built, and the findings GR-1 to GR-5 below
    * - GR-2
      - high
      - A gate beside a shared junction (0.36 um pitch) has no room for its 0.27 um poly pad with poly.2 to the next gate, which needs 0.42 um. Column steps would have accepted a pad 0.15 um from that gate.
-     - Fixed. Every contact is judged in nanometres against the rows and the other pieces. A net that finds no room widens the diffusion columns beside its gates, a shared junction first to the contacted pitch and then by half a site a round, up to 4 rounds, and contacts may also sit 0.125 um or 0.205 um beside their gates.
-     - `tests/test_channel.py::test_gr2_stack_gate_contact` (0.42 um fits, 0.415 um and 0.36 um do not). nand2_1 and clkinv_1 pass drc and lvs at seed B, and nand2_1 at seed A, in `make cases`. maj3_1 itself is drawn with its own issue.
+     - Fixed for the cells drawn here. Every contact is judged in nanometres against the rows and the other pieces. A net that finds no room widens the diffusion columns beside its gates, a shared junction first to the contacted pitch and then by half a site a round, up to 4 rounds, and contacts may also sit 0.125 um or 0.205 um beside their gates.
+     - `tests/test_channel.py::test_gr2_stack_gate_contact` (0.42 um fits, 0.415 um and 0.36 um do not). nand2_1 and clkinv_1 pass drc and lvs at seed B, and nand2_1 at seed A, in `make cases`. maj3_1 does not draw yet, because it needs met1 trunks (RV-1, `pasize:router:met1_trunks`).
    * - GR-3
      - high
      - A split column (GATE on n, GATE_B on p) needs its two pads 0.54 um apart, more than one track of 0.34 um. dice_lat_1 has eight such columns.
-     - Fixed. Split columns are judged like any other pair of pieces, so their contacts land two tracks apart or beside each other.
-     - `tests/test_channel.py::test_gr3_split_column` (0.54 um apart passes, 0.535 um and 0.34 um clash). clkinv_1 at seed B passes drc and lvs in `make cases`. dice_lat_1 is drawn with its own issue.
+     - Fixed for the cells drawn here. Split columns are judged like any other pair of pieces, so their contacts land two tracks apart or beside each other.
+     - `tests/test_channel.py::test_gr3_split_column` (0.54 um apart passes, 0.535 um and 0.34 um clash). clkinv_1 at seed B passes drc and lvs in `make cases`. dice_lat_1 does not draw yet, because it needs met1 trunks (RV-1, `pasize:generator:dice_channel`).
    * - GR-4
      - high
      - With only outer limits, inv_8 at seed B has 1.735 um n and 2.0 um p fingers and no track for the poly contact of A, and buf_16 cannot reach its second stage's gates.
-     - Not fixed here. The finger maxima stay as upper limits, and folding to more, shorter fingers until the channel holds its tracks is the second part of the generator work.
+     - Not fixed here. The finger maxima stay as upper limits, and folding to more, shorter fingers until the channel holds its tracks is the second part of the generator work. With the channel taken from each cell's rows and finger counts of its own, stand-ins of inv_8 at both seeds and buf_16 at seed B now draw without folding (RV section below), but RV-3 shows cells that need it.
      - `pasize:generator:folding`, with the inverter at the GR-4 widths as a test cell.
    * - GR-5
      - high
      - OpenROAD reaches an li1 pin with L1M1_PR, whose met1 is 0.29 x 0.23 um. A crossing beside in-cell met1 or another mcon meets the LEF check but cannot be reached.
      - Not fixed here, because no cell draws in-cell met1 yet. Each pin must keep a crossing where the whole L1M1_PR footprint keeps m1.2 and ct.2, and in-cell met1 must be OBS in the LEF.
      - `pasize:block:pin_grid` and `pasize:router:met1_trunks`, with the pin test of the second part of the generator work.
+
+After the change was built, one fresh helper examined it at commit 35313f7, with runs on a copy of the project. It drew stand-ins of the second-batch cells and the four test cells at both seeds, limit and bad-input cases, and timed each draw on one core. Every cell that drew passed drc, abutment, lvs and lef in its runs. It did not route a block or run pex or characterisation. Its findings are listed in the table below, in the same form as section 1. RV-1 to RV-8 were shown by runs, and RV-9 to RV-12 were reached by reading the code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV-1
+     - high
+     - Stand-ins of maj3_1, dice_lat_1, maj3_4, vote3e_2 and dice_dff_1 do not draw at seed A or B, with a free order or, for dice_lat_1, a fixed one. Each plan leaves a net that must cross another net's li1 or poly from row to row, so the cells that GR-2 and GR-3 name cannot be drawn yet.
+     - Not fixed. The crossings need met1 trunks, and GR-2 and GR-3 are called fixed only for the cells drawn here.
+     - `pasize:router:met1_trunks`, `pasize:generator:dice_channel` and the rows of the cells themselves.
+   * - RV-2
+     - high
+     - buf_16 at seed A (n 10 x 1.6 um, p 29 x 1.93 um) failed in all 24 plans. They were near copies of one search prefix, and each put the paired XB fingers between the A fingers, which no track order can route.
+     - Fixed in part. A plan whose channel has a short or a constraint cycle is dropped before the plans are ranked, and the search takes fingers on the gates just placed first, so a gate net's fingers stay together. buf_16 at seed A was not drawn again after the change.
+     - `tests/test_placer.py::test_plans_come_narrowest_first` runs on the filtered plans. buf_16 is drawn with its own issue.
+   * - RV-3
+     - high
+     - Folding is not built. clkinv_1 with one n finger of 1.5 to 1.655 um and one p finger of 1.8 to 1.95 um finds no track for the pin contact of GATE, and a 25% step of its pfet (1.5 to 1.875 um) makes it infeasible.
+     - Not fixed here. Folding is the second part of the generator work.
+     - `pasize:generator:folding`.
+   * - RV-4
+     - high
+     - buf_16 took 101 s to draw at seed B and 453 s at seed A with a fixed order, which would put its sweep past the plan's drawing budget. Widening went on after a plan had routed, every rule check read every fixed shape, and failing plans were searched twice.
+     - Fixed in part. Widening stops at the best width found, rule checks read only the fixed shapes near a piece, and a cell stops after 32 failed attempts. buf_16 at seed B now draws at 23 sites (10.58 um, against 12.88 um before) in 65 s on one core at commit 6286ee6. Failing plans are still searched twice, first with contacts on their columns.
+     - The draw times of `make cases` in CI. A time test is not written yet.
+   * - RV-5
+     - medium
+     - Widening added room beside every gate of the stuck net, so buf_16 grew by 40% at seed B, and a stuck net with no gate got no room at all.
+     - Fixed. Room is added beside the columns of the piece that found no room, and once a plan routes the added room is taken back one column at a time where the plan still routes. nand2_1 at seed A went from 7 to 6 sites.
+     - nand2_1 and buf_2 at seed A in `make cases`.
+   * - RV-6
+     - high
+     - Pins of two nets sat one track apart in one column (clkinv_1 at seed B, GATE_B at 0.69, 2.55 um and Y at 0.69, 2.89 um). Two L1M1_PR vias there leave 0.17 um between mcons (ct.2 needs 0.19 um) and 0.11 um between met1 pads (m1.2 needs 0.14 um). No block was routed to show the router failing.
+     - Fixed. Each pin keeps room for the via at its crossing, with its met1 taken as 0.29 um square for either turn, against the pins of other nets, both in the channel search and for pins on li1.
+     - `tests/test_channel.py::test_pin_vias_keep_ct2_and_m12` (0.43 um apart along a track passes, 0.425 um and one track apart in a column do not). The whole L1M1_PR footprint against in-cell met1 stays with GR-5.
+   * - RV-7
+     - medium
+     - A fixed order that puts the p device in the n place drew an nfet and failed lvs.
+     - Fixed. Each device of a fixed order must stand in the row of its kind.
+     - `tests/test_placer.py::test_fixed_order_keeps_kinds_in_their_rows`.
+   * - RV-8
+     - low
+     - `width = nan`, `max_fingers = inf` and a device kind "N" ended in Python tracebacks, and `max_fingers = 1.5` was read as 1.
+     - Fixed. Numbers must be finite, max_fingers must be whole, and a device kind other than n or p is an error.
+     - `tests/test_draw.py::test_sizes_need_finite_and_whole_values` and `tests/test_placer.py::test_unknown_device_kind_fails`.
+   * - RV-9
+     - medium
+     - A search stopped by its step limit read like a full channel and led to widening.
+     - Not changed on purpose. buf_16 at seed B failed at every limit tried but drew once widened, so a stopped search is still widened. The limit now grows by 20 steps for each trunk and pin, and the message says when it was reached.
+     - `tests/test_router.py::test_search_limit_is_a_failure`.
+   * - RV-10
+     - medium
+     - Under a fixed order only about the last seven units' orientations are varied within the 20000 search steps, so the plans of a long fixed order such as the DICE cells' are near copies.
+     - Not fixed. It is watched with dice_lat_1, which brings the first long fixed order.
+     - The dice_lat_1 issue.
+   * - RV-11
+     - low
+     - The li.6 area was read but no longer used, and a poly-contact li1 pad sits exactly at it (0.0561 um2).
+     - Fixed. The pad is made long enough for li.6 and keeps li.5 at its ends.
+     - `tests/test_channel.py::test_pad_keeps_li5_and_li6` in both directions.
+   * - RV-12
+     - low
+     - The track sets take the innermost diffusion and contact strip of the whole cell, so one wide group takes tracks from narrow neighbours too.
+     - Not fixed. Tracks per column span are left for the folding work.
+     - `pasize:generator:folding`.
 
 6. Cases watched
 ================
