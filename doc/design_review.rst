@@ -356,7 +356,7 @@ After the change was built, one fresh helper examined it at commit 35313f7, with
      - high
      - buf_16 at seed A (n 10 x 1.6 um, p 29 x 1.93 um) failed in all 24 plans. They were near copies of one search prefix, and each put the paired XB fingers between the A fingers, which no track order can route.
      - Fixed in part. A plan whose channel has a short or a constraint cycle is dropped before the plans are ranked, and the search takes fingers on the gates just placed first, so a gate net's fingers stay together. buf_16 at seed A was not drawn again after the change.
-     - `tests/test_placer.py::test_plans_come_narrowest_first` runs on the filtered plans. buf_16 is drawn with its own issue.
+     - `tests/test_placer.py::test_plans_have_no_short_or_cycle` and `test_no_order_without_a_cycle_fails`. buf_16 is drawn with its own issue.
    * - RV-3
      - high
      - Folding is not built. clkinv_1 with one n finger of 1.5 to 1.655 um and one p finger of 1.8 to 1.95 um finds no track for the pin contact of GATE, and a 25% step of its pfet (1.5 to 1.875 um) makes it infeasible.

@@ -2,25 +2,26 @@
 # test_placer.py    column plans from device lists
 # ==============================================================================
 
+import sys
+
 import pytest
 
-from pasize import PasizeError
+from conftest import write_sizes
+from pasize import ROOT, PasizeError
 from pasize.layout import Frame
-from pasize.placer import free_units, plan_of, plans
+from pasize.placer import crossable, free_units, plan_of, plans
+from pasize.sizes import load_sizes
 from pasize.topology import topology, topology_file
 from pasize.topology.base import Device, Topology
 
-from conftest import write_sizes
-
-from pasize import ROOT
-
 CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(CASES))
+import planned  # noqa: E402
 
 
 def widths_of(cell, template, rules, tmp_path, n=1.0, p=1.0):
     path = write_sizes(tmp_path / "sizes.toml",
                        {group: n if group.startswith("n") else p for group in cell.groups})
-    from pasize.sizes import load_sizes
     return cell.widths(load_sizes(path, cell.groups, rules), template, rules, path)
 
 
@@ -140,3 +141,16 @@ def test_unknown_device_kind_fails(template, rules):
                     groups=("n",))
     with pytest.raises(PasizeError, match="device MX has kind 'N', not one of n, p"):
         cell.kinds()
+
+
+def test_plans_have_no_short_or_cycle(template, rules, tmp_path):
+    widths = widths_of(planned.BUFFER, template, rules, tmp_path, n=2.6, p=4.0)
+    found = plans(planned.BUFFER, widths, Frame(template, rules))
+    assert found and all(crossable(plan) for plan, _ in found)
+
+
+def test_no_order_without_a_cycle_fails(template, rules, tmp_path):
+    widths = widths_of(planned.DICE, template, rules, tmp_path, n=1.0, p=1.5)
+    with pytest.raises(PasizeError, match="every order of its devices leaves a short or a "
+                                          "constraint cycle"):
+        plans(planned.DICE, widths, Frame(template, rules))
