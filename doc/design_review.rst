@@ -297,7 +297,7 @@ The helper also checked, by runs, that `remove_buffers` keeps a dont_touch buffe
 5. Placement and channel
 ========================
 
-The generator places each cell from the device list of its topology, which also writes the schematic. Each group takes its own finger count. n and p fingers on one gate net share a gate column, and the other fingers are paired as split columns, with the poly cut in the channel. An order search chains shared diffusion, with at most one break more than the fewest, and keeps the 24 narrowest distinct plans. A junction that joins nothing else has no contact and sits at the poly pitch. The channel's tracks follow from each cell's rows, and the router places trunks, contact ends and the pin contacts of gate nets by a search that judges every shape in nanometres against the rows and the pieces already placed. A net that finds no room widens the diffusion columns beside its gates, and then the next plan is tried. Contacts of the rows are packed toward the rails, and npc keeps half of npc.2 from the cell edges.
+The generator places each cell from the device list of its topology, which also writes the schematic. Each group takes its own finger count. n and p fingers on one gate net share a gate column, and the other fingers are paired as split columns, with the poly cut in the channel. An order search chains shared diffusion, with at most one break more than the fewest, drops plans whose channel has a short or a constraint cycle, and keeps the 24 narrowest of the rest. A junction that joins nothing else has no contact and sits at the poly pitch. The channel's tracks follow from each cell's rows, and the router places trunks, contact ends and the pin contacts of gate nets by a search that judges every shape in nanometres against the rows and the pieces already placed. A piece that finds no room widens the diffusion columns beside it, the room is taken back where the plan still routes, and then the next plan is tried, up to 32 failed attempts a cell. Contacts of the rows are packed toward the rails, npc keeps half of npc.2 from the cell edges, and each pin keeps room for the router's via beside the pins of other nets.
 
 The change was examined before it was built, and the findings GR-1 to GR-5 below come from that reading. They are given in the same form as section 1.
 

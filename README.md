@@ -24,7 +24,7 @@ pasize check inv_2
 
 `pasize draw` also takes a cell that is not in the library, such as a test cell, with `--topology FILE`, where the Python file defines `TOPOLOGY`. `make cases` draws every build of `tests/cases/builds.toml` into `build/cases/NAME` (the library cells and the test cells nand2_1, clkinv_1 and buf_2, at seed A or seed B sizes) and runs drc, abutment, lvs and lef on each build. A cell that fails to draw is allowed only where `signoff/pending` lists it as `pasize:case:BUILD:CELL`.
 
-The generator places each cell from the device list of its topology. Each device is split into fingers, with the least count that keeps a finger within the template's finger maximum (n 1.655 um, p 1.95 um), counted for the n and p groups apart. n and p fingers on one gate net share a gate column, and the other fingers are paired as split columns with a poly cut in the channel. The fingers are ordered to chain shared diffusion, and a junction that joins nothing else is left without a contact at the poly pitch. The channel tracks follow from the cell's own rows and the rule table, and the channel router places li1 and poly trunks, poly contacts and the pin contacts of gate nets by a search in which every shape is checked in nanometres. A placement that does not route is tried again with wider diffusion columns beside the net that found no room, and then the next placement is tried.
+The generator places each cell from the device list of its topology. Each device is split into fingers, with the least count that keeps a finger within the template's finger maximum (n 1.655 um, p 1.95 um), counted for the n and p groups apart. n and p fingers on one gate net share a gate column, and the other fingers are paired as split columns with a poly cut in the channel. The fingers are ordered to chain shared diffusion, and a junction that joins nothing else is left without a contact at the poly pitch. The channel tracks follow from the cell's own rows and the rule table, and the channel router places li1 and poly trunks, poly contacts and the pin contacts of gate nets by a search in which every shape is checked in nanometres. A placement that does not route is tried again with wider diffusion columns beside the piece that found no room, and then the next placement is tried. `pasize draw` prints the width in sites and the channel tracks that li1, poly and the poly contacts use.
 
 The library views are built from the netlists that `signoff extract` writes into `build/extracted/`:
 
