@@ -10,8 +10,8 @@ import klayout.db as kdb
 from pasize import PasizeError
 from pasize.channel import Channel, gap, narrow_gaps
 from pasize.layers import LAYERS
-from pasize.placer import SIDES, channel_columns, plan_of, plans, terminals_of, trunk_layers
-from pasize.router import UnroutableError, route
+from pasize.placer import SIDES, channel_columns, plan_of, plans, trunk_layers
+from pasize.router import UnroutableError, route, terminals_of
 
 
 def nm(value):

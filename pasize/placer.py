@@ -388,15 +388,6 @@ def channel_columns(columns):
     return result
 
 
-def terminals_of(router_columns):
-    terminals = {}
-    for index, column in enumerate(router_columns):
-        for side, net in (("top", column.top), ("bottom", column.bottom)):
-            if net is not None:
-                terminals.setdefault(net, {}).setdefault(index, set()).add(side)
-    return terminals
-
-
 def trunk_layers(router_columns):
     """Nets with gates only take poly trunks, the rest li1."""
     diff_nets = {net for column in router_columns if column.layer == "li1"

@@ -225,17 +225,22 @@ def find_cycle(subnets, uppers, lowers):
         remaining -= loose
 
 
-def constraints(columns, trunk_layers, tracks=0):
-    """Subnets of a channel, each with its layer, and the subnets that must
-    lie above each one. Shorts and cycles that no track order mends raise
-    UnroutableError. Returns (terminals, subnets, through, meeting, uppers)."""
-
-    # Terminal sides of each net by column
+def terminals_of(columns):
+    """Terminal sides of each net, by column."""
     terminals = {}
     for index, column in enumerate(columns):
         for side, net in (("top", column.top), ("bottom", column.bottom)):
             if net is not None:
                 terminals.setdefault(net, {}).setdefault(index, set()).add(side)
+    return terminals
+
+
+def constraints(columns, trunk_layers, tracks=0):
+    """Subnets of a channel, each with its layer, and the subnets that must
+    lie above each one. Shorts and cycles that no track order mends raise
+    UnroutableError. Returns (terminals, subnets, through, meeting, uppers)."""
+
+    terminals = terminals_of(columns)
 
     def blocked(left, right, net, layer):
         """True when another net runs from row to row on this layer between the columns."""
