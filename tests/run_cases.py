@@ -11,7 +11,7 @@ import tomllib
 from pathlib import Path
 
 from pasize import ROOT, PasizeError
-from pasize.cli import write_check_config
+from pasize.checks import write_check_config
 from pasize.draw import default_sizes, draw, setup
 
 CASES   = ROOT / "tests" / "cases"

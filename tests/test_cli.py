@@ -8,7 +8,8 @@ import sys
 import tomllib
 
 from pasize import ROOT
-from pasize.cli import check_config, main, write_check_config
+from pasize.checks import check_config, write_check_config
+from pasize.cli import main
 from pasize.config import load_toml
 
 LIBRARY = load_toml(ROOT / "signoff" / "pa15t.toml")
