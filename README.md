@@ -69,7 +69,7 @@ The sources live in the folders below. Files under `build/` are generated and ne
 
 | Folder | Holds |
 |---|---|
-| `pasize/` | the package: template, rule table reader, placer, channel geometry, router, layout generator, topologies, LEF writer, characteriser, Liberty and Verilog writers, kit comparison, tap tie estimate |
+| `pasize/` | the package: template, rule table reader, placer, channel geometry, router, layout generator, topologies, LEF writer, sign-off configurations of some cells, characteriser, Liberty and Verilog writers, kit comparison, tap tie estimate |
 | `template/`, `rules/`, `sizes/` | layout source numbers |
 | `char/` | characterisation grid, thresholds and transient windows |
 | `benches/` | the project's own `signoff` benches (`tap_bench` for tap_1) |
