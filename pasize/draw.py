@@ -51,11 +51,17 @@ def draw(cell, sizes_path, out, kit=None, topology_path=None):
 
 
 def summary(canvas, width, template):
-    """Width in sites and the channel tracks that each layer uses."""
+    """Width in sites, the router's rounds and graph, and the tracks that
+    each layer and the poly contacts use."""
     sites = round(width / 1000 / template.site_width)
     used = [f"{kind} on {', '.join(str(track) for track in sorted(tracks))}"
             for kind, tracks in sorted(canvas.tracks.items())]
     text = f"{sites} site" + ("s" if sites != 1 else "")
+    stats = canvas.stats
+    if stats:
+        rounds = "round" if stats["rounds"] == 1 else "rounds"
+        text += (f", {stats['rounds']} {rounds}, graph of {stats['nodes']} nodes "
+                 f"and {stats['edges']} edges")
     return text + (f", tracks: {'; '.join(used)}" if used else "")
 
 

@@ -8,10 +8,11 @@ import gdstk
 import klayout.db as kdb
 
 from pasize import PasizeError
-from pasize.channel import Channel, gap, narrow_gaps
+from pasize.clearance import Clearance, Shape, gap
+from pasize.grid import build_graph
 from pasize.layers import LAYERS
-from pasize.placer import SIDES, channel_columns, plan_of, plans, trunk_layers
-from pasize.router import UnroutableError, route, terminals_of
+from pasize.placer import SIDES, plan_of, plans
+from pasize.router import UnroutableError, load_settings, route
 
 
 def nm(value):
@@ -20,17 +21,12 @@ def nm(value):
 
 
 @dataclass
-class Shape:
-    layer: str
-    box: tuple
-    net: str | None = None
-
-
-@dataclass
 class Canvas:
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)
+    reserved: list = field(default_factory=list)
+    stats: dict = field(default_factory=dict)
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
         box = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
@@ -96,7 +92,10 @@ class Frame:
         self.mcon               = rule("ct.1")
         self.mcon_space         = rule("ct.2")
         self.via_end            = rule("m1.5")
+        self.via_side           = rule("m1.4")
+        self.met1_width         = rule("m1.1")
         self.met1_space         = rule("m1.2")
+        self.met1_area          = int(round(rules["m1.6"] * 1e6))
         self.height             = nm(template.height)
         self.site               = nm(template.site_width)
         self.x_pitch            = nm(template.x_pitch)
@@ -254,148 +253,96 @@ def draw_rows(canvas, frame, columns):
 
 
 # ------------------------------------------------------------------------------
-# Channel
+# Routing
 # ------------------------------------------------------------------------------
 
-def draw_channel(canvas, frame, plan, strips, diffusion, signals):
-    """Routes the channel with the pin contacts of nets on poly and draws it.
-
-    Returns the pins placed, by net, as track crossings, and notes in the
-    canvas the met1 tracks that each layer and the poly contacts use."""
-    columns = plan.columns
-    router_columns = channel_columns(columns)
-    terminals = terminals_of(router_columns)
-    layers = trunk_layers(router_columns)
-
-    # Contacts on their own columns first, because sideways places widen the search
-    for sideways in (False, True):
-        channel = Channel(frame, columns, terminals, strips, diffusion, plan.width, sideways)
-        pins = [(net, channel.pin_places(net)) for net in signals if net in layers]
-        try:
-            routing = route(router_columns, len(channel.tracks), layers, channel, pins)
-            break
-        except UnroutableError:
-            if sideways:
-                raise
-
-    placed = {}
-    for piece in routing.pieces:
-        for kind, box in channel.shapes(piece):
-            if kind in LAYERS:
-                canvas.rect(kind, *box, piece[1])
-        if piece[0] == "pin":
-            placed[piece[1]] = (piece[2][2], channel.ys[piece[3]])
-            canvas.tracks.setdefault("contact", set()).add(channel.tracks[piece[3]])
-        else:
-            track = channel.tracks[piece[5]]
-            canvas.tracks.setdefault(piece[4], set()).add(track)
-            if any(piece[6]):
-                canvas.tracks.setdefault("contact", set()).add(track)
-    for branch in routing.branches:
-        if branch.top == -1 and branch.bottom == routing.tracks and not any(
-                piece[1] == branch.net for piece in routing.pieces):
-            for kind, box in channel.through(branch.column):
-                canvas.rect(kind, *box, branch.net)
-    return placed
+def through_poly(canvas, frame, columns):
+    """One poly stripe from row to row where a gate column holds one net."""
+    half = frame.gate_length // 2
+    for column in columns:
+        if column.kind == "gate" and column.n and column.n == column.p:
+            canvas.rect("poly", column.x - half, frame.ndiff_bottom + column.n_width,
+                        column.x + half, frame.pdiff_top - column.p_width, column.n)
 
 
-# ------------------------------------------------------------------------------
-# Pin access
-# ------------------------------------------------------------------------------
-
-def clear_of(canvas, frame, net, proposals):
-    """True when proposed shapes keep their spacing to the shapes drawn so far.
-
-    Against its own net a proposal must not add a space or notch under the
-    spacing, which the merged shapes show."""
-    spacing = {"li1": frame.li_space, "poly": frame.poly_space, "licon1": frame.contact_space}
-    well = nm(frame.template.nwell_bottom)
-    for layer in ("li1", "poly"):
-        own = [shape.box for shape in canvas.on(layer) if shape.net == net]
-        added = [box for kind, box in proposals if kind == layer]
-        if added and narrow_gaps(own + added, spacing[layer]) > narrow_gaps(own, spacing[layer]):
-            return False
-    for layer, box in proposals:
-        if layer in spacing:
-            for shape in canvas.on(layer):
-                if shape.net != net and gap(shape.box, box) < spacing[layer]:
-                    return False
-        if layer == "poly":
-            if any(gap(shape.box, box) < frame.poly_diff for shape in canvas.on("diff")):
-                return False
-        if layer == "licon1":
-            for shape in canvas.on("diff"):
-                limit = frame.poly_contact_pdiff if shape.box[1] >= well else frame.poly_contact_diff
-                if gap(shape.box, box) < limit:
-                    return False
-    return True
+def routed_shapes(routing):
+    """Drawn shapes of every net and the pin footprints that they reserve."""
+    graph = routing.graph
+    routed, reserved = [], []
+    for net, elements in sorted(routing.used.items()):
+        for element in sorted(elements):
+            routed += [Shape(shape.layer, shape.box, net) for shape in graph.shapes[element]]
+            reserved += graph.reserved[element]
+    return routed, reserved
 
 
-def via_clear(frame, crossing, taken):
-    """True when the kit's L1M1_PR via at a crossing, in either turn, keeps
-    ct.2 and m1.2 to the vias at the crossings already taken by other pins."""
-    x, y = crossing
-    for other_x, other_y in taken:
-        dx, dy = abs(x - other_x), abs(y - other_y)
-        mcon = gap((0, 0, frame.mcon, frame.mcon), (dx, dy, dx + frame.mcon, dy + frame.mcon))
-        side = frame.mcon + 2 * frame.via_end
-        met1 = gap((0, 0, side, side), (dx, dy, dx + side, dy + side))
-        if mcon < frame.mcon_space or met1 < frame.met1_space:
-            return False
-    return True
-
-
-def pin_on_li(canvas, frame, net, width, taken=()):
-    """A track crossing whose mcon square lies on the net's li1."""
-    half = frame.mcon // 2
-    for y in frame.pin_rows:
-        for x in frame.grid_columns(width):
-            square = (x - half, y - half, x + half, y + half)
-            if (any(shape.net == net and inside(square, shape.box) for shape in canvas.on("li1"))
-                    and via_clear(frame, (x, y), taken)):
-                return x, y
-    return None
-
-
-def pin_on_stub(canvas, frame, net, width, taken=()):
-    """An li1 stub from the net's li1 sideways to the nearest free track crossing."""
-    half = frame.mcon // 2
-    candidates = []
-    for shape in canvas.on("li1"):
-        if shape.net != net:
-            continue
-        box = shape.box
-        for y in frame.pin_rows:
-            if y - half < box[1] or y + half > box[3]:
+def contested_elements(routing, violations, clearance):
+    """Elements of the nets named in each violation that lie near it."""
+    graph = routing.graph
+    found = set()
+    for violation in violations:
+        nets = {net.split(":", 1)[-1] for net in violation.nets if net}
+        for net, elements in routing.used.items():
+            if nets and net not in nets:
                 continue
-            for x in frame.grid_columns(width):
-                stub = (min(x - half, box[0]), y - half, max(x + half, box[2]), y + half)
-                candidates.append((stub[2] - stub[0] - (box[2] - box[0]), y, x, stub))
-
-    for _, y, x, stub in sorted(candidates):
-        if via_clear(frame, (x, y), taken) and clear_of(canvas, frame, net, [("li1", stub)]):
-            canvas.rect("li1", *stub, net)
-            return x, y
-    return None
+            for element in elements:
+                shapes = graph.shapes[element] + graph.reserved[element]
+                if any(gap(shape.box, violation.box) < clearance.reach for shape in shapes):
+                    found.add(element)
+        if not found:
+            raise PasizeError(f"the rows break a rule that routing cannot mend: {violation}")
+    return found
 
 
-def place_pins(canvas, frame, topology, width, placed):
-    """Pins of the nets on li1, then the labels of every pin. Each pin keeps
-    room for the router's via beside the pins placed before it."""
+def route_cell(canvas, frame, plan, strips, signals, settings):
+    """Routes the plan's nets and pins and draws them into the canvas."""
+    clearance = Clearance(frame)
+    through_poly(canvas, frame, plan.columns)
+    fixed = [Shape(shape.layer, shape.box, shape.net) for shape in canvas.shapes]
+    graph = build_graph(frame, clearance, plan.columns, strips, fixed, plan.width, signals)
+    last = {}
+
+    def judge(routing):
+        routed, reserved = routed_shapes(routing)
+        violations = clearance.violations(fixed, routed, reserved, plan.width)
+        last["shapes"] = (routed, reserved)
+        last["violations"] = violations
+        return contested_elements(routing, violations, clearance) if violations else set()
+
+    try:
+        routing = route(graph, settings, judge)
+    except UnroutableError as error:
+        if last.get("violations"):
+            error.args = (f"{error}; the last drawing broke {last['violations'][0]}",)
+        raise
+    routed, reserved = last["shapes"]
+    for shape in routed:
+        canvas.rect(shape.layer, *shape.box, shape.net)
+    canvas.reserved = reserved
+
+    # Pins at their track crossings
     half = frame.mcon // 2
-    taken = list(placed.values())
-    for net in topology.signals:
-        where = placed.get(net)
-        if where is None:
-            where = (pin_on_li(canvas, frame, net, width, taken)
-                     or pin_on_stub(canvas, frame, net, width, taken))
-            if where is not None:
-                taken.append(where)
-        if where is None:
-            raise PasizeError(f"{topology.name}: no track crossing can hold pin {net}")
-        x, y = where
-        canvas.rect("li1.pin", x - half, y - half, x + half, y + half)
-        canvas.label("li1.label", net, x, y)
+    pins = routing.pins()
+    for net in signals:
+        if net not in pins:
+            raise PasizeError(f"pin {net} joins no device")
+        node = graph.nodes[pins[net]]
+        canvas.rect("li1.pin", node.x - half, node.y - half, node.x + half, node.y + half)
+        canvas.label("li1.label", net, node.x, node.y)
+
+    # Tracks that each layer and the poly contacts use, terminals aside
+    for net, elements in routing.used.items():
+        ends = {node for terminal in graph.terminals[net] for node in terminal.nodes}
+        for element in elements - ends:
+            item = graph.element(element)
+            if element < len(graph.nodes):
+                if item.track is not None and item.layer in ("li1", "met1"):
+                    canvas.tracks.setdefault(item.layer, set()).add(item.track)
+            elif item.kind == "contact":
+                canvas.tracks.setdefault("contact", set()).add(graph.nodes[item.first].track)
+    nodes, edges = graph.size
+    canvas.stats = {"rounds": routing.rounds, "nodes": nodes, "edges": edges}
+    return routing
 
 
 def draw_npc(canvas, frame):
@@ -457,12 +404,11 @@ def draw_ties(canvas, frame, topology, width):
 # Whole cell
 # ------------------------------------------------------------------------------
 
-def draw_plan(topology, plan, frame):
+def draw_plan(topology, plan, frame, settings):
     canvas = Canvas()
     draw_frame(canvas, frame, plan.width)
-    strips, diffusion = draw_rows(canvas, frame, plan.columns)
-    placed = draw_channel(canvas, frame, plan, strips, diffusion, topology.signals)
-    place_pins(canvas, frame, topology, plan.width, placed)
+    strips, _ = draw_rows(canvas, frame, plan.columns)
+    route_cell(canvas, frame, plan, strips, topology.signals, settings)
     draw_npc(canvas, frame)
     return canvas
 
@@ -472,6 +418,14 @@ def draw_plan(topology, plan, frame):
 # off its gate with poly.2 to the next gate.
 WIDEN_ROUNDS  = 4
 ATTEMPT_LIMIT = 32      # routed trials of one cell, over all plans and rounds
+
+
+def columns_near(plan, locations):
+    """Indexes of the plan columns nearest to each contested place."""
+    found = set()
+    for x, _ in locations:
+        found.add(min(range(len(plan.columns)), key=lambda index: abs(plan.columns[index].x - x)))
+    return sorted(found)
 
 
 def widen(plan, wide, columns, frame):
@@ -504,6 +458,7 @@ def build(topology, widths, template, rules):
         return canvas, width
 
     ports = set(topology.signals)
+    settings = load_settings()
     best = None
     errors = []
     tried = 0
@@ -513,7 +468,7 @@ def build(topology, widths, template, rules):
         if len(errors) >= ATTEMPT_LIMIT:
             return trial, None
         try:
-            return trial, draw_plan(topology, trial, frame)
+            return trial, draw_plan(topology, trial, frame, settings)
         except UnroutableError as error:
             errors.append(str(error))
             return trial, error
@@ -531,11 +486,10 @@ def build(topology, widths, template, rules):
             if isinstance(result, Canvas):
                 break
 
-            # A search stopped by its step limit is widened too, because a
-            # tight channel often stops it before it can prove the lack of room
-            if result is None or not result.columns:
+            # Room is added beside the places still contested
+            if result is None or not result.locations:
                 break
-            wider = widen(trial, wide, result.columns, frame)
+            wider = widen(trial, wide, columns_near(trial, result.locations), frame)
             if wider == wide or best and plan_of(order, ports, frame, wider).width >= best[1]:
                 break
             wide = wider

@@ -6,8 +6,6 @@ import math
 from dataclasses import dataclass, field, replace
 
 from pasize import PasizeError
-from pasize.router import Column as RouterColumn
-from pasize.router import UnroutableError, constraints
 
 RAILS = {"VGND", "VPWR"}
 SIDES = ("n", "p")
@@ -371,43 +369,6 @@ def plan_of(order, ports, frame, wide=None):
     return Plan(columns, width, (width, columns[-1].x, contacts))
 
 
-# ------------------------------------------------------------------------------
-# The plan as the router sees it
-# ------------------------------------------------------------------------------
-
-def channel_columns(columns):
-    """Router columns: gates on poly, contacts on li1, rails and uncontacted junctions left out."""
-    result = []
-    for column in columns:
-        if column.kind == "gate":
-            result.append(RouterColumn(column.p, column.n, "poly"))
-            continue
-        top = column.p if column.p_contact and column.p not in RAILS else None
-        bottom = column.n if column.n_contact and column.n not in RAILS else None
-        result.append(RouterColumn(top, bottom, "li1"))
-    return result
-
-
-def trunk_layers(router_columns):
-    """Nets with gates only take poly trunks, the rest li1."""
-    diff_nets = {net for column in router_columns if column.layer == "li1"
-                 for net in (column.top, column.bottom) if net}
-    gate_nets = {net for column in router_columns if column.layer == "poly"
-                 for net in (column.top, column.bottom) if net}
-    return {net: "poly" for net in gate_nets - diff_nets}
-
-
-def crossable(plan):
-    """True when the plan's channel has no short and no constraint cycle,
-    which no track assignment could mend."""
-    router_columns = channel_columns(plan.columns)
-    try:
-        constraints(router_columns, trunk_layers(router_columns))
-    except UnroutableError:
-        return False
-    return True
-
-
 def plans(topology, widths, frame):
     """Column plans of a cell, narrowest first."""
     fixed = bool(topology.order)
@@ -421,10 +382,7 @@ def plans(topology, widths, frame):
         key = tuple((column.kind, column.n, column.p) for column in plan.columns)
 
         # A plan and its mirror image route alike
-        if key not in found and key[::-1] not in found and crossable(plan):
+        if key not in found and key[::-1] not in found:
             found[key] = (plan, order)
-    if not found:
-        raise PasizeError(f"{topology.name}: every order of its devices leaves a short or a "
-                          f"constraint cycle in the channel")
     ranked = sorted(found.values(), key=lambda item: item[0].cost)
     return [(plan, order) for plan, order in ranked[:PLAN_LIMIT]]

@@ -1,371 +1,287 @@
 # ==============================================================================
-# router.py    in-cell channel router for li1 and poly
+# router.py    negotiated in-cell router on the grid graph
 # ==============================================================================
 
-from dataclasses import dataclass, field
+import heapq
+from dataclasses import dataclass
 
-from pasize import PasizeError
+from pasize import ROOT, PasizeError
+from pasize.config import load_toml, number, section
 
-# ------------------------------------------------------------------------------
-# Layers and edge kinds
-# ------------------------------------------------------------------------------
-
-LAYERS        = ("li1", "poly")
-DEFAULT_LAYER = "li1"
-VERTICAL      = "vertical"
-LAYER         = "layer"
+SETTINGS_PATH = ROOT / "rules" / "router.toml"
+AXES          = (None, "h", "v")
+NODE_COST     = 0.1       # um of li1, so that a contested node costs something
 
 
 class UnroutableError(PasizeError):
-    """A channel that cannot be routed, with the nets involved and the net
-    that found no room, where one did."""
+    """A cell that does not route, with the nets and places still contested."""
 
-    def __init__(self, nets, reason, stuck=None, columns=(), limited=False):
+    def __init__(self, nets, reason, places=(), locations=()):
         self.nets = sorted(set(nets))
-        self.stuck = stuck
-        self.columns = tuple(columns)
-        self.limited = limited
+        self.places = list(places)
+        self.locations = list(locations)
         super().__init__(f"cannot route nets {', '.join(self.nets)}: {reason}")
 
 
 # ------------------------------------------------------------------------------
-# Channel and result
+# Settings
 # ------------------------------------------------------------------------------
 
 @dataclass(frozen=True)
-class Column:
-    top: str | None = None
-    bottom: str | None = None
-    layer: str = DEFAULT_LAYER
+class Settings:
+    rounds: int
+    present_first: float
+    present_growth: float
+    history_step: float
+    li1: float
+    met1: float
+    poly: float
+    via: float
+    contact: float
+    bend: float
+    pin: float
 
 
-@dataclass(frozen=True)
-class Trunk:
-    net: str
-    track: int
-    left: int
-    right: int
-    layer: str
+def load_settings(path=SETTINGS_PATH):
+    """Round limit and costs of the router, or an error naming the file."""
+    table = load_toml(path)
+    rounds = section(table, "negotiation", path)
+    costs = section(table, "cost", path)
+    count = number(rounds, "rounds", f"{path} [negotiation]", minimum=1)
+    if count != int(count):
+        raise PasizeError(f"{path}: key 'negotiation.rounds' = {count:g} must be a whole number")
+    values = {key: number(costs, key, f"{path} [cost]", minimum=0)
+              for key in ("li1", "met1", "poly", "via", "contact", "bend", "pin")}
+    return Settings(
+        rounds=int(count),
+        present_first=number(rounds, "present_first", f"{path} [negotiation]", minimum=0),
+        present_growth=number(rounds, "present_growth", f"{path} [negotiation]", minimum=1),
+        history_step=number(rounds, "history_step", f"{path} [negotiation]", minimum=0),
+        **values)
 
 
-@dataclass(frozen=True)
-class Branch:
-    net: str
-    column: int
-    top: int
-    bottom: int
-    layer: str
-
+# ------------------------------------------------------------------------------
+# Result
+# ------------------------------------------------------------------------------
 
 @dataclass
 class Routing:
-    tracks: int
-    trunks: list[Trunk]
-    branches: list[Branch]
-    pieces: list = field(default_factory=list)
+    used: dict          # net: elements of the graph that it uses
+    rounds: int
+    graph: object
 
-    def track_of(self, net, column):
-        """At a dogleg column two trunks meet, and the one nearest the terminal is returned."""
-        found = sorted(trunk.track for trunk in self.trunks
-                       if trunk.net == net and trunk.left <= column <= trunk.right)
-        if not found:
-            raise PasizeError(f"net '{net}' has no trunk at column {column}")
-        branch = next((branch for branch in self.branches
-                       if branch.net == net and branch.column == column), None)
-        if branch is not None and branch.top != -1:
-            return found[-1]
-        return found[0]
-
-
-@dataclass(frozen=True, order=True)
-class Subnet:
-    left: int
-    right: int
-    net: str
-    layer: str = DEFAULT_LAYER
-
-
-@dataclass(frozen=True, order=True)
-class Pin:
-    """A pin contact of a net, placed on a track at one of its places."""
-    net: str
-    places: tuple
+    def pins(self):
+        """(net, li1 node) of each pin edge used."""
+        graph = self.graph
+        count = len(graph.nodes)
+        found = {}
+        for net, elements in self.used.items():
+            for element in elements:
+                if element >= count and graph.edges[element - count].kind == "pin":
+                    edge = graph.edges[element - count]
+                    found[net] = edge.first if graph.nodes[edge.first].layer != "pin" else edge.second
+        return found
 
 
 # ------------------------------------------------------------------------------
-# Track assignment
+# Negotiated routing
 # ------------------------------------------------------------------------------
 
-# Depth-first search steps before a channel is called unroutable
-SEARCH_LIMIT    = 600
-SEARCH_PER_ITEM = 20      # more steps for each trunk and pin of the channel
+class Router:
+    """PathFinder over a graph: nets are routed as trees in a fixed order,
+    and a place that two nets share, or where their shapes break a rule,
+    costs more each round until no place is contested."""
 
+    def __init__(self, graph, settings):
+        self.graph = graph
+        self.settings = settings
+        count = len(graph.shapes)
+        self.count = count
+        self.nodes = len(graph.nodes)
+        self.base = [NODE_COST] * self.nodes + [self.edge_cost(edge) for edge in graph.edges]
+        self.history = [0.0] * count
+        self.near = [{} for _ in range(count)]
+        self.near_self = [{} for _ in range(count)]
+        self.owners = [set() for _ in range(count)]
+        self.used = {net: set() for net in graph.terminals}
+        self.factor = settings.present_first
 
-def piece_of(item, track, choice=None):
-    """What geometry judges: ("trunk", net, left, right, layer, track, ends)
-    with the chosen end of each side, or ("pin", net, place, track)."""
-    if isinstance(item, Pin):
-        return ("pin", item.net, choice, track)
-    return ("trunk", item.net, item.left, item.right, item.layer, track, choice or (None, None))
+    def edge_cost(self, edge):
+        settings = self.settings
+        if edge.kind == "wire":
+            layer = self.graph.nodes[edge.first].layer
+            return getattr(settings, layer) * edge.length / 1000
+        return {"via": settings.via, "contact": settings.contact, "pin": settings.pin}[edge.kind]
 
+    # --------------------------------------------------------------------------
+    # Occupancy
+    # --------------------------------------------------------------------------
 
-def assign(subnets, uppers, tracks, geometry, pins):
-    """Track and ends of every subnet and the place of every pin.
-
-    The search is depth first, and at each step it takes the item with the
-    fewest choices left, so that a channel that cannot be routed fails
-    early. An upper subnet lies on a track above its lowers, and trunks of
-    different nets on one track do not overlap."""
-    items = sorted(subnets) + [Pin(net, tuple(places)) for net, places in pins]
-    lowers = {subnet: set() for subnet in subnets}
-    for subnet in subnets:
-        for upper in uppers[subnet]:
-            lowers[upper].add(subnet)
-
-    def options(item):
-        if isinstance(item, Pin):
-            found = [(track, place) for track in range(tracks) for place in item.places]
+    def occupy(self, element, net, step):
+        if step > 0:
+            if element in self.used[net]:
+                return
+            self.used[net].add(element)
+            self.owners[element].add(net)
         else:
-            ends = [None]
-            if geometry is not None:
-                ends = [(left, right) for left in geometry.ends(item.net, item.left, item.layer)
-                        for right in geometry.ends(item.net, item.right, item.layer)]
-            found = [(track, end) for track in range(tracks) for end in ends]
-        if geometry is None:
-            return found
-        return [option for option in found if geometry.allowed(piece_of(item, *option))]
+            self.owners[element].discard(net)
+        for other in (element,) + self.graph.conflicts[element]:
+            counter = self.near[other]
+            counter[net] = counter.get(net, 0) + step
+            if not counter[net]:
+                del counter[net]
+        for other in self.graph.self_conflicts[element]:
+            counter = self.near_self[other]
+            counter[net] = counter.get(net, 0) + step
+            if not counter[net]:
+                del counter[net]
 
-    def compatible(item, option, other, value):
-        """True when item at option can stand beside other, placed at value."""
-        track, choice = option
-        other_track, other_choice = value
-        if isinstance(item, Subnet) and isinstance(other, Subnet):
-            if other in uppers[item] and other_track >= track:
-                return False
-            if other in lowers[item] and other_track <= track:
-                return False
-            if (other_track == track and other.net != item.net
-                    and other.left <= item.right and item.left <= other.right):
-                return False
-        if geometry is None:
-            return True
-        return not geometry.clash(piece_of(item, track, choice), piece_of(other, other_track, other_choice))
+    def rip_up(self, net):
+        for element in self.used[net]:
+            self.occupy(element, net, -1)
+        self.used[net] = set()
 
-    placed = {}
-    steps = [0]
-    stuck = [items[0] if items else None, -1]
-    limit = SEARCH_LIMIT + SEARCH_PER_ITEM * len(items)
+    def present(self, element, net):
+        near = self.near[element]
+        count = len(near) - (net in near)
+        return count + (1 if self.near_self[element].get(net) else 0)
 
-    def note(item):
-        if len(placed) > stuck[1]:
-            stuck[:] = [item, len(placed)]
+    def cost(self, element, net):
+        allowed = self.graph.allowed[element]
+        if allowed is not None and net not in allowed:
+            return None
+        return ((self.base[element] + self.history[element])
+                * (1 + self.factor * self.present(element, net)))
 
-    def walk(domains):
-        if not domains:
-            return True
-        item = min(domains, key=lambda other: (len(domains[other]), items.index(other)))
-        if not domains[item]:
-            note(item)
-            return False
-        for option in domains[item]:
-            steps[0] += 1
-            if steps[0] > limit:
-                return False
-            placed[item] = option
-            narrowed = {}
-            for other, choices in domains.items():
-                if other is item:
-                    continue
-                narrowed[other] = [choice for choice in choices
-                                   if compatible(other, choice, item, option)]
-                if not narrowed[other]:
-                    note(other)
-                    break
-            else:
-                if walk(narrowed):
-                    return True
-            del placed[item]
-        return False
+    # --------------------------------------------------------------------------
+    # Shortest paths
+    # --------------------------------------------------------------------------
 
-    if not walk({item: options(item) for item in items}):
-        item = stuck[0]
-        if isinstance(item, Pin):
-            what, columns = f"the pin of {item.net}", sorted({place[0] for place in item.places
-                                                               if isinstance(place, tuple)})
-        else:
-            what = f"the {item.layer} trunk of {item.net} from column {item.left} to {item.right}"
-            columns = [item.left, item.right]
-        limited = steps[0] > limit
-        within = f" within {limit} search steps" if limited else ""
-        raise UnroutableError({other.net for other in placed} | {item.net},
-                              f"no track of the {tracks} holds {what}{within}", item.net,
-                              columns, limited)
-    return placed
-
-
-def check_input(columns, tracks, trunk_layers):
-    if isinstance(tracks, bool) or not isinstance(tracks, int) or tracks < 0:
-        raise PasizeError(f"track count must be a whole number, not {tracks!r}")
-    for index, column in enumerate(columns):
-        if column.layer not in LAYERS:
-            raise PasizeError(f"column {index}: layer '{column.layer}' is not one of {LAYERS}")
-    for net, layer in trunk_layers.items():
-        if layer not in LAYERS:
-            raise PasizeError(f"net '{net}': trunk layer '{layer}' is not one of {LAYERS}")
-
-
-def find_cycle(subnets, uppers, lowers):
-    """Subnets left after stripping every source and sink, which lie on or between cycles."""
-    remaining = set(subnets)
-    while True:
-        loose = {subnet for subnet in remaining
-                 if not uppers[subnet] & remaining or not lowers[subnet] & remaining}
-        if not loose:
-            return remaining
-        remaining -= loose
-
-
-def terminals_of(columns):
-    """Terminal sides of each net, by column."""
-    terminals = {}
-    for index, column in enumerate(columns):
-        for side, net in (("top", column.top), ("bottom", column.bottom)):
-            if net is not None:
-                terminals.setdefault(net, {}).setdefault(index, set()).add(side)
-    return terminals
-
-
-def constraints(columns, trunk_layers, tracks=0):
-    """Subnets of a channel, each with its layer, and the subnets that must
-    lie above each one. Shorts and cycles that no track order mends raise
-    UnroutableError. Returns (terminals, subnets, through, meeting, uppers)."""
-
-    terminals = terminals_of(columns)
-
-    def blocked(left, right, net, layer):
-        """True when another net runs from row to row on this layer between the columns."""
-        return any(columns[index].layer == layer
-                   and any(len(terminals[name][index]) == 2
-                           for name in {columns[index].top, columns[index].bottom} - {None, net})
-                   for index in range(left, right + 1))
-
-    # Subnets between consecutive terminal columns, each on the preferred
-    # layer unless only the other one crosses the columns between
-    subnets = []
-    through = []
-    for net in sorted(terminals):
-        places = sorted(terminals[net])
-        count = sum(len(sides) for sides in terminals[net].values())
-        if count < 2:
-            continue
-        if len(places) == 1:
-            through.append(Branch(net, places[0], -1, tracks, columns[places[0]].layer))
-            continue
-        preferred = trunk_layers.get(net, DEFAULT_LAYER)
-        other = LAYERS[1 - LAYERS.index(preferred)]
-        for left, right in zip(places, places[1:]):
-            layer = preferred
-            if blocked(left, right, net, preferred) and not blocked(left, right, net, other):
-                layer = other
-            subnets.append(Subnet(left, right, net, layer))
-    subnets.sort()
-
-    meeting = {}
-    for subnet in subnets:
-        for index in (subnet.left, subnet.right):
-            meeting.setdefault((subnet.net, index), []).append(subnet)
-
-    # Constraint graph, each edge from the upper subnet to the lower
-    edges = {}
-
-    def constrain(uppers, lowers, kind):
-        for upper in uppers:
-            for lower in lowers:
-                edges.setdefault((upper, lower), kind)
-
-    for index, column in enumerate(columns):
-        if column.top != column.bottom:
-            constrain(meeting.get((column.top, index), []),
-                      meeting.get((column.bottom, index), []), VERTICAL)
-
-    # Same-layer crossings become edges, or a short on every track
-    shorts = []
-    for subnet in subnets:
-        layer = subnet.layer
-        for index in range(subnet.left, subnet.right + 1):
-            column = columns[index]
-            if column.layer != layer:
+    def search(self, net, tree, targets):
+        """Cheapest path from the tree to a target node, as (elements, node)."""
+        graph = self.graph
+        bend = self.settings.bend
+        best = {}
+        parent = {}
+        heap = []
+        for node in sorted(tree):
+            state = (node, None)
+            best[state] = 0.0
+            heap.append((0.0, node, 0, None))
+        heapq.heapify(heap)
+        while heap:
+            cost, node, axis_index, _ = heapq.heappop(heap)
+            axis = AXES[axis_index]
+            state = (node, axis)
+            if cost > best.get(state, float("inf")):
                 continue
-            for net in sorted({column.top, column.bottom} - {None, subnet.net}):
-                sides = terminals[net][index]
-                reaching = meeting.get((net, index), [])
-                if len(sides) == 2:
-                    shorts.append((subnet.net, net, index, layer))
-                elif "top" in sides:
-                    constrain(reaching, [subnet], LAYER)
-                else:
-                    constrain([subnet], reaching, LAYER)
-    if shorts:
-        reasons = [f"{layer} trunk of {trunk} crosses the {layer} branch of {other} "
-                   f"through column {index}" for trunk, other, index, layer in shorts]
-        raise UnroutableError([name for short in shorts for name in short[:2]],
-                              ", ".join(dict.fromkeys(reasons)))
+            if node in targets and node not in tree:
+                return self.path(state, parent), node
+            if graph.nodes[node].layer == "pin":
+                continue
+            for edge_index, other in graph.adjacency[node]:
+                if other in tree:
+                    continue
+                other_node = graph.nodes[other]
+                if other_node.layer == "pin" and other not in targets:
+                    continue
+                element = self.nodes + edge_index
+                edge_cost = self.cost(element, net)
+                node_cost = self.cost(other, net)
+                if edge_cost is None or node_cost is None:
+                    continue
+                edge = graph.edges[edge_index]
+                turn = bend if axis and edge.axis and axis != edge.axis else 0.0
+                total = cost + edge_cost + node_cost + turn
+                next_state = (other, edge.axis)
+                if total < best.get(next_state, float("inf")):
+                    best[next_state] = total
+                    parent[next_state] = (state, element)
+                    heapq.heappush(heap, (total, other, AXES.index(edge.axis), None))
+        return None
 
-    uppers = {subnet: set() for subnet in subnets}
-    lowers = {subnet: set() for subnet in subnets}
-    for upper, lower in edges:
-        uppers[lower].add(upper)
-        lowers[upper].add(lower)
+    @staticmethod
+    def path(state, parent):
+        elements = [state[0]]
+        while state in parent:
+            state, element = parent[state]
+            elements += [element, state[0]]
+        return elements
 
-    cycle = find_cycle(subnets, uppers, lowers)
-    if cycle:
-        kinds = sorted({kind for (upper, lower), kind in edges.items()
-                        if upper in cycle and lower in cycle})
-        raise UnroutableError({subnet.net for subnet in cycle},
-                              f"{' and '.join(kinds)} constraints form a cycle "
-                              f"that doglegs do not break")
+    def route_net(self, net):
+        """Grows the net's tree from its first terminal to the nearest terminal
+        not yet joined, until every terminal is joined."""
+        terminals = list(self.graph.terminals[net])
+        start = next((terminal for terminal in terminals if not terminal.sink), terminals[0])
+        terminals.remove(start)
+        tree = set(start.nodes)
+        for node in start.nodes:
+            self.occupy(node, net, 1)
+        while terminals:
+            targets = {node: terminal for terminal in terminals for node in terminal.nodes}
+            found = self.search(net, tree, targets)
+            if found is None:
+                names = ", ".join(terminal.name for terminal in terminals)
+                raise UnroutableError([net], f"no path joins {start.name} to {names}")
+            elements, reached = found
+            terminal = targets[reached]
+            terminals.remove(terminal)
+            for element in elements + list(terminal.nodes):
+                self.occupy(element, net, 1)
+                if element < self.nodes and not (terminal.sink and element in terminal.nodes):
+                    tree.add(element)
 
-    return terminals, subnets, through, meeting, uppers
+    # --------------------------------------------------------------------------
+    # Rounds
+    # --------------------------------------------------------------------------
+
+    def contested(self):
+        """Elements used by a net where another net, or the net's own cut
+        or pin footprint, breaks a rule."""
+        found = set()
+        for net, elements in self.used.items():
+            for element in elements:
+                if self.present(element, net):
+                    found.add(element)
+        return found
+
+    def order(self):
+        """Nets with the most terminals first, then by name."""
+        terminals = self.graph.terminals
+        return sorted((net for net in terminals if len(terminals[net]) > 1),
+                      key=lambda net: (-len(terminals[net]), net))
+
+    def run(self, judge=None):
+        settings = self.settings
+        nets = self.order()
+        pending = set(nets)
+        contested = set()
+        for round_number in range(1, settings.rounds + 1):
+            for net in nets:
+                if net in pending:
+                    self.rip_up(net)
+                    self.route_net(net)
+            routing = Routing({net: frozenset(self.used[net]) for net in nets}, round_number,
+                              self.graph)
+            contested = self.contested()
+            if not contested and judge is not None:
+                contested = set(judge(routing))
+            if not contested:
+                return routing
+            for element in contested:
+                self.history[element] += settings.history_step
+            pending = {net for element in contested for net in self.owners[element]}
+            self.factor *= settings.present_growth
+        graph = self.graph
+        places = sorted({graph.where(element) for element in contested})
+        locations = sorted({graph.location(element) for element in contested})
+        shown = "; ".join(places[:6]) + (f" and {len(places) - 6} more" if len(places) > 6 else "")
+        raise UnroutableError(pending, f"{len(places)} places still contested after "
+                                       f"{settings.rounds} rounds: {shown}", places, locations)
 
 
-def route(columns, tracks, trunk_layers=None, geometry=None, pins=()):
-    """Trunks and branches of a channel, tracks counted from the top.
-
-    geometry, when given, judges each piece in micrometres: allowed(piece)
-    against the rows, and clash(first, second) between two placed pieces.
-    Without it only the crossings are judged. pins lists (net, places) of
-    pin contacts that need a track and one of their places. A net with an
-    li1 trunk needs none, because its trunk gives the pin."""
-    columns = list(columns)
-    trunk_layers = dict(trunk_layers or {})
-    check_input(columns, tracks, trunk_layers)
-    terminals, subnets, through, meeting, uppers = constraints(columns, trunk_layers, tracks)
-
-    on_li1 = {subnet.net for subnet in subnets if subnet.layer == "li1"}
-    placed = assign(subnets, uppers, tracks, geometry,
-                    [(net, places) for net, places in pins if net not in on_li1])
-
-    # Trunks, with same-track subnets of one net joined
-    trunks = []
-    for subnet in sorted(subnets, key=lambda subnet: (subnet.net, subnet.left)):
-        track = placed[subnet][0]
-        last = trunks[-1] if trunks else None
-        if (last and last.net == subnet.net and last.track == track and last.right == subnet.left
-                and last.layer == subnet.layer):
-            trunks[-1] = Trunk(last.net, track, last.left, subnet.right, last.layer)
-        else:
-            trunks.append(Trunk(subnet.net, track, subnet.left, subnet.right, subnet.layer))
-
-    # Branches from the terminal edges, including dogleg jogs
-    branches = list(through)
-    for (net, index), reaching in meeting.items():
-        sides = terminals[net][index]
-        found = [placed[subnet][0] for subnet in reaching]
-        top = -1 if "top" in sides else min(found)
-        bottom = tracks if "bottom" in sides else max(found)
-        branches.append(Branch(net, index, top, bottom, columns[index].layer))
-
-    trunks.sort(key=lambda trunk: (trunk.track, trunk.left, trunk.net))
-    branches.sort(key=lambda branch: (branch.column, branch.top, branch.net))
-    pieces = [piece_of(item, *value) for item, value in placed.items()]
-    return Routing(tracks, trunks, branches, sorted(pieces, key=repr))
+def route(graph, settings=None, judge=None):
+    """Every net of the graph routed, or UnroutableError. judge, when given,
+    takes a routing with no contested place and returns the elements whose
+    drawn shapes still break a rule."""
+    return Router(graph, settings or load_settings()).run(judge)
