@@ -25,8 +25,8 @@ MACRO pa15t__inv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.265 3.065 0.435 3.395 ;
-        RECT 0.145 3.145 0.265 3.315 ;
+        RECT 0.265 1.705 0.435 2.035 ;
+        RECT 0.145 1.785 0.265 1.955 ;
     END
   END A
   PIN VGND
@@ -75,7 +75,11 @@ MACRO pa15t__inv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.260 0.775 4.840 ;
+        RECT 0.605 0.260 0.775 1.105 ;
+        RECT 0.605 1.105 1.205 1.275 ;
+        RECT 1.035 1.275 1.205 3.485 ;
+        RECT 0.605 3.485 1.205 3.655 ;
+        RECT 0.605 3.655 0.775 4.840 ;
     END
   END Y
 END pa15t__inv_2
@@ -141,8 +145,8 @@ MACRO pa15t__tie_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.175 3.830 0.345 4.840 ;
-        RECT 0.145 4.165 0.175 4.335 ;
+        RECT 0.145 3.825 0.345 3.995 ;
+        RECT 0.175 3.995 0.345 4.840 ;
     END
   END HI
   PIN LO
@@ -150,7 +154,7 @@ MACRO pa15t__tie_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.035 0.260 1.205 0.930 ;
+        RECT 1.035 0.260 1.205 0.935 ;
         RECT 1.205 0.425 1.235 0.595 ;
     END
   END LO
@@ -196,10 +200,12 @@ MACRO pa15t__tie_1
   END VPWR
   OBS
       LAYER li1 ;
-        RECT 0.175 0.260 0.345 3.145 ;
-        RECT 0.740 2.465 1.205 2.635 ;
-        RECT 1.035 2.635 1.205 4.840 ;
-        RECT 0.175 3.145 0.640 3.315 ;
+        RECT 0.175 0.260 0.265 1.615 ;
+        RECT 0.265 0.260 0.345 1.365 ;
+        RECT 0.265 1.365 0.435 1.695 ;
+        RECT 0.945 3.065 1.115 3.395 ;
+        RECT 1.115 3.145 1.205 3.395 ;
+        RECT 1.035 3.395 1.205 4.840 ;
   END
 END pa15t__tie_1
 

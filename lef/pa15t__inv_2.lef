@@ -19,8 +19,8 @@ MACRO pa15t__inv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.265 3.065 0.435 3.395 ;
-        RECT 0.145 3.145 0.265 3.315 ;
+        RECT 0.265 1.705 0.435 2.035 ;
+        RECT 0.145 1.785 0.265 1.955 ;
     END
   END A
   PIN VGND
@@ -69,7 +69,11 @@ MACRO pa15t__inv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.260 0.775 4.840 ;
+        RECT 0.605 0.260 0.775 1.105 ;
+        RECT 0.605 1.105 1.205 1.275 ;
+        RECT 1.035 1.275 1.205 3.485 ;
+        RECT 0.605 3.485 1.205 3.655 ;
+        RECT 0.605 3.655 0.775 4.840 ;
     END
   END Y
 END pa15t__inv_2

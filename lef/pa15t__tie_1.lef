@@ -19,8 +19,8 @@ MACRO pa15t__tie_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.175 3.830 0.345 4.840 ;
-        RECT 0.145 4.165 0.175 4.335 ;
+        RECT 0.145 3.825 0.345 3.995 ;
+        RECT 0.175 3.995 0.345 4.840 ;
     END
   END HI
   PIN LO
@@ -28,7 +28,7 @@ MACRO pa15t__tie_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.035 0.260 1.205 0.930 ;
+        RECT 1.035 0.260 1.205 0.935 ;
         RECT 1.205 0.425 1.235 0.595 ;
     END
   END LO
@@ -74,10 +74,12 @@ MACRO pa15t__tie_1
   END VPWR
   OBS
       LAYER li1 ;
-        RECT 0.175 0.260 0.345 3.145 ;
-        RECT 0.740 2.465 1.205 2.635 ;
-        RECT 1.035 2.635 1.205 4.840 ;
-        RECT 0.175 3.145 0.640 3.315 ;
+        RECT 0.175 0.260 0.265 1.615 ;
+        RECT 0.265 0.260 0.345 1.365 ;
+        RECT 0.265 1.365 0.435 1.695 ;
+        RECT 0.945 3.065 1.115 3.395 ;
+        RECT 1.115 3.145 1.205 3.395 ;
+        RECT 1.035 3.395 1.205 4.840 ;
   END
 END pa15t__tie_1
 

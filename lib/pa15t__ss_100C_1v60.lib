@@ -94,9 +94,9 @@ library ("pa15t__ss_100C_1v60") {
         }
         pin ("A") {
             direction          : "input";
-            capacitance        : 0.0049514312;
-            rise_capacitance   : 0.0049514312;
-            fall_capacitance   : 0.0049504875;
+            capacitance        : 0.0049039750;
+            rise_capacitance   : 0.0049039750;
+            fall_capacitance   : 0.0048998875;
             max_transition     : 5.0000000000;
             related_power_pin  : "VPWR";
             related_ground_pin : "VGND";
@@ -105,7 +105,7 @@ library ("pa15t__ss_100C_1v60") {
             direction          : "output";
             function           : "!A";
             max_capacitance    : 0.3300000000;
-            max_transition     : 2.4875440000;
+            max_transition     : 2.4878700000;
             related_power_pin  : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
@@ -113,24 +113,24 @@ library ("pa15t__ss_100C_1v60") {
                 rise_power ("power_7x7") {
                     index_1 ("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("0.0114234644, 0.0116014257, 0.0118881480, 0.0121537434, 0.0122974627, 0.0123358984, 0.0123708189", \
-                            "0.0110597823, 0.0111774555, 0.0114307858, 0.0118415013, 0.0121289005, 0.0122926163, 0.0123467367", \
-                            "0.0110263828, 0.0110459600, 0.0111577543, 0.0114348698, 0.0118257890, 0.0121467848, 0.0122617052", \
-                            "0.0116240346, 0.0115811958, 0.0115038221, 0.0114615776, 0.0115540968, 0.0118805326, 0.0121330531", \
-                            "0.0140362612, 0.0138714545, 0.0135363847, 0.0130058202, 0.0123991394, 0.0118962952, 0.0119600157", \
-                            "0.0219377248, 0.0215523580, 0.0207129683, 0.0192801638, 0.0172787630, 0.0150335188, 0.0128636393", \
-                            "0.0457239414, 0.0450435347, 0.0434059050, 0.0402244604, 0.0354025797, 0.0291629354, 0.0222330559");
+                    values ("0.0113442324, 0.0115133137, 0.0117915079, 0.0120505434, 0.0121801826, 0.0122270984, 0.0122460189", \
+                            "0.0109742142, 0.0110949115, 0.0113427858, 0.0117223012, 0.0120393005, 0.0121662162, 0.0122187367", \
+                            "0.0109457107, 0.0109764080, 0.0110731143, 0.0113252697, 0.0117446690, 0.0120395847, 0.0121721052", \
+                            "0.0115369625, 0.0114974678, 0.0114251021, 0.0113670175, 0.0114619368, 0.0117797325, 0.0120258530", \
+                            "0.0139463411, 0.0137856944, 0.0134527047, 0.0129179801, 0.0123202594, 0.0118226952, 0.0118400156", \
+                            "0.0218391647, 0.0214563580, 0.0206211283, 0.0191934437, 0.0171955630, 0.0149583187, 0.0128300392", \
+                            "0.0456114614, 0.0449345747, 0.0433039849, 0.0401318204, 0.0353166596, 0.0290749354, 0.0221530559");
                 }
                 fall_power ("power_7x7") {
                     index_1 ("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("-0.0026244839, -0.0024656960, -0.0022266735, -0.0020335987, -0.0019423550, -0.0019084624, -0.0019006762", \
-                            "-0.0031529661, -0.0029795862, -0.0026471717, -0.0022684328, -0.0020425651, -0.0019499206, -0.0019189024", \
-                            "-0.0035189736, -0.0034060737, -0.0031512272, -0.0026829683, -0.0022518206, -0.0020284241, -0.0019433259", \
-                            "-0.0032857378, -0.0033028859, -0.0032789994, -0.0030566605, -0.0025934808, -0.0022031883, -0.0020113381", \
-                            "-0.0012240376, -0.0014575137, -0.0018941167, -0.0023845139, -0.0025565982, -0.0023272497, -0.0020874955", \
-                            "0.0064405604, 0.0058876203, 0.0046530428, 0.0025754777, 0.0003197518, -0.0011003413, -0.0015946079", \
-                            "0.0301150651, 0.0291993250, 0.0269418835, 0.0223376143, 0.0152083940, 0.0078325746, 0.0028882168");
+                    values ("-0.0024409973, -0.0022873454, -0.0020567389, -0.0018700001, -0.0017806444, -0.0017472638, -0.0017396856", \
+                            "-0.0029618795, -0.0027920996, -0.0024695411, -0.0021007222, -0.0018790305, -0.0017880500, -0.0017575598", \
+                            "-0.0033265270, -0.0032159951, -0.0029659486, -0.0025078657, -0.0020850220, -0.0018653695, -0.0017816793", \
+                            "-0.0030983312, -0.0031150953, -0.0030912088, -0.0028740219, -0.0024199622, -0.0020368697, -0.0018483955", \
+                            "-0.0010445862, -0.0012758111, -0.0017087581, -0.0021985793, -0.0023749676, -0.0021543711, -0.0019214169", \
+                            "0.0066055510, 0.0060567549, 0.0048289614, 0.0027583243, 0.0005050176, -0.0009193651, -0.0014222013", \
+                            "0.0302638477, 0.0293524276, 0.0271034661, 0.0225102369, 0.0153898326, 0.0080175652, 0.0030687434");
                 }
             }
             timing () {
@@ -140,46 +140,46 @@ library ("pa15t__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("0.0204781700, 0.0243718000, 0.0352629100, 0.0658255400, 0.1541947000, 0.4138734000, 1.1796630000", \
-                            "0.0273995600, 0.0310888700, 0.0418342800, 0.0726191400, 0.1613513000, 0.4212379000, 1.1871180000", \
-                            "0.0425143400, 0.0485292100, 0.0623449600, 0.0930479300, 0.1818575000, 0.4420761000, 1.2081300000", \
-                            "0.0620563700, 0.0729643100, 0.0982385800, 0.1479342000, 0.2414114000, 0.5012946000, 1.2674890000", \
-                            "0.0849878600, 0.1027267000, 0.1455629000, 0.2344687000, 0.3927185000, 0.6709595000, 1.4356370000", \
-                            "0.1094632000, 0.1363054000, 0.2024573000, 0.3470748000, 0.6256025000, 1.0983650000, 1.9156730000", \
-                            "0.1241954000, 0.1629155000, 0.2609284000, 0.4811628000, 0.9284230000, 1.7569220000, 3.1342670000");
+                    values ("0.0205657900, 0.0244399600, 0.0353027700, 0.0658416800, 0.1542022000, 0.4138718000, 1.1796620000", \
+                            "0.0274819200, 0.0311617000, 0.0418892300, 0.0726476900, 0.1613608000, 0.4212438000, 1.1871180000", \
+                            "0.0426938600, 0.0486662600, 0.0624233000, 0.0930941900, 0.1818806000, 0.4420872000, 1.2081080000", \
+                            "0.0624712600, 0.0732973200, 0.0984707100, 0.1480348000, 0.2414568000, 0.5013154000, 1.2674730000", \
+                            "0.0857405500, 0.1033693000, 0.1460391000, 0.2347292000, 0.3928177000, 0.6709981000, 1.4356580000", \
+                            "0.1106658000, 0.1373590000, 0.2032685000, 0.3475975000, 0.6258938000, 1.0984670000, 1.9158000000", \
+                            "0.1259570000, 0.1645096000, 0.2622091000, 0.4820578000, 0.9289763000, 1.7572060000, 3.1344850000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("0.0157641300, 0.0182112900, 0.0250308800, 0.0442178100, 0.0999055200, 0.2637356000, 0.7469561000", \
-                            "0.0226768300, 0.0252126000, 0.0321316300, 0.0515712700, 0.1074627000, 0.2713862000, 0.7546420000", \
-                            "0.0353360100, 0.0400125400, 0.0509257600, 0.0728165500, 0.1288868000, 0.2929779000, 0.7763062000", \
-                            "0.0544757000, 0.0627530100, 0.0820788500, 0.1207613000, 0.1901171000, 0.3540932000, 0.8374325000", \
-                            "0.0815603500, 0.0959256600, 0.1295718000, 0.1976917000, 0.3203581000, 0.5279828000, 1.0102850000", \
-                            "0.1165430000, 0.1404356000, 0.1972501000, 0.3143988000, 0.5290212000, 0.8949609000, 1.5014220000", \
-                            "0.1561303000, 0.1931797000, 0.2842177000, 0.4786147000, 0.8454274000, 1.4849380000, 2.5523950000");
+                    values ("0.0158033000, 0.0182396200, 0.0250432200, 0.0442188400, 0.0999020600, 0.2637306000, 0.7469506000", \
+                            "0.0227326800, 0.0252519400, 0.0321558300, 0.0515789100, 0.1074617000, 0.2713821000, 0.7546369000", \
+                            "0.0354816800, 0.0401280600, 0.0509744700, 0.0728348600, 0.1288917000, 0.2929761000, 0.7763018000", \
+                            "0.0547888400, 0.0630365100, 0.0822567000, 0.1208419000, 0.1901319000, 0.3540968000, 0.8374302000", \
+                            "0.0821817800, 0.0964501000, 0.1299497000, 0.1978994000, 0.3204573000, 0.5279960000, 1.0102880000", \
+                            "0.1176300000, 0.1413667000, 0.1979351000, 0.3148264000, 0.5292456000, 0.8950465000, 1.5014340000", \
+                            "0.1578355000, 0.1946916000, 0.2853885000, 0.4793866000, 0.8458825000, 1.4851480000, 2.5523760000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("0.0156169600, 0.0206766900, 0.0356082600, 0.0796692900, 0.2096573000, 0.5931947000, 1.7248940000", \
-                            "0.0164957800, 0.0208819300, 0.0356329900, 0.0796773400, 0.2096579000, 0.5931961000, 1.7248960000", \
-                            "0.0292840800, 0.0334888700, 0.0430833600, 0.0808116700, 0.2096931000, 0.5932031000, 1.7249000000", \
-                            "0.0539503700, 0.0614016300, 0.0781473000, 0.1109272000, 0.2157701000, 0.5932819000, 1.7248980000", \
-                            "0.0982333700, 0.1117361000, 0.1432424000, 0.2037780000, 0.3070369000, 0.6122601000, 1.7251240000", \
-                            "0.1885363000, 0.2090568000, 0.2601410000, 0.3695040000, 0.5623772000, 0.8695754000, 1.7765580000", \
-                            "0.4088345000, 0.4353110000, 0.5068664000, 0.6756608000, 1.0163630000, 1.5917840000, 2.4875440000");
+                    values ("0.0158466800, 0.0209050000, 0.0358420400, 0.0799012600, 0.2098890000, 0.5934264000, 1.7251260000", \
+                            "0.0167196300, 0.0211317600, 0.0358682400, 0.0799108800, 0.2098890000, 0.5934275000, 1.7251280000", \
+                            "0.0295378700, 0.0336906200, 0.0432585500, 0.0810713300, 0.2099255000, 0.5934352000, 1.7251320000", \
+                            "0.0543190300, 0.0617481700, 0.0784400100, 0.1111333000, 0.2159866000, 0.5935109000, 1.7251280000", \
+                            "0.0988924000, 0.1123197000, 0.1436611000, 0.2040385000, 0.3072065000, 0.6124751000, 1.7253530000", \
+                            "0.1895164000, 0.2099413000, 0.2608572000, 0.3700273000, 0.5626551000, 0.8697567000, 1.7769130000", \
+                            "0.4100618000, 0.4364951000, 0.5078917000, 0.6764252000, 1.0168450000, 1.5919920000, 2.4878700000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("0.0084674310, 0.0113164400, 0.0197051400, 0.0444743500, 0.1175758000, 0.3332835000, 0.9697732000", \
-                            "0.0100161600, 0.0122321600, 0.0198156200, 0.0445012100, 0.1175825000, 0.3332854000, 0.9697744000", \
-                            "0.0191062500, 0.0220655400, 0.0289724800, 0.0476510900, 0.1176741000, 0.3333109000, 0.9697841000", \
-                            "0.0374128200, 0.0423996800, 0.0540774200, 0.0778405200, 0.1310752000, 0.3334352000, 0.9698568000", \
-                            "0.0770016700, 0.0855466000, 0.1053045000, 0.1450792000, 0.2183109000, 0.3750892000, 0.9705104000", \
-                            "0.1659549000, 0.1803562000, 0.2141848000, 0.2821708000, 0.4055531000, 0.6234231000, 1.0845170000", \
-                            "0.3833450000, 0.4040103000, 0.4578924000, 0.5742819000, 0.7868358000, 1.1531090000, 1.7857430000");
+                    values ("0.0086037730, 0.0114429300, 0.0198359900, 0.0446049900, 0.1177062000, 0.3334139000, 0.9699035000", \
+                            "0.0101451800, 0.0123438800, 0.0199466000, 0.0446302600, 0.1177136000, 0.3334160000, 0.9699046000", \
+                            "0.0192403200, 0.0221663400, 0.0290869800, 0.0477901900, 0.1178040000, 0.3334407000, 0.9699145000", \
+                            "0.0377175800, 0.0426638700, 0.0542453500, 0.0779655500, 0.1312087000, 0.3335680000, 0.9699875000", \
+                            "0.0774415000, 0.0859357800, 0.1056089000, 0.1452582000, 0.2184457000, 0.3752092000, 0.9706397000", \
+                            "0.1666723000, 0.1809911000, 0.2146725000, 0.2824980000, 0.4058175000, 0.6235901000, 1.0846550000", \
+                            "0.3843326000, 0.4049527000, 0.4586797000, 0.5748124000, 0.7872021000, 1.1533030000, 1.7856030000");
                 }
             }
         }

@@ -94,9 +94,9 @@ library ("pa15t__tt_025C_1v80") {
         }
         pin ("A") {
             direction          : "input";
-            capacitance        : 0.0050335056;
-            rise_capacitance   : 0.0050335056;
-            fall_capacitance   : 0.0050321722;
+            capacitance        : 0.0049854444;
+            rise_capacitance   : 0.0049854444;
+            fall_capacitance   : 0.0049845222;
             max_transition     : 1.5000000000;
             related_power_pin  : "VPWR";
             related_ground_pin : "VGND";
@@ -105,7 +105,7 @@ library ("pa15t__tt_025C_1v80") {
             direction          : "output";
             function           : "!A";
             max_capacitance    : 0.3300000000;
-            max_transition     : 1.4145110000;
+            max_transition     : 1.4146880000;
             related_power_pin  : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
@@ -113,24 +113,24 @@ library ("pa15t__tt_025C_1v80") {
                 rise_power ("power_7x7") {
                     index_1 ("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("0.0137903660, 0.0139963888, 0.0144562769, 0.0149336631, 0.0152468955, 0.0153979302, 0.0154259433", \
-                            "0.0135180689, 0.0136496978, 0.0139681058, 0.0145189320, 0.0149995644, 0.0152773191, 0.0154079322", \
-                            "0.0136146674, 0.0136462522, 0.0137540603, 0.0140869064, 0.0146290989, 0.0150828936, 0.0153233066", \
-                            "0.0143032885, 0.0142497333, 0.0141633214, 0.0141206875, 0.0143334800, 0.0147930347, 0.0151666478", \
-                            "0.0164128787, 0.0162387775, 0.0158947856, 0.0153728118, 0.0148510242, 0.0146848989, 0.0149775120", \
-                            "0.0220334258, 0.0216444046, 0.0208552727, 0.0195814388, 0.0178878513, 0.0162217860, 0.0152327991", \
-                            "0.0360745045, 0.0353769633, 0.0338267914, 0.0311732575, 0.0274888700, 0.0229800647, 0.0187114777");
+                    values ("0.0137082320, 0.0139162888, 0.0143419769, 0.0148060431, 0.0151120755, 0.0152593302, 0.0153071433", \
+                            "0.0134217689, 0.0135503377, 0.0138613658, 0.0143994120, 0.0148753644, 0.0151639191, 0.0152693322", \
+                            "0.0135146054, 0.0135450922, 0.0136512803, 0.0139760264, 0.0145059789, 0.0149730936, 0.0151865066", \
+                            "0.0141996805, 0.0141462333, 0.0140601814, 0.0140141275, 0.0142191800, 0.0146886347, 0.0150100477", \
+                            "0.0163037447, 0.0161314975, 0.0157893056, 0.0152630118, 0.0147426642, 0.0145912989, 0.0148497120", \
+                            "0.0219135458, 0.0215292046, 0.0207467327, 0.0194748788, 0.0177818313, 0.0161245860, 0.0151355991", \
+                            "0.0359414845, 0.0352493433, 0.0337078114, 0.0310636375, 0.0273823100, 0.0228666647, 0.0185980777");
                 }
                 fall_power ("power_7x7") {
                     index_1 ("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("-0.0037443379, -0.0035356276, -0.0031975128, -0.0029025152, -0.0027564610, -0.0027003754, -0.0026815834", \
-                            "-0.0042296110, -0.0040470727, -0.0036272199, -0.0031557683, -0.0028644541, -0.0027401485, -0.0026943565", \
-                            "-0.0046048286, -0.0044695402, -0.0041196714, -0.0035730698, -0.0030841157, -0.0028327121, -0.0027349720", \
-                            "-0.0044457675, -0.0044577911, -0.0043641523, -0.0039810447, -0.0033898506, -0.0029718210, -0.0027820109", \
-                            "-0.0027989212, -0.0030860209, -0.0035545581, -0.0038485925, -0.0036185503, -0.0031551067, -0.0028642987", \
-                            "0.0025333378, 0.0018851402, 0.0005159136, -0.0014436356, -0.0027535672, -0.0029879837, -0.0028372876", \
-                            "0.0164384085, 0.0153907369, 0.0129229757, 0.0083308293, 0.0027107274, -0.0006778830, -0.0019213409");
+                    values ("-0.0035091696, -0.0033075872, -0.0029809384, -0.0026943288, -0.0025513887, -0.0024961491, -0.0024777530", \
+                            "-0.0039867747, -0.0038126783, -0.0034032115, -0.0029427579, -0.0026574557, -0.0025354901, -0.0024903281", \
+                            "-0.0043645482, -0.0042318159, -0.0038911631, -0.0033530754, -0.0028737153, -0.0026265777, -0.0025303497", \
+                            "-0.0042098791, -0.0042217408, -0.0041299559, -0.0037537603, -0.0031740322, -0.0027632206, -0.0025765606", \
+                            "-0.0025741389, -0.0028583225, -0.0033224317, -0.0036166821, -0.0033942719, -0.0029416104, -0.0026567603", \
+                            "0.0027417402, 0.0020991045, 0.0007385990, -0.0012127926, -0.0025232229, -0.0027671433, -0.0026255552", \
+                            "0.0166290809, 0.0155876732, 0.0131311440, 0.0085525876, 0.0029415218, -0.0004494538, -0.0017029000");
                 }
             }
             timing () {
@@ -140,46 +140,46 @@ library ("pa15t__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("0.0157407500, 0.0187764700, 0.0273966600, 0.0515764500, 0.1210368000, 0.3246570000, 0.9248937000", \
-                            "0.0207689200, 0.0235959200, 0.0319363900, 0.0561153400, 0.1258331000, 0.3296546000, 0.9299669000", \
-                            "0.0292274800, 0.0336229900, 0.0437955100, 0.0675115000, 0.1371915000, 0.3412406000, 0.9417218000", \
-                            "0.0404817200, 0.0473255000, 0.0632041100, 0.0949523700, 0.1643518000, 0.3682433000, 0.9688442000", \
-                            "0.0566055800, 0.0664347100, 0.0902090700, 0.1395429000, 0.2289950000, 0.4316051000, 1.0317630000", \
-                            "0.0831499800, 0.0964921300, 0.1294656000, 0.2019899000, 0.3407327000, 0.5811514000, 1.1783660000", \
-                            "0.1309729000, 0.1487130000, 0.1932068000, 0.2933202000, 0.4980907000, 0.8697342000, 1.5222070000");
+                    values ("0.0158170800, 0.0188432900, 0.0274414800, 0.0515976600, 0.1210450000, 0.3246579000, 0.9248717000", \
+                            "0.0208351800, 0.0236574800, 0.0319902000, 0.0561480500, 0.1258481000, 0.3296582000, 0.9299693000", \
+                            "0.0293651500, 0.0337318600, 0.0438540200, 0.0675552300, 0.1372170000, 0.3412541000, 0.9417264000", \
+                            "0.0407419000, 0.0475324900, 0.0633350700, 0.0950098800, 0.1643892000, 0.3682662000, 0.9688531000", \
+                            "0.0570156600, 0.0667831500, 0.0904589600, 0.1396788000, 0.2290441000, 0.4316376000, 1.0317800000", \
+                            "0.0837353500, 0.0970052400, 0.1298584000, 0.2022406000, 0.3408517000, 0.5811920000, 1.1783970000", \
+                            "0.1317708000, 0.1494258000, 0.1937710000, 0.2937106000, 0.4983141000, 0.8698302000, 1.5222460000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("0.0112328400, 0.0128996500, 0.0175555700, 0.0306156600, 0.0684213900, 0.1795719000, 0.5073834000", \
-                            "0.0150988300, 0.0172174300, 0.0221419900, 0.0353093400, 0.0732258400, 0.1844302000, 0.5122622000", \
-                            "0.0197642400, 0.0231255600, 0.0308667800, 0.0464133700, 0.0843838800, 0.1956524000, 0.5235153000", \
-                            "0.0244617300, 0.0296223200, 0.0416793200, 0.0660345100, 0.1104733000, 0.2216398000, 0.5494938000", \
-                            "0.0271068600, 0.0348908200, 0.0531657200, 0.0906537300, 0.1593659000, 0.2821572000, 0.6095806000", \
-                            "0.0216595600, 0.0332458500, 0.0606210800, 0.1171974000, 0.2227883000, 0.4069742000, 0.7491045000", \
-                            "-0.0063129580, 0.0102829400, 0.0503493300, 0.1346976000, 0.2941044000, 0.5773968000, 1.0607860000");
+                    values ("0.0112609200, 0.0129207500, 0.0175658100, 0.0306172600, 0.0684193800, 0.1795687000, 0.5073798000", \
+                            "0.0151529900, 0.0172521100, 0.0221582300, 0.0353147600, 0.0732253900, 0.1844275000, 0.5122588000", \
+                            "0.0198784500, 0.0232057200, 0.0309159300, 0.0464239500, 0.0843863500, 0.1956509000, 0.5235122000", \
+                            "0.0246669300, 0.0297821000, 0.0417827200, 0.0660766700, 0.1104802000, 0.2216406000, 0.5494917000", \
+                            "0.0274404000, 0.0351692300, 0.0533658500, 0.0907563400, 0.1594050000, 0.2821621000, 0.6095804000", \
+                            "0.0221794900, 0.0336853300, 0.0609410400, 0.1173904000, 0.2228745000, 0.4069938000, 0.7491077000", \
+                            "-0.0055547880, 0.0109427400, 0.0508477200, 0.1350184000, 0.2942783000, 0.5774691000, 1.0608080000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("0.0115173300, 0.0155026700, 0.0272632200, 0.0619452200, 0.1642632000, 0.4661567000, 1.3569460000", \
-                            "0.0128746900, 0.0161767600, 0.0272855900, 0.0619545900, 0.1642676000, 0.4661578000, 1.3569480000", \
-                            "0.0206355500, 0.0237566400, 0.0317655900, 0.0623475900, 0.1642666000, 0.4661645000, 1.3569480000", \
-                            "0.0324778200, 0.0375204900, 0.0490105100, 0.0738818100, 0.1648853000, 0.4661646000, 1.3569520000", \
-                            "0.0513049800, 0.0592010700, 0.0775885600, 0.1133322000, 0.1883389000, 0.4664047000, 1.3570260000", \
-                            "0.0849292000, 0.0955468400, 0.1223147000, 0.1793150000, 0.2796569000, 0.5067394000, 1.3573120000", \
-                            "0.1546057000, 0.1673562000, 0.2015368000, 0.2826068000, 0.4426248000, 0.7098306000, 1.4145110000");
+                    values ("0.0116943600, 0.0156873900, 0.0274434400, 0.0621267600, 0.1644456000, 0.4663391000, 1.3571280000", \
+                            "0.0130311900, 0.0163473900, 0.0274670300, 0.0621366100, 0.1644499000, 0.4663403000, 1.3571300000", \
+                            "0.0208155800, 0.0238585700, 0.0319168100, 0.0625253700, 0.1644471000, 0.4663471000, 1.3571300000", \
+                            "0.0327053100, 0.0377433500, 0.0491851500, 0.0740455700, 0.1650757000, 0.4663453000, 1.3571350000", \
+                            "0.0516752300, 0.0595204200, 0.0778093200, 0.1134936000, 0.1884848000, 0.4665905000, 1.3572080000", \
+                            "0.0854271400, 0.0960011100, 0.1226804000, 0.1795451000, 0.2797771000, 0.5069057000, 1.3574950000", \
+                            "0.1551957000, 0.1679206000, 0.2020228000, 0.2829713000, 0.4428400000, 0.7099655000, 1.4146880000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0014753460, 0.0043532940, 0.0128452300, 0.0379023300, 0.1118381000, 0.3300000000");
-                    values ("0.0054350120, 0.0073289560, 0.0129465700, 0.0295593600, 0.0785860500, 0.2232495000, 0.6501121000", \
-                            "0.0077564150, 0.0090800690, 0.0136610600, 0.0295723000, 0.0785949200, 0.2232514000, 0.6501133000", \
-                            "0.0127870800, 0.0149530600, 0.0199653800, 0.0325527100, 0.0786098900, 0.2232724000, 0.6501197000", \
-                            "0.0216922900, 0.0249748300, 0.0325775000, 0.0481010500, 0.0852410000, 0.2233413000, 0.6501286000", \
-                            "0.0383437000, 0.0431390900, 0.0543902600, 0.0776312000, 0.1213043000, 0.2341737000, 0.6502006000", \
-                            "0.0711752100, 0.0780747400, 0.0944363400, 0.1285598000, 0.1937012000, 0.3109476000, 0.6626195000", \
-                            "0.1395649000, 0.1487116000, 0.1719042000, 0.2217248000, 0.3173779000, 0.4927438000, 0.8122644000");
+                    values ("0.0055202050, 0.0074128790, 0.0130317600, 0.0296473700, 0.0786733100, 0.2233368000, 0.6501995000", \
+                            "0.0078342530, 0.0091525180, 0.0137449700, 0.0296616800, 0.0786825400, 0.2233390000, 0.6502007000", \
+                            "0.0129133300, 0.0150590600, 0.0200531200, 0.0326349600, 0.0786956000, 0.2233598000, 0.6502071000", \
+                            "0.0218651100, 0.0251313200, 0.0326870200, 0.0481931400, 0.0853189700, 0.2234276000, 0.6502164000", \
+                            "0.0385876300, 0.0433483500, 0.0545491300, 0.0777477500, 0.1213962000, 0.2342600000, 0.6502891000", \
+                            "0.0715297000, 0.0783799800, 0.0946651400, 0.1287194000, 0.1937920000, 0.3110144000, 0.6627041000", \
+                            "0.1400117000, 0.1491248000, 0.1722424000, 0.2219547000, 0.3175434000, 0.4928444000, 0.8123360000");
                 }
             }
         }

@@ -12,7 +12,7 @@ from conftest import write_sizes
 from pasize import ROOT, PasizeError
 from pasize.cli import main
 from pasize.draw import draw
-from pasize.layout import Canvas, Frame, build, inside, pin_on_stub
+from pasize.layout import Canvas, Frame, build, inside
 from pasize.lef import pins_of
 from pasize.rules import Rules
 from pasize.sizes import load_sizes
@@ -172,19 +172,10 @@ def test_npc_keeps_off_the_cell_edges(template, rules, cell):
 
 
 # ------------------------------------------------------------------------------
-# Pin stubs
+# Pins
 # ------------------------------------------------------------------------------
 
-def strip_canvas(x, other=None):
-    """An li1 contact strip of net LO at column x, and another net's li1."""
-    canvas = Canvas()
-    canvas.rect("li1", x - 85, 270, x + 85, 940, "LO")
-    if other:
-        canvas.rect("li1", *other, "VGND")
-    return canvas
-
-
-def test_tie_output_off_grid_gets_stub(template, rules):
+def test_tie_pins_lie_on_crossings(template, rules):
     cell = topology("tie_1", template)
     path = ROOT / "sizes" / "tie_1.toml"
     widths = cell.widths(load_sizes(path, cell.groups, rules), template, rules, path)
@@ -196,35 +187,6 @@ def test_tie_output_off_grid_gets_stub(template, rules):
         assert x in frame.grid_columns(width) and y in frame.pin_rows
         square = (x - 85, y - 85, x + 85, y + 85)
         assert any(shape.net == net and inside(square, shape.box) for shape in canvas.on("li1"))
-
-
-@pytest.mark.parametrize("x, grid_x", [(1640, 1610), (1100, 1150)])
-def test_stub_takes_the_nearest_crossing(template, rules, x, grid_x):
-    frame = Frame(template, rules)
-    canvas = strip_canvas(x)
-    assert pin_on_stub(canvas, frame, "LO", 2300) == (grid_x, frame.pin_rows[0])
-
-
-@pytest.mark.parametrize("right, grid_x", [(1355, 1610), (1360, 2070)])
-def test_stub_keeps_li_spacing(template, rules, right, grid_x):
-    # The stub to x = 1.61 starts at 1.525, so li.3 of 0.17 ends at 1.355
-    frame = Frame(template, rules)
-    canvas = strip_canvas(1640, (right - 170, 270, right, 940))
-    assert pin_on_stub(canvas, frame, "LO", 2300) == (grid_x, frame.pin_rows[0])
-
-
-def test_stub_without_room_gives_none(template, rules):
-    frame = Frame(template, rules)
-    canvas = strip_canvas(1640, (1300, 270, 1360, 940))
-    canvas.rect("li1", 1900, 270, 2000, 940, "VPWR")
-    assert pin_on_stub(canvas, frame, "LO", 2300) is None
-
-
-def test_stub_needs_a_pin_row_on_the_net(template, rules):
-    frame = Frame(template, rules)
-    canvas = Canvas()
-    canvas.rect("li1", 1555, 600, 1725, 760, "LO")
-    assert pin_on_stub(canvas, frame, "LO", 2300) is None
 
 
 # ------------------------------------------------------------------------------

@@ -2,21 +2,19 @@
 # test_placer.py    column plans from device lists
 # ==============================================================================
 
-import sys
+from collections import Counter
 
 import pytest
 
 from conftest import write_sizes
 from pasize import ROOT, PasizeError
 from pasize.layout import Frame
-from pasize.placer import crossable, free_units, plan_of, plans
+from pasize.placer import free_units, plan_of, plans
 from pasize.sizes import load_sizes
 from pasize.topology import topology, topology_file
 from pasize.topology.base import Device, Topology
 
 CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(CASES))
-import planned  # noqa: E402
 
 
 def widths_of(cell, template, rules, tmp_path, n=1.0, p=1.0):
@@ -143,14 +141,23 @@ def test_unknown_device_kind_fails(template, rules):
         cell.kinds()
 
 
-def test_plans_have_no_short_or_cycle(template, rules, tmp_path):
-    widths = widths_of(planned.BUFFER, template, rules, tmp_path, n=2.6, p=4.0)
-    found = plans(planned.BUFFER, widths, Frame(template, rules))
-    assert found and all(crossable(plan) for plan, _ in found)
+def test_plans_place_every_finger_once(template, rules, tmp_path):
+    # n 2.6 um takes two fingers and p 4.0 um three, in each of both stages
+    cell = topology_file(CASES / "buf_2.py")
+    widths = widths_of(cell, template, rules, tmp_path, n=2.6, p=4.0)
+    found = plans(cell, widths, Frame(template, rules))
+    assert found
+    for plan, _ in found:
+        gates = Counter((side, column.net(side)) for column in plan.columns
+                        if column.kind == "gate" for side in ("n", "p") if column.net(side))
+        assert gates == {("n", "A"): 2, ("p", "A"): 3, ("n", "XB"): 2, ("p", "XB"): 3}
 
 
-def test_no_order_without_a_cycle_fails(template, rules, tmp_path):
-    widths = widths_of(planned.DICE, template, rules, tmp_path, n=1.0, p=1.5)
-    with pytest.raises(PasizeError, match="every order of its devices leaves a short or a "
-                                          "constraint cycle"):
-        plans(planned.DICE, widths, Frame(template, rules))
+def test_dice_core_has_plans(template, rules, tmp_path):
+    # Cross-coupled gates no longer rule a plan out, because met1 crosses them
+    cell = topology_file(CASES / "dice_core_1.py")
+    widths = widths_of(cell, template, rules, tmp_path, n=1.0, p=1.5)
+    plan, _ = plans(cell, widths, Frame(template, rules))[0]
+    gates = sorted(column.net(side) for column in plan.columns if column.kind == "gate"
+                   for side in ("n", "p") if column.net(side))
+    assert gates == ["X0", "X0", "X1", "X1", "X2", "X2", "X3", "X3"]

@@ -22,9 +22,11 @@ pasize check inv_2
 
 `pasize draw` writes `build/gds/pa15t__CELL.gds`, `build/cdl/pa15t__CELL.cdl` and `build/lef/pa15t__CELL.lef`, plus the site LEF `build/lef/pa15t_site.lef`. `pasize check` judges the named cell alone. It writes `build/check/pa15t__CELL.toml`, which takes the library configuration of `signoff/pa15t.toml` with only the cell and the tap cell tap_1 listed, and runs the drawn checks that need no routed block (drc, abutment, lvs, pex, lef and original) on it. The output and exit status of `signoff` are passed through unchanged, and the command fails with exit status 2 when `signoff` is not installed.
 
-`pasize draw` also takes a cell that is not in the library, such as a test cell, with `--topology FILE`, where the Python file defines `TOPOLOGY`. `make cases` draws every build of `tests/cases/builds.toml` into `build/cases/NAME` (the library cells and the test cells nand2_1, clkinv_1 and buf_2, at seed A or seed B sizes) and runs drc, abutment, lvs and lef on each build. A cell that fails to draw is allowed only where `signoff/pending` lists it as `pasize:case:BUILD:CELL`.
+`pasize draw` also takes a cell that is not in the library, such as a test cell, with `--topology FILE`, where the Python file defines `TOPOLOGY`. `make cases` draws every build of `tests/cases/builds.toml` into `build/cases/NAME` (the library cells and the test cells nand2_1, clkinv_1, buf_2, the mirror majority gate maj_mirror_1 and the DICE storage loop dice_core_1, at seed A or seed B sizes) and runs drc, abutment, lvs and lef on each build. A cell that fails to draw is allowed only where `signoff/pending` lists it as `pasize:case:BUILD:CELL`.
 
-The generator places each cell from the device list of its topology. Each device is split into fingers, with the least count that keeps a finger within the template's finger maximum (n 1.655 um, p 1.95 um), counted for the n and p groups apart. n and p fingers on one gate net share a gate column, and the other fingers are paired as split columns with a poly cut in the channel. The fingers are ordered to chain shared diffusion, and a junction that joins nothing else is left without a contact at the poly pitch. The channel tracks follow from the cell's own rows and the rule table, and the channel router places li1 and poly trunks, poly contacts and the pin contacts of gate nets by a search in which every shape is checked in nanometres. A placement that does not route is tried again with wider diffusion columns beside the piece that found no room, and then the next placement is tried. `pasize draw` prints the width in sites and the channel tracks that li1, poly and the poly contacts use.
+The generator places each cell from the device list of its topology. Each device is split into fingers, with the least count that keeps a finger within the template's finger maximum (n 1.655 um, p 1.95 um), counted for the n and p groups apart. n and p fingers on one gate net share a gate column, and the other fingers are paired as split columns with a poly cut in the channel. The fingers are ordered to chain shared diffusion, and a junction that joins nothing else is left without a contact at the poly pitch.
+
+The nets are then routed on a grid graph of the cell. Its nodes are the column centres and the met1 track crossings on tracks 1 to 13, in li1 and met1, and the gate columns in poly. Its edges are li1, met1 and poly wires, mcon vias and poly contacts, which may sit on their gate or 0.125 um or 0.205 um beside it. Each edge and node carries the shapes that it draws, and a part that breaks a rule against the rows, the rails or the cell sides is never offered. Each net is grown as a tree of shortest paths, and the nets are negotiated in rounds (PathFinder): a place that two nets share, or where their shapes break a spacing rule, costs more each round until no place is contested. A signal pin joins only a track crossing, where it reserves the footprint of the block router's L1M1_PR via against every in-cell met1 and mcon. The whole drawing is then judged by one clearance module in nanometres, and a rule that it still breaks (a same-net notch, for example) is fed back as a contested place. The round limit and the costs are in `rules/router.toml`. A plan that does not route within the limit is tried again with wider diffusion columns beside the places still contested, and then the next plan is tried. `pasize draw` prints the width in sites, the rounds used, the size of the graph and the tracks that li1, met1 and the poly contacts use. `make draw-times` times every case draw on one core and writes `reports/draw_times.csv`.
 
 The library views are built from the netlists that `signoff extract` writes into `build/extracted/`:
 
@@ -60,7 +62,8 @@ The tools below must be on the machine. pasize installs none of them.
 | Package | Use |
 |---|---|
 | gdstk | writes the layout GDS |
-| klayout | reads the GDS back for the LEF views |
+| klayout | reads the GDS back for the LEF views, and merges shapes for the router's rule checks |
+| numpy | finds the pairs of routing-graph parts that break a spacing rule |
 | pytest | unit tests |
 
 ## 4. Repository
@@ -69,8 +72,8 @@ The sources live in the folders below. Files under `build/` are generated and ne
 
 | Folder | Holds |
 |---|---|
-| `pasize/` | the package: template, rule table reader, placer, channel geometry, router, layout generator, topologies, LEF writer, sign-off configurations of some cells, characteriser, Liberty and Verilog writers, kit comparison, tap tie estimate |
-| `template/`, `rules/`, `sizes/` | layout source numbers |
+| `pasize/` | the package: template, rule table reader, placer, routing graph, router, clearance rules, layout generator, topologies, LEF writer, sign-off configurations of some cells, characteriser, Liberty and Verilog writers, kit comparison, tap tie estimate |
+| `template/`, `rules/`, `sizes/` | layout source numbers and the router's settings |
 | `char/` | characterisation grid, thresholds and transient windows |
 | `benches/` | the project's own `signoff` benches (`tap_bench` for tap_1) |
 | `block/` | the routed block's netlist generator, platform maker, SDC and flow configuration |
