@@ -12,7 +12,7 @@ CORNERS := tt,ss
 CELLS   := $(shell $(PYTHON) -c "import tomllib; \
              print(' '.join(c.split('__', 1)[1] for c in tomllib.load(open('$(CONFIG)', 'rb'))['library']['cells']))")
 
-.PHONY: all install cells extract char views drawn views-committed cases block test signoff check clean
+.PHONY: all install cells extract char views drawn views-committed cases draw-times block test signoff check clean
 
 all: drawn
 
@@ -62,6 +62,10 @@ views-committed: views
 # into build/cases/NAME and runs the drawn checks on them
 cases: install
 	$(PY) tests/run_cases.py
+
+# Draws every case cell on one core and writes reports/draw_times.csv
+draw-times: install
+	$(PY) tests/draw_times.py
 
 # ------------------------------------------------------------------------------
 # Routed block

@@ -40,6 +40,15 @@ def stale_rows(misses, table, library):
     return stale
 
 
+def load_tables():
+    """The builds table and the short names of the library cells."""
+    with open(CASES / "builds.toml", "rb") as handle:
+        table = tomllib.load(handle)
+    with open(ROOT / "signoff" / "pa15t.toml", "rb") as handle:
+        library = [cell.split("__", 1)[1] for cell in tomllib.load(handle)["library"]["cells"]]
+    return table, library
+
+
 def cells_of(build, table, library):
     """(cell, topology file or None, sizes file) of every cell of a build."""
     sizes = table["build"][build]
@@ -89,10 +98,7 @@ def main(argv=None):
     parser.add_argument("build", nargs="*", help="builds to run (default: all)")
     arguments = parser.parse_args(argv)
 
-    with open(CASES / "builds.toml", "rb") as handle:
-        table = tomllib.load(handle)
-    with open(ROOT / "signoff" / "pa15t.toml", "rb") as handle:
-        library = [cell.split("__", 1)[1] for cell in tomllib.load(handle)["library"]["cells"]]
+    table, library = load_tables()
     builds = arguments.build or list(table["build"])
     unknown = sorted(set(builds) - set(table["build"]))
     if unknown:
