@@ -1,187 +1,196 @@
 # ==============================================================================
-# test_router.py    channel router cases and failures
+# test_router.py    negotiated router on small graphs
 # ==============================================================================
+
+import re
+from dataclasses import replace
 
 import pytest
 
-from pasize.router import Branch, Column, Trunk, UnroutableError, route
+from pasize import ROOT, PasizeError
+from pasize.grid import Edge, Graph, Node, Terminal
+from pasize.router import Router, Settings, UnroutableError, load_settings, route
 
-# ------------------------------------------------------------------------------
-# Channels
-# ------------------------------------------------------------------------------
-
-INVERTER = [Column(), Column("A", "A", "poly"), Column("Y", "Y", "li1"),
-            Column("A", "A", "poly"), Column()]
-
-# Whole nets give a above b at column 0 and b above a at column 2
-DOGLEG   = [Column("a", "b"), Column(None, "a", "poly"), Column("b", "a")]
-
-STAIRS   = [Column("a"), Column("b"), Column("c"),
-            Column(None, "a"), Column(None, "b"), Column(None, "c")]
+SETTINGS = Settings(rounds=40, present_first=0.5, present_growth=1.5, history_step=0.4,
+                    li1=1.0, met1=0.5, poly=2.0, via=0.6, contact=0.8, bend=0.2, pin=0.0)
 
 
-# ------------------------------------------------------------------------------
-# Checks on a result
-# ------------------------------------------------------------------------------
+def graph_of(places, wires, terminals, pins=(), conflicts=()):
+    """li1 nodes at places (x, y) joined by wires (first, second, length),
+    then one pin node per net of pins joined to the li1 nodes listed.
+    conflicts pairs elements that clash when two nets use them."""
+    graph = Graph(nodes=[Node("li1", x, y) for x, y in places])
+    links = [("wire", first, second, "h", length) for first, second, length in wires]
+    for net, nodes in pins:
+        graph.nodes.append(Node("pin", 0, 0, None, net))
+        links += [("pin", node, len(graph.nodes) - 1, None, 0) for node in nodes]
+    graph.adjacency = [[] for _ in graph.nodes]
+    for index, (kind, first, second, axis, length) in enumerate(links):
+        graph.edges.append(Edge(kind, first, second, axis, length))
+        graph.adjacency[first].append((index, second))
+        graph.adjacency[second].append((index, first))
+    count = len(graph.nodes) + len(graph.edges)
+    graph.shapes = [()] * count
+    graph.reserved = [()] * count
+    graph.allowed = [None] * count
+    found = [set() for _ in range(count)]
+    for first, second in conflicts:
+        found[first].add(second)
+        found[second].add(first)
+    graph.conflicts = [tuple(sorted(items)) for items in found]
+    graph.self_conflicts = [()] * count
+    graph.terminals = {net: [Terminal(f"{net} end {index}", (node,))
+                             for index, node in enumerate(nodes)]
+                       for net, nodes in terminals.items()}
+    return graph
 
-def reaching(routing, net, column):
-    return [trunk.track for trunk in routing.trunks
-            if trunk.net == net and trunk.left <= column <= trunk.right]
 
-
-def check_clean(routing, columns):
-    for first in routing.trunks:
-        assert 0 <= first.track < routing.tracks
-        for second in routing.trunks:
-            if first.net != second.net and first.track == second.track:
-                assert first.right < second.left or second.right < first.left
-
-    for trunk in routing.trunks:
-        for branch in routing.branches:
-            if branch.net != trunk.net and branch.layer == trunk.layer:
-                assert not (trunk.left <= branch.column <= trunk.right
-                            and branch.top <= trunk.track <= branch.bottom)
-
-    for index, column in enumerate(columns):
-        upper = reaching(routing, column.top, index)
-        lower = reaching(routing, column.bottom, index)
-        if column.top != column.bottom and upper and lower:
-            assert max(upper) < min(lower)
+def nodes_of(routing, net):
+    return {element for element in routing.used[net] if element < len(routing.graph.nodes)}
 
 
 # ------------------------------------------------------------------------------
-# Cases
+# Negotiation
 # ------------------------------------------------------------------------------
 
-def test_straight_through_net():
-    routing = route([Column("Y", "Y"), Column("B")], tracks=1)
-    assert routing.trunks == []
-    assert routing.branches == [Branch("Y", 0, -1, 1, "li1")]
+# Net one crosses from node 0 to 2 and net two from node 3 to 4, both
+# through node 1. Only net one has a way round, through node 5.
+CROSSING       = [(0, 500), (500, 500), (1000, 500), (500, 1000), (500, 0), (500, 1300)]
+CROSSING_WIRES = [(0, 1, 500), (1, 2, 500), (3, 1, 500), (1, 4, 500), (0, 5, 800), (5, 2, 800)]
 
 
-def test_inverter_poly_trunk_crosses_li1_branch():
-    routing = route(INVERTER, tracks=1, trunk_layers={"A": "poly"})
-    assert routing.trunks == [Trunk("A", 0, 1, 3, "poly")]
-    assert Branch("Y", 2, -1, 1, "li1") in routing.branches
-    assert routing.track_of("A", 2) == 0
-    check_clean(routing, INVERTER)
+@pytest.mark.parametrize("detour, direct", [("a", "b"), ("b", "a")])
+def test_two_nets_wanting_one_node_end_apart(detour, direct):
+    graph = graph_of(CROSSING, CROSSING_WIRES, {detour: (0, 2), direct: (3, 4)})
+    routing = route(graph, SETTINGS)
+    assert nodes_of(routing, detour) == {0, 5, 2}
+    assert nodes_of(routing, direct) == {3, 1, 4}
+    assert routing.rounds == 2
 
 
-def test_gate_net_on_li1_falls_back_to_poly():
-    # li1 is blocked by Y from row to row, so A's trunk takes poly
-    routing = route(INVERTER, tracks=1, trunk_layers={"A": "li1"})
-    assert routing.trunks == [Trunk("A", 0, 1, 3, "poly")]
-
-
-def test_trunk_blocked_on_both_layers_shorts():
-    columns = [Column("A", "A", "poly"), Column("Y", "Y", "li1"), Column("B", "B", "poly"),
-               Column("A", "A", "poly")]
+def test_unsolvable_graph_names_nets_and_places():
+    # Each net has one way, and the middle nodes of the two clash
+    places = [(0, 500), (500, 500), (1000, 500), (0, 900), (500, 900), (1000, 900)]
+    wires = [(0, 1, 500), (1, 2, 500), (3, 4, 500), (4, 5, 500)]
+    graph = graph_of(places, wires, {"a": (0, 2), "b": (3, 5)}, conflicts=[(1, 4)])
     with pytest.raises(UnroutableError) as caught:
-        route(columns, tracks=4, trunk_layers={"A": "poly", "B": "poly"})
-    assert caught.value.nets == ["A", "B"]
-    assert str(caught.value) == ("cannot route nets A, B: poly trunk of A crosses the poly "
-                                 "branch of B through column 2")
+        route(graph, replace(SETTINGS, rounds=3))
+    error = caught.value
+    assert error.nets == ["a", "b"]
+    assert error.places == ["li1 (0.500, 0.500)", "li1 (0.500, 0.900)"]
+    assert error.locations == [(500, 500), (500, 900)]
+    assert str(error) == ("cannot route nets a, b: 2 places still contested after 3 rounds: "
+                          "li1 (0.500, 0.500); li1 (0.500, 0.900)")
 
 
-def test_dogleg_breaks_cycle():
-    routing = route(DOGLEG, tracks=3)
-    assert len([trunk for trunk in routing.trunks if trunk.net == "a"]) == 2
-    assert routing.track_of("a", 1) == 2
-    check_clean(routing, DOGLEG)
-
-
-def test_cycle_without_dogleg_fails():
+def test_net_with_no_path_names_its_terminals():
+    # Node 1 is the only bridge and carries net b alone
+    graph = graph_of([(0, 500), (500, 500), (1000, 500)], [(0, 1, 500), (1, 2, 500)],
+                     {"a": (0, 2)})
+    graph.allowed[1] = frozenset({"b"})
     with pytest.raises(UnroutableError) as caught:
-        route([Column("a", "b"), Column("b", "a")], tracks=4)
-    assert caught.value.nets == ["a", "b"]
-    assert str(caught.value) == ("cannot route nets a, b: vertical constraints form a cycle "
-                                 "that doglegs do not break")
-
-
-def test_track_count():
-    check_clean(route(STAIRS, tracks=3), STAIRS)
-    with pytest.raises(UnroutableError) as caught:
-        route(STAIRS, tracks=2)
-    assert caught.value.nets
-    for net in caught.value.nets:
-        assert net in str(caught.value)
-
-    check_clean(route(DOGLEG, tracks=3), DOGLEG)
-    with pytest.raises(UnroutableError, match="^cannot route nets .*: no track of the 2 holds "):
-        route(DOGLEG, tracks=2)
-
-
-def test_deterministic():
-    layers = {"A": "poly"}
-    assert route(INVERTER, 1, layers) == route(INVERTER, 1, layers)
-    assert route(DOGLEG, 3) == route(DOGLEG, 3)
+        route(graph, SETTINGS)
+    assert caught.value.nets == ["a"]
+    assert str(caught.value) == "cannot route nets a: no path joins a end 0 to a end 1"
 
 
 # ------------------------------------------------------------------------------
-# Geometry and pins
+# Pins and the judge
 # ------------------------------------------------------------------------------
 
-def track(piece):
-    return piece[5] if piece[0] == "trunk" else piece[3]
+def test_pin_is_a_sink():
+    # Through the pin node the two ends would be 0.2 apart in cost, along
+    # the wire 1.1
+    graph = graph_of([(0, 500), (1000, 500)], [(0, 1, 1000)], {"a": (0, 1)}, pins=[("a", (0, 1))])
+    graph.terminals["a"].append(Terminal("pin a", (2,), True))
+    routing = route(graph, SETTINGS)
+    count = len(graph.nodes)
+    kinds = sorted(graph.edges[element - count].kind for element in routing.used["a"]
+                   if element >= count)
+    assert kinds == ["pin", "wire"]
+    assert routing.pins() == {"a": 0}
 
 
-class Judge:
-    """Geometry stand-in: pieces are judged by their track alone."""
-
-    def __init__(self, banned=(), apart=()):
-        self.banned = set(banned)
-        self.apart = set(apart)
-
-    def ends(self, net, index, layer):
-        return [None]
-
-    def allowed(self, piece):
-        return (piece[1], track(piece)) not in self.banned
-
-    def clash(self, first, second):
-        nets = {first[1], second[1]}
-        return nets in [set(pair) for pair in self.apart] and abs(track(first) - track(second)) < 2
+def test_pin_footprint_moves_its_own_net():
+    # The footprint of the pin on node 2 clashes with node 1 of its own net
+    graph = graph_of([(0, 500), (100, 500), (200, 500), (100, 800)],
+                     [(0, 1, 100), (1, 2, 100), (0, 3, 300), (3, 2, 300)], {"a": (0, 2)},
+                     pins=[("a", (2,))])
+    graph.terminals["a"].append(Terminal("pin a", (4,), True))
+    pin = len(graph.nodes) + 4
+    graph.self_conflicts[1], graph.self_conflicts[pin] = (pin,), (1,)
+    routing = route(graph, SETTINGS)
+    assert nodes_of(routing, "a") == {0, 3, 2, 4}
+    assert pin in routing.used["a"]
+    assert routing.rounds == 2
 
 
-def test_geometry_moves_a_trunk_off_a_banned_track():
-    routing = route(INVERTER, 2, {"A": "poly"}, geometry=Judge(banned={("A", 0)}))
-    assert routing.trunks == [Trunk("A", 1, 1, 3, "poly")]
+def test_judge_moves_the_net_off_a_reported_node():
+    # Node 1 is the cheaper way and node 2 the other
+    graph = graph_of([(0, 500), (100, 500), (100, 650), (200, 500)],
+                     [(0, 1, 100), (1, 3, 100), (0, 2, 150), (2, 3, 150)], {"a": (0, 3)})
+    seen = []
+
+    def judge(routing):
+        seen.append(nodes_of(routing, "a"))
+        return {1} if len(seen) == 1 else set()
+
+    routing = route(graph, SETTINGS, judge)
+    assert seen == [{0, 1, 3}, {0, 2, 3}]
+    assert routing.rounds == 2
+    assert nodes_of(routing, "a") == {0, 2, 3}
 
 
-def test_geometry_keeps_clashing_pieces_two_tracks_apart():
-    columns = [Column("a", None), Column(None, None), Column("a", None),
-               Column("b", None), Column(None, None), Column("b", None)]
-    routing = route(columns, 3, geometry=Judge(apart=[("a", "b")]))
-    tracks = {trunk.net: trunk.track for trunk in routing.trunks}
-    assert abs(tracks["a"] - tracks["b"]) == 2
-    with pytest.raises(UnroutableError) as caught:
-        route(columns, 2, geometry=Judge(apart=[("a", "b")]))
-    assert caught.value.stuck in ("a", "b")
+def test_routing_is_repeatable():
+    # A second way round for net a at the same cost as the first
+    places = CROSSING + [(500, -300)]
+    wires = CROSSING_WIRES + [(0, 6, 800), (6, 2, 800)]
+    terminals = {"a": (0, 2), "b": (3, 4)}
+    first = route(graph_of(places, wires, terminals), SETTINGS)
+    second = route(graph_of(places, wires, terminals), SETTINGS)
+    assert first.used == second.used
+    assert first.rounds == second.rounds == 2
 
 
-def test_pin_takes_a_track_and_a_place():
-    routing = route(INVERTER, 2, {"A": "poly"}, geometry=Judge(banned={("A", 0)}),
-                    pins=[("A", ("left", "right"))])
-    pins = [piece for piece in routing.pieces if piece[0] == "pin"]
-    assert pins == [("pin", "A", "left", 1)]
+def test_order_takes_most_terminals_first():
+    graph = graph_of(CROSSING, CROSSING_WIRES, {"a": (0, 2), "b": (3, 4, 1), "c": (5,)})
+    assert Router(graph, SETTINGS).order() == ["b", "a"]
 
 
-def test_pin_with_no_room_fails():
-    with pytest.raises(UnroutableError) as caught:
-        route(INVERTER, 1, {"A": "poly"}, geometry=Judge(banned={("A", 0)}),
-              pins=[("A", ("left",))])
-    assert caught.value.stuck == "A"
+# ------------------------------------------------------------------------------
+# Settings file
+# ------------------------------------------------------------------------------
+
+def settings_file(tmp_path, old=None, new=None):
+    text = (ROOT / "rules" / "router.toml").read_text()
+    if old is not None:
+        lines = text.splitlines()
+        text = "\n".join(new if line.startswith(old) else line for line in lines)
+    path = tmp_path / "router.toml"
+    path.write_text(text)
+    return path
 
 
-def test_net_on_li1_needs_no_pin_contact():
-    columns = [Column("Y", None), Column("Y", "Y", "poly"), Column(None, "Y")]
-    routing = route(columns, 2, pins=[("Y", ("left",))])
-    assert [piece for piece in routing.pieces if piece[0] == "pin"] == []
+def test_missing_settings_file_names_file(tmp_path):
+    path = tmp_path / "absent.toml"
+    with pytest.raises(PasizeError, match=re.escape(f"{path}: file not found")):
+        load_settings(path)
 
 
-def test_search_limit_is_a_failure(monkeypatch):
-    import pasize.router as router
-    monkeypatch.setattr(router, "SEARCH_LIMIT", 1)
-    monkeypatch.setattr(router, "SEARCH_PER_ITEM", 0)
-    with pytest.raises(UnroutableError, match="within 1 search steps"):
-        route(STAIRS, tracks=3)
+def test_garbled_settings_file_names_file(tmp_path):
+    path = settings_file(tmp_path, "rounds", "rounds = = 40")
+    with pytest.raises(PasizeError, match=re.escape(f"{path}: not valid TOML")):
+        load_settings(path)
+
+
+def test_missing_cost_names_file_and_key(tmp_path):
+    path = settings_file(tmp_path, "via ", "")
+    with pytest.raises(PasizeError, match=re.escape(f"{path} [cost]: missing key 'via'")):
+        load_settings(path)
+
+
+def test_fractional_round_limit_names_file_and_key(tmp_path):
+    path = settings_file(tmp_path, "rounds", "rounds = 2.5")
+    with pytest.raises(PasizeError, match=re.escape(f"{path}: key 'negotiation.rounds' = 2.5 "
+                                                    f"must be a whole number")):
+        load_settings(path)
