@@ -131,32 +131,32 @@ These decisions were examined by a separate reading with short runs on scratch t
    * - AR-1
      - high
      - The DICE storage core (stage k with gate Xk, p drain X(k+1), n drain X(k-1)) needs 6 channel tracks in the best of the 384 stage orders and flips that were routed, and 376 of them form constraint cycles. The channel has 2.
-     - Not fixed. The channel now takes every track that the rules allow (GR-1), but the core still forms layer and vertical constraint cycles in li1 and poly, which met1 trunks must break.
-     - `tests/test_planned.py::test_dice_core_routes_in_the_channel`, a listed miss (`pasize:generator:dice_channel`).
+     - Fixed by the grid router, whose met1 runs over every column (section 7).
+     - The test cell dice_core_1 at seed A and seed B in `make cases`, and `tests/test_layout.py::test_case_cell_width`.
    * - AR-2
      - high
      - A stage has one gate net over full-height poly, so series stacks, split gates and clocked inverters cannot be expressed. The majority mirror gate on shared stages does not route.
      - Fixed in part. Cells are placed from their device lists, with series chains, split gate columns and a layer per subnet. The majority gate now fails only where a net must cross the li1 of its output XB from row to row, which needs met1 trunks.
-     - `tests/test_planned.py::test_majority_gate_routes`, a listed miss (`pasize:router:met1_trunks`). nand2_1 and clkinv_1 run in `make cases`.
+     - The test cell maj_mirror_1 at seed A and seed B in `make cases` (drawn on the grid router of section 7), with nand2_1 and clkinv_1.
    * - AR-3
      - high
      - A buffer whose output stage has two fingers needs the first stage's drain as a gate trunk across its own drain column, and the li1 trunk would short.
      - Fixed. A gate net with a drain routes in li1 with poly contacts at its gates, or in poly where li1 is blocked, and the contacts may sit beside their gates.
-     - `tests/test_planned.py::test_buffer_with_two_output_fingers_routes`, and buf_2 at seed A (four p fingers in its output stage) and seed B in `make cases`.
+     - `tests/test_layout.py::test_case_cell_width` (buf_2 at n 2.6 um and p 4.0 um), and buf_2 at seed A (four p fingers in its output stage) and seed B in `make cases`.
    * - AR-4
      - high
      - tie_1 gives no pin for LO, whose only contact column lies 0.03 um off the nearest grid column.
-     - Fixed. A net with no crossing on its own li1 gets an li1 stub along a pin track to the nearest grid crossing that keeps `li.3` to other nets, before a poly contact is tried.
-     - `tests/test_draw.py::test_tie_output_off_grid_gets_stub`, with the stub tests beside it (nearest crossing on either side, `li.3` at 0.17 um and 0.165 um, no room, no pin row). tie_1 passes drc, lvs and lef in `signoff run`.
+     - Fixed. The grid router joins a pin only at a track crossing and reaches it through li1 along the track (section 7), which replaced the li1 stub.
+     - `tests/test_draw.py::test_tie_pins_lie_on_crossings` and `tests/test_pins.py`. tie_1 passes drc, lvs and lef in `signoff run`.
    * - AR-5
      - high
      - Magic keeps a poly contact 0.235 um (licon.9 plus psd.5a) from p diffusion, more than licon.14. A pfet finger over 1.95 um with a contact on track 7 failed DRC.
      - Fixed. The rule table holds licon.9 and psd.5a, the template check uses them, the pfet finger maximum is 1.95 um, and pin contacts keep the larger spacing to p diffusion.
-     - `tests/test_channel.py::test_poly_track_keeps_licon9_and_psd5a_from_p_diffusion`, and `tests/test_draw.py::test_finger_maxima_leave_a_poly_contact_track` with a pfet maximum of 1.955 um.
+     - `tests/test_grid.py::test_gr1_contact_keeps_licon9_and_psd5a_from_p_diffusion`, and `tests/test_draw.py::test_finger_maxima_leave_a_poly_contact_track` with a pfet maximum of 1.955 um.
    * - AR-6
      - high
      - inv_2 at n 16 um and p 56 um (29 fingers) placed its pin contact 0.015 um from a gate of the same net, which broke poly.2 in both decks.
-     - Fixed. A pin contact is refused where it adds a space or notch under the spacing to the merged shapes of its own net.
+     - Fixed. Same-net notches are judged on the merged drawing, and the grid router moves the net off them (section 7).
      - The case `tests/cases/inv_2_wide.toml` runs through drc, abutment, lvs and lef in `make cases`. The generator before the fix failed drc on it.
    * - AR-7
      - medium
@@ -167,7 +167,7 @@ These decisions were examined by a separate reading with short runs on scratch t
      - medium
      - The shared finger count rejects ordinary sweep steps. Seed A with the pfet stepped up to 4.375 um needs 3 fingers and leaves n fingers of 0.335 um.
      - Fixed. Each group takes the least finger count that keeps its fingers within the maximum, and gate columns with one side only carry the extra fingers.
-     - `tests/test_planned.py::test_seed_a_up_step_draws`, `tests/test_draw.py::test_groups_take_their_own_finger_counts`, and inv_2 at seed A with the pfet stepped up 25% in `make cases`.
+     - `tests/test_layout.py::test_seed_a_up_step_draws`, `tests/test_draw.py::test_groups_take_their_own_finger_counts`, and inv_2 at seed A with the pfet stepped up 25% in `make cases`.
    * - AR-9
      - low
      - Single-column pins are one mcon wide, so a block whose rows are off the 0.46 um and 0.34 um grids leaves no access point. Two pins reached only at one x on tracks 6 and 7 would crowd met1.
@@ -297,6 +297,8 @@ The helper also checked, by runs, that `remove_buffers` keeps a dont_touch buffe
 5. Placement and channel
 ========================
 
+This section describes the generator as it was built before the grid router of section 7, which replaced its channel router and the filter of plans with a short or a cycle.
+
 The generator places each cell from the device list of its topology, which also writes the schematic. Each group takes its own finger count. n and p fingers on one gate net share a gate column, and the other fingers are paired as split columns, with the poly cut in the channel. An order search chains shared diffusion, with at most one break more than the fewest, drops plans whose channel has a short or a constraint cycle, and keeps the 24 narrowest of the rest. A junction that joins nothing else has no contact and sits at the poly pitch. The channel's tracks follow from each cell's rows, and the router places trunks, contact ends and the pin contacts of gate nets by a search that judges every shape in nanometres against the rows and the pieces already placed. A piece that finds no room widens the diffusion columns beside it, the room is taken back where the plan still routes, and then the next plan is tried, up to 32 failed attempts a cell. Contacts of the rows are packed toward the rails, npc keeps half of npc.2 from the cell edges, and each pin keeps room for the router's via beside the pins of other nets.
 
 The change was examined before it was built, and the findings GR-1 to GR-5 below come from that reading. They are given in the same form as section 1.
@@ -314,17 +316,17 @@ The change was examined before it was built, and the findings GR-1 to GR-5 below
      - high
      - At the maj3_1 stack widths of seed B (n 1.3 um, p 2.0 um), counting every track between the contact strips takes tracks 4 to 7, but an li1 trunk on track 4 lies 0.01 um from a centred n strip, and a poly contact on track 7 lies 0.185 um from the p diffusion, where 0.235 um is needed.
      - Fixed. Two track sets come from the rule table and the cell's own rows: li1 tracks keep li.3 from the contact strips, and poly-contact tracks keep licon.14 from n diffusion and licon.9 plus psd.5a from p diffusion. Contacts packed toward the rails free track 4 for li1 at these widths.
-     - `tests/test_channel.py::test_gr1_widths` and `test_gr1_widths_with_strips_toward_the_rails`, with a case at each of the four limits and one 0.005 um past it.
+     - `tests/test_grid.py::test_gr1_seed_b_tracks` and the four `test_gr1_*` limit tests, each with a case at the limit and one 0.005 um past it. With the grid router the track sets are no longer lists of their own: a poly contact or an li1 node that breaks these rules is not offered.
    * - GR-2
      - high
      - A gate beside a shared junction (0.36 um pitch) has no room for its 0.27 um poly pad with poly.2 to the next gate, which needs 0.42 um. Column steps would have accepted a pad 0.15 um from that gate.
      - Fixed for the cells drawn here. Every contact is judged in nanometres against the rows and the other pieces. A net that finds no room widens the diffusion columns beside its gates, a shared junction first to the contacted pitch and then by half a site a round, up to 4 rounds, and contacts may also sit 0.125 um or 0.205 um beside their gates.
-     - `tests/test_channel.py::test_gr2_stack_gate_contact` (0.42 um fits, 0.415 um and 0.36 um do not). nand2_1 and clkinv_1 pass drc and lvs at seed B, and nand2_1 at seed A, in `make cases`. maj3_1 does not draw yet, because it needs met1 trunks (RV-1, `pasize:router:met1_trunks`).
+     - `tests/test_grid.py::test_gr2_middle_gate_contact_on_its_column` (0.42 um fits, 0.415 um and 0.36 um do not). nand2_1, clkinv_1 and the mirror majority gate maj_mirror_1 pass drc, abutment, lvs and lef at seed A and seed B in `make cases`.
    * - GR-3
      - high
      - A split column (GATE on n, GATE_B on p) needs its two pads 0.54 um apart, more than one track of 0.34 um. dice_lat_1 has eight such columns.
      - Fixed for the cells drawn here. Split columns are judged like any other pair of pieces, so their contacts land two tracks apart or beside each other.
-     - `tests/test_channel.py::test_gr3_split_column` (0.54 um apart passes, 0.535 um and 0.34 um clash). clkinv_1 at seed B passes drc and lvs in `make cases`. dice_lat_1 does not draw yet, because it needs met1 trunks (RV-1, `pasize:generator:dice_channel`).
+     - `tests/test_grid.py::test_gr3_split_column_pads_keep_poly2` (0.54 um apart passes, 0.535 um clashes) and `test_gr3_split_column_contacts_two_tracks_apart`. clkinv_1 passes drc and lvs at both seeds in `make cases`. dice_lat_1 itself is drawn with its own issue (`pasize:cell:dice_lat_1`).
    * - GR-4
      - high
      - With only outer limits, inv_8 at seed B has 1.735 um n and 2.0 um p fingers and no track for the poly contact of A, and buf_16 cannot reach its second stage's gates.
@@ -333,8 +335,8 @@ The change was examined before it was built, and the findings GR-1 to GR-5 below
    * - GR-5
      - high
      - OpenROAD reaches an li1 pin with L1M1_PR, whose met1 is 0.29 x 0.23 um. A crossing beside in-cell met1 or another mcon meets the LEF check but cannot be reached.
-     - Not fixed here, because no cell draws in-cell met1 yet. Each pin must keep a crossing where the whole L1M1_PR footprint keeps m1.2 and ct.2, and in-cell met1 must be OBS in the LEF.
-     - `pasize:block:pin_grid` and `pasize:router:met1_trunks`, with the pin test of the second part of the generator work.
+     - Fixed in part. A pin joins only a track crossing, where it reserves the L1M1_PR footprint against every in-cell met1 and mcon, its own net's included (RC-3). A second crossing for each pin and OBS for in-cell met1 are the third part of the generator work.
+     - `tests/test_grid.py::test_rc3_*`, `tests/test_pins.py` and the routed block. `pasize:block:pin_grid` holds the second crossing.
 
 After the change was built, one fresh helper examined it at commit 35313f7, with runs on a copy of the project. It drew stand-ins of the second-batch cells and the four test cells at both seeds, limit and bad-input cases, and timed each draw on one core. Every cell that drew passed drc, abutment, lvs and lef in its runs. It did not route a block or run pex or characterisation. Its findings are listed in the table below, in the same form as section 1. RV-1 to RV-8 were shown by runs, and RV-9 to RV-12 were reached by reading the code.
 
@@ -350,13 +352,13 @@ After the change was built, one fresh helper examined it at commit 35313f7, with
    * - RV-1
      - high
      - Stand-ins of maj3_1, dice_lat_1, maj3_4, vote3e_2 and dice_dff_1 do not draw at seed A or B, with a free order or, for dice_lat_1, a fixed one. Each plan leaves a net that must cross another net's li1 or poly from row to row, so the cells that GR-2 and GR-3 name cannot be drawn yet.
-     - Not fixed. The crossings need met1 trunks, and GR-2 and GR-3 are called fixed only for the cells drawn here.
-     - `pasize:router:met1_trunks`, `pasize:generator:dice_channel` and the rows of the cells themselves.
+     - Fixed by the grid router, whose met1 crosses any column. The mirror majority gate and the DICE storage loop draw at both seeds.
+     - maj_mirror_1 and dice_core_1 in `make cases` (section 7). maj3_1 and dice_lat_1 themselves are drawn with their own issues.
    * - RV-2
      - high
      - buf_16 at seed A (n 10 x 1.6 um, p 29 x 1.93 um) failed in all 24 plans. They were near copies of one search prefix, and each put the paired XB fingers between the A fingers, which no track order can route.
      - Fixed in part. A plan whose channel has a short or a constraint cycle is dropped before the plans are ranked, and the search takes fingers on the gates just placed first, so a gate net's fingers stay together. buf_16 at seed A was not drawn again after the change.
-     - `tests/test_placer.py::test_plans_have_no_short_or_cycle` and `test_no_order_without_a_cycle_fails`. buf_16 is drawn with its own issue.
+     - `tests/test_placer.py::test_plans_place_every_finger_once`. The filter of plans with a short or a cycle went with the old router, because met1 crosses both. buf_16 is drawn with its own issue.
    * - RV-3
      - high
      - Folding is not built. clkinv_1 with one n finger of 1.5 to 1.655 um and one p finger of 1.8 to 1.95 um finds no track for the pin contact of GATE, and a 25% step of its pfet (1.5 to 1.875 um) makes it infeasible.
@@ -376,7 +378,7 @@ After the change was built, one fresh helper examined it at commit 35313f7, with
      - high
      - Pins of two nets sat one track apart in one column (clkinv_1 at seed B, GATE_B at 0.69, 2.55 um and Y at 0.69, 2.89 um). Two L1M1_PR vias there leave 0.17 um between mcons (ct.2 needs 0.19 um) and 0.11 um between met1 pads (m1.2 needs 0.14 um). No block was routed to show the router failing.
      - Fixed. Each pin keeps room for the via at its crossing, with its met1 taken as 0.29 um square for either turn, against the pins of other nets, both in the channel search and for pins on li1.
-     - `tests/test_channel.py::test_pin_vias_keep_ct2_and_m12` (0.43 um apart along a track passes, 0.425 um and one track apart in a column do not). The whole L1M1_PR footprint against in-cell met1 stays with GR-5.
+     - `tests/test_grid.py::test_rc3_pins_apart_in_x` (0.43 um apart along a track passes, 0.425 um does not) and `test_rc3_pins_on_adjacent_tracks_conflict`.
    * - RV-7
      - medium
      - A fixed order that puts the p device in the n place drew an nfet and failed lvs.
@@ -390,8 +392,8 @@ After the change was built, one fresh helper examined it at commit 35313f7, with
    * - RV-9
      - medium
      - A search stopped by its step limit read like a full channel and led to widening.
-     - Not changed on purpose. buf_16 at seed B failed at every limit tried but drew once widened, so a stopped search is still widened. The limit now grows by 20 steps for each trunk and pin, and the message says when it was reached.
-     - `tests/test_router.py::test_search_limit_is_a_failure`.
+     - Gone with the depth-first search. The grid router stops after the round limit of `rules/router.toml`, and the plan is then widened beside the places still contested.
+     - `tests/test_router.py::test_unsolvable_graph_names_nets_and_places`.
    * - RV-10
      - medium
      - Under a fixed order only about the last seven units' orientations are varied within the 20000 search steps, so the plans of a long fixed order such as the DICE cells' are near copies.
@@ -401,14 +403,103 @@ After the change was built, one fresh helper examined it at commit 35313f7, with
      - low
      - The li.6 area was read but no longer used, and a poly-contact li1 pad sits exactly at it (0.0561 um2).
      - Fixed. The pad is made long enough for li.6 and keeps li.5 at its ends.
-     - `tests/test_channel.py::test_pad_keeps_li5_and_li6` in both directions.
+     - The pad shape of `pasize/grid.py` (`Drawing.contact`), drawn in every case cell that passes drc in `make cases`.
    * - RV-12
      - low
      - The track sets take the innermost diffusion and contact strip of the whole cell, so one wide group takes tracks from narrow neighbours too.
-     - Not fixed. Tracks per column span are left for the folding work.
-     - `pasize:generator:folding`.
+     - Fixed by the grid router. Each node and contact is judged against the shapes near it, so a wide group takes tracks only where it stands.
+     - `tests/test_grid.py::test_gr1_*`.
 
-6. Cases watched
+7. Grid router
+==============
+
+The channel router's depth-first search over trunk orders was replaced by a router on a grid graph with negotiated congestion. The graph's nodes are the column centres and the track crossings on tracks 1 to 13 in li1 and met1, and the gate columns in poly. Its edges are li1, met1 and poly wires, mcon vias and poly contacts on their gate or 0.125 um or 0.205 um beside it. A signal pin is a sink joined only to track crossings, and its edge reserves the L1M1_PR footprint. Every part carries its shapes, and a part that breaks a rule against the rows, the rails or the cell sides is not offered to the nets that it would break. Nets grow as trees of shortest paths in a fixed order, and PathFinder rounds raise the present and history cost of every contested place, up to the round limit of `rules/router.toml`. When no pair of parts clashes, the whole drawing is judged by `pasize/clearance.py`, and what it still finds (a same-net notch, for example) is fed back as a contested place.
+
+The change was examined before it was built, and the findings RC-1 to RC-4 below come from that reading. They are given in the same form as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RC-1
+     - high
+     - inv_2 at 1.38 um has the li1 of Y between its two A gates. With poly contacts only at the gate centres the narrowest pad lies 0.045 um from Y, and with no poly strap both A gates must join on met1, which widens inv_2 to 4 sites. buf_16 at seed A has 29 XB gates with two poly-contact tracks, where same-net pads 0.16 um apart break poly.2.
+     - Fixed. Poly contacts may sit 0.125 um along or 0.205 um across their gate column, poly straps join neighbouring gate columns on poly-contact tracks, and same-net notches are judged on the merged drawing.
+     - `tests/test_grid.py::test_rc1_inv_2_seed_b_is_three_sites` and `test_rc1_offset_pad_keeps_li3_from_the_output_branch` (0.69 um clear, 0.685 um in conflict). The buf_16 stand-in is drawn with the third part of the generator work.
+   * - RC-2
+     - high
+     - Pin terminals joined to li1 at column centres never sit on a track crossing, so the final pin check fails in every round.
+     - Fixed. Track crossings are nodes of the graph, and a pin edge joins only a crossing of its net.
+     - `tests/test_grid.py::test_rc2_pin_edges_land_on_track_crossings` and `tests/test_pins.py`, which draws every case cell and requires each signal pin to hold an mcon square inside its li1 at a crossing.
+   * - RC-3
+     - high
+     - The cheapest tree of dice_lat_1's GATE put its pin beside its own via, so the L1M1_PR footprint overlapped in-cell met1, and a router that costs nothing for a net's own shapes returns the same tree each round.
+     - Fixed. The footprint is owned by the pin and clashes with every in-cell met1 and mcon, its own net's included, and the clash raises the present cost of both parts.
+     - `tests/test_clearance.py::test_pin_footprint_keeps_m12_from_its_own_net`, `tests/test_grid.py::test_rc3_pin_footprint_beside_met1` (0.14 um clear, 0.135 um in conflict) and `tests/test_router.py::test_pin_footprint_moves_its_own_net`.
+   * - RC-4
+     - high
+     - Opposite-value storage pairs were left to the well boundary, but the vertical gap between the rows is 1.79 um at seed A, under 2.5 um in any stage order.
+     - Not fixed here. The floorplan of dice_lat_1 keeps such a pair apart along the row by the square root of 2.5 squared less the vertical gap squared.
+     - dice_lat_1 and its spacing bench (`pasize:cell:dice_lat_1`, `pa15t:spec:dice_lat_1_*`).
+
+The case cells drew as below in `make cases` at commit b5cb1c0, and `make draw-times` timed each draw on one core (`reports/draw_times.csv`). Every build passed drc, abutment, lvs and lef in `signoff`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 10 15
+
+   * - Cell
+     - Seed
+     - Sites
+     - Rounds
+     - Draw (s)
+   * - inv_2
+     - B
+     - 3
+     - 2
+     - 0.13
+   * - nand2_1
+     - A
+     - 5
+     - 5
+     - 0.25
+   * - clkinv_1
+     - A
+     - 9
+     - 13
+     - 6.5
+   * - buf_2
+     - A
+     - 7
+     - 2
+     - 0.52
+   * - maj_mirror_1
+     - B
+     - 14
+     - 7
+     - 1.3
+   * - maj_mirror_1
+     - A
+     - 24
+     - 5
+     - 1.9
+   * - dice_core_1
+     - B
+     - 6
+     - 11
+     - 0.42
+   * - dice_core_1
+     - A
+     - 9
+     - 14
+     - 1.3
+
+8. Cases watched
 ================
 
 The cases below were suspected but not shown. They are watched as the parts that they concern are built.
