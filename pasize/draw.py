@@ -24,20 +24,23 @@ def setup(kit=None):
 
 
 def cell_widths(cell, sizes_path, template, rules, topology_path=None):
+    """Topology, finger split of each group and the finger count limits."""
     topology = topology_file(topology_path) if topology_path else find_topology(cell, template)
     if not topology.groups:
-        return topology, {}
+        return topology, {}, {}
     sizes = load_sizes(sizes_path, topology.groups, rules)
-    return topology, topology.widths(sizes, template, rules, sizes_path)
+    limits = {group: entry["max_fingers"] for group, entry in sizes.items()}
+    return topology, topology.widths(sizes, template, rules, sizes_path), limits
 
 
 def draw(cell, sizes_path, out, kit=None, topology_path=None):
     """Writes gds/, cdl/ and lef/ views of one cell under out."""
     template, rules = setup(kit)
     out = Path(out)
-    topology, widths = cell_widths(cell, sizes_path, template, rules, topology_path)
+    topology, widths, limits = cell_widths(cell, sizes_path, template, rules, topology_path)
     name = template.full_name(topology.name)
-    canvas, width = build(topology, widths, template, rules)
+    canvas, width = build(topology, widths, template, rules, limits)
+    widths = canvas.widths or widths
 
     gds = out / "gds" / f"{name}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
@@ -57,12 +60,19 @@ def summary(canvas, width, template):
     used = [f"{kind} on {', '.join(str(track) for track in sorted(tracks))}"
             for kind, tracks in sorted(canvas.tracks.items())]
     text = f"{sites} site" + ("s" if sites != 1 else "")
+    if canvas.folds:
+        text += ", folded " + ", ".join(f"{group} by {count}" for group, count in canvas.folds.items())
     stats = canvas.stats
     if stats:
         rounds = "round" if stats["rounds"] == 1 else "rounds"
         text += (f", {stats['rounds']} {rounds}, graph of {stats['nodes']} nodes "
                  f"and {stats['edges']} edges")
-    return text + (f", tracks: {'; '.join(used)}" if used else "")
+    text += f", tracks: {'; '.join(used)}" if used else ""
+    pins = []
+    for net, (tracks, reason) in canvas.pins.items():
+        pins.append(f"{net} on {', '.join(str(track) for track in tracks)}"
+                    + (f" (no second track: {reason})" if reason else ""))
+    return text + (f", pins: {'; '.join(pins)}" if pins else "")
 
 
 def default_sizes(cell, template):

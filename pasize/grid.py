@@ -33,6 +33,8 @@ class Node:
     net: str | None = None
 
     def where(self):
+        if self.layer == "pin":
+            return f"{'second ' if self.y else ''}pin {self.net}"
         track = f" track {self.track}" if self.track is not None else ""
         return f"{self.layer} ({self.x / 1000:.3f}, {self.y / 1000:.3f}){track}"
 
@@ -66,6 +68,7 @@ class Graph:
     terminals: dict = field(default_factory=dict)
     conflicts: list = field(default_factory=list)    # by element, elements in conflict for other nets
     self_conflicts: list = field(default_factory=list)  # by element, in conflict for its own net too
+    second_pins: dict = field(default_factory=dict)  # net: pin node of a second crossing
 
     def element(self, index):
         """A node or an edge, edges numbered after the nodes."""
@@ -374,9 +377,11 @@ class Builder:
             self.add_edge(Edge("contact", poly_node, li1, None), shapes)
 
     def build_pins(self):
+        """Each signal net takes a pin at one crossing and, where there is
+        room, a second pin on another track."""
         frame = self.frame
         for net in self.signals:
-            pin = self.add_node(Node("pin", 0, 0, None, net), (), {net})
+            pins = [self.add_node(Node("pin", 0, second, None, net), (), {net}) for second in (0, 1)]
             for track in self.tracks:
                 y = frame.track_ys[track]
                 for x in frame.grid_columns(self.width):
@@ -384,8 +389,10 @@ class Builder:
                     if li1 is None:
                         continue
                     footprint = self.drawing.pin_footprint(net, x, y)
-                    self.add_edge(Edge("pin", li1, pin, None), (), footprint)
-            self.graph.terminals.setdefault(net, []).append(Terminal(f"pin {net}", (pin,), True))
+                    for pin in pins:
+                        self.add_edge(Edge("pin", li1, pin, None), (), footprint)
+            self.graph.terminals.setdefault(net, []).append(Terminal(f"pin {net}", (pins[0],), True))
+            self.graph.second_pins[net] = pins[1]
 
     # --------------------------------------------------------------------------
     # Terminals

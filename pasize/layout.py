@@ -27,6 +27,9 @@ class Canvas:
     tracks: dict = field(default_factory=dict)
     reserved: list = field(default_factory=list)
     stats: dict = field(default_factory=dict)
+    widths: dict = field(default_factory=dict)
+    folds: dict = field(default_factory=dict)
+    pins: dict = field(default_factory=dict)
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
         box = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
@@ -305,7 +308,6 @@ def route_cell(canvas, frame, plan, strips, signals, settings):
     def judge(routing):
         routed, reserved = routed_shapes(routing)
         violations = clearance.violations(fixed, routed, reserved, plan.width)
-        last["shapes"] = (routed, reserved)
         last["violations"] = violations
         return contested_elements(routing, violations, clearance) if violations else set()
 
@@ -315,7 +317,7 @@ def route_cell(canvas, frame, plan, strips, signals, settings):
         if last.get("violations"):
             error.args = (f"{error}; the last drawing broke {last['violations'][0]}",)
         raise
-    routed, reserved = last["shapes"]
+    routed, reserved = routed_shapes(routing)
     for shape in routed:
         canvas.rect(shape.layer, *shape.box, shape.net)
     canvas.reserved = reserved
@@ -326,9 +328,12 @@ def route_cell(canvas, frame, plan, strips, signals, settings):
     for net in signals:
         if net not in pins:
             raise PasizeError(f"pin {net} joins no device")
-        node = graph.nodes[pins[net]]
-        canvas.rect("li1.pin", node.x - half, node.y - half, node.x + half, node.y + half)
-        canvas.label("li1.label", net, node.x, node.y)
+        for crossing in pins[net]:
+            node = graph.nodes[crossing]
+            canvas.rect("li1.pin", node.x - half, node.y - half, node.x + half, node.y + half)
+            canvas.label("li1.label", net, node.x, node.y)
+        canvas.pins[net] = ([graph.nodes[crossing].track for crossing in pins[net]],
+                            routing.second.get(net))
 
     # Tracks that each layer and the poly contacts use, terminals aside
     for net, elements in routing.used.items():
@@ -417,7 +422,7 @@ def draw_plan(topology, plan, frame, settings):
 # half a site beside a diffusion column, which lets a contact sit 0.125 um
 # off its gate with poly.2 to the next gate.
 WIDEN_ROUNDS  = 4
-ATTEMPT_LIMIT = 32      # routed trials of one cell, over all plans and rounds
+ATTEMPT_LIMIT = 8       # routed trials of one finger split, over all plans and rounds
 
 
 def columns_near(plan, locations):
@@ -447,21 +452,12 @@ def widen(plan, wide, columns, frame):
     return wider
 
 
-def build(topology, widths, template, rules):
-    """The cell's canvas and width in nanometres."""
-    frame = Frame(template, rules)
-    if topology.ties and not topology.devices:
-        canvas = Canvas()
-        width = frame.site
-        draw_frame(canvas, frame, width, swap_implants=True)
-        draw_ties(canvas, frame, topology, width)
-        return canvas, width
-
+def route_plans(topology, widths, frame, settings):
+    """The narrowest routed (canvas, width) of a cell's plans at one finger
+    split, or None, with the errors met on the way."""
     ports = set(topology.signals)
-    settings = load_settings()
     best = None
     errors = []
-    tried = 0
 
     def attempt(order, wide):
         trial = plan_of(order, ports, frame, wide)
@@ -479,7 +475,6 @@ def build(topology, widths, template, rules):
     for plan, order in plans(topology, widths, frame):
         if best and best[1] <= plan.width or len(errors) >= ATTEMPT_LIMIT:
             break
-        tried += 1
         wide = {}
         for _ in range(WIDEN_ROUNDS + 1):
             trial, result = attempt(order, wide)
@@ -505,8 +500,57 @@ def build(topology, widths, template, rules):
                 wide, trial, result = narrower, narrow_trial, narrow_result
         if best is None or trial.width < best[1]:
             best = (result, trial.width)
-    if best is None:
-        distinct = list(dict.fromkeys(errors))
-        raise PasizeError(f"{topology.name}: none of the {tried} placements tried routes "
-                          f"in {len(errors)} attempts, for example: {'; '.join(distinct[:3])}")
-    return best
+    return best, errors
+
+
+def fold(topology, widths, limits, frame):
+    """The split with one finger more in the group whose fingers stand
+    tallest against their row's maximum, or None when no group can fold."""
+    maxima = {"n": frame.template.nfet_finger_max, "p": frame.template.pfet_finger_max}
+    kinds = topology.kinds()
+    minimum = frame.rules["difftap.2"]
+    choices = []
+    for group in topology.groups:
+        count, finger = widths[group]
+        shorter = frame.rules.snap(count * finger / (count + 1))
+        if count + 1 > limits.get(group, count + 1) or shorter < minimum - 1e-9:
+            continue
+        choices.append((-finger / maxima[kinds[group]], topology.groups.index(group), group, shorter))
+    if not choices:
+        return None
+    _, _, group, shorter = min(choices)
+    return group, {**widths, group: (widths[group][0] + 1, shorter)}
+
+
+def build(topology, widths, template, rules, limits=None):
+    """The cell's canvas and width in nanometres. A cell whose plans do not
+    route is folded to more, shorter fingers, one group at a time, and the
+    canvas keeps the split it was drawn at (widths) and the folds made."""
+    frame = Frame(template, rules)
+    if topology.ties and not topology.devices:
+        canvas = Canvas()
+        width = frame.site
+        draw_frame(canvas, frame, width, swap_implants=True)
+        draw_ties(canvas, frame, topology, width)
+        return canvas, width
+
+    settings = load_settings()
+    folds = {}
+    errors = []
+    while True:
+        best, found = route_plans(topology, widths, frame, settings)
+        errors += found
+        if best is not None:
+            canvas, width = best
+            canvas.widths = widths
+            canvas.folds = folds
+            return canvas, width
+        folded = fold(topology, widths, limits or {}, frame)
+        if folded is None:
+            break
+        group, widths = folded
+        folds[group] = folds.get(group, 0) + 1
+    distinct = list(dict.fromkeys(errors))
+    tried = ", ".join(f"{group} by {count}" for group, count in folds.items()) or "none"
+    raise PasizeError(f"{topology.name}: no plan routes at any folding (groups folded: {tried}; "
+                      f"{len(errors)} attempts), for example: {'; '.join(distinct[:3])}")

@@ -30,8 +30,8 @@ LABEL_LAYERS = {
     LAYERS["pwell.label"]: ("pwell", PWELL_PIN),
 }
 
-ROUTING_LAYERS = ("li1", "met1")
 LAYER_ORDER    = ("li1", "met1", "nwell", "pwell")
+ROUTING_LAYERS = ("li1", "met1")
 DIRECTIONS     = ("INPUT", "OUTPUT", "INOUT")
 POWER_PINS     = ("VPWR", "VPB")
 GROUND_PINS    = ("VGND", "VNB")
@@ -208,20 +208,21 @@ def _ports(drawn, directions):
                 raise PasizeError(f"{drawn.where()}: label '{name}' at "
                                   f"({point.x * drawn.dbu:.3f}, {point.y * drawn.dbu:.3f}) "
                                   f"touches no {lef_layer} shape on {gds_layer[0]}/{gds_layer[1]}")
+            # A port is the labelled piece alone, and metal that joins it
+            # through mcon is OBS, as in the kit's cells. Two names on metal
+            # joined through mcon are a short.
+            shapes = {lef_layer: seed}
+            joined = shapes
             if lef_layer in ROUTING_LAYERS:
-                shapes = {layer: kdb.Region() for layer in ROUTING_LAYERS}
-                shapes[lef_layer] = seed
-                shapes = _grow(drawn, shapes)
-            else:
-                shapes = {lef_layer: seed}
-
-            # Two names on one piece of metal are a short
-            key = _key(shapes)
+                joined = {layer: kdb.Region() for layer in ROUTING_LAYERS}
+                joined[lef_layer] = seed
+                joined = _grow(drawn, joined)
+            key = _key(joined)
             if key in owners and owners[key] != name:
                 raise PasizeError(f"{drawn.where()}: labels '{owners[key]}' and '{name}' "
                                   f"are on the same connected {lef_layer} shapes")
-            if key not in owners:
-                owners[key] = name
+            owners[key] = name
+            if _key(shapes) not in {_key(port) for port in ports.get(name, [])}:
                 ports.setdefault(name, []).append(shapes)
 
     missing = sorted(set(directions) - set(ports))
@@ -303,15 +304,19 @@ def _pin_lines(drawn, name, direction, ports):
 
 
 def _obs_lines(drawn, ports):
+    """li1 and met1 that no port holds, and the mcons under such met1."""
     lines = []
+    free = {}
     for layer, gds_layer in (("li1", LI1), ("met1", MET1)):
-        free = drawn.region(gds_layer).dup()
+        free[layer] = drawn.region(gds_layer).dup()
         for pin_ports in ports.values():
             for shapes in pin_ports:
                 if layer in shapes:
-                    free -= shapes[layer]
-        if not free.is_empty():
-            lines += _rect_lines(drawn, free, layer, "      ")
+                    free[layer] -= shapes[layer]
+    free["mcon"] = drawn.region(MCON).interacting(free["met1"])
+    for layer in ("li1", "mcon", "met1"):
+        if not free[layer].is_empty():
+            lines += _rect_lines(drawn, free[layer], layer, "      ")
     return ["  OBS", *lines, "  END"] if lines else []
 
 

@@ -3,7 +3,7 @@
 # ==============================================================================
 
 import heapq
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from pasize import ROOT, PasizeError
 from pasize.config import load_toml, number, section
@@ -30,6 +30,7 @@ class UnroutableError(PasizeError):
 @dataclass(frozen=True)
 class Settings:
     rounds: int
+    stall: int
     present_first: float
     present_growth: float
     history_step: float
@@ -47,13 +48,17 @@ def load_settings(path=SETTINGS_PATH):
     table = load_toml(path)
     rounds = section(table, "negotiation", path)
     costs = section(table, "cost", path)
-    count = number(rounds, "rounds", f"{path} [negotiation]", minimum=1)
-    if count != int(count):
-        raise PasizeError(f"{path}: key 'negotiation.rounds' = {count:g} must be a whole number")
+    counts = {}
+    for key in ("rounds", "stall"):
+        counts[key] = number(rounds, key, f"{path} [negotiation]", minimum=1)
+        if counts[key] != int(counts[key]):
+            raise PasizeError(f"{path}: key 'negotiation.{key}' = {counts[key]:g} "
+                              f"must be a whole number")
     values = {key: number(costs, key, f"{path} [cost]", minimum=0)
               for key in ("li1", "met1", "poly", "via", "contact", "bend", "pin")}
     return Settings(
-        rounds=int(count),
+        rounds=int(counts["rounds"]),
+        stall=int(counts["stall"]),
         present_first=number(rounds, "present_first", f"{path} [negotiation]", minimum=0),
         present_growth=number(rounds, "present_growth", f"{path} [negotiation]", minimum=1),
         history_step=number(rounds, "history_step", f"{path} [negotiation]", minimum=0),
@@ -70,8 +75,10 @@ class Routing:
     rounds: int
     graph: object
 
+    second: dict = field(default_factory=dict)    # net: why it has no second pin
+
     def pins(self):
-        """(net, li1 node) of each pin edge used."""
+        """The li1 crossing nodes of each net's pins, the first pin first."""
         graph = self.graph
         count = len(graph.nodes)
         found = {}
@@ -79,8 +86,11 @@ class Routing:
             for element in elements:
                 if element >= count and graph.edges[element - count].kind == "pin":
                     edge = graph.edges[element - count]
-                    found[net] = edge.first if graph.nodes[edge.first].layer != "pin" else edge.second
-        return found
+                    crossing, pin = edge.first, edge.second
+                    if graph.nodes[crossing].layer == "pin":
+                        crossing, pin = pin, crossing
+                    found.setdefault(net, []).append((graph.nodes[pin].y, crossing))
+        return {net: [crossing for _, crossing in sorted(places)] for net, places in found.items()}
 
 
 # ------------------------------------------------------------------------------
@@ -157,8 +167,9 @@ class Router:
     # Shortest paths
     # --------------------------------------------------------------------------
 
-    def search(self, net, tree, targets):
-        """Cheapest path from the tree to a target node, as (elements, node)."""
+    def search(self, net, tree, targets, free=False):
+        """Cheapest path from the tree to a target node, as (elements, node).
+        free keeps the path off every place that another net contests."""
         graph = self.graph
         bend = self.settings.bend
         best = {}
@@ -189,6 +200,8 @@ class Router:
                 edge_cost = self.cost(element, net)
                 node_cost = self.cost(other, net)
                 if edge_cost is None or node_cost is None:
+                    continue
+                if free and (self.present(element, net) or self.present(other, net)):
                     continue
                 edge = graph.edges[edge_index]
                 turn = bend if axis and edge.axis and axis != edge.axis else 0.0
@@ -232,6 +245,44 @@ class Router:
                     tree.add(element)
 
     # --------------------------------------------------------------------------
+    # Second pins
+    # --------------------------------------------------------------------------
+
+    def second_pin(self, net, judge):
+        """Joins the net's second pin on another track than its first, where
+        the path contests no place and the drawing keeps every rule, and
+        returns None, or the reason why it has none."""
+        graph = self.graph
+        pin = graph.second_pins[net]
+        routing = Routing(dict(self.used), 0, graph)
+        first = graph.nodes[routing.pins()[net][0]].track
+        blocked = []
+        for edge_index, crossing in graph.adjacency[pin]:
+            element = self.nodes + edge_index
+            if graph.nodes[crossing].track == first:
+                blocked.append((element, graph.allowed[element]))
+                graph.allowed[element] = frozenset()
+        try:
+            tree = {element for element in self.used[net] if element < self.nodes
+                    and graph.nodes[element].layer != "pin"}
+            found = self.search(net, tree, {pin: None}, free=True)
+        finally:
+            for element, allowed in blocked:
+                graph.allowed[element] = allowed
+        if found is None:
+            return "no free path reaches a crossing on another track"
+        elements = [element for element in found[0] if element not in self.used[net]]
+        for element in elements:
+            self.occupy(element, net, 1)
+        if self.contested() or judge is not None and judge(
+                Routing({name: frozenset(self.used[name]) for name in self.used}, 0, graph)):
+            for element in elements:
+                self.occupy(element, net, -1)
+                self.used[net].discard(element)
+            return "every second crossing found breaks a rule"
+        return None
+
+    # --------------------------------------------------------------------------
     # Rounds
     # --------------------------------------------------------------------------
 
@@ -256,6 +307,7 @@ class Router:
         nets = self.order()
         pending = set(nets)
         contested = set()
+        fewest, since = None, 0
         for round_number in range(1, settings.rounds + 1):
             for net in nets:
                 if net in pending:
@@ -268,20 +320,38 @@ class Router:
                 contested = set(judge(routing))
             if not contested:
                 return routing
+            pending = {net for element in contested for net in self.owners[element]}
+
+            # A count of rounds with no fewer contested places ends the search early
+            if fewest is None or len(contested) < fewest:
+                fewest, since = len(contested), 0
+            else:
+                since += 1
+                if since >= settings.stall:
+                    break
             for element in contested:
                 self.history[element] += settings.history_step
-            pending = {net for element in contested for net in self.owners[element]}
             self.factor *= settings.present_growth
         graph = self.graph
         places = sorted({graph.where(element) for element in contested})
         locations = sorted({graph.location(element) for element in contested})
         shown = "; ".join(places[:6]) + (f" and {len(places) - 6} more" if len(places) > 6 else "")
         raise UnroutableError(pending, f"{len(places)} places still contested after "
-                                       f"{settings.rounds} rounds: {shown}", places, locations)
+                                       f"{round_number} rounds: {shown}", places, locations)
 
 
 def route(graph, settings=None, judge=None):
-    """Every net of the graph routed, or UnroutableError. judge, when given,
-    takes a routing with no contested place and returns the elements whose
-    drawn shapes still break a rule."""
-    return Router(graph, settings or load_settings()).run(judge)
+    """Every net of the graph routed, or UnroutableError, and then a second
+    pin for each net where there is room. judge, when given, takes a
+    routing with no contested place and returns the elements whose drawn
+    shapes still break a rule."""
+    router = Router(graph, settings or load_settings())
+    routing = router.run(judge)
+    second = {}
+    for net in router.order():
+        if net in graph.second_pins:
+            reason = router.second_pin(net, judge)
+            if reason:
+                second[net] = reason
+    used = {net: frozenset(router.used[net]) for net in routing.used}
+    return Routing(used, routing.rounds, graph, second)

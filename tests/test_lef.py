@@ -133,31 +133,38 @@ def same_area(first, second):
 # Pins and obstructions
 # ------------------------------------------------------------------------------
 
-def test_pins_equal_drawn_nets(written):
+def labelled_layer(name):
+    """The LEF layer of a net's label, whose first shape is the pin."""
+    return next(layer for layer, label in LABEL.items() if label == LABELS[name][0])
+
+
+def test_pins_equal_labelled_shapes(written):
     pins = pins_of(written)
     assert sorted(pins) == sorted(NETS)
     for name, layers in NETS.items():
-        assert sorted(pins[name]) == sorted(layers), name
-        for layer, shapes in layers.items():
-            assert same_area(rect_region(pins[name][layer]), drawn_region(shapes)), (name, layer)
+        layer = labelled_layer(name)
+        assert sorted(pins[name]) == [layer], name
+        assert same_area(rect_region(pins[name][layer]), drawn_region(layers[layer][:1])), name
 
 
-def test_net_through_mcon_lands_in_one_port(written):
+def test_metal_joined_through_mcon_is_obs(written):
+    # Y's upper li1 and its met1 strap join the pin only through mcon
     macro = read_lef(written).macros[CELL]
     ports = macro.pins["Y"].ports
-    assert len(ports) == 1
-    assert sorted(ports[0]) == ["li1", "met1"]
-    assert len(ports[0]["li1"]) >= 3
-
-
-def test_unlabelled_metal_only_in_obs(written):
+    assert len(ports) == 1 and sorted(ports[0]) == ["li1"]
     obs = obs_of(written)
-    pins = pins_of(written)
-    for layer, shapes in UNLABELLED.items():
-        assert same_area(rect_region(obs[layer]), drawn_region(shapes)), layer
-        for name in pins:
-            pin_area = rect_region(pins[name].get(layer, []))
-            assert (pin_area & drawn_region(shapes)).is_empty(), (name, layer)
+    assert same_area(rect_region(obs["li1"]),
+                     drawn_region(UNLABELLED["li1"] + NETS["Y"]["li1"][1:]))
+    assert same_area(rect_region(obs["met1"]),
+                     drawn_region(UNLABELLED["met1"] + NETS["Y"]["met1"]))
+    assert same_area(rect_region(obs["mcon"]), drawn_region(VIAS))
+
+
+def test_no_metal_in_both_pin_and_obs(written):
+    obs = obs_of(written)
+    for name, layers in pins_of(written).items():
+        for layer, rects in layers.items():
+            assert (rect_region(rects) & rect_region(obs.get(layer, []))).is_empty(), (name, layer)
 
 
 def test_pin_attributes(written):
@@ -269,3 +276,12 @@ def test_site_lef(tmp_path, template):
     assert site in text
     assert "  DATABASE MICRONS 1000 ;\n" in text
     assert read_lef(path).sites == {"pa15t": (0.46, 5.10)}
+
+
+def test_second_label_of_a_net_is_a_second_port(tmp_path, template):
+    gds = build_gds(tmp_path / "two.gds", extra=[("Y", LABEL["li1"], (1.10, 4.00))])
+    lef = tmp_path / "two.lef"
+    write_cell_lef(gds, CELL, DIRECTIONS, template, lef)
+    ports = read_lef(lef).macros[CELL].pins["Y"].ports
+    assert len(ports) == 2
+    assert same_area(rect_region(obs_of(lef)["li1"]), drawn_region(UNLABELLED["li1"]))

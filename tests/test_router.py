@@ -11,7 +11,7 @@ from pasize import ROOT, PasizeError
 from pasize.grid import Edge, Graph, Node, Terminal
 from pasize.router import Router, Settings, UnroutableError, load_settings, route
 
-SETTINGS = Settings(rounds=40, present_first=0.5, present_growth=1.5, history_step=0.4,
+SETTINGS = Settings(rounds=40, stall=40, present_first=0.5, present_growth=1.5, history_step=0.4,
                     li1=1.0, met1=0.5, poly=2.0, via=0.6, contact=0.8, bend=0.2, pin=0.0)
 
 
@@ -81,6 +81,16 @@ def test_unsolvable_graph_names_nets_and_places():
     assert error.locations == [(500, 500), (500, 900)]
     assert str(error) == ("cannot route nets a, b: 2 places still contested after 3 rounds: "
                           "li1 (0.500, 0.500); li1 (0.500, 0.900)")
+
+
+@pytest.mark.parametrize("stall, rounds", [(2, 3), (3, 4)])
+def test_stalled_negotiation_ends_early(stall, rounds):
+    # The contested count never falls, so the search stops stall rounds after the first
+    places = [(0, 500), (500, 500), (1000, 500), (0, 900), (500, 900), (1000, 900)]
+    wires = [(0, 1, 500), (1, 2, 500), (3, 4, 500), (4, 5, 500)]
+    graph = graph_of(places, wires, {"a": (0, 2), "b": (3, 5)}, conflicts=[(1, 4)])
+    with pytest.raises(UnroutableError, match=f"still contested after {rounds} rounds"):
+        route(graph, replace(SETTINGS, stall=stall))
 
 
 def test_net_with_no_path_names_its_terminals():
@@ -189,8 +199,9 @@ def test_missing_cost_names_file_and_key(tmp_path):
         load_settings(path)
 
 
-def test_fractional_round_limit_names_file_and_key(tmp_path):
-    path = settings_file(tmp_path, "rounds", "rounds = 2.5")
-    with pytest.raises(PasizeError, match=re.escape(f"{path}: key 'negotiation.rounds' = 2.5 "
+@pytest.mark.parametrize("key", ["rounds", "stall"])
+def test_fractional_round_count_names_file_and_key(tmp_path, key):
+    path = settings_file(tmp_path, key, f"{key} = 2.5")
+    with pytest.raises(PasizeError, match=re.escape(f"{path}: key 'negotiation.{key}' = 2.5 "
                                                     f"must be a whole number")):
         load_settings(path)
