@@ -13,6 +13,7 @@ from generate import block_cells, library_lef, library_liberty, read_config, rep
 
 from pasize import ROOT, PasizeError
 from pasize.config import read_text, relative, write_atomic
+from pasize.lef import sites_of
 from pasize.template import load_template
 
 PLATFORM  = "pa15t"
@@ -227,6 +228,9 @@ def make_platform(config, output, kit=KIT, build=None):
     if tie and tuple(cells[TIE_CELL].outputs) != TIE_PINS:
         raise PasizeError(f"cell {TIE_CELL} has outputs {cells[TIE_CELL].outputs}, not {list(TIE_PINS)}")
     check_tracks(source / "make_tracks.tcl", template)
+    if template.site_name not in sites_of(library_lef(library)):
+        raise PasizeError(f"{library_lef(library)}: no SITE {template.site_name}, "
+                          f"which the platform places on")
 
     output = Path(output)
     staging = output.with_name(f".{output.name}.new")

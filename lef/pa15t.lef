@@ -34,9 +34,6 @@ MACRO pa15t__inv_2
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 -0.085 1.380 0.085 ;
-        RECT 0.175 0.085 0.345 1.270 ;
       LAYER met1 ;
         RECT 0.000 -0.240 1.380 0.240 ;
     END
@@ -62,10 +59,6 @@ MACRO pa15t__inv_2
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 0.175 3.830 0.345 5.015 ;
-        RECT 1.035 3.830 1.205 5.015 ;
-        RECT 0.000 5.015 1.380 5.185 ;
       LAYER met1 ;
         RECT 0.000 4.860 1.380 5.340 ;
     END
@@ -82,6 +75,14 @@ MACRO pa15t__inv_2
         RECT 0.605 3.655 0.775 4.840 ;
     END
   END Y
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+        RECT 0.175 0.085 0.345 1.270 ;
+        RECT 0.175 3.830 0.345 5.015 ;
+        RECT 1.035 3.830 1.205 5.015 ;
+        RECT 0.000 5.015 1.380 5.185 ;
+  END
 END pa15t__inv_2
 
 MACRO pa15t__tap_1
@@ -96,9 +97,6 @@ MACRO pa15t__tap_1
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 -0.085 0.460 0.085 ;
-        RECT 0.145 0.085 0.315 1.770 ;
       LAYER met1 ;
         RECT 0.000 -0.240 0.460 0.240 ;
     END
@@ -124,13 +122,17 @@ MACRO pa15t__tap_1
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 0.145 3.330 0.315 5.015 ;
-        RECT 0.000 5.015 0.460 5.185 ;
       LAYER met1 ;
         RECT 0.000 4.860 0.460 5.340 ;
     END
   END VPWR
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.460 0.085 ;
+        RECT 0.145 0.085 0.315 1.770 ;
+        RECT 0.145 3.330 0.315 5.015 ;
+        RECT 0.000 5.015 0.460 5.185 ;
+  END
 END pa15t__tap_1
 
 MACRO pa15t__tie_1
@@ -163,9 +165,6 @@ MACRO pa15t__tie_1
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 -0.085 1.380 0.085 ;
-        RECT 0.605 0.085 0.775 0.930 ;
       LAYER met1 ;
         RECT 0.000 -0.240 1.380 0.240 ;
     END
@@ -191,21 +190,22 @@ MACRO pa15t__tie_1
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 0.605 3.830 0.775 5.015 ;
-        RECT 0.000 5.015 1.380 5.185 ;
       LAYER met1 ;
         RECT 0.000 4.860 1.380 5.340 ;
     END
   END VPWR
   OBS
       LAYER li1 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+        RECT 0.605 0.085 0.775 0.930 ;
         RECT 0.175 0.260 0.265 1.615 ;
         RECT 0.265 0.260 0.345 1.365 ;
         RECT 0.265 1.365 0.435 1.695 ;
         RECT 0.945 3.065 1.115 3.395 ;
         RECT 1.115 3.145 1.205 3.395 ;
         RECT 1.035 3.395 1.205 4.840 ;
+        RECT 0.605 3.830 0.775 5.015 ;
+        RECT 0.000 5.015 1.380 5.185 ;
   END
 END pa15t__tie_1
 

@@ -28,9 +28,6 @@ MACRO pa15t__inv_2
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 -0.085 1.380 0.085 ;
-        RECT 0.175 0.085 0.345 1.270 ;
       LAYER met1 ;
         RECT 0.000 -0.240 1.380 0.240 ;
     END
@@ -56,10 +53,6 @@ MACRO pa15t__inv_2
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 0.175 3.830 0.345 5.015 ;
-        RECT 1.035 3.830 1.205 5.015 ;
-        RECT 0.000 5.015 1.380 5.185 ;
       LAYER met1 ;
         RECT 0.000 4.860 1.380 5.340 ;
     END
@@ -76,6 +69,14 @@ MACRO pa15t__inv_2
         RECT 0.605 3.655 0.775 4.840 ;
     END
   END Y
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+        RECT 0.175 0.085 0.345 1.270 ;
+        RECT 0.175 3.830 0.345 5.015 ;
+        RECT 1.035 3.830 1.205 5.015 ;
+        RECT 0.000 5.015 1.380 5.185 ;
+  END
 END pa15t__inv_2
 
 END LIBRARY

@@ -19,9 +19,6 @@ MACRO pa15t__tap_1
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 -0.085 0.460 0.085 ;
-        RECT 0.145 0.085 0.315 1.770 ;
       LAYER met1 ;
         RECT 0.000 -0.240 0.460 0.240 ;
     END
@@ -47,13 +44,17 @@ MACRO pa15t__tap_1
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 0.145 3.330 0.315 5.015 ;
-        RECT 0.000 5.015 0.460 5.185 ;
       LAYER met1 ;
         RECT 0.000 4.860 0.460 5.340 ;
     END
   END VPWR
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.460 0.085 ;
+        RECT 0.145 0.085 0.315 1.770 ;
+        RECT 0.145 3.330 0.315 5.015 ;
+        RECT 0.000 5.015 0.460 5.185 ;
+  END
 END pa15t__tap_1
 
 END LIBRARY

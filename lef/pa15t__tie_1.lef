@@ -37,9 +37,6 @@ MACRO pa15t__tie_1
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 -0.085 1.380 0.085 ;
-        RECT 0.605 0.085 0.775 0.930 ;
       LAYER met1 ;
         RECT 0.000 -0.240 1.380 0.240 ;
     END
@@ -65,21 +62,22 @@ MACRO pa15t__tie_1
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 0.605 3.830 0.775 5.015 ;
-        RECT 0.000 5.015 1.380 5.185 ;
       LAYER met1 ;
         RECT 0.000 4.860 1.380 5.340 ;
     END
   END VPWR
   OBS
       LAYER li1 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+        RECT 0.605 0.085 0.775 0.930 ;
         RECT 0.175 0.260 0.265 1.615 ;
         RECT 0.265 0.260 0.345 1.365 ;
         RECT 0.265 1.365 0.435 1.695 ;
         RECT 0.945 3.065 1.115 3.395 ;
         RECT 1.115 3.145 1.205 3.395 ;
         RECT 1.035 3.395 1.205 4.840 ;
+        RECT 0.605 3.830 0.775 5.015 ;
+        RECT 0.000 5.015 1.380 5.185 ;
   END
 END pa15t__tie_1
 

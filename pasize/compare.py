@@ -13,6 +13,7 @@ from pathlib import Path
 from pasize import ROOT, PasizeError
 from pasize.char import Cell, characterise, read_netlist, topology_cell
 from pasize.config import kit_root, read_text, write_atomic
+from pasize.lef import macro_of
 
 NEIGHBOURS = {
     "inv_2":      "sky130_fd_sc_hd__inv_2",
@@ -36,16 +37,12 @@ CONFIG       = "signoff/pa15t.toml"
 # Views of the two cells
 # ------------------------------------------------------------------------------
 
-def macro_size(lef_text, name, where):
-    """SIZE of one MACRO of a LEF text, in um."""
-    match = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$",
-                      lef_text, re.MULTILINE | re.DOTALL)
-    if not match:
-        raise PasizeError(f"{where}: no MACRO {name}")
-    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", match.group(1), re.MULTILINE)
-    if not size:
-        raise PasizeError(f"{where}: MACRO {name} has no SIZE")
-    return float(size.group(1)), float(size.group(2))
+def macro_size(lef_path, name):
+    """SIZE of one MACRO of a LEF file, in um."""
+    macro = macro_of(lef_path, name)
+    if not macro.size:
+        raise PasizeError(f"{lef_path}: MACRO {name} has no SIZE")
+    return macro.size
 
 
 def extract_kit_cell(name):
@@ -162,10 +159,10 @@ def compare(short, template, corners, build, reports, workers=None):
         records.setdefault(record["corner"]["name"], {})[record["cell"]] = record
     areas = {}
     our_lef = Path(build) / "lef" / f"{ours.name}.lef"
-    width, height = macro_size(read_text(our_lef), ours.name, our_lef)
+    width, height = macro_size(our_lef, ours.name)
     areas[ours.name] = width * height
     kit_lef = kit_root(template.kit) / KIT_LEF
-    width, height = macro_size(read_text(kit_lef), theirs, kit_lef)
+    width, height = macro_size(kit_lef, theirs)
     areas[theirs] = width * height
     path = Path(reports) / "compare" / f"{short}.csv"
     models = {cell.name: device_models(read_text(cell.netlist)) for cell in (ours, kit)}

@@ -486,9 +486,11 @@ def find_conflicts(graph, clearance):
                     continue
                 conflicts[element].add(other)
                 conflicts[other].add(element)
+                # The footprints of one pin are places where a block router
+                # may drop one via, so they never clash with each other
                 same_owner = owners[index] == owners[position]
-                if cut:
-                    clash = not (same_owner and (others[offset] == box).all())
+                if cut and same_owner and not owners[index]:
+                    clash = not (others[offset] == box).all()
                 else:
                     clash = not same_owner
                 if clash:

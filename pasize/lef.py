@@ -353,8 +353,15 @@ def write_cell_lef(gds_path, cell, directions, template, path):
 
 
 # ------------------------------------------------------------------------------
-# Reading a written LEF back
+# Reading a LEF
 # ------------------------------------------------------------------------------
+
+# Layer names and the pin property of KLayout's reading
+OUTLINE      = "OUTLINE"
+PIN_SUFFIX   = ".PIN"
+OBS_SUFFIX   = ".OBS"
+PIN_PROPERTY = "pin"
+
 
 @dataclass
 class LefPin:
@@ -380,147 +387,202 @@ class LefLibrary:
     macros: dict = field(default_factory=dict)
 
 
-class _Parser:
-    """Line reader for the statements that this module writes."""
+def _options():
+    options = kdb.LoadLayoutOptions()
+    config = options.lefdef_config
 
-    def __init__(self, path, text):
-        self.path = path
-        self.lines = []
-        for number, line in enumerate(text.splitlines(), start=1):
-            words = line.split("#", 1)[0].split()
-            if words:
-                self.lines.append((number, words))
-        self.position = 0
-        self.number = 0
+    # KLayout ignores DATABASE MICRONS and rounds every number to its own
+    # grid, so the grid is set to the one the kit and the writer above use.
+    # FOREIGN is ignored, so each MACRO becomes a cell of its own LEF shapes.
+    config.dbu                   = 1 / LEF_UNITS
+    config.macro_resolution_mode = 1
+    config.produce_cell_outlines = True
+    config.cell_outline_layer    = OUTLINE
+    config.produce_lef_pins      = True
+    config.lef_pins_suffix       = PIN_SUFFIX
+    config.pin_property_name     = PIN_PROPERTY
+    config.produce_obstructions  = True
+    config.obstructions_suffix   = OBS_SUFFIX
+    config.produce_lef_labels    = False
+    config.produce_labels        = False
 
-    def fail(self, message):
-        raise PasizeError(f"{self.path}: line {self.number}: {message}")
+    options.lefdef_config = config
+    return options
 
-    def next(self):
-        if self.position == len(self.lines):
-            raise PasizeError(f"{self.path}: file ends before END LIBRARY")
-        self.number, words = self.lines[self.position]
-        self.position += 1
-        return words
 
-    def statement(self, words, length):
-        if len(words) != length or words[-1] != ";":
-            self.fail(f"cannot read '{' '.join(words)}'")
-        return words[1:-1]
+def _layout(path):
+    """KLayout's reading of a LEF file, one cell for each MACRO."""
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path), _options())
+    except RuntimeError as error:
+        raise PasizeError(f"{path}: not a readable LEF file ({error})") from None
+    return layout
 
-    def numbers(self, words):
-        try:
-            return tuple(float(word) for word in words)
-        except ValueError:
-            self.fail(f"expected numbers, not '{' '.join(words)}'")
 
-    def end(self, words, name):
-        if words != ["END", name]:
-            self.fail(f"expected 'END {name}', not '{' '.join(words)}'")
+def _box_order(box):
+    return box.bottom, box.left, box.top, box.right
 
-    def geometry(self, terminator):
-        """LAYER and RECT lines up to the terminator, as {layer: [rects]}."""
-        shapes = {}
-        layer = None
-        while True:
-            words = self.next()
-            if words == terminator:
-                return shapes
-            if words[0] == "LAYER":
-                layer = self.statement(words, 3)[0]
-                shapes.setdefault(layer, [])
-            elif words[0] == "RECT" and layer is not None:
-                shapes[layer].append(self.numbers(self.statement(words, 6)))
-            else:
-                self.fail(f"cannot read '{' '.join(words)}'")
 
-    def pin(self, name):
-        pin = LefPin()
-        while True:
-            words = self.next()
-            if words[0] == "DIRECTION":
-                pin.direction = self.statement(words, 3)[0]
-            elif words[0] == "USE":
-                pin.use = self.statement(words, 3)[0]
-            elif words[0] == "SHAPE":
-                pin.shape = self.statement(words, 3)[0]
-            elif words == ["PORT"]:
-                pin.ports.append(self.geometry(["END"]))
-            else:
-                self.end(words, name)
-                return pin
+def _pieces(boxes):
+    """Boxes grouped into pieces whose boxes overlap or touch."""
+    pieces = []
+    for box in sorted(boxes, key=_box_order):
+        joined = [piece for piece in pieces if any(box.touches(other) for other in piece)]
+        piece = [box]
+        for other in joined:
+            piece += other
+            pieces.remove(other)
+        pieces.append(piece)
+    return [sorted(piece, key=_box_order) for piece in pieces]
 
-    def macro(self, name):
-        macro = LefMacro(name)
-        while True:
-            words = self.next()
-            keyword = words[0]
-            if keyword in ("CLASS", "FOREIGN"):
-                self.statement(words, 3)
-            elif keyword == "ORIGIN":
-                self.numbers(self.statement(words, 4))
-            elif keyword == "SIZE":
-                width, _, height = self.statement(words, 5)
-                macro.size = self.numbers([width, height])
-            elif keyword == "SYMMETRY":
-                macro.symmetry = tuple(words[1:-1])
-                self.statement(words, len(words))
-            elif keyword == "SITE":
-                macro.site = self.statement(words, 3)[0]
-            elif keyword == "PIN" and len(words) == 2:
-                macro.pins[words[1]] = self.pin(words[1])
-            elif words == ["OBS"]:
-                macro.obs = self.geometry(["END"])
-            else:
-                self.end(words, name)
-                return macro
 
-    def site(self, name):
-        size = ()
-        while True:
-            words = self.next()
-            if words[0] in ("CLASS", "SYMMETRY"):
-                self.statement(words, len(words))
-            elif words[0] == "SIZE":
-                width, _, height = self.statement(words, 5)
-                size = self.numbers([width, height])
-            else:
-                self.end(words, name)
-                return size
+def _fill_macro(macro, layout, cell, where):
+    """Size, pin ports and OBS of a macro from its KLayout cell."""
+    units = round(1 / layout.dbu)
 
-    def library(self):
-        library = LefLibrary()
-        if not self.lines or self.lines[0][1][0] != "VERSION":
-            raise PasizeError(f"{self.path}: does not begin with VERSION")
-        while True:
-            words = self.next()
-            keyword = words[0]
-            if keyword in ("VERSION", "BUSBITCHARS", "DIVIDERCHAR"):
-                self.statement(words, 3)
-            elif words == ["UNITS"]:
-                units = self.next()
-                self.statement(units, 4)
-                if units[:2] != ["DATABASE", "MICRONS"]:
-                    self.fail(f"expected DATABASE MICRONS, not '{' '.join(units)}'")
-                self.end(self.next(), "UNITS")
-            elif keyword == "SITE" and len(words) == 2:
-                library.sites[words[1]] = self.site(words[1])
-            elif keyword == "MACRO" and len(words) == 2:
-                library.macros[words[1]] = self.macro(words[1])
-            elif words == ["END", "LIBRARY"]:
-                if self.position != len(self.lines):
-                    self.fail("text after END LIBRARY")
-                return library
-            else:
-                self.fail(f"cannot read '{' '.join(words)}'")
+    def rects(boxes):
+        return [tuple(value / units for value in (box.left, box.bottom, box.right, box.top))
+                for box in sorted(boxes, key=_box_order)]
+
+    # Shapes by layer, pin shapes also by pin
+    outline = []
+    pin_boxes = {}
+    obs_boxes = {}
+    for index in layout.layer_indexes():
+        name = layout.get_info(index).name
+        for shape in cell.shapes(index).each():
+            polygon = shape.polygon
+            if polygon is None or not polygon.is_box():
+                raise PasizeError(f"{where}: shape {shape} on {name} is not a RECT")
+            if name == OUTLINE:
+                outline.append(polygon.bbox())
+            elif name.endswith(PIN_SUFFIX):
+                layers = pin_boxes.setdefault(shape.property(PIN_PROPERTY), {})
+                layers.setdefault(name[:-len(PIN_SUFFIX)], []).append(polygon.bbox())
+            elif name.endswith(OBS_SUFFIX):
+                obs_boxes.setdefault(name[:-len(OBS_SUFFIX)], []).append(polygon.bbox())
+
+    # A missing SIZE gives an outline of no area
+    if outline and outline[0].width() > 0 and outline[0].height() > 0:
+        macro.size = (outline[0].width() / units, outline[0].height() / units)
+
+    # KLayout merges the PORTs of a pin, so each piece of a pin on one layer
+    # is taken as a port. This is how the writer above forms its ports.
+    for name, layers in pin_boxes.items():
+        pin = macro.pins.setdefault(name, LefPin())
+        for layer in sorted(layers):
+            pin.ports += [{layer: rects(piece)} for piece in _pieces(layers[layer])]
+    macro.obs = {layer: rects(obs_boxes[layer]) for layer in sorted(obs_boxes)}
+    return macro
 
 
 def read_lef(lef_path):
+    """Sites and macros of a LEF file, in the order that the file gives them."""
     path = Path(lef_path)
-    return _Parser(path, read_text(path)).library()
+    if not path.is_file():
+        raise PasizeError(f"{path}: file not found")
+    layout = _layout(path)
+    library = _skipped_statements(path, read_text(path))
+
+    # A MACRO's cell is the one with an outline, as via cells have none
+    outline = layout.find_layer(kdb.LayerInfo(OUTLINE))
+    cells = {}
+    if outline is not None:
+        cells = {cell.name: cell for cell in layout.each_cell()
+                 if not cell.shapes(outline).is_empty()}
+    order = list(library.macros) + sorted(set(cells) - set(library.macros))
+    library.macros = {
+        name: _fill_macro(library.macros.get(name, LefMacro(name)), layout, cells[name],
+                          f"{path}: MACRO {name}")
+        for name in order if name in cells
+    }
+    return library
 
 
-def _macro(lef_path, cell):
+# ------------------------------------------------------------------------------
+# Statements that KLayout skips
+# ------------------------------------------------------------------------------
+
+# KLayout's LEF reader passes over SITE blocks, the SITE and SYMMETRY of a
+# MACRO, and the DIRECTION, USE and SHAPE of a PIN. These statements alone are
+# taken from the text, which holds one statement a line, as the writer above
+# and the kit write it.
+
+PIN_STATEMENTS = {"DIRECTION": "direction", "USE": "use", "SHAPE": "shape"}
+
+
+def _site_size(words, where):
+    if len(words) == 5 and words[2] == "BY" and words[4] == ";":
+        try:
+            return float(words[1]), float(words[3])
+        except ValueError:
+            pass
+    raise PasizeError(f"{where}: cannot read '{' '.join(words)}'")
+
+
+def _skipped_statements(path, text):
+    """A library of sites, and of macros with no shapes, read from the text."""
+    library = LefLibrary()
+    site = macro = pin = None
+    last = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        last = words
+        keyword = words[0]
+        arguments = [word for word in words[1:] if word != ";"]
+
+        if pin is not None:
+            if words == ["END", pin]:
+                pin = None
+            elif keyword in PIN_STATEMENTS:
+                setattr(macro.pins[pin], PIN_STATEMENTS[keyword], " ".join(arguments))
+        elif macro is not None:
+            if words == ["END", macro.name]:
+                macro = None
+            elif keyword == "PIN" and len(words) == 2:
+                pin = words[1]
+                macro.pins[pin] = LefPin()
+            elif keyword == "SITE":
+                macro.site = " ".join(arguments)
+            elif keyword == "SYMMETRY":
+                macro.symmetry = tuple(arguments)
+        elif site is not None:
+            if words == ["END", site]:
+                site = None
+            elif keyword == "SIZE":
+                library.sites[site] = _site_size(words, f"{path}: line {number}")
+        elif keyword == "SITE" and len(words) == 2:
+            site = words[1]
+            library.sites[site] = ()
+        elif keyword == "MACRO" and len(words) == 2:
+            macro = library.macros[words[1]] = LefMacro(words[1])
+
+    # KLayout stops quietly at the end of a file cut between two blocks
+    if last != ["END", "LIBRARY"]:
+        raise PasizeError(f"{path}: file ends before END LIBRARY")
+    return library
+
+
+# ------------------------------------------------------------------------------
+# Sites, pins and obstructions
+# ------------------------------------------------------------------------------
+
+def sites_of(lef_path):
+    """{site: (width, height)} of a LEF that must define a site."""
+    sites = read_lef(lef_path).sites
+    if not sites:
+        raise PasizeError(f"{lef_path}: holds no SITE")
+    for name, size in sites.items():
+        if not size:
+            raise PasizeError(f"{lef_path}: SITE {name} has no SIZE")
+    return sites
+
+
+def macro_of(lef_path, cell=None):
+    """One macro of a LEF, which may be left unnamed when it is the only one."""
     library = read_lef(lef_path)
     if cell is None:
         if len(library.macros) != 1:
@@ -533,9 +595,9 @@ def _macro(lef_path, cell):
 
 
 def pins_of(lef_path, cell=None):
-    """{pin: {layer: [rects]}} of a written LEF, every port of a pin together."""
+    """{pin: {layer: [rects]}} of a LEF macro, every port of a pin together."""
     pins = {}
-    for name, pin in _macro(lef_path, cell).pins.items():
+    for name, pin in macro_of(lef_path, cell).pins.items():
         layers = pins.setdefault(name, {})
         for port in pin.ports:
             for layer, rects in port.items():
@@ -544,5 +606,5 @@ def pins_of(lef_path, cell=None):
 
 
 def obs_of(lef_path, cell=None):
-    """{layer: [rects]} of the OBS block of a written LEF."""
-    return _macro(lef_path, cell).obs
+    """{layer: [rects]} of the OBS block of a LEF macro."""
+    return macro_of(lef_path, cell).obs

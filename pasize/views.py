@@ -8,7 +8,7 @@ from pathlib import Path
 from pasize import ROOT, PasizeError
 from pasize.config import load_toml, read_text, section, write_atomic
 from pasize.char import load_settings
-from pasize.lef import FOOTER, HEADER, read_lef, site_text
+from pasize.lef import FOOTER, HEADER, macro_of, site_text
 from pasize.liberty import check_cell, liberty_text, load_corners
 from pasize.template import load_template
 from pasize.verilog import check_ports, verilog_text
@@ -37,9 +37,7 @@ def read_cell(path, grid):
 def read_macro(path, cell):
     """(LefMacro, the MACRO block's text) of a cell's own LEF."""
     path = Path(path)
-    macro = read_lef(path).macros.get(cell)
-    if macro is None:
-        raise PasizeError(f"{path}: no MACRO {cell}")
+    macro = macro_of(path, cell)
     lines = path.read_text().splitlines()
     start = next(index for index, line in enumerate(lines) if line.split() == ["MACRO", cell])
     end = next(index for index in range(start, len(lines)) if lines[index].split() == ["END", cell])

@@ -354,3 +354,13 @@ def test_platform_refuses_unknown_kit(tmp_path, build, monkeypatch):
                             env=dict(os.environ, FLOW_HOME=os.environ.get("FLOW_HOME", str(tmp_path))))
     assert result.returncode == 1 and "platform 'nokit'" in result.stderr
     assert not (tmp_path / "pa15t").exists()
+
+
+def test_platform_without_the_site_is_refused(tmp_path, build, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    stand_in_kit(tmp_path)
+    text = CASE_LEF.read_text()
+    start, end = text.index("SITE pa15t"), text.index("END pa15t") + len("END pa15t")
+    (build / "lef" / "cells.lef").write_text(text[:start] + text[end:])
+    with pytest.raises(PasizeError, match=r"cells\.lef: holds no SITE"):
+        make_platform.make_platform(CASES / "unclocked.toml", tmp_path / "pa15t", "sky130hd", build)

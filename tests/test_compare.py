@@ -61,11 +61,19 @@ def test_kit_cell_with_no_shared_output_fails(tmp_path):
         kit_cell(ours, "kit_2", tmp_path, "sky130A")
 
 
-def test_macro_size_and_a_missing_macro():
-    text = "MACRO a\n  SIZE 1.380 BY 5.100 ;\nEND a\n"
-    assert macro_size(text, "a", "x.lef") == (1.38, 5.1)
+def test_macro_size_and_a_missing_macro(tmp_path):
+    path = tmp_path / "x.lef"
+    path.write_text("VERSION 5.7 ;\nMACRO a\n  SIZE 1.380 BY 5.100 ;\nEND a\nEND LIBRARY\n")
+    assert macro_size(path, "a") == (1.38, 5.1)
     with pytest.raises(PasizeError, match="x.lef: no MACRO b"):
-        macro_size(text, "b", "x.lef")
+        macro_size(path, "b")
+
+
+def test_macro_without_size_fails(tmp_path):
+    path = tmp_path / "x.lef"
+    path.write_text("VERSION 5.7 ;\nMACRO a\n  CLASS CORE ;\nEND a\nEND LIBRARY\n")
+    with pytest.raises(PasizeError, match="x.lef: MACRO a has no SIZE"):
+        macro_size(path, "a")
 
 
 def test_device_models_of_a_netlist():

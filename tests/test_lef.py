@@ -2,13 +2,18 @@
 # test_lef.py    LEF abstracts checked against a small drawn cell
 # ==============================================================================
 
+import re
+
 import gdstk
 import klayout.db as kdb
 import pytest
 
 from pasize import PasizeError
+from pasize.compare import KIT_LEF
+from pasize.config import kit_root
 from pasize.layers import LAYERS
-from pasize.lef import obs_of, pins_of, read_lef, write_cell_lef, write_site_lef
+from pasize.lef import (macro_of, obs_of, pins_of, read_lef, sites_of, write_cell_lef,
+                        write_site_lef)
 from pasize.template import load_template
 
 CELL = "pa15t__fake"
@@ -253,13 +258,36 @@ def test_truncated_lef_fails(tmp_path, written):
     text = written.read_text()
     lines = text.splitlines(keepends=True)
     cut = tmp_path / "cut.lef"
+    messages = set()
     for count in range(len(lines)):
         cut.write_text("".join(lines[:count]))
-        with pytest.raises(PasizeError):
+        with pytest.raises(PasizeError, match=re.escape(str(cut))) as error:
             pins_of(cut)
+        messages.add(str(error.value).split(" (")[0])
+
+    # KLayout fails on a cut inside a block, the END LIBRARY check on the rest
+    assert messages == {f"{cut}: not a readable LEF file", f"{cut}: file ends before END LIBRARY"}
     cut.write_text(text[:len(text) // 2])
-    with pytest.raises(PasizeError):
+    with pytest.raises(PasizeError, match=f"{re.escape(str(cut))}: not a readable LEF file"):
         pins_of(cut)
+
+
+def test_garbled_lef_fails(tmp_path, written):
+    garbled = tmp_path / "garbled.lef"
+    garbled.write_text(re.sub(r"RECT \S+", "RECT corner", written.read_text(), count=1))
+    with pytest.raises(PasizeError, match=f"{re.escape(str(garbled))}: not a readable LEF"):
+        read_lef(garbled)
+
+
+def test_missing_lef_fails(tmp_path):
+    missing = tmp_path / "missing.lef"
+    with pytest.raises(PasizeError, match=f"{re.escape(str(missing))}: file not found"):
+        read_lef(missing)
+
+
+def test_missing_macro_fails(written):
+    with pytest.raises(PasizeError, match=f"{re.escape(str(written))}: no MACRO pa15t__other"):
+        pins_of(written, "pa15t__other")
 
 
 # ------------------------------------------------------------------------------
@@ -276,6 +304,12 @@ def test_site_lef(tmp_path, template):
     assert site in text
     assert "  DATABASE MICRONS 1000 ;\n" in text
     assert read_lef(path).sites == {"pa15t": (0.46, 5.10)}
+    assert sites_of(path) == {"pa15t": (0.46, 5.10)}
+
+
+def test_lef_without_site_fails(written):
+    with pytest.raises(PasizeError, match=f"{re.escape(str(written))}: holds no SITE"):
+        sites_of(written)
 
 
 def test_second_label_of_a_net_is_a_second_port(tmp_path, template):
@@ -285,3 +319,13 @@ def test_second_label_of_a_net_is_a_second_port(tmp_path, template):
     ports = read_lef(lef).macros[CELL].pins["Y"].ports
     assert len(ports) == 2
     assert same_area(rect_region(obs_of(lef)["li1"]), drawn_region(UNLABELLED["li1"]))
+
+
+# ------------------------------------------------------------------------------
+# Kit LEF
+# ------------------------------------------------------------------------------
+
+def test_kit_macro_size(template):
+    macro = macro_of(kit_root(template.kit) / KIT_LEF, "sky130_fd_sc_hd__inv_2")
+    assert macro.size == (1.38, 2.72)
+    assert (macro.site, macro.symmetry) == ("unithd", ("X", "Y", "R90"))

@@ -118,7 +118,7 @@ def test_pin_is_a_sink():
     kinds = sorted(graph.edges[element - count].kind for element in routing.used["a"]
                    if element >= count)
     assert kinds == ["pin", "wire"]
-    assert routing.pins() == {"a": 0}
+    assert routing.pins() == {"a": [0]}
 
 
 def test_pin_footprint_moves_its_own_net():
@@ -133,6 +133,60 @@ def test_pin_footprint_moves_its_own_net():
     assert nodes_of(routing, "a") == {0, 3, 2, 4}
     assert pin in routing.used["a"]
     assert routing.rounds == 2
+
+
+def second_pin_graph(gap, frame):
+    """Net a joins its first pin at node 0 on track 1. Its second pin can
+    sit at node 1 or node 2 on track 2, and net b holds a met1 node gap
+    beside the footprint at node 1."""
+    from pasize.clearance import Clearance, Shape
+    from pasize.grid import Drawing, find_conflicts
+    drawing = Drawing(frame)
+    footprint = drawing.pin_footprint("a", 230, 850)[1].box
+    left = footprint[2] + gap
+    places = [(230, 510, 1), (230, 850, 2), (1150, 850, 2), (left + 70, 850, 2), (left + 1000, 850, 2)]
+    graph = Graph(nodes=[Node("met1" if index > 2 else "li1", x, y, track)
+                         for index, (x, y, track) in enumerate(places)])
+    graph.nodes += [Node("pin", 0, 0, None, "a"), Node("pin", 0, 1, None, "a")]
+    links = [("wire", 0, 1, "v", 340), ("wire", 1, 2, "h", 920), ("wire", 3, 4, "h", 930)]
+    links += [("pin", crossing, pin, None, 0) for pin in (5, 6) for crossing in (0, 1, 2)]
+    graph.adjacency = [[] for _ in graph.nodes]
+    for index, (kind, first, second, axis, length) in enumerate(links):
+        graph.edges.append(Edge(kind, first, second, axis, length))
+        graph.adjacency[first].append((index, second))
+        graph.adjacency[second].append((index, first))
+    count = len(graph.nodes) + len(graph.edges)
+    graph.shapes = [()] * count
+    graph.reserved = [()] * count
+    for index, (x, y, _) in enumerate(places):
+        graph.shapes[index] = tuple(drawing.node(graph.nodes[index].layer, x, y))
+    for index, (kind, first, second, _, _) in enumerate(links):
+        if kind == "pin":
+            node = graph.nodes[first]
+            graph.reserved[len(graph.nodes) + index] = tuple(drawing.pin_footprint("a", node.x, node.y))
+    graph.allowed = [None] * count
+    find_conflicts(graph, Clearance(frame))
+    graph.terminals = {"a": [Terminal("a end", (0,)), Terminal("pin a", (5,), True)],
+                       "b": [Terminal("b end 0", (3,)), Terminal("b end 1", (4,))]}
+    graph.second_pins = {"a": 6}
+    return graph
+
+
+@pytest.mark.parametrize("gap, second", [(140, 1), (135, 2)])
+def test_second_pin_keeps_m12_from_in_cell_met1(template, rules, gap, second):
+    from pasize.layout import Frame
+    routing = route(second_pin_graph(gap, Frame(template, rules)), SETTINGS)
+    assert routing.pins()["a"] == [0, second]
+    assert routing.second == {}
+
+
+def test_second_pin_without_a_free_crossing_gives_a_reason(template, rules):
+    from pasize.layout import Frame
+    graph = second_pin_graph(135, Frame(template, rules))
+    graph.allowed[2] = frozenset({"b"})
+    routing = route(graph, SETTINGS)
+    assert routing.pins()["a"] == [0]
+    assert routing.second == {"a": "no free path reaches a crossing on another track"}
 
 
 def test_judge_moves_the_net_off_a_reported_node():

@@ -4,6 +4,12 @@
 
 VERSION 5.7 ;
 
+SITE pa15t
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.460 BY 5.100 ;
+END pa15t
+
 MACRO pa15t__inv_2
   CLASS CORE ;
   SIZE 1.380 BY 5.100 ;
