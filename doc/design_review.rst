@@ -330,13 +330,13 @@ The change was examined before it was built, and the findings GR-1 to GR-5 below
    * - GR-4
      - high
      - With only outer limits, inv_8 at seed B has 1.735 um n and 2.0 um p fingers and no track for the poly contact of A, and buf_16 cannot reach its second stage's gates.
-     - Not fixed here. The finger maxima stay as upper limits, and folding to more, shorter fingers until the channel holds its tracks is the second part of the generator work. With the channel taken from each cell's rows and finger counts of its own, stand-ins of inv_8 at both seeds and buf_16 at seed B now draw without folding (RV section below), but RV-3 shows cells that need it.
-     - `pasize:generator:folding`, with the inverter at the GR-4 widths as a test cell.
+     - Fixed. The finger maxima stay as upper limits. A cell whose plans do not route is folded, one group at a time and the tallest first, to one finger more until it routes, and a cell that routes at no folding is an error naming the groups folded.
+     - `tests/test_layout.py::test_gr4_widths_draw` (n 1.735 um and p 2.0 um, and 0.005 um under both), `test_tall_clocked_inverter_is_folded`, the `test_fold_*` tests, and the stand-ins of inv_8 and buf_16 at both seeds in `make cases`.
    * - GR-5
      - high
      - OpenROAD reaches an li1 pin with L1M1_PR, whose met1 is 0.29 x 0.23 um. A crossing beside in-cell met1 or another mcon meets the LEF check but cannot be reached.
-     - Fixed in part. A pin joins only a track crossing, where it reserves the L1M1_PR footprint against every in-cell met1 and mcon, its own net's included (RC-3). A second crossing for each pin and OBS for in-cell met1 are the third part of the generator work.
-     - `tests/test_grid.py::test_rc3_*`, `tests/test_pins.py` and the routed block. `pasize:block:pin_grid` holds the second crossing.
+     - Fixed. A pin joins only a track crossing, where it reserves the L1M1_PR footprint against every in-cell met1 and mcon, its own net's included (RC-3). Each pin then takes a second crossing on another track where a free path reaches one, and in-cell met1 and its mcons are OBS in the cell LEF.
+     - `tests/test_grid.py::test_rc3_*`, `tests/test_router.py::test_second_pin_keeps_m12_from_in_cell_met1` (0.14 um clear, 0.135 um moved), `tests/test_lef.py::test_metal_joined_through_mcon_is_obs`, `tests/test_pins.py` and the routed block.
 
 After the change was built, one fresh helper examined it at commit 35313f7, with runs on a copy of the project. It drew stand-ins of the second-batch cells and the four test cells at both seeds, limit and bad-input cases, and timed each draw on one core. Every cell that drew passed drc, abutment, lvs and lef in its runs. It did not route a block or run pex or characterisation. Its findings are listed in the table below, in the same form as section 1. RV-1 to RV-8 were shown by runs, and RV-9 to RV-12 were reached by reading the code.
 
@@ -362,8 +362,8 @@ After the change was built, one fresh helper examined it at commit 35313f7, with
    * - RV-3
      - high
      - Folding is not built. clkinv_1 with one n finger of 1.5 to 1.655 um and one p finger of 1.8 to 1.95 um finds no track for the pin contact of GATE, and a 25% step of its pfet (1.5 to 1.875 um) makes it infeasible.
-     - Not fixed here. Folding is the second part of the generator work.
-     - `pasize:generator:folding`.
+     - Fixed by folding. clkinv_1 at the finger maxima (n 1.655 um, p 1.95 um) draws with one group folded.
+     - `tests/test_layout.py::test_tall_clocked_inverter_is_folded` and `tests/test_steps.py`, which draws every test cell after a 25% step up and down of each group from both seeds.
    * - RV-4
      - high
      - buf_16 took 101 s to draw at seed B and 453 s at seed A with a fixed order, which would put its sweep past the plan's drawing budget. Widening went on after a plan had routed, every rule check read every fixed shape, and failing plans were searched twice.

@@ -26,7 +26,7 @@ pasize check inv_2
 
 The generator places each cell from the device list of its topology. Each device is split into fingers, with the least count that keeps a finger within the template's finger maximum (n 1.655 um, p 1.95 um), counted for the n and p groups apart. n and p fingers on one gate net share a gate column, and the other fingers are paired as split columns with a poly cut in the channel. The fingers are ordered to chain shared diffusion, and a junction that joins nothing else is left without a contact at the poly pitch.
 
-The nets are then routed on a grid graph of the cell. Its nodes are the column centres and the met1 track crossings on tracks 1 to 13, in li1 and met1, and the gate columns in poly. Its edges are li1, met1 and poly wires, mcon vias and poly contacts, which may sit on their gate or 0.125 um or 0.205 um beside it. Each edge and node carries the shapes that it draws, and a part that breaks a rule against the rows, the rails or the cell sides is never offered. Each net is grown as a tree of shortest paths, and the nets are negotiated in rounds (PathFinder): a place that two nets share, or where their shapes break a spacing rule, costs more each round until no place is contested. A signal pin joins only a track crossing, where it reserves the footprint of the block router's L1M1_PR via against every in-cell met1 and mcon. The whole drawing is then judged by one clearance module in nanometres, and a rule that it still breaks (a same-net notch, for example) is fed back as a contested place. The round limit and the costs are in `rules/router.toml`. A plan that does not route within the limit is tried again with wider diffusion columns beside the places still contested, and then the next plan is tried. `pasize draw` prints the width in sites, the rounds used, the size of the graph and the tracks that li1, met1 and the poly contacts use. `make draw-times` times every case draw on one core and writes `reports/draw_times.csv`.
+The nets are then routed on a grid graph of the cell. Its nodes are the column centres and the met1 track crossings on tracks 1 to 13, in li1 and met1, and the gate columns in poly. Its edges are li1, met1 and poly wires, mcon vias and poly contacts, which may sit on their gate or 0.125 um or 0.205 um beside it. Each edge and node carries the shapes that it draws, and a part that breaks a rule against the rows, the rails or the cell sides is never offered. Each net is grown as a tree of shortest paths, and the nets are negotiated in rounds (PathFinder): a place that two nets share, or where their shapes break a spacing rule, costs more each round until no place is contested. A signal pin joins only a track crossing, where it reserves the footprint of the block router's L1M1_PR via against every in-cell met1 and mcon. The whole drawing is then judged by one clearance module in nanometres, and a rule that it still breaks (a same-net notch, for example) is fed back as a contested place. The round limit and the costs are in `rules/router.toml`. A plan that does not route within the limit is tried again with wider diffusion columns beside the places still contested, and then the next plan is tried. When no plan routes, the group whose fingers stand tallest against their row's maximum is folded to one finger more (never past its `max_fingers` or under 0.42 um), one group at a time, until the cell routes, and the schematic takes the folded split. Each pin then takes a second crossing on another met1 track where a path that contests no place reaches one, so that a block router can reach it from two tracks. The cell LEF holds each labelled li1 piece as a pin port, and the in-cell met1, the mcons under it and the other li1 as OBS. Every LEF, the project's and the kit's, is read through the LEF reader of `klayout.db`. `pasize draw` prints the width in sites, the groups folded, the rounds used, the size of the graph, the tracks that li1, met1 and the poly contacts use, and the tracks of each pin (with the reason where a pin has no second track). `make draw-times` times every case draw on one core and writes `reports/draw_times.csv`.
 
 The library views are built from the netlists that `signoff extract` writes into `build/extracted/`:
 
