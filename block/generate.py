@@ -31,10 +31,11 @@ SUPPLY_USES = ("POWER", "GROUND")
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# The core starts on the 0.46 um site grid and the 0.34 um met1 grid, because
-# single-column pins sit on one mcon. Its rows are 130 sites long, and there
-# are at least 12 of them, so two met4 and two met5 stripes cross it.
-CORE_ORIGIN = (9.2, 10.2)
+# The core starts half a site and 0.07 um off the site and met1 grids, so
+# every routed block shows that the pins are reached off the cells' own
+# track crossings. Its rows are 130 sites long, and there are at least 12 of
+# them, so two met4 and two met5 stripes cross it.
+CORE_ORIGIN = (9.43, 10.27)
 ROW_SITES   = 130
 MIN_ROWS    = 12
 UTILISATION = 0.4

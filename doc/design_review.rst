@@ -171,8 +171,8 @@ These decisions were examined by a separate reading with short runs on scratch t
    * - AR-9
      - low
      - Single-column pins are one mcon wide, so a block whose rows are off the 0.46 um and 0.34 um grids leaves no access point. Two pins reached only at one x on tracks 6 and 7 would crowd met1.
-     - Not fixed. The block fixes its core origin to those multiples, and a second crossing per pin is planned. This finding was reached by reasoning, without a run.
-     - The `routed` check, with the block (`pasize:block:pin_grid`).
+     - Fixed. Each pin takes a second crossing on another met1 track where a free path reaches one, and the block's core origin now lies off both grids (9.43, 10.27 um). A probe with the rows shifted by 0.23 um and 0.07 um passed the `routed` check before the origin was moved.
+     - The `routed` check of every CI run, on the block with its origin off the grids.
 
 3. Characterisation and views
 =============================
@@ -290,7 +290,7 @@ One fresh helper examined these changes at commit 7464489, with runs on a copy o
      - medium
      - The core was fixed at 12 rows of 130 sites. With the second batch at the widths of the kit neighbours, 24 copies of each cell would need about 146% of it. Reached by arithmetic, without a run.
      - Fixed. The generator sizes the core from the LEF widths of the instances at 40% utilisation, in whole rows of 130 sites and at least 12 rows, and writes it to `build/block/area.mk`, which `block/config.mk` includes.
-     - `tests/test_block.py::test_core_grows_to_hold_the_cells` and `test_core_rows_on_pin_grid` at 24 and 400 copies.
+     - `tests/test_block.py::test_core_grows_to_hold_the_cells` and `test_core_rows_of_whole_sites_off_the_pin_grid` at 24 and 400 copies.
 
 The helper also checked, by runs, that `remove_buffers` keeps a dont_touch buffer, that taps placed at the kit's distance of 14 um meet the latch-up rules in Magic's full rules with a filler that has no tap, and that the `block` target takes 85 s on two cores. It suspected, without showing them: that no pin function yet keeps the met1 of an L1M1_PR via clear of in-cell met1 (no cell draws in-cell met1 yet), that one net's stub could take the only crossing of a net placed later, that a 0.03 um wide rectangle in a LEF pin may trouble a strict LEF reader, and that `repair_clock_inverters` would meet dont_touch if an inverter ever drove clock sinks.
 

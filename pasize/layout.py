@@ -440,15 +440,17 @@ def widen(plan, wide, columns, frame):
     step = frame.site // 2
     shared = plan.shared
     wider = dict(wide)
+    sides = set()
     for index in columns:
         beside = (index - 1, index + 1) if plan.columns[index].kind == "gate" else (index,)
-        for side in beside:
-            if not 0 <= side < len(plan.columns):
-                continue
-            if side in wider:
-                wider[side] += step
-            else:
-                wider[side] = 0 if side in shared else step
+        sides |= {side for side in beside if 0 <= side < len(plan.columns)}
+
+    # One step a round for each diffusion column, however many places it is beside
+    for side in sorted(sides):
+        if side in wider:
+            wider[side] += step
+        else:
+            wider[side] = 0 if side in shared else step
     return wider
 
 
@@ -458,11 +460,15 @@ def route_plans(topology, widths, frame, settings):
     ports = set(topology.signals)
     best = None
     errors = []
+    tried = set()
 
+    # An order and its added room are tried once
     def attempt(order, wide):
         trial = plan_of(order, ports, frame, wide)
-        if len(errors) >= ATTEMPT_LIMIT:
+        key = (id(order), tuple(sorted(wide.items())))
+        if len(errors) >= ATTEMPT_LIMIT or key in tried:
             return trial, None
+        tried.add(key)
         try:
             return trial, draw_plan(topology, trial, frame, settings)
         except UnroutableError as error:

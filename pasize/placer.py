@@ -316,8 +316,11 @@ def mark_contacts(columns, ports):
             needed = end or net in RAILS or net in ports or net in gates or places[net] > 1
             setattr(column, f"{side}_contact", bool(needed))
         for side in SIDES:
+            # Only gates give a width, because beside a break the other
+            # neighbour is the diffusion column of a finger of another width
             widths = [columns[other].width(side) for other in (index - 1, index + 1)
-                      if 0 <= other < len(columns) and columns[other].net(side)]
+                      if 0 <= other < len(columns) and columns[other].kind == "gate"
+                      and columns[other].net(side)]
             setattr(column, f"{side}_width", max(widths, default=0))
 
 

@@ -31,6 +31,7 @@ class UnroutableError(PasizeError):
 class Settings:
     rounds: int
     stall: int
+    second_tries: int
     present_first: float
     present_growth: float
     history_step: float
@@ -49,7 +50,7 @@ def load_settings(path=SETTINGS_PATH):
     rounds = section(table, "negotiation", path)
     costs = section(table, "cost", path)
     counts = {}
-    for key in ("rounds", "stall"):
+    for key in ("rounds", "stall", "second_tries"):
         counts[key] = number(rounds, key, f"{path} [negotiation]", minimum=1)
         if counts[key] != int(counts[key]):
             raise PasizeError(f"{path}: key 'negotiation.{key}' = {counts[key]:g} "
@@ -59,6 +60,7 @@ def load_settings(path=SETTINGS_PATH):
     return Settings(
         rounds=int(counts["rounds"]),
         stall=int(counts["stall"]),
+        second_tries=int(counts["second_tries"]),
         present_first=number(rounds, "present_first", f"{path} [negotiation]", minimum=0),
         present_growth=number(rounds, "present_growth", f"{path} [negotiation]", minimum=1),
         history_step=number(rounds, "history_step", f"{path} [negotiation]", minimum=0),
@@ -251,36 +253,42 @@ class Router:
     def second_pin(self, net, judge):
         """Joins the net's second pin on another track than its first, where
         the path contests no place and the drawing keeps every rule, and
-        returns None, or the reason why it has none."""
+        returns None, or the reason why it has none. A path whose drawing
+        breaks a rule is barred at the places named and sought again, up to
+        the settings' count of tries."""
         graph = self.graph
         pin = graph.second_pins[net]
-        routing = Routing(dict(self.used), 0, graph)
-        first = graph.nodes[routing.pins()[net][0]].track
-        blocked = []
-        for edge_index, crossing in graph.adjacency[pin]:
-            element = self.nodes + edge_index
-            if graph.nodes[crossing].track == first:
-                blocked.append((element, graph.allowed[element]))
-                graph.allowed[element] = frozenset()
+        first = graph.nodes[Routing(dict(self.used), 0, graph).pins()[net][0]].track
+        barred = {self.nodes + edge_index for edge_index, crossing in graph.adjacency[pin]
+                  if graph.nodes[crossing].track == first}
+        saved = {}
         try:
-            tree = {element for element in self.used[net] if element < self.nodes
-                    and graph.nodes[element].layer != "pin"}
-            found = self.search(net, tree, {pin: None}, free=True)
+            for _ in range(self.settings.second_tries):
+                for element in barred - set(saved):
+                    saved[element] = graph.allowed[element]
+                    graph.allowed[element] = frozenset()
+                tree = {element for element in self.used[net] if element < self.nodes
+                        and graph.nodes[element].layer != "pin"}
+                found = self.search(net, tree, {pin: None}, free=True)
+                if found is None:
+                    return "no free path reaches a crossing on another track"
+                elements = [element for element in found[0] if element not in self.used[net]]
+                for element in elements:
+                    self.occupy(element, net, 1)
+                broken = set()
+                if judge is not None:
+                    broken = set(judge(Routing({name: frozenset(self.used[name])
+                                                for name in self.used}, 0, graph)))
+                if not broken:
+                    return None
+                for element in elements:
+                    self.occupy(element, net, -1)
+                    self.used[net].discard(element)
+                barred |= broken & set(elements) or set(elements)
         finally:
-            for element, allowed in blocked:
+            for element, allowed in saved.items():
                 graph.allowed[element] = allowed
-        if found is None:
-            return "no free path reaches a crossing on another track"
-        elements = [element for element in found[0] if element not in self.used[net]]
-        for element in elements:
-            self.occupy(element, net, 1)
-        if self.contested() or judge is not None and judge(
-                Routing({name: frozenset(self.used[name]) for name in self.used}, 0, graph)):
-            for element in elements:
-                self.occupy(element, net, -1)
-                self.used[net].discard(element)
-            return "every second crossing found breaks a rule"
-        return None
+        return "every second crossing tried breaks a rule"
 
     # --------------------------------------------------------------------------
     # Rounds

@@ -236,12 +236,13 @@ def on_grid(value, step):
 
 
 @pytest.mark.parametrize("copies", [generate.COPIES, 400])
-def test_core_rows_on_pin_grid(copies):
+def test_core_rows_of_whole_sites_off_the_pin_grid(copies):
+    # The origin lies off the grids on purpose, so that pins are reached off grid
     template = load_template()
     site, pitch, height = template.site_width, template.pitch, template.height
     (left, bottom, right, top), die, _ = configured_area(copies)
-    assert on_grid(left, site) and on_grid(right - left, site)
-    assert on_grid(bottom, pitch) and on_grid(top - bottom, height)
+    assert on_grid(right - left, site) and on_grid(top - bottom, height)
+    assert not on_grid(left, site) and not on_grid(bottom, pitch)
     assert die[:2] == (0, 0) and die[2] > right and die[3] > top
 
 
@@ -265,7 +266,7 @@ def test_area_file_is_written_beside_the_netlist(tmp_path):
     write_case(tmp_path, "unclocked.toml")
     text = (tmp_path / "area.mk").read_text()
     assert text.startswith("# area.mk written by block/generate.py")
-    assert "export CORE_AREA = 9.2 10.2 69 71.4" in text
+    assert "export CORE_AREA = 9.43 10.27 69.23 71.47" in text
 
 
 # ------------------------------------------------------------------------------

@@ -161,3 +161,24 @@ def test_dice_core_has_plans(template, rules, tmp_path):
     gates = sorted(column.net(side) for column in plan.columns if column.kind == "gate"
                    for side in ("n", "p") if column.net(side))
     assert gates == ["X0", "X0", "X1", "X1", "X2", "X2", "X3", "X3"]
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 0.75), (0.75, 1.0)])
+def test_contact_column_takes_the_width_of_its_own_finger(template, rules, first, second):
+    # Two p fingers of one output net with different widths, in both orders
+    cell = Topology("two", "", [("A", "INPUT"), ("B", "INPUT"), ("X", "OUTPUT")],
+                    devices=[Device("MN1", "n", "X", "A", "VGND", "n"),
+                             Device("MN2", "n", "X", "B", "VGND", "n"),
+                             Device("MP1", "p", "X", "A", "VPWR", "p1"),
+                             Device("MP2", "p", "X", "B", "VPWR", "p2")],
+                    groups=("n", "p1", "p2"), order=(("MN1", "MP1"), ("MN2", "MP2")))
+    widths = {"n": (1, 0.65), "p1": (1, first), "p2": (1, second)}
+    plan, _ = plans(cell, widths, Frame(template, rules))[0]
+    columns = plan.columns
+    for index, column in enumerate(columns):
+        if column.kind != "diff" or not column.p_contact:
+            continue
+        gates = [columns[other].p_width for other in (index - 1, index + 1)
+                 if 0 <= other < len(columns) and columns[other].kind == "gate" and columns[other].p]
+        assert column.p_width == max(gates)
+    assert sorted({column.p_width for column in columns if column.p_contact}) == [750, 1000]

@@ -11,7 +11,7 @@ from pasize import ROOT, PasizeError
 from pasize.grid import Edge, Graph, Node, Terminal
 from pasize.router import Router, Settings, UnroutableError, load_settings, route
 
-SETTINGS = Settings(rounds=40, stall=40, present_first=0.5, present_growth=1.5, history_step=0.4,
+SETTINGS = Settings(rounds=40, stall=40, second_tries=4, present_first=0.5, present_growth=1.5, history_step=0.4,
                     li1=1.0, met1=0.5, poly=2.0, via=0.6, contact=0.8, bend=0.2, pin=0.0)
 
 
@@ -180,6 +180,27 @@ def test_second_pin_keeps_m12_from_in_cell_met1(template, rules, gap, second):
     assert routing.second == {}
 
 
+@pytest.mark.parametrize("tries, second, reason", [
+    (2, [0, 2], None), (1, [0], "every second crossing tried breaks a rule")])
+def test_second_pin_moves_off_a_broken_drawing(template, rules, tries, second, reason):
+    # The judge refuses the pin edge from node 1 to the second pin once
+    from pasize.layout import Frame
+    graph = second_pin_graph(140, Frame(template, rules))
+    edge = next(len(graph.nodes) + index for index, item in enumerate(graph.edges)
+                if (item.first, item.second) == (1, 6))
+    refused = []
+
+    def judge(routing):
+        if edge in routing.used["a"] and not refused:
+            refused.append(edge)
+            return {edge}
+        return set()
+
+    routing = route(graph, replace(SETTINGS, second_tries=tries), judge)
+    assert routing.pins()["a"] == second
+    assert routing.second.get("a") == reason
+
+
 def test_second_pin_without_a_free_crossing_gives_a_reason(template, rules):
     from pasize.layout import Frame
     graph = second_pin_graph(135, Frame(template, rules))
@@ -253,7 +274,7 @@ def test_missing_cost_names_file_and_key(tmp_path):
         load_settings(path)
 
 
-@pytest.mark.parametrize("key", ["rounds", "stall"])
+@pytest.mark.parametrize("key", ["rounds", "stall", "second_tries"])
 def test_fractional_round_count_names_file_and_key(tmp_path, key):
     path = settings_file(tmp_path, key, f"{key} = 2.5")
     with pytest.raises(PasizeError, match=re.escape(f"{path}: key 'negotiation.{key}' = 2.5 "

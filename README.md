@@ -22,7 +22,7 @@ pasize check inv_2
 
 `pasize draw` writes `build/gds/pa15t__CELL.gds`, `build/cdl/pa15t__CELL.cdl` and `build/lef/pa15t__CELL.lef`, plus the site LEF `build/lef/pa15t_site.lef`. `pasize check` judges the named cell alone. It writes `build/check/pa15t__CELL.toml`, which takes the library configuration of `signoff/pa15t.toml` with only the cell and the tap cell tap_1 listed, and runs the drawn checks that need no routed block (drc, abutment, lvs, pex, lef and original) on it. The output and exit status of `signoff` are passed through unchanged, and the command fails with exit status 2 when `signoff` is not installed.
 
-`pasize draw` also takes a cell that is not in the library, such as a test cell, with `--topology FILE`, where the Python file defines `TOPOLOGY`. `make cases` draws every build of `tests/cases/builds.toml` into `build/cases/NAME` (the library cells and the test cells nand2_1, clkinv_1, buf_2, the mirror majority gate maj_mirror_1 and the DICE storage loop dice_core_1, at seed A or seed B sizes) and runs drc, abutment, lvs and lef on each build. A cell that fails to draw is allowed only where `signoff/pending` lists it as `pasize:case:BUILD:CELL`.
+`pasize draw` also takes a cell that is not in the library, such as a test cell, with `--topology FILE`, where the Python file defines `TOPOLOGY`. `make cases` draws every build of `tests/cases/builds.toml` into `build/cases/NAME` (the library cells and the test cells nand2_1, clkinv_1, buf_2, the DICE storage loop dice_core_1 and the stand-ins standin_inv_8 and standin_buf_16 of the second batch, at seed A or seed B sizes) and runs drc, abutment, lvs and lef on each build. A cell that fails to draw is allowed only where `signoff/pending` lists it as `pasize:case:BUILD:CELL`.
 
 The generator places each cell from the device list of its topology. Each device is split into fingers, with the least count that keeps a finger within the template's finger maximum (n 1.655 um, p 1.95 um), counted for the n and p groups apart. n and p fingers on one gate net share a gate column, and the other fingers are paired as split columns with a poly cut in the channel. The fingers are ordered to chain shared diffusion, and a junction that joins nothing else is left without a contact at the poly pitch.
 
