@@ -22,6 +22,10 @@ MACRO pa15t__inv_2
         RECT 0.265 1.705 0.435 2.035 ;
         RECT 0.145 1.785 0.265 1.955 ;
     END
+    PORT
+      LAYER li1 ;
+        RECT 0.515 2.465 0.845 2.635 ;
+    END
   END A
   PIN VGND
     DIRECTION INOUT ;

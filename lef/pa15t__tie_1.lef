@@ -21,6 +21,7 @@ MACRO pa15t__tie_1
       LAYER li1 ;
         RECT 0.145 3.825 0.345 3.995 ;
         RECT 0.175 3.995 0.345 4.840 ;
+        RECT 0.145 4.505 0.175 4.675 ;
     END
   END HI
   PIN LO
@@ -28,8 +29,9 @@ MACRO pa15t__tie_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.035 0.260 1.205 0.935 ;
+        RECT 1.035 0.260 1.205 1.105 ;
         RECT 1.205 0.425 1.235 0.595 ;
+        RECT 1.035 1.105 1.235 1.275 ;
     END
   END LO
   PIN VGND

@@ -234,7 +234,9 @@ def edge_tau_ns(cell, load_pf, settings, corner):
 
 
 def path_tau_ns(cell, start, load_pf, settings, corner, end=None):
-    """The largest sum of net estimates along a gate-to-drain path from start.
+    """The largest sum of net estimates along a path from start, each step
+    from a gate to its drain or source, or across a channel from drain to
+    source, as a series stack passes an edge from its inner node on.
 
     The path ends at the net end, or anywhere where end is None. A net
     already on the path is not entered again, so loops in storage cells end.
@@ -244,6 +246,9 @@ def path_tau_ns(cell, start, load_pf, settings, corner, end=None):
         for net in (drain, source):
             if net not in POWER_PORTS and net != gate:
                 fanout.setdefault(gate, set()).add(net)
+        if drain not in POWER_PORTS and source not in POWER_PORTS:
+            fanout.setdefault(drain, set()).add(source)
+            fanout.setdefault(source, set()).add(drain)
 
     def longest(net, path):
         if net == end:

@@ -423,6 +423,21 @@ def test_path_sums_the_stages(tmp_path):
     assert output > char.net_tau_ns(cell, "X", 0.0, settings, corner)
 
 
+def test_path_runs_up_a_series_stack(tmp_path):
+    # B drives the inner node of the n stack, which reaches Y through MN of A
+    stack = ("X0 Y A n1 VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+             "X1 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+             "X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+             "X3 Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15")
+    netlist = tmp_path / "nand.spice"
+    netlist.write_text(f".subckt nand_1 A B VGND VNB VPB VPWR Y\n{stack}\n.ends\n")
+    cell = read_netlist(Cell("nand_1", netlist, ["A", "B"], {"Y": "!(A&B)"}, 1))
+    settings, corner = load_settings(), pick_corners(["tt"])[0]
+    inner = char.net_tau_ns(cell, "n1", 0.01, settings, corner)
+    output = char.net_tau_ns(cell, "Y", 0.01, settings, corner)
+    assert char.path_tau_ns(cell, "B", 0.01, settings, corner, "Y") == pytest.approx(inner + output)
+
+
 def test_path_through_a_loop_ends(tmp_path):
     loop = BUFFER + ("\nX4 m X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
                      "X5 m X VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15")

@@ -28,10 +28,11 @@ def draw_case(cell, tmp_path, template, rules, width_n, width_p):
 @pytest.mark.parametrize("name, width_n, width_p, sites", [
     ("buf_2",        2.6, 4.0,   7),
     ("dice_core_1",  1.0, 1.5,   6),
-    ("maj_mirror_1", 1.0, 1.5,   8),
+    ("maj3_1",       1.0, 1.5,   8),
 ])
 def test_case_cell_width(tmp_path, template, rules, name, width_n, width_p, sites):
-    cell = topology_file(CASES / f"{name}.py")
+    path = CASES / f"{name}.py"
+    cell = topology_file(path) if path.exists() else topology(name, template)
     canvas, width = draw_case(cell, tmp_path, template, rules, width_n, width_p)
     assert width == sites * 460
     labels = [text for layer, text, _, _ in canvas.labels if layer == "li1.label"]

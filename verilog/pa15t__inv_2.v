@@ -33,7 +33,7 @@ module pa15t__inv_2 (A, Y);
 
     // cell_rise and cell_fall of the tt tables at input_net_transition 0.1224745000 ns and total_output_net_capacitance 0.0128452300 pF
     specify
-        (A => Y) = (0.0950098800, 0.0660766700);
+        (A => Y) = (0.0951513700, 0.0661829300);
     endspecify
 endmodule
 `endcelldefine

@@ -6,11 +6,12 @@ import importlib.util
 from pathlib import Path
 
 from pasize import PasizeError
-from pasize.topology import inv, tap, tie
+from pasize.topology import inv, maj, tap, tie
 from pasize.topology.base import Topology
 
 CELLS = {
     "inv_2": inv.INV_2,
+    "maj3_1": maj.MAJ3_1,
     "tap_1": tap.TAP_1,
     "tie_1": tie.TIE_1,
 }

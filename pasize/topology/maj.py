@@ -1,15 +1,15 @@
 # ==============================================================================
-# maj_mirror_1.py    mirror majority gate test cell with an output inverter
+# maj.py    three-input majority topology
 # ==============================================================================
 
 from pasize.topology.base import Device, Topology
 
-# XB is low when two of A, B and C are high. Both stacks mirror each other,
-# so every series device of the majority stage is one of a pair.
+# XB is low when two of A, B and C are high, from a mirror stage whose n and
+# p stacks are alike, and X is driven from XB by an output inverter
 
-TOPOLOGY = Topology(
-    name="maj_mirror_1",
-    function="A&B|B&C|C&A",
+MAJ3_1 = Topology(
+    name="maj3_1",
+    function="(A&B)|(B&C)|(C&A)",
     ports=[("A", "INPUT"), ("B", "INPUT"), ("C", "INPUT"), ("VGND", "INOUT"),
            ("VNB", "INOUT"), ("VPB", "INOUT"), ("VPWR", "INOUT"), ("X", "OUTPUT")],
     devices=[Device("MN1", "n", "XB", "A", "N1", "na"),
@@ -22,7 +22,7 @@ TOPOLOGY = Topology(
              Device("MP3", "p", "XB", "C", "P2", "pa"),
              Device("MP4", "p", "P2", "A", "VPWR", "pa"),
              Device("MP5", "p", "P2", "B", "VPWR", "pa"),
-             Device("MN6", "n", "X", "XB", "VGND", "ni"),
-             Device("MP6", "p", "X", "XB", "VPWR", "pi")],
-    groups=("na", "pa", "ni", "pi"),
+             Device("MNX", "n", "X", "XB", "VGND", "nx"),
+             Device("MPX", "p", "X", "XB", "VPWR", "px")],
+    groups=("na", "pa", "nx", "px"),
 )

@@ -1,19 +1,19 @@
 # ==============================================================================
-# maj_mirror_1_seed_b.toml    maj_mirror_1 at seed B, stacks of two at twice the seed
+# maj3_1_seed_a.toml    maj3_1 at seed A, stacks of two at twice the seed
 # ==============================================================================
 
 [na]
-width       = 1.3
-max_fingers = 8
-
-[pa]
 width       = 2.0
 max_fingers = 8
 
-[ni]
-width       = 0.65
+[pa]
+width       = 7.0
 max_fingers = 8
 
-[pi]
+[nx]
 width       = 1.0
+max_fingers = 8
+
+[px]
+width       = 3.5
 max_fingers = 8

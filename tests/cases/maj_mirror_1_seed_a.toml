@@ -1,19 +1,0 @@
-# ==============================================================================
-# maj_mirror_1_seed_a.toml    maj_mirror_1 at seed A, stacks of two at twice the seed
-# ==============================================================================
-
-[na]
-width       = 2.0
-max_fingers = 8
-
-[pa]
-width       = 7.0
-max_fingers = 8
-
-[ni]
-width       = 1.0
-max_fingers = 8
-
-[pi]
-width       = 3.5
-max_fingers = 8
