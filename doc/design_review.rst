@@ -499,6 +499,50 @@ The case cells drew as below in `make cases` at commit b5cb1c0, and `make draw-t
      - 14
      - 1.3
 
+After the router was built, one fresh helper examined it at commit 77ac4e5, with runs on its own clone: the case builds, about 120 draws of ten cells at both seeds and 25% steps through drc, abutment, lvs and lef, width grids, limit widths, pin access, repeatability under five hash seeds, and draw times on one core. Geometry was the same in every run, every pin sat on a track crossing with its footprint clear, and inv_2 kept 3 sites at seed B. Its findings are listed in the table below, in the same form as section 1. RR-1, RR-4 and RR-5 were shown by runs, RR-2 by runs of pytest, and RR-3 and RR-6 were reached by reading the code and then shown by runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RR-1
+     - high
+     - maj_mirror_1 at seed B with its output pfet at 0.75 um drew, but drc found a p contact 0.16 um off its diffusion (licon.1, licon.5a, licon.5c), and four more draws of two cells did the same. Beside a diffusion break, a contact column took the width of the wider finger through the diffusion column next to it.
+     - Fixed. A contact column takes its width from the gate columns beside it only.
+     - `tests/test_placer.py::test_contact_column_takes_the_width_of_its_own_finger`, with the narrower finger on either side (it failed before the fix), and `tests/test_steps.py`, which draws maj3_1 and every test cell after 25% steps.
+   * - RR-2
+     - high
+     - The old router tests still imported the removed router, so pytest stopped at collection.
+     - Fixed before the finding reached the project. The clone was taken before the new tests were committed.
+     - `tests/test_grid.py`, `tests/test_router.py` and `tests/test_clearance.py`, run by `make test`.
+   * - RR-3
+     - medium
+     - Same-net notches under poly.2 and li.3 reach the router only through the whole-drawing judgement, as history cost. aoi21_1 and nand3_1 at wide sizes spent several trials on such notches.
+     - Not changed. Charging the judged places in the present cost of later rounds was tried on the router of commit 1cbedd1 with nine draws, gave the same widths, and slowed clkinv_1 at seed A from 7.2 s to 13.8 s, so it was left out.
+     - The draw times of `reports/draw_times.csv`.
+   * - RR-4
+     - medium
+     - clkinv_1 failed from one n finger over 1.315 um with a p finger over 1.61 um, a wider range than the pending row stated, and each infeasible point took 12 s to 30 s of widening.
+     - Fixed by folding, and a finger split now tries at most 8 plans and widenings before it folds.
+     - `tests/test_layout.py::test_tall_clocked_inverter_is_folded` and `tests/test_steps.py`.
+   * - RR-5
+     - medium
+     - The README named `make draw-times`, but the clone had no such target, and the summary gave only the last routing's rounds.
+     - Fixed before the finding reached the project (commit b5cb1c0). The trials of one draw are not counted.
+     - `make draw-times` and `reports/draw_times.csv`.
+   * - RR-6
+     - low
+     - One widening round added a step for each contested gate beside a diffusion column (690 nm at once), and the take-back retried a room set that had already failed.
+     - Fixed. Each diffusion column takes one step a round, and an order and its added room are tried once.
+     - The case builds in `make cases`. No unit test counts the trials.
+
+The helper also suspected, without showing it, that the rotated via L1M1_PR_R (met1 0.23 x 0.29 um) would come within 0.125 um to 0.139 um of in-cell met1 at 107 pins, which matters only if OpenROAD turns the via, and that nand3_1 at n 6.0 um and p 7.0 um, which routed in round 37 of 40, may tip into failure with a small change of cost.
+
 8. Cases watched
 ================
 
