@@ -1,0 +1,46 @@
+# ==============================================================================
+# dice.py    DICE latch topology
+# ==============================================================================
+
+from pasize.topology.base import Device, Topology
+
+STORAGE     = ("X0", "X1", "X2", "X3")
+WRITE_LINES = ("W0", "W1", "W2", "W3")
+
+
+def storage_loop():
+    """Xk is pulled up by a pfet gated by X(k-1) and down by an nfet gated by X(k+1)."""
+    devices = []
+    for k in range(4):
+        devices += [Device(f"MN{k}", "n", f"X{k}", f"X{(k + 1) % 4}", "VGND", "nc"),
+                    Device(f"MP{k}", "p", f"X{k}", f"X{(k - 1) % 4}", "VPWR", "pc")]
+    return devices
+
+
+def write_path(gate):
+    """One write line and one nfet from it per storage node. D goes into X0
+    and X2 through two inversions, its complement into X1 and X3 through one."""
+    devices = [Device("MND", "n", "DB", "D", "VGND", "nd"),
+               Device("MPD", "p", "DB", "D", "VPWR", "pd")]
+    for k in range(4):
+        source = "DB" if k % 2 == 0 else "D"
+        devices += [Device(f"MNW{k}", "n", f"W{k}", source, "VGND", "nwi"),
+                    Device(f"MPW{k}", "p", f"W{k}", source, "VPWR", "pwi"),
+                    Device(f"MW{k}", "n", f"X{k}", gate, f"W{k}", "nw")]
+    return devices
+
+
+# The write device takes GATE itself, so no internal clock node can open
+# every write device at once under a strike
+
+DICE_LAT_1 = Topology(
+    name="dice_lat_1",
+    function="latch",
+    ports=[("D", "INPUT"), ("GATE", "INPUT"), ("Q", "OUTPUT"), ("VGND", "INOUT"),
+           ("VNB", "INOUT"), ("VPB", "INOUT"), ("VPWR", "INOUT")],
+    devices=storage_loop() + write_path("GATE")
+            + [Device("MNQ", "n", "Q", "X1", "VGND", "nq"),
+               Device("MPQ", "p", "Q", "X1", "VPWR", "pq")],
+    groups=("nc", "pc", "nw", "nwi", "pwi", "nd", "pd", "nq", "pq"),
+    storage=STORAGE,
+)
