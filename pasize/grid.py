@@ -200,9 +200,11 @@ class Builder:
         self.graph = Graph()
         self.node_parts, self.edge_parts = [], []
         self.places = {}
-        self.fixed = Buckets(clearance.reach)
+        # Fixed shapes by layer, on the layers that a routed shape can meet
+        self.fixed = {}
         for shape in fixed:
-            self.fixed.add(shape, None)
+            if shape.layer in clearance.spacing or shape.layer == "diff":
+                self.fixed.setdefault(shape.layer, Buckets(clearance.reach)).add(shape, None)
         first, last = frame.template.pin_tracks
         self.tracks = list(range(first, last + 1))
 
@@ -217,7 +219,10 @@ class Builder:
         for shape in list(shapes) + list(reserved):
             if self.clearance.near_edge(shape, self.width):
                 return False
-            for fixed, _ in self.fixed.near(shape.box):
+            layers = (shape.layer, "diff") if shape.layer in ("poly", "licon1") else (shape.layer,)
+            near = [item for layer in layers if layer in self.fixed
+                    for item in self.fixed[layer].near(shape.box)]
+            for fixed, _ in near:
                 if shape.net is not None:
                     if self.clearance.conflict(shape, fixed):
                         return False

@@ -11,7 +11,7 @@ from pasize import PasizeError
 from pasize.clearance import Clearance, Shape, gap
 from pasize.grid import build_graph
 from pasize.layers import LAYERS
-from pasize.placer import SIDES, plan_of, plans
+from pasize.placer import SIDES, apart_of, plan_of, plans
 from pasize.router import UnroutableError, load_settings, route
 
 
@@ -409,11 +409,23 @@ def draw_ties(canvas, frame, topology, width):
 # Whole cell
 # ------------------------------------------------------------------------------
 
+def label_nodes(canvas, topology):
+    """A text label of each storage node and write line on its own li1,
+    with no pin shape, so that strike and spacing find them in the GDS."""
+    for net in topology.storage + topology.write_lines:
+        pieces = [shape.box for shape in canvas.on("li1") if shape.net == net]
+        if not pieces:
+            raise PasizeError(f"{topology.name}: node {net} has no li1 to carry its label")
+        x0, y0, x1, y1 = max(pieces, key=lambda box: ((box[2] - box[0]) * (box[3] - box[1]), box))
+        canvas.label("li1.label", net, (x0 + x1) // 2, (y0 + y1) // 2)
+
+
 def draw_plan(topology, plan, frame, settings):
     canvas = Canvas()
     draw_frame(canvas, frame, plan.width)
     strips, _ = draw_rows(canvas, frame, plan.columns)
     route_cell(canvas, frame, plan, strips, topology.signals, settings)
+    label_nodes(canvas, topology)
     draw_npc(canvas, frame)
     return canvas
 
@@ -458,13 +470,14 @@ def route_plans(topology, widths, frame, settings):
     """The narrowest routed (canvas, width) of a cell's plans at one finger
     split, or None, with the errors met on the way."""
     ports = set(topology.signals)
+    apart = apart_of(topology, frame)
     best = None
     errors = []
     tried = set()
 
     # An order and its added room are tried once
     def attempt(order, wide):
-        trial = plan_of(order, ports, frame, wide)
+        trial = plan_of(order, ports, frame, wide, apart)
         key = (id(order), tuple(sorted(wide.items())))
         if len(errors) >= ATTEMPT_LIMIT or key in tried:
             return trial, None
@@ -491,7 +504,7 @@ def route_plans(topology, widths, frame, settings):
             if result is None or not result.locations:
                 break
             wider = widen(trial, wide, columns_near(trial, result.locations), frame)
-            if wider == wide or best and plan_of(order, ports, frame, wider).width >= best[1]:
+            if wider == wide or best and plan_of(order, ports, frame, wider, apart).width >= best[1]:
                 break
             wide = wider
         if not isinstance(result, Canvas):

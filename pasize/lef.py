@@ -22,6 +22,14 @@ MET1      = LAYERS["met1"]
 NWELL     = LAYERS["nwell"]
 PWELL_PIN = LAYERS["pwell.pin"]
 
+# Pin shape under each label layer
+PIN_LAYERS = {
+    LAYERS["li1.label"]:   LAYERS["li1.pin"],
+    LAYERS["met1.label"]:  LAYERS["met1.pin"],
+    LAYERS["nwell.label"]: LAYERS["nwell.pin"],
+    LAYERS["pwell.label"]: LAYERS["pwell.pin"],
+}
+
 # Label layer, LEF layer of its pin and the GDS layer the pin is cut from
 LABEL_LAYERS = {
     LAYERS["li1.label"]:   ("li1",   LI1),
@@ -200,7 +208,12 @@ def _ports(drawn, directions):
     ports = {}
     for label_layer, (lef_layer, gds_layer) in sorted(LABEL_LAYERS.items()):
         for name, point in drawn.labels(label_layer):
+            # A label with no pin shape under it names an inner node (a
+            # storage node or write line) and is no port
             if name not in directions:
+                pin_layer = PIN_LAYERS[label_layer]
+                if _at_point(drawn.region(pin_layer), point).is_empty():
+                    continue
                 raise PasizeError(f"{drawn.where()}: label '{name}' on "
                                   f"{label_layer[0]}/{label_layer[1]} is not a port of the cell")
             seed = _at_point(drawn.region(gds_layer), point)

@@ -5,7 +5,8 @@
 import math
 from dataclasses import dataclass, field, replace
 
-from pasize import PasizeError
+from pasize import ROOT, PasizeError
+from pasize.config import load_toml, number
 
 RAILS = {"VGND", "VPWR"}
 SIDES = ("n", "p")
@@ -78,6 +79,7 @@ class Plan:
     columns: list
     width: int
     cost: tuple = field(default=())
+    spread: dict = field(default_factory=dict)
 
     @property
     def shared(self):
@@ -359,22 +361,138 @@ def place_x(columns, frame):
     return max(1, math.ceil(edge / frame.site)) * frame.site
 
 
-def plan_of(order, ports, frame, wide=None):
+def plan_of(order, ports, frame, wide=None, apart=None):
     """The plan of one order. wide gives, by diffusion column, the room
-    added beside it: 0 widens a shared junction to the contacted pitch."""
+    added beside it: 0 widens a shared junction to the contacted pitch.
+    apart, when given, holds the node pairs whose sensitive junctions are
+    kept apart, and room is added between them until they are."""
+    wide = dict(wide or {})
     columns = columns_of(order)
     mark_contacts(columns, ports)
-    for index, extra in (wide or {}).items():
-        columns[index].wide = True
-        columns[index].extra = extra
-    width = place_x(columns, frame)
+    for _ in range(SPREAD_LIMIT):
+        for index, extra in wide.items():
+            columns[index].wide = True
+            columns[index].extra = extra
+        width = place_x(columns, frame)
+        short = shortfall(columns, apart, frame) if apart else None
+        if short is None:
+            break
+        index, amount = short
+        wide[index] = wide.get(index, 0) + amount
+    else:
+        raise PasizeError(f"the node pairs are not apart after {SPREAD_LIMIT} rounds of spreading")
     contacts = sum(column.n_contact + column.p_contact for column in columns)
-    return Plan(columns, width, (width, columns[-1].x, contacts))
+    plan = Plan(columns, width, (width, columns[-1].x, contacts))
+    plan.spread = {index: extra for index, extra in wide.items()}
+    return plan
+
+
+# ------------------------------------------------------------------------------
+# Sensitive junctions kept apart
+# ------------------------------------------------------------------------------
+
+SPREAD_LIMIT = 64       # rounds of added room before the floorplan gives up
+SPREAD_PLANS = 96       # narrowest plans that are spread, of which PLAN_LIMIT are kept
+
+
+@dataclass(frozen=True)
+class Apart:
+    """Node pairs that may flip together under a double strike, each node
+    with the diffusion types where charge upsets it, and the distance
+    between their sensitive junctions, in nanometres."""
+    pairs: tuple
+    kinds: dict
+    distance: int
+
+
+def junctions(columns, nets, frame):
+    """Sensitive junction boxes of each net, by diffusion type: the
+    diffusion between the gates beside each of its diffusion columns."""
+    reach = frame.contact // 2 + frame.diff_enclose
+    half = frame.gate_length // 2
+    found = {}
+    for index, column in enumerate(columns):
+        if column.kind != "diff":
+            continue
+        for side in SIDES:
+            net = column.net(side)
+            if net not in nets:
+                continue
+            before = columns[index - 1] if index > 0 else None
+            after = columns[index + 1] if index + 1 < len(columns) else None
+            left = before.x + half if before and before.kind == "gate" and before.net(side) \
+                else column.x - reach
+            right = after.x - half if after and after.kind == "gate" and after.net(side) \
+                else column.x + reach
+            height = column.width(side)
+            if side == "n":
+                box = (left, frame.ndiff_bottom, right, frame.ndiff_bottom + height)
+            else:
+                box = (left, frame.pdiff_top - height, right, frame.pdiff_top)
+            found.setdefault((net, side), []).append((index, box))
+    return found
+
+
+def shortfall(columns, apart, frame):
+    """The first pair closer than its distance, as (diffusion column to
+    widen between them, room to add), or None when every pair is apart."""
+    nets = set(apart.kinds)
+    boxes = junctions(columns, nets, frame)
+    for first, second in apart.pairs:
+        for side_a in apart.kinds[first]:
+            for side_b in apart.kinds[second]:
+                for index_a, box_a in boxes.get((first, side_a), []):
+                    for index_b, box_b in boxes.get((second, side_b), []):
+                        (index_l, left), (index_r, right) = sorted([(index_a, box_a), (index_b, box_b)])
+                        dy = max(left[1] - right[3], right[1] - left[3], 0)
+                        need = math.sqrt(max(apart.distance ** 2 - dy ** 2, 0))
+                        dx = right[0] - left[2]
+                        if dx >= need - 1e-6:
+                            continue
+                        between = [index for index in range(index_l + 1, index_r)
+                                   if columns[index].kind == "diff"]
+                        if not between:
+                            raise PasizeError(f"nodes {first} and {second} share a gate, so no "
+                                              f"room can keep them {apart.distance / 1000} um apart")
+                        rails = [index for index in between
+                                 if {columns[index].n, columns[index].p} & RAILS]
+                        middle = (index_l + index_r) / 2
+                        index = min(rails or between, key=lambda item: (abs(item - middle), item))
+                        grid = 2 * nm(frame.rules.grid)
+                        return index, int(math.ceil((need - dx) / grid)) * grid
+    return None
+
+
+LIMITS = ROOT / "signoff" / "pa15t.limits.toml"
+
+
+def pair_distance(cell):
+    """The specification's least distance between the pairs of a cell, in nm."""
+    name = f"{cell}_pair_spacing"
+    for row in load_toml(LIMITS).get("spec", []):
+        if row.get("name") == name:
+            return nm(number(row, "min", f"{LIMITS} [[spec]] {name}", minimum=0))
+    raise PasizeError(f"{LIMITS}: no [[spec]] row named {name}")
+
+
+def apart_of(topology, frame):
+    """The pairs of a topology to keep apart, or None."""
+    if not topology.pairs:
+        return None
+    kinds = {net: ("n", "p") for net in topology.storage}
+    kinds.update({net: ("n",) for net in topology.write_lines})
+    missing = sorted({net for pair in topology.pairs for net in pair} - set(kinds))
+    if missing:
+        raise PasizeError(f"{topology.name}: pair nets {', '.join(missing)} are neither "
+                          f"storage nodes nor write lines")
+    return Apart(tuple(topology.pairs), kinds, pair_distance(topology.name))
 
 
 def plans(topology, widths, frame):
-    """Column plans of a cell, narrowest first."""
+    """Column plans of a cell, narrowest first. The narrowest plans are then
+    spread where node pairs must stay apart, and ranked again."""
     fixed = bool(topology.order)
+    apart = apart_of(topology, frame)
     units = fixed_units(topology, widths) if fixed else free_units(topology, widths)
     if not units:
         raise PasizeError(f"{topology.name}: no device to place")
@@ -388,4 +506,15 @@ def plans(topology, widths, frame):
         if key not in found and key[::-1] not in found:
             found[key] = (plan, order)
     ranked = sorted(found.values(), key=lambda item: item[0].cost)
-    return [(plan, order) for plan, order in ranked[:PLAN_LIMIT]]
+    if apart is None:
+        return ranked[:PLAN_LIMIT]
+    spread, refused = [], []
+    for _, order in ranked[:SPREAD_PLANS]:
+        try:
+            spread.append((plan_of(order, ports, frame, apart=apart), order))
+        except PasizeError as error:
+            refused.append(str(error))
+    if not spread:
+        raise PasizeError(f"{topology.name}: no order keeps its node pairs apart, for example: "
+                          f"{refused[0]}")
+    return sorted(spread, key=lambda item: item[0].cost)[:PLAN_LIMIT]

@@ -169,21 +169,44 @@ class Router:
     # Shortest paths
     # --------------------------------------------------------------------------
 
+    def reach(self, targets):
+        """A lower bound of the cost from a node to the nearest target: its
+        distance to the target's bounding box at the cheapest layer's cost.
+        A pin can be joined anywhere, so with a pin among the targets the
+        bound is 0."""
+        graph = self.graph
+        if any(graph.nodes[node].layer == "pin" for node in targets):
+            return lambda node: 0.0
+        per_nm = min(self.settings.li1, self.settings.met1, self.settings.poly) / 1000
+        xs = [graph.nodes[node].x for node in targets]
+        ys = [graph.nodes[node].y for node in targets]
+        low_x, high_x, low_y, high_y = min(xs), max(xs), min(ys), max(ys)
+
+        def bound(node):
+            item = graph.nodes[node]
+            dx = max(low_x - item.x, item.x - high_x, 0)
+            dy = max(low_y - item.y, item.y - high_y, 0)
+            return (dx + dy) * per_nm
+
+        return bound
+
     def search(self, net, tree, targets, free=False):
-        """Cheapest path from the tree to a target node, as (elements, node).
-        free keeps the path off every place that another net contests."""
+        """Cheapest path from the tree to a target node, as (elements, node),
+        searched with a lower bound of the cost still to go (A*). free keeps
+        the path off every place that another net contests."""
         graph = self.graph
         bend = self.settings.bend
+        bound = self.reach(targets)
         best = {}
         parent = {}
         heap = []
         for node in sorted(tree):
             state = (node, None)
             best[state] = 0.0
-            heap.append((0.0, node, 0, None))
+            heap.append((bound(node), 0.0, node, 0))
         heapq.heapify(heap)
         while heap:
-            cost, node, axis_index, _ = heapq.heappop(heap)
+            _, cost, node, axis_index = heapq.heappop(heap)
             axis = AXES[axis_index]
             state = (node, axis)
             if cost > best.get(state, float("inf")):
@@ -212,7 +235,8 @@ class Router:
                 if total < best.get(next_state, float("inf")):
                     best[next_state] = total
                     parent[next_state] = (state, element)
-                    heapq.heappush(heap, (total, other, AXES.index(edge.axis), None))
+                    heapq.heappush(heap, (total + bound(other), total, other,
+                                          AXES.index(edge.axis)))
         return None
 
     @staticmethod

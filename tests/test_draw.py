@@ -236,15 +236,16 @@ def test_lef_pins_equal_gds_pins(drawn_inv):
     cell = layout.cell("pa15t__inv_2")
     pins = pins_of(drawn_inv / "lef" / "pa15t__inv_2.lef")
     labels = layout.find_layer(67, 5)
-    found = set()
+    drawn = {}
     for shape in cell.shapes(labels).each():
         text = shape.text
-        drawn = net_region(layout, cell, 67, kdb.Point(text.x, text.y))
+        piece = net_region(layout, cell, 67, kdb.Point(text.x, text.y))
+        drawn[text.string] = (drawn.get(text.string, kdb.Region()) + piece).merged()
+    assert set(drawn) == {"A", "Y"}
+    for name, region in drawn.items():
         lef = kdb.Region([kdb.Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000))
-                          for x0, y0, x1, y1 in pins[text.string]["li1"]]).merged()
-        assert (drawn ^ lef).is_empty(), text.string
-        found.add(text.string)
-    assert found == {"A", "Y"}
+                          for x0, y0, x1, y1 in pins[name]["li1"]]).merged()
+        assert (region ^ lef).is_empty(), name
 
 
 def test_no_pin_on_rail_tracks(drawn_inv, template):

@@ -242,6 +242,16 @@ def test_label_not_a_port_fails(tmp_path, template):
         write_cell_lef(gds, CELL, DIRECTIONS, template, tmp_path / "x.lef")
 
 
+def test_text_label_of_an_inner_node_is_no_port(tmp_path, template):
+    # X0 sits on the unlabelled li1, where no pin shape lies
+    gds = build_gds(tmp_path / "inner.gds", extra=[("X0", LABEL["li1"], (0.30, 3.00))])
+    lef = tmp_path / "inner.lef"
+    write_cell_lef(gds, CELL, DIRECTIONS, template, lef)
+    assert "X0" not in pins_of(lef)
+    assert same_area(rect_region(obs_of(lef)["li1"]),
+                     drawn_region(UNLABELLED["li1"] + NETS["Y"]["li1"][1:]))
+
+
 def test_two_names_on_one_net_fail(tmp_path, template):
     gds = build_gds(tmp_path / "short.gds", extra=[("Z", LABEL["met1"], (1.10, 2.80))])
     with pytest.raises(PasizeError, match="labels 'Y' and 'Z'|labels 'Z' and 'Y'"):

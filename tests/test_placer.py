@@ -182,3 +182,48 @@ def test_contact_column_takes_the_width_of_its_own_finger(template, rules, first
                  if 0 <= other < len(columns) and columns[other].kind == "gate" and columns[other].p]
         assert column.p_width == max(gates)
     assert sorted({column.p_width for column in columns if column.p_contact}) == [750, 1000]
+
+
+# ------------------------------------------------------------------------------
+# Node pairs kept apart
+# ------------------------------------------------------------------------------
+
+def pair_columns(gate_x, first_side="n", second_side="n", height=1000):
+    """X0 and X2 junctions on either side of a VGND contact, the second gate at gate_x."""
+    from pasize.placer import Column
+    first = {"n": ("X0", None), "p": (None, "X0")}[first_side]
+    second = {"n": ("X2", None), "p": (None, "X2")}[second_side]
+    return [Column("diff", *first, first_side == "n", first_side == "p", height, height, x=260),
+            Column("gate", "A", "A", n_width=height, p_width=height, x=475),
+            Column("diff", "VGND", "VPWR", True, True, height, height, x=1650),
+            Column("gate", "B", "B", n_width=height, p_width=height, x=gate_x),
+            Column("diff", *second, second_side == "n", second_side == "p", height, height,
+                   x=gate_x + 215)]
+
+
+@pytest.mark.parametrize("pairs", [(("X0", "X2"),), (("X2", "X0"),)])
+@pytest.mark.parametrize("gate_x, short", [(2820, (2, 10)), (2825, None)])
+def test_same_type_pair_keeps_the_distance(template, rules, pairs, gate_x, short):
+    # X0's junction ends at 0.40 um and X2's begins at gate_x + 0.075 um
+    from pasize.placer import Apart, shortfall
+    apart = Apart(pairs, {"X0": ("n",), "X2": ("n",)}, 2500)
+    assert shortfall(pair_columns(gate_x), apart, Frame(template, rules)) == short
+
+
+@pytest.mark.parametrize("gate_x, apart_ok", [(2290, False), (2295, True)])
+def test_opposite_type_pair_takes_the_vertical_gap(template, rules, gate_x, apart_ok):
+    # Fingers of 1.5 um leave 1.54 um between the rows, so 1.969 um along them
+    from pasize.placer import Apart, shortfall
+    apart = Apart((("X0", "X2"),), {"X0": ("n",), "X2": ("p",)}, 2500)
+    columns = pair_columns(gate_x, "n", "p", height=1500)
+    assert (shortfall(columns, apart, Frame(template, rules)) is None) is apart_ok
+
+
+def test_pair_distance_comes_from_the_limits(tmp_path, monkeypatch):
+    import pasize.placer as placer
+    assert placer.pair_distance("dice_lat_1") == 2500
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "other"\nmin = 1\n')
+    monkeypatch.setattr(placer, "LIMITS", limits)
+    with pytest.raises(PasizeError, match=r"limits.toml: no \[\[spec\]\] row named dice_lat_1_pair_spacing"):
+        placer.pair_distance("dice_lat_1")

@@ -38,6 +38,8 @@ class Topology:
     ties: list = field(default_factory=list)
     groups: tuple = ()
     storage: tuple = ()
+    write_lines: tuple = ()
+    pairs: tuple = ()
     order: tuple = ()
 
     @property

@@ -30,8 +30,23 @@ def write_path(gate):
     return devices
 
 
+def stage(k):
+    """Write-line inverter, write device and loop devices of node k, in row order."""
+    return ((f"MNW{k}", f"MPW{k}"), (f"MW{k}", None), (f"MN{k}", f"MP{k}"))
+
+
+def flip_pairs():
+    """Every pair of storage nodes and write lines of two different stages,
+    which a double strike may flip together."""
+    stages = [(f"X{k}", f"W{k}") for k in range(4)]
+    return tuple((first, second) for index, one in enumerate(stages)
+                 for other in stages[index + 1:] for first in one for second in other)
+
+
 # The write device takes GATE itself, so no internal clock node can open
-# every write device at once under a strike
+# every write device at once under a strike. The stages lie in a fixed
+# order, with the data and output inverters between them, and the
+# floorplan adds room until every flip pair keeps its distance.
 
 DICE_LAT_1 = Topology(
     name="dice_lat_1",
@@ -43,4 +58,7 @@ DICE_LAT_1 = Topology(
                Device("MPQ", "p", "Q", "X1", "VPWR", "pq")],
     groups=("nc", "pc", "nw", "nwi", "pwi", "nd", "pd", "nq", "pq"),
     storage=STORAGE,
+    write_lines=WRITE_LINES,
+    pairs=flip_pairs(),
+    order=stage(0) + (("MND", "MPD"),) + stage(1) + stage(2) + (("MNQ", "MPQ"),) + stage(3),
 )
