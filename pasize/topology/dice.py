@@ -6,6 +6,8 @@ from pasize.topology.base import Device, Topology
 
 STORAGE     = ("X0", "X1", "X2", "X3")
 WRITE_LINES = ("W0", "W1", "W2", "W3")
+DATA        = "D"
+ENABLE      = "GATE"
 
 
 def storage_loop():
@@ -17,16 +19,16 @@ def storage_loop():
     return devices
 
 
-def write_path(gate):
+def write_path():
     """One write line and one nfet from it per storage node. D goes into X0
     and X2 through two inversions, its complement into X1 and X3 through one."""
-    devices = [Device("MND", "n", "DB", "D", "VGND", "nd"),
-               Device("MPD", "p", "DB", "D", "VPWR", "pd")]
+    devices = [Device("MND", "n", "DB", DATA, "VGND", "nd"),
+               Device("MPD", "p", "DB", DATA, "VPWR", "pd")]
     for k in range(4):
-        source = "DB" if k % 2 == 0 else "D"
+        source = "DB" if k % 2 == 0 else DATA
         devices += [Device(f"MNW{k}", "n", f"W{k}", source, "VGND", "nwi"),
                     Device(f"MPW{k}", "p", f"W{k}", source, "VPWR", "pwi"),
-                    Device(f"MW{k}", "n", f"X{k}", gate, f"W{k}", "nw")]
+                    Device(f"MW{k}", "n", f"X{k}", ENABLE, f"W{k}", "nw")]
     return devices
 
 
@@ -53,7 +55,7 @@ DICE_LAT_1 = Topology(
     function="latch",
     ports=[("D", "INPUT"), ("GATE", "INPUT"), ("Q", "OUTPUT"), ("VGND", "INOUT"),
            ("VNB", "INOUT"), ("VPB", "INOUT"), ("VPWR", "INOUT")],
-    devices=storage_loop() + write_path("GATE")
+    devices=storage_loop() + write_path()
             + [Device("MNQ", "n", "Q", "X1", "VGND", "nq"),
                Device("MPQ", "p", "Q", "X1", "VPWR", "pq")],
     groups=("nc", "pc", "nw", "nwi", "pwi", "nd", "pd", "nq", "pq"),
