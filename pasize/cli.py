@@ -68,6 +68,23 @@ def command_compare(arguments):
     return 0
 
 
+def command_spacing(arguments):
+    from pasize.compare import run_name
+    from pasize.spacing import Junctions, closest, distances, topology_pairs, write_report
+
+    template, _ = setup(arguments.kit)
+    cell = topology(arguments.cell, template)
+    name = template.full_name(cell.name)
+    junctions = Junctions(os.path.join(arguments.build, "gds", f"{name}.gds"), name)
+    found = distances(junctions, topology_pairs(cell))
+    path = write_report(os.path.join(arguments.reports, "spacing", f"{cell.name}.csv"),
+                        cell.name, found, run_name())
+    nearest = closest(found)
+    print(f"pasize: wrote {os.path.relpath(path, ROOT)}; nearest pair {nearest.pair.first} and "
+          f"{nearest.pair.second} at {nearest.distance_um:.3f} um ({len(found)} pairs)")
+    return 0
+
+
 def parser():
     main = argparse.ArgumentParser(prog="pasize", description="pa15t cell generator")
     main.add_argument("--kit", default=None, help="kit folder under PDK_ROOT (default: the template's)")
@@ -94,6 +111,12 @@ def parser():
     characterising.set_defaults(run=command_char)
 
     add_views(commands)
+
+    spacing = commands.add_parser("spacing", help="distance between a cell's flip pairs")
+    spacing.add_argument("cell")
+    spacing.add_argument("--build", default="build")
+    spacing.add_argument("--reports", default=str(ROOT / "reports"))
+    spacing.set_defaults(run=command_spacing)
 
     comparing = commands.add_parser("compare", help="compare a cell with its kit neighbour")
     comparing.add_argument("cell")
