@@ -22,6 +22,7 @@ nand2_1        = "nand2_1_seed_a.toml"
 clkinv_1       = "clkinv_1_seed_a.toml"
 buf_2          = "buf_2_seed_a.toml"
 maj3_1         = "maj3_1_seed_a.toml"
+dice_lat_1     = "dice_lat_1_seed_a.toml"
 dice_core_1    = "dice_core_1_seed_a.toml"
 standin_inv_8  = "standin_inv_8_seed_a.toml"
 standin_buf_16 = "standin_buf_16_seed_a.toml"
