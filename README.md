@@ -40,6 +40,8 @@ pasize views
 
 The routed block is built by `make block`. `block/generate.py` writes a structural netlist with at least 20 instances of every configured cell that has signal pins, `block/make_platform.py` makes the flow platform `build/platform/pa15t/` from the kit's sky130hd platform with the library's site, LEF, Liberty, GDS and schematics, and OpenROAD-flow-scripts places and routes the block into `build/block/results/pa15t/pa15t_block/base/6_final.odb` and `6_final.gds`, which the `routed` check of `signoff` reads. The core origin lies off the site and met1 grids, so that each block shows the pins reached off the cells' track crossings. tap_1 is placed by the flow as the tap cell and, until fill_1 exists, as the filler, and tie_1 is the tie cell. Every instance is marked dont_touch, so the flow neither removes nor resizes any of them, and the target fails when the final netlist does not keep them all.
 
+dice_lat_1 is a positive-level latch with dual interlocked storage (DICE). Each of its four storage nodes X0 to X3 is written from its own write line W0 to W3 through its own nfet gated by GATE, so no internal clock node exists that a strike could use to open every write device at once. Its devices stand in a fixed order of four stages, with the data and output inverters between them, and the placer adds room between the stages until the sensitive junctions of every pair of storage nodes and write lines of two stages lie the specification's pair distance apart (2.5 um, taken from `signoff/pa15t.limits.toml`). The storage nodes and write lines carry li1 text labels without pin shapes, which the LEF leaves out. `python3 benches/write_dice_lat_1.py --pulse-ns 0.4` writes both values at seed A and seed B sizes at tt and ss after a GATE pulse of the given width (by default the Liberty's `min_pulse_width`) and requires all four storage nodes at their rails 1 ns after GATE falls.
+
 `pasize spacing dice_lat_1` traces the nets of the drawn GDS with `klayout.db` from the storage-node and write-line labels and writes the edge-to-edge distance between the sensitive junctions of every flip pair in both stored values into `reports/spacing/dice_lat_1.csv` (n diffusion of a node at 1 or of a write line, p diffusion of a node at 0). Until the strike study gives the pairs that flip together, the pairs are those that the topology lists.
 
 `pasize compare inv_2` runs the same characterisation on the kit's `sky130_fd_sc_hd__inv_2`, extracted by `signoff extract`, and writes `reports/compare/inv_2.csv`. `pasize compare tie_1` does the same against `sky130_fd_sc_hd__conb_1`, and `pasize compare maj3_1` against `sky130_fd_sc_hd__maj3_1`. Comparisons run outside CI.
