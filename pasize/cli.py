@@ -85,6 +85,29 @@ def command_spacing(arguments):
     return 0
 
 
+def command_strike(arguments):
+    from pasize.char import pick_corners
+    from pasize.strike import load_waveform, strike, strike_cell
+
+    template, _ = setup(arguments.kit)
+    corners = pick_corners([name for name in arguments.corner.split(",") if name])
+    cell, how = strike_cell(arguments.cell, template, arguments.build)
+    if how:
+        print(f"pasize: {how}")
+    command = (f"pasize strike {arguments.cell} "
+               + ("--pairs" if arguments.pairs else f"--node {arguments.node}")
+               + f" --corner {arguments.corner}")
+    started = time.monotonic()
+    written = strike(cell, corners, load_waveform(), arguments.build, arguments.reports,
+                     arguments.kit or template.kit, command, nodes=arguments.node,
+                     pairs=arguments.pairs, workers=arguments.jobs)
+    for path in written:
+        print(f"pasize: wrote {os.path.relpath(path, ROOT)}")
+    print(f"pasize: struck {cell.name} at {len(corners)} corners in "
+          f"{time.monotonic() - started:.0f} s")
+    return 0
+
+
 def parser():
     main = argparse.ArgumentParser(prog="pasize", description="pa15t cell generator")
     main.add_argument("--kit", default=None, help="kit folder under PDK_ROOT (default: the template's)")
@@ -117,6 +140,18 @@ def parser():
     spacing.add_argument("--build", default="build")
     spacing.add_argument("--reports", default=str(ROOT / "reports"))
     spacing.set_defaults(run=command_spacing)
+
+    striking = commands.add_parser("strike", help="critical charge of a latch under strikes")
+    striking.add_argument("cell", help="library latch, or kit_NAME for a kit latch")
+    striking.add_argument("--node", default="storage",
+                          help="storage, all, or node names, comma-separated")
+    striking.add_argument("--pairs", action="store_true",
+                          help="strike every pair of storage nodes and write lines at Qmax")
+    striking.add_argument("--corner", default="tt", help="corner names, comma-separated")
+    striking.add_argument("--build", default="build")
+    striking.add_argument("--reports", default=str(ROOT / "reports"))
+    striking.add_argument("-j", "--jobs", type=int, default=None)
+    striking.set_defaults(run=command_strike)
 
     comparing = commands.add_parser("compare", help="compare a cell with its kit neighbour")
     comparing.add_argument("cell")
