@@ -15,6 +15,8 @@ from pathlib import Path
 # ------------------------------------------------------------------------------
 
 CELL       = "pa15t__tap_1"
+GDS        = Path("build/gds/pa15t__tap_1.gds")
+OPEN_OHMS  = 1.0       # an extracted tie above this is open
 PORTS      = ("VGND", "VNB", "VPB", "VPWR")
 TEST_AMPS  = 1e-4
 GUARD_OHMS = 1e9
@@ -46,9 +48,10 @@ def subckt_ports(netlist_text):
 
 
 # Each tie is found from the step in its drop between zero and TEST_AMPS, so
-# that leakage through the wells does not count as tie resistance. Note that
-# Magic extracts each tap tie as a 1 milliohm resistor, so tie_ohm shows only
-# that the tie is connected, not the real contact and well resistance.
+# that leakage through the wells does not count as tie resistance. Magic
+# extracts each tap tie as a 1 milliohm resistor, so this drop shows only
+# that the tie is connected, and tie_ohm comes from the network of the drawn
+# tie instead (pasize.ties).
 # A 1 Gohm guard from each body to its own rail makes an open tie read about
 # GUARD_OHMS, because ngspice reads a node fed only by a current source as 1 ohm.
 def deck(header, netlist, ports, vdd, corner):
@@ -86,12 +89,23 @@ def deck(header, netlist, ports, vdd, corner):
 # Results
 # ------------------------------------------------------------------------------
 
-def worse_tie(vpb_ohm, vnb_ohm):
-    """The larger of the two tie resistances. A passive tie cannot be negative."""
+def connected(vpb_ohm, vnb_ohm):
+    """Both extracted ties join their rails. A passive tie cannot be negative."""
     for name, ohms in (("VPB to VPWR", vpb_ohm), ("VNB to VGND", vnb_ohm)):
         if ohms < 0:
             raise BenchError(f"the {name} tie measured {ohms:g} ohm, which no passive tie gives")
-    return max(vpb_ohm, vnb_ohm)
+        if ohms > OPEN_OHMS:
+            raise BenchError(f"the {name} tie measured {ohms:g} ohm in the extraction, so it is open")
+
+
+def network_tie(gds, kit):
+    """The worse tie of the drawn tap at the typical extract style."""
+    from pasize import PasizeError
+    from pasize.ties import kit_sheet, tie_ohms, worst
+    try:
+        return worst(tie_ohms(gds, CELL, kit_sheet(kit)))[1]
+    except PasizeError as error:
+        raise BenchError(str(error)) from None
 
 
 def read_measures(text):
@@ -115,12 +129,13 @@ def read_measures(text):
     return found
 
 
-def figures(text):
+def figures(text, tie_ohm):
     measures = read_measures(text)
+    connected(measures["vpb_ohm"], measures["vnb_ohm"])
 
     # Adding 0.0 turns the -0 that ngspice prints for no current into 0
     return {
-        "tie_ohm":        worse_tie(measures["vpb_ohm"], measures["vnb_ohm"]),
+        "tie_ohm":        tie_ohm,
         "supply_leak_na": measures["leak_amps"] * 1e9 + 0.0,
     }
 
@@ -136,7 +151,7 @@ def setting(name):
     return value
 
 
-def simulate(folder, text):
+def simulate(folder, text, tie_ohm):
     deck_path, log_path = folder / "tap_bench.sp", folder / "tap_bench.log"
     deck_path.write_text(text)
     done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdin=subprocess.DEVNULL,
@@ -148,7 +163,7 @@ def simulate(folder, text):
     if errors := [line.strip() for line in (done.stdout + done.stderr).splitlines() if ERROR_LINE.search(line)]:
         raise BenchError(f"ngspice printed '{errors[0]}'; see {log_path}")
     try:
-        return figures(done.stdout)
+        return figures(done.stdout, tie_ohm)
     except BenchError as error:
         raise BenchError(f"{error}; see {log_path}") from None
 
@@ -161,7 +176,9 @@ def main():
         vdd     = float(setting("SIGNOFF_VDD"))
         corner  = os.environ.get("SIGNOFF_CORNER", "")
         ports   = subckt_ports(netlist.read_text())
-        results = simulate(folder, deck(header, netlist, ports, vdd, corner))
+        gds     = Path(sys.argv[1]) if len(sys.argv) > 1 else GDS
+        tie_ohm = network_tie(gds, os.environ.get("PDK", "sky130A"))
+        results = simulate(folder, deck(header, netlist, ports, vdd, corner), tie_ohm)
     except (BenchError, OSError, ValueError) as error:
         print(f"tap_bench: {error}", file=sys.stderr)
         return 1

@@ -35,7 +35,7 @@ COPIED = {
     "sky130hd.lyp":             "pa15t.lyp",
 }
 
-# Tap distance of the kit's own tapcell.tcl
+# Tap distance of the kit's own tapcell.tcl, for its tap of one site
 TAP_DISTANCE = 14
 
 # Power grid above the rails, as in the kit's pdn.tcl
@@ -115,10 +115,13 @@ def connect_text():
             "global_connect\n")
 
 
-def tapcell_text():
+def tapcell_text(tap_width, site_width):
+    """The kit's distance less the tap's width beyond one site, so that a
+    wide tap shortens the room between taps rather than its pitch."""
+    distance = round(TAP_DISTANCE - (tap_width - site_width), 3)
     return ("# tapcell.tcl written by block/make_platform.py\n"
             "\n"
-            f"tapcell -distance {TAP_DISTANCE} -tapcell_master \"$::env(TAP_CELL_NAME)\"\n")
+            f"tapcell -distance {distance:g} -tapcell_master \"$::env(TAP_CELL_NAME)\"\n")
 
 
 def config_text(kit, library, template, tie, fillers):
@@ -242,7 +245,8 @@ def make_platform(config, output, kit=KIT, build=None):
         write_atomic(staging / "config.mk", config_text(kit, library, template, tie, fillers))
         write_atomic(staging / "pdn.tcl", pdn_text(template))
         write_atomic(staging / "connect.tcl", connect_text())
-        write_atomic(staging / "tapcell.tcl", tapcell_text())
+        write_atomic(staging / "tapcell.tcl", tapcell_text(cells[library.tap].width,
+                                                           template.site_width))
         write_atomic(staging / f"{PLATFORM}.lyt", lyt_text(source / f"{KIT}.lyt", output))
         write_atomic(staging / "cdl" / f"{PLATFORM}.cdl", cdl_text(library))
 

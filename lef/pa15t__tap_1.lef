@@ -11,7 +11,7 @@ MACRO pa15t__tap_1
   CLASS CORE ;
   FOREIGN pa15t__tap_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 0.460 BY 5.100 ;
+  SIZE 2.300 BY 5.100 ;
   SYMMETRY X Y ;
   SITE pa15t ;
   PIN VGND
@@ -20,7 +20,7 @@ MACRO pa15t__tap_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 0.460 0.240 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
     END
   END VGND
   PIN VNB
@@ -36,7 +36,7 @@ MACRO pa15t__tap_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 2.380 0.650 5.290 ;
+        RECT -0.190 2.380 2.490 5.290 ;
     END
   END VPB
   PIN VPWR
@@ -45,15 +45,15 @@ MACRO pa15t__tap_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 4.860 0.460 5.340 ;
+        RECT 0.000 4.860 2.300 5.340 ;
     END
   END VPWR
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 0.460 0.085 ;
-        RECT 0.145 0.085 0.315 1.770 ;
-        RECT 0.145 3.330 0.315 5.015 ;
-        RECT 0.000 5.015 0.460 5.185 ;
+        RECT 0.000 -0.085 2.300 0.085 ;
+        RECT 0.305 0.085 1.995 1.770 ;
+        RECT 0.305 3.330 1.995 5.015 ;
+        RECT 0.000 5.015 2.300 5.185 ;
   END
 END pa15t__tap_1
 

@@ -60,6 +60,37 @@ library ("pa15t__tt_025C_1v80") {
         index_1 ("1, 2, 3, 4, 5, 6, 7");
     }
 
+    cell ("pa15t__fill_1") {
+        area               : 2.3460000000;
+        cell_footprint     : "pa15t__fill";
+        cell_leakage_power : 0.0000000000;
+        dont_touch         : true;
+        dont_use           : true;
+        pg_pin ("VGND") {
+            pg_type      : "primary_ground";
+            voltage_name : "VGND";
+            related_bias_pin : "VNB";
+        }
+        pg_pin ("VNB") {
+            pg_type      : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPB") {
+            pg_type      : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPWR") {
+            pg_type      : "primary_power";
+            voltage_name : "VPWR";
+            related_bias_pin : "VPB";
+        }
+        leakage_power () {
+            value : 0.0000000000;
+        }
+    }
+
     cell ("pa15t__inv_2") {
         area               : 7.0380000000;
         cell_footprint     : "pa15t__inv";
@@ -531,7 +562,7 @@ library ("pa15t__tt_025C_1v80") {
     }
 
     cell ("pa15t__tap_1") {
-        area               : 2.3460000000;
+        area               : 11.7300000000;
         cell_footprint     : "pa15t__tap";
         cell_leakage_power : 0.0000000000;
         dont_touch         : true;

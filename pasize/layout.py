@@ -384,25 +384,46 @@ def draw_npc(canvas, frame):
 # Taps
 # ------------------------------------------------------------------------------
 
+def tap_columns(frame, width):
+    """Centres of the licon columns on a tap that keeps half of difftap.3
+    from the cell sides, at the licon pitch."""
+    edge = frame.diff_space // 2 + frame.tap_end + frame.contact // 2
+    pitch = frame.contact + frame.contact_space
+    count = (width - 2 * edge) // pitch + 1
+    if count < 1:
+        raise PasizeError(f"a tap {width / 1000} um wide holds no licon column")
+    start = (width - (count - 1) * pitch) // 2
+    return [start + index * pitch for index in range(count)]
+
+
 def draw_ties(canvas, frame, topology, width):
-    """A p tap on VGND and an n tap on VPWR in the middle of the cell."""
+    """A p tap on VGND and an n tap on VPWR across the cell, each with an
+    array of licons under an li1 plate that joins its rail."""
     half = frame.contact // 2
-    x = width // 2
     reach = frame.implant_enclose + nm(-frame.template.nsdm_bottom)
-    low = frame.ndiff_bottom
+    low = max(frame.ndiff_bottom, reach)
     high = min(frame.ndiff_top, nm(frame.template.nwell_bottom) - nm(frame.rules["nsd.2"])
                - frame.implant_enclose)
-    low = max(low, reach)
     spans = {"VGND": (low, high), "VPWR": (frame.height - high, frame.height - low)}
+    columns = tap_columns(frame, width)
     for tie in topology.ties:
         low, high = spans[tie.rail]
-        canvas.rect("tap", x - half, low, x + half, high, tie.rail)
+        left, right = columns[0] - half - frame.tap_end, columns[-1] + half + frame.tap_end
+        canvas.rect("tap", left, low, right, high, tie.rail)
         centres = contact_stack(frame, low, high, frame.tap_end)
-        strip = draw_contacts(canvas, frame, x, centres, tie.rail)
+        for x in columns:
+            for y in centres:
+                canvas.rect("licon1", x - half, y - half, x + half, y + half, tie.rail)
+
+        # The plate runs from the far row of licons to the rail's li1
+        plate_left = columns[0] - half - frame.li_enclose
+        plate_right = columns[-1] + half + frame.li_enclose
         if tie.rail == "VGND":
-            canvas.rect("li1", x - half, 0, x + half, strip[3], tie.rail)
+            canvas.rect("li1", plate_left, 0, plate_right, centres[-1] + half + frame.li_enclose,
+                        tie.rail)
         else:
-            canvas.rect("li1", x - half, strip[1], x + half, frame.height, tie.rail)
+            canvas.rect("li1", plate_left, centres[0] - half - frame.li_enclose, plate_right,
+                        frame.height, tie.rail)
 
 
 # ------------------------------------------------------------------------------
@@ -434,6 +455,7 @@ def draw_plan(topology, plan, frame, settings):
 # half a site beside a diffusion column, which lets a contact sit 0.125 um
 # off its gate with poly.2 to the next gate.
 WIDEN_ROUNDS  = 4
+TAP_SITES     = 5       # width of a tap cell, for licons enough to meet the well-tie limit
 ATTEMPT_LIMIT = 8       # routed trials of one finger split, over all plans and rounds
 
 
@@ -548,10 +570,14 @@ def build(topology, widths, template, rules, limits=None):
     frame = Frame(template, rules)
     if topology.ties and not topology.devices:
         canvas = Canvas()
-        width = frame.site
+        width = frame.site * TAP_SITES
         draw_frame(canvas, frame, width, swap_implants=True)
         draw_ties(canvas, frame, topology, width)
         return canvas, width
+    if not topology.devices:
+        canvas = Canvas()
+        draw_frame(canvas, frame, frame.site)
+        return canvas, frame.site
 
     settings = load_settings()
     folds = {}

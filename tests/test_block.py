@@ -365,3 +365,11 @@ def test_platform_without_the_site_is_refused(tmp_path, build, monkeypatch):
     (build / "lef" / "cells.lef").write_text(text[:start] + text[end:])
     with pytest.raises(PasizeError, match=r"cells\.lef: holds no SITE"):
         make_platform.make_platform(CASES / "unclocked.toml", tmp_path / "pa15t", "sky130hd", build)
+
+
+@pytest.mark.parametrize("width, distance", [(0.46, "14"), (2.3, "12.16")])
+def test_tap_distance_follows_the_tap_width(width, distance):
+    # A 5-site tap at a distance of 15.84 um, which kept the room between
+    # taps, broke latch-up rules LU.2 and LU.3 at the row ends
+    text = make_platform.tapcell_text(width, 0.46)
+    assert f"tapcell -distance {distance} " in text

@@ -91,7 +91,7 @@ def test_every_view_is_written_with_its_generator_named(written):
 
 def test_area_is_the_lef_size(written):
     text = (written / "lib" / LIBS[0]).read_text()
-    assert re.findall(r"area\s*:\s*([\d.]+);", text) == ["7.0380000000", "2.3460000000"]
+    assert re.findall(r"area\s*:\s*([\d.]+);", text) == ["7.0380000000", "11.7300000000"]
 
 
 def test_library_lef_holds_each_cell_macro(written):

@@ -6,11 +6,12 @@ import importlib.util
 from pathlib import Path
 
 from pasize import PasizeError
-from pasize.topology import dice, inv, maj, tap, tie
+from pasize.topology import dice, fill, inv, maj, tap, tie
 from pasize.topology.base import Topology
 
 CELLS = {
     "dice_lat_1": dice.DICE_LAT_1,
+    "fill_1": fill.FILL_1,
     "inv_2": inv.INV_2,
     "maj3_1": maj.MAJ3_1,
     "tap_1": tap.TAP_1,

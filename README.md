@@ -38,7 +38,9 @@ pasize views
 
 `pasize char` runs one ngspice process for each arc group of each cell and corner, in parallel up to the usable cores, and writes `build/char/CORNER/pa15t__CELL.json`. Its grid, thresholds and transient windows are set in `char/pa15t.toml`, and the corners come from the locked `signoff/pa15t.limits.toml`. `pasize views` writes `build/lib/pa15t__tt_025C_1v80.lib`, `build/lib/pa15t__ss_100C_1v60.lib`, the library LEF `build/lef/pa15t.lef` and `build/verilog/pa15t__CELL.v`.
 
-The routed block is built by `make block`. `block/generate.py` writes a structural netlist with at least 20 instances of every configured cell that has signal pins, `block/make_platform.py` makes the flow platform `build/platform/pa15t/` from the kit's sky130hd platform with the library's site, LEF, Liberty, GDS and schematics, and OpenROAD-flow-scripts places and routes the block into `build/block/results/pa15t/pa15t_block/base/6_final.odb` and `6_final.gds`, which the `routed` check of `signoff` reads. The core origin lies off the site and met1 grids, so that each block shows the pins reached off the cells' track crossings. tap_1 is placed by the flow as the tap cell and, until fill_1 exists, as the filler, and tie_1 is the tie cell. Every instance is marked dont_touch, so the flow neither removes nor resizes any of them, and the target fails when the final netlist does not keep them all.
+fill_1 is a filler of one site, which holds the rails, the well and the implants of a row and no device, and `fill_bench` judges the supply current through it. It was drawn ahead of its batch, because the repaired tap_1 is too wide to fill the gaps that placement leaves. tap_1 is 5 sites wide. Each of its ties is an array of 4 rows of 5 licons on its tap under an li1 plate that joins the rail's li1 and its 5 rail mcons. Because `signoff` extracts a tap tie as a 1 mOhm wire, `tap_bench` reports `tie_ohm` from a network of the drawn tie instead: `pasize/ties.py` reads the li1, the licons on each tap and the mcons on that li1 from the GDS, builds the li1 as squares of 40 nm with each contact spread over the squares under it, and solves it in ngspice at the resistances of the Magic tech file's typical extract style. `.venv/bin/python -m pasize.ties` writes the typical and the high-resistance figures of both ties into `reports/tap_1.txt`, and only the typical one is held to the limit. The block's tap distance grows with the tap's width, so that the room between two taps stays the kit's.
+
+The routed block is built by `make block`. `block/generate.py` writes a structural netlist with at least 20 instances of every configured cell that has signal pins, `block/make_platform.py` makes the flow platform `build/platform/pa15t/` from the kit's sky130hd platform with the library's site, LEF, Liberty, GDS and schematics, and OpenROAD-flow-scripts places and routes the block into `build/block/results/pa15t/pa15t_block/base/6_final.odb` and `6_final.gds`, which the `routed` check of `signoff` reads. The core origin lies off the site and met1 grids, so that each block shows the pins reached off the cells' track crossings. tap_1 is placed by the flow as the tap cell, fill_1 as the filler, and tie_1 is the tie cell. Every instance is marked dont_touch, so the flow neither removes nor resizes any of them, and the target fails when the final netlist does not keep them all.
 
 dice_lat_1 is a positive-level latch with dual interlocked storage (DICE). Each of its four storage nodes X0 to X3 is written from its own write line W0 to W3 through its own nfet gated by GATE, so no internal clock node exists that a strike could use to open every write device at once. Its devices stand in a fixed order of four stages, with the data and output inverters between them, and the placer adds room between the stages until the sensitive junctions of every pair of storage nodes and write lines of two stages lie the specification's pair distance apart (2.5 um, taken from `signoff/pa15t.limits.toml`). The storage nodes and write lines carry li1 text labels without pin shapes, which the LEF leaves out. `python3 benches/write_dice_lat_1.py --pulse-ns 0.4` writes both values at seed A and seed B sizes at tt and ss after a GATE pulse of the given width (by default the Liberty's `min_pulse_width`) and requires all four storage nodes at their rails 1 ns after GATE falls.
 
@@ -79,7 +81,7 @@ The sources live in the folders below. Files under `build/` are generated and ne
 | `pasize/` | the package: template, rule table reader, placer, routing graph, router, clearance rules, layout generator, topologies, LEF writer, sign-off configurations of some cells, characteriser, Liberty and Verilog writers, kit comparison, tap tie estimate |
 | `template/`, `rules/`, `sizes/` | layout source numbers and the router's settings |
 | `char/` | characterisation grid, thresholds and transient windows |
-| `benches/` | the project's own `signoff` benches (`tap_bench` for tap_1) |
+| `benches/` | the project's own benches (`tap_bench` for tap_1 under `signoff`, and the write bench of dice_lat_1) |
 | `block/` | the routed block's netlist generator, platform maker, SDC and flow configuration |
 | `cells/`, `lef/`, `lib/`, `verilog/` | committed schematic, LEF, Liberty and Verilog views |
 | `reports/` | short reports, each naming the run that made it |
