@@ -11,7 +11,8 @@ import time
 
 from pasize import ROOT, PasizeError
 from pasize.checks import CELL_CHECKS, write_check_config
-from pasize.draw import default_sizes, draw, setup
+from pasize.config import Interrupted
+from pasize.draw import draw, setup
 from pasize.topology import topology
 from pasize.views import add_parser as add_views
 
@@ -21,10 +22,11 @@ from pasize.views import add_parser as add_views
 # ------------------------------------------------------------------------------
 
 def command_draw(arguments):
-    template, _ = setup(arguments.kit)
-    sizes = arguments.sizes or default_sizes(arguments.cell, template)
-    gds, summary = draw(arguments.cell, sizes, arguments.out, kit=arguments.kit,
-                        topology_path=arguments.topology)
+    try:
+        gds, summary = draw(arguments.cell, arguments.sizes, arguments.out, kit=arguments.kit,
+                            topology_path=arguments.topology)
+    except Interrupted as error:
+        raise PasizeError(str(error)) from None
     print(f"pasize: wrote {gds} ({summary})")
     return 0
 
@@ -110,12 +112,14 @@ def command_strike(arguments):
 
 def parser():
     main = argparse.ArgumentParser(prog="pasize", description="pa15t cell generator")
-    main.add_argument("--kit", default=None, help="kit folder under PDK_ROOT (default: the template's)")
+    main.add_argument("--kit", default=None,
+                      help="kit folder name under PDK_ROOT, which must be the template's")
     commands = main.add_subparsers(dest="command", required=True)
 
     drawing = commands.add_parser("draw", help="draw a cell into GDS, CDL and LEF")
     drawing.add_argument("cell")
-    drawing.add_argument("--sizes", default=None)
+    drawing.add_argument("--sizes", default=None,
+                         help="sizes file of a cell with devices (default: sizes/CELL.toml)")
     drawing.add_argument("--topology", default=None,
                          help="Python file whose TOPOLOGY is drawn instead of a library cell")
     drawing.add_argument("-o", "--out", default="build")

@@ -85,9 +85,13 @@ def site_text(template):
             f"END {name}\n")
 
 
-def write_site_lef(template, path):
+def site_lef_text(template):
     title = f"# site {template.site_name}, written by pasize from the template\n"
-    write_atomic(path, title + HEADER + site_text(template) + "\n" + FOOTER)
+    return title + HEADER + site_text(template) + "\n" + FOOTER
+
+
+def write_site_lef(template, path):
+    write_atomic(path, site_lef_text(template))
 
 
 # ------------------------------------------------------------------------------
@@ -359,10 +363,14 @@ def macro_text(gds_path, cell, directions, template):
     return "\n".join(lines) + "\n"
 
 
-def write_cell_lef(gds_path, cell, directions, template, path):
+def cell_lef_text(gds_path, cell, directions, template):
     text = macro_text(gds_path, cell, directions, template)
     title = f"# {cell} abstract, written by pasize from its GDS\n"
-    write_atomic(path, title + HEADER + text + "\n" + FOOTER)
+    return title + HEADER + text + "\n" + FOOTER
+
+
+def write_cell_lef(gds_path, cell, directions, template, path):
+    write_atomic(path, cell_lef_text(gds_path, cell, directions, template))
 
 
 # ------------------------------------------------------------------------------

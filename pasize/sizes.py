@@ -8,6 +8,7 @@ from pasize import PasizeError
 from pasize.config import load_toml, number
 
 LENGTH = 0.15
+KEYS   = ("width", "max_fingers")
 
 
 def load_sizes(path, groups, rules):
@@ -18,7 +19,15 @@ def load_sizes(path, groups, rules):
         if group not in table or not isinstance(table[group], dict):
             raise PasizeError(f"{path}: missing table [{group}]")
         entry = table[group]
-        width = rules.snap(number(entry, "width", f"{path} [{group}]"))
+        unknown = sorted(set(entry) - set(KEYS))
+        if unknown:
+            raise PasizeError(f"{path} [{group}]: unknown key '{unknown[0]}' "
+                              f"(known: {', '.join(KEYS)})")
+        width = number(entry, "width", f"{path} [{group}]")
+        if abs(width / rules.grid - round(width / rules.grid)) > 1e-6:
+            raise PasizeError(f"{path}: key '{group}.width' = {width:g} is off the "
+                              f"{rules.grid:g} um grid")
+        width = rules.snap(width)
         limit = number(entry, "max_fingers", f"{path} [{group}]", minimum=1)
         if limit != int(limit):
             raise PasizeError(f"{path}: key '{group}.max_fingers' = {limit:g} must be a whole number")

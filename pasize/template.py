@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 from pasize import ROOT, PasizeError
-from pasize.config import load_toml, number, section
+from pasize.config import load_toml, number, section, whole
 
 TEMPLATE_PATH = ROOT / "template" / "pa15t.toml"
 
@@ -68,6 +68,31 @@ class Template:
     def short_name(self, cell):
         return cell[len(self.prefix):] if cell.startswith(self.prefix) else cell
 
+    def fit(self, where):
+        """Rows between the rails and wells in order, by the table names in where."""
+        rail = self.rail_width / 2
+        top = round(self.height - rail, 6)
+        if self.ndiff_bottom < rail - 1e-9:
+            raise PasizeError(f"{where['rows']}: key 'ndiff_bottom' = {self.ndiff_bottom} is under "
+                              f"the limit {rail}, half of [rails] 'met1_width'")
+        if self.pdiff_top > top + 1e-9:
+            raise PasizeError(f"{where['rows']}: key 'pdiff_top' = {self.pdiff_top} is over the "
+                              f"limit {top}, the cell height {self.height} less half of "
+                              f"[rails] 'met1_width'")
+        if self.ndiff_top > self.pdiff_bottom - 1e-9:
+            raise PasizeError(f"{where['rows']}: keys 'nfet_finger_max' and 'pfet_finger_max' "
+                              f"bring the n row top ({self.ndiff_top}) over the p row bottom "
+                              f"({self.pdiff_bottom})")
+        if not 0 < self.nwell_bottom < self.height:
+            raise PasizeError(f"{where['wells']}: key 'nwell_bottom' = {self.nwell_bottom} must "
+                              f"lie within the cell height {self.height}")
+        for low, high in (("nwell_bottom", "nwell_top"), ("nsdm_bottom", "nsdm_top"),
+                          ("psdm_bottom", "psdm_top")):
+            if getattr(self, low) >= getattr(self, high):
+                raise PasizeError(f"{where['wells']}: key '{low}' = {getattr(self, low)} must be "
+                                  f"under '{high}' = {getattr(self, high)}")
+        return self
+
     def check(self, rules):
         """Rows at the finger maxima must leave one poly-contact track between them."""
         half = rules["licon.1"] / 2
@@ -85,48 +110,111 @@ class Template:
         return self
 
 
-def load_template(path=TEMPLATE_PATH, rules=None):
-    table = load_toml(path)
-    site = section(table, "site", path)
-    tracks = section(table, "tracks", path)
-    rails = section(table, "rails", path)
-    wells = section(table, "wells", path)
-    rows = section(table, "rows", path)
-    for key in ("library", "prefix", "kit"):
-        if not isinstance(table.get(key), str):
-            raise PasizeError(f"{path}: missing key '{key}'")
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+# Keys of the template by table, None for the top level
+KEYS = {
+    None:     ("library", "prefix", "kit", "site", "tracks", "rails", "wells", "rows"),
+    "site":   ("name", "width", "class", "symmetry"),
+    "tracks": ("count", "pitch", "offset", "x_pitch", "x_offset", "pins"),
+    "rails":  ("met1_width", "li1_width"),
+    "wells":  ("nwell_bottom", "nwell_top", "overhang", "nsdm_bottom", "nsdm_top",
+               "psdm_bottom", "psdm_top"),
+    "rows":   ("ndiff_bottom", "pdiff_top", "nfet_finger_max", "pfet_finger_max"),
+}
+SITE_CLASSES = ("CORE", "PAD")
+SYMMETRIES   = ("X", "Y", "R90")
+
+
+def known_keys(table, keys, where):
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise PasizeError(f"{where}: unknown key '{unknown[0]}' (known: {', '.join(keys)})")
+
+
+def word(table, key, where, choices=None):
+    """A one-word string under key, one of choices when given."""
+    value = table.get(key)
+    if not isinstance(value, str) or len(value.split()) != 1 or value != value.strip():
+        raise PasizeError(f"{where}: key '{key}' must be one word, not {value!r}")
+    if choices and value not in choices:
+        raise PasizeError(f"{where}: key '{key}' must be one of {', '.join(choices)}, "
+                          f"not {value!r}")
+    return value
+
+
+def symmetry(site, where):
+    value = site.get("symmetry")
+    axes = value.split() if isinstance(value, str) else []
+    if not axes or any(axis not in SYMMETRIES for axis in axes):
+        raise PasizeError(f"{where}: key 'symmetry' must be made of {', '.join(SYMMETRIES)}, "
+                          f"not {value!r}")
+    return value
+
+
+def pin_tracks(tracks, count, where):
+    """First and last pin track, which must lie between the rail tracks."""
     pins = tracks.get("pins")
-    if not (isinstance(pins, list) and len(pins) == 2):
-        raise PasizeError(f"{path}: key 'pins' must be [first, last]")
+    if not (isinstance(pins, list) and len(pins) == 2
+            and all(isinstance(value, int) and not isinstance(value, bool) for value in pins)):
+        raise PasizeError(f"{where}: key 'pins' must be two whole numbers [first, last], "
+                          f"not {pins!r}")
+    first, last = pins
+    if not 1 <= first <= last <= count - 2:
+        raise PasizeError(f"{where}: key 'pins' = {pins} must lie within tracks 1 to {count - 2}, "
+                          f"between the rail tracks 0 and {count - 1}, first not above last")
+    return first, last
+
+
+def load_template(path=None, rules=None):
+    """The template, checked whole: keys, types, ranges and how the rows
+    and wells lie in the cell height. The rules add the checks of check()."""
+    path = TEMPLATE_PATH if path is None else path
+    table = load_toml(path)
+    tables = {name: section(table, name, path) for name in KEYS if name}
+    known_keys(table, KEYS[None], path)
+    for name, keys in KEYS.items():
+        if name:
+            known_keys(tables[name], keys, f"{path} [{name}]")
+    for key in ("library", "prefix", "kit"):
+        word(table, key, path)
+
+    where = {name: f"{path} [{name}]" for name in tables}
+    site, tracks, rails, wells, rows = (tables[name] for name in
+                                        ("site", "tracks", "rails", "wells", "rows"))
+    count = whole(tracks, "count", where["tracks"], minimum=3)
     template = Template(
         path=path,
         library=table["library"],
         prefix=table["prefix"],
         kit=table["kit"],
-        site_name=str(site.get("name", "")),
-        site_width=number(site, "width", path, minimum=0.001),
-        site_class=str(site.get("class", "CORE")),
-        site_symmetry=str(site.get("symmetry", "Y")),
-        track_count=int(number(tracks, "count", path, minimum=1)),
-        pitch=number(tracks, "pitch", path, minimum=0.001),
-        offset=number(tracks, "offset", path, minimum=0),
-        x_pitch=number(tracks, "x_pitch", path, minimum=0.001),
-        x_offset=number(tracks, "x_offset", path, minimum=0),
-        pin_tracks=tuple(int(value) for value in pins),
-        rail_width=number(rails, "met1_width", path, minimum=0.001),
-        rail_li_width=number(rails, "li1_width", path, minimum=0.001),
-        nwell_bottom=number(wells, "nwell_bottom", path),
-        nwell_top=number(wells, "nwell_top", path),
-        overhang=number(wells, "overhang", path, minimum=0),
-        nsdm_bottom=float(wells.get("nsdm_bottom", 0)),
-        nsdm_top=number(wells, "nsdm_top", path),
-        psdm_bottom=number(wells, "psdm_bottom", path),
-        psdm_top=number(wells, "psdm_top", path),
-        ndiff_bottom=number(rows, "ndiff_bottom", path, minimum=0),
-        pdiff_top=number(rows, "pdiff_top", path, minimum=0),
-        nfet_finger_max=number(rows, "nfet_finger_max", path, minimum=0.001),
-        pfet_finger_max=number(rows, "pfet_finger_max", path, minimum=0.001),
+        site_name=word(site, "name", where["site"]),
+        site_width=number(site, "width", where["site"], minimum=0.001),
+        site_class=word(site, "class", where["site"], SITE_CLASSES),
+        site_symmetry=symmetry(site, where["site"]),
+        track_count=count,
+        pitch=number(tracks, "pitch", where["tracks"], minimum=0.001),
+        offset=number(tracks, "offset", where["tracks"], minimum=0),
+        x_pitch=number(tracks, "x_pitch", where["tracks"], minimum=0.001),
+        x_offset=number(tracks, "x_offset", where["tracks"], minimum=0),
+        pin_tracks=pin_tracks(tracks, count, where["tracks"]),
+        rail_width=number(rails, "met1_width", where["rails"], minimum=0.001),
+        rail_li_width=number(rails, "li1_width", where["rails"], minimum=0.001),
+        nwell_bottom=number(wells, "nwell_bottom", where["wells"]),
+        nwell_top=number(wells, "nwell_top", where["wells"]),
+        overhang=number(wells, "overhang", where["wells"], minimum=0),
+        nsdm_bottom=number(wells, "nsdm_bottom", where["wells"]),
+        nsdm_top=number(wells, "nsdm_top", where["wells"]),
+        psdm_bottom=number(wells, "psdm_bottom", where["wells"]),
+        psdm_top=number(wells, "psdm_top", where["wells"]),
+        ndiff_bottom=number(rows, "ndiff_bottom", where["rows"], minimum=0),
+        pdiff_top=number(rows, "pdiff_top", where["rows"], minimum=0),
+        nfet_finger_max=number(rows, "nfet_finger_max", where["rows"], minimum=0.001),
+        pfet_finger_max=number(rows, "pfet_finger_max", where["rows"], minimum=0.001),
     )
+    template.fit(where)
     if rules is not None:
         template.check(rules)
     return template

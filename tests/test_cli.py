@@ -7,6 +7,8 @@ import subprocess
 import sys
 import tomllib
 
+import pytest
+
 from pasize import ROOT
 from pasize.checks import check_config, write_check_config
 from pasize.cli import main
@@ -83,3 +85,29 @@ def test_missing_signoff_fails(tmp_path):
     assert result.returncode == 2
     assert result.stderr == "pasize: the command 'signoff' is not installed\n"
     assert result.stdout == ""
+
+
+# ------------------------------------------------------------------------------
+# Kit
+# ------------------------------------------------------------------------------
+
+def test_kit_on_the_machine_but_not_the_templates_is_refused(tmp_path, monkeypatch, capsys):
+    (tmp_path / "pdk" / "nokit" / "libs.tech").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    assert main(["--kit", "nokit", "draw", "inv_2", "-o", str(tmp_path / "out")]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert lines == ["pasize: kit 'nokit' is refused, because template/pa15t.toml and "
+                     "rules/sky130.toml are for sky130A"]
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("kit", ["absolute", "../nokit"])
+def test_kit_outside_pdk_root_is_refused(tmp_path, monkeypatch, capsys, kit):
+    (tmp_path / "nokit" / "libs.tech").mkdir(parents=True)
+    (tmp_path / "pdk").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    kit = str(tmp_path / "nokit") if kit == "absolute" else kit
+    assert main(["--kit", kit, "draw", "inv_2", "-o", str(tmp_path / "out")]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert lines == [f"pasize: kit '{kit}' must be a folder name under PDK_ROOT"]
+    assert not (tmp_path / "out").exists()

@@ -70,7 +70,7 @@ def test_garbled_sizes_file_names_file(tmp_path, template, rules):
 
 def test_sizes_without_width_names_key(tmp_path, template, rules):
     path = tmp_path / "inv_2.toml"
-    path.write_text("[n]\nfingers = 2\n\n[p]\nwidth = 2.0\nfingers = 2\n")
+    path.write_text("[n]\nmax_fingers = 2\n\n[p]\nwidth = 2.0\nmax_fingers = 2\n")
     with pytest.raises(PasizeError, match=r"inv_2.toml \[n\]: missing key 'width'"):
         inv_widths(path, template, rules)
 
@@ -263,6 +263,22 @@ def test_no_pin_on_rail_tracks(drawn_inv, template):
         assert shape.text.y in rows
 
 
+@pytest.mark.parametrize("cell", ["inv_2", "tie_1", "tap_1"])
+def test_well_pins_hold_their_labels(tmp_path, cell):
+    draw(cell, ROOT / "sizes" / f"{cell}.toml" if cell != "tap_1" else None, tmp_path)
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "gds" / f"pa15t__{cell}.gds"))
+    drawn = layout.cell(f"pa15t__{cell}")
+    for name, pin, label in (("VPB", (64, 16), (64, 5)), ("VNB", (122, 16), (64, 59))):
+        texts = [shape.text for shape in drawn.shapes(layout.find_layer(*label)).each()
+                 if shape.is_text() and shape.text.string == name]
+        assert len(texts) == 1, name
+        point = kdb.Point(texts[0].x, texts[0].y)
+        boxes = [shape.bbox() for shape in drawn.shapes(layout.find_layer(*pin)).each()]
+        assert boxes and all(box.height() > 0 and box.width() > 0 for box in boxes), name
+        assert any(box.contains(point) for box in boxes), name
+
+
 # ------------------------------------------------------------------------------
 # pasize check
 # ------------------------------------------------------------------------------
@@ -309,3 +325,11 @@ def test_sizes_need_finite_and_whole_values(tmp_path, template, rules, text, mes
     path.write_text(text)
     with pytest.raises(PasizeError, match=message):
         inv_widths(path, template, rules)
+
+
+def test_filler_is_one_site_with_no_device(template, rules):
+    cell = topology("fill_1", template)
+    canvas, width = build(cell, {}, template, rules)
+    assert width == 460
+    assert not canvas.on("diff") and not canvas.on("poly") and not canvas.on("licon1")
+    assert {text for _, text, _, _ in canvas.labels} == {"VGND", "VPWR", "VPB", "VNB"}
