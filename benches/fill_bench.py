@@ -5,11 +5,10 @@
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-from tap_bench import ERROR_LINE, NUMBER, VALUE_LINE, BenchError, setting
+from tap_bench import NUMBER, VALUE_LINE, BenchError, run_deck, setting
 
 CELL     = "pa15t__fill_1"
 PORTS    = ("VGND", "VNB", "VPB", "VPWR")
@@ -74,18 +73,9 @@ def main():
         vdd     = float(setting("SIGNOFF_VDD"))
         if f".subckt {CELL.lower()} " not in netlist.read_text().lower():
             raise BenchError(f"the netlist holds no .subckt {CELL}")
-        deck_path = folder / "fill_bench.sp"
-        deck_path.write_text(deck(header, netlist, vdd, os.environ.get("SIGNOFF_CORNER", "")))
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                              errors="replace")
-        (folder / "fill_bench.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise BenchError(f"ngspice exited with {done.returncode}")
-        if errors := [line.strip() for line in (done.stdout + done.stderr).splitlines()
-                      if ERROR_LINE.search(line)]:
-            raise BenchError(f"ngspice printed '{errors[0]}'")
-        leak = supply_leak_na(done.stdout)
+        output = run_deck(folder, "fill_bench", deck(header, netlist, vdd,
+                                                     os.environ.get("SIGNOFF_CORNER", "")))
+        leak = supply_leak_na(output)
     except (BenchError, OSError, ValueError) as error:
         print(f"fill_bench: {error}", file=sys.stderr)
         return 1

@@ -151,8 +151,9 @@ def setting(name):
     return value
 
 
-def simulate(folder, text, tie_ohm):
-    deck_path, log_path = folder / "tap_bench.sp", folder / "tap_bench.log"
+def run_deck(folder, name, text):
+    """Runs one deck in ngspice and returns its output, or a BenchError."""
+    deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
     deck_path.write_text(text)
     done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdin=subprocess.DEVNULL,
                           capture_output=True, text=True, errors="replace")
@@ -162,10 +163,15 @@ def simulate(folder, text, tie_ohm):
         raise BenchError(f"ngspice exited with {done.returncode}; see {log_path}")
     if errors := [line.strip() for line in (done.stdout + done.stderr).splitlines() if ERROR_LINE.search(line)]:
         raise BenchError(f"ngspice printed '{errors[0]}'; see {log_path}")
+    return done.stdout
+
+
+def simulate(folder, text, tie_ohm):
+    output = run_deck(folder, "tap_bench", text)
     try:
-        return figures(done.stdout, tie_ohm)
+        return figures(output, tie_ohm)
     except BenchError as error:
-        raise BenchError(f"{error}; see {log_path}") from None
+        raise BenchError(f"{error}; see {folder / 'tap_bench.log'}") from None
 
 
 def main():
