@@ -35,12 +35,12 @@ The plan of pasize and pa15t was examined for three kinds of failure before any 
      - high
      - A DICE latch that writes only X0 and X2 at seed B sizes left X0 at 0.29 V (tt) and 0.34 V (ss), and the sweep would call it converged.
      - The latch writes all four nodes through clocked inverters, each seed start is checked and recovered by a stated rule, and no convergence is claimed from an infeasible point.
-     - Write test of dice_lat_1 at both seeds and corners, with the cell (`pasize:cell:dice_lat_1`).
+     - `benches/write_dice_lat_1.py` and `tests/test_write_bench.py`: both values written at seed A and seed B, tt and ss, after a 0.4 ns GATE pulse, with all four storage nodes within a few uV of their rails 1 ns after GATE falls, and the seed-A write path scaled by 1.25^-4 failing at ss while 1.25^-3 writes. Seed B needs no recovery. The sweep's recovery rule is built with the sweep (`pasize:study:sweep`).
    * - DR-5
      - high
      - Judging only Q after a strike on one stored value missed a cut cross-coupling.
      - Both stored values are struck, and Q and every storage node of the struck latch are judged.
-     - The `cut_cross_coupling` fault must fail `spec:dice_lat_1_single_node` (`pasize:fault:cut_cross_coupling`).
+     - `pasize strike` (`pasize/strike.py`, `tests/test_strike.py`) strikes both stored values and judges Q and every storage node. The patch `tests/faults/cut_cross_coupling.patch` exists, and its `[[fault]]` entry comes with dice_lat_1 in the library (`pasize:fault:cut_cross_coupling`).
    * - DR-6
      - high
      - In dice_dff_1 one latch is always transparent, so a strike at one clock phase never tested the other latch.
@@ -50,12 +50,12 @@ The plan of pasize and pa15t was examined for three kinds of failure before any 
      - high
      - One stored value found 4 of the 6 flipping pairs, and spacing all 6 net-wide cost 20 to 22 sites.
      - Pairs are the union over both stored values, and spacing is measured between sensitive junctions.
-     - Spacing test just under 2.5 um and `spec:dice_lat_1_pair_spacing` (`pasize:study:spacing`).
+     - `tests/test_spacing.py::test_same_type_distance_is_edge_to_edge` (2.495 um and 2.5 um), the pair strikes of `reports/strike/dice_lat_1.pairs.tt.csv` (16 of 56 flip, in both stored values) and `benches/spacing_dice_lat_1.py`, which measures them on the GDS. The row `spec:dice_lat_1_pair_spacing` is judged once dice_lat_1 joins the library.
    * - DR-8
      - medium
      - Swapping D and GATE only in the layout is caught by LVS, so the fault never reaches the logic check.
      - The patch swaps them in both topology and layout.
-     - The `swap_d_gate` fault must fail `logic` (`pasize:fault:swap_d_gate`).
+     - The patch `tests/faults/swap_d_gate.patch` swaps the data and enable names of the topology. Its `[[fault]]` entry comes with dice_lat_1 in the library (`pasize:fault:swap_d_gate`).
    * - DR-9
      - medium
      - A sweep step that drops a finger can bring a flipping pair under 2.5 um.
@@ -95,7 +95,7 @@ The plan of pasize and pa15t was examined for three kinds of failure before any 
      - low
      - A 0.5 fC absolute bracket cannot support the 0.9 and 1.1 confirm runs when Qcrit is under 5 fC.
      - The bracket is 1% of its lower end, at most 30 steps.
-     - Strike test on the kit's dlxtp_1 (`pasize:study:strike`).
+     - `reports/strike/kit_dlxtp_1.tt.csv` and `.ss.csv`: the kit latch's least Qcrit is 6.9 fC to 8.5 fC, and every row is bracketed by confirm runs at 0.9 and 1.1 times it. `tests/test_strike.py` brackets a test latch's Qcrit at 0.99 and 1.01 times it.
    * - DR-17
      - high
      - A strike on the master of dice_dff_1 0.2 ns before CLK falls is copied into the slave while it is still transparent, and the slave holds it after the edge. A bench that strikes 1 ns into the hold phase and judges 3 ns later, while the slave is still open, reports no upset. Not simulated yet, because dice_dff_1 is not drawn.
