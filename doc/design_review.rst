@@ -543,8 +543,45 @@ After the router was built, one fresh helper examined it at commit 77ac4e5, with
 
 The helper also suspected, without showing it, that the rotated via L1M1_PR_R (met1 0.23 x 0.29 um) would come within 0.125 um to 0.139 um of in-cell met1 at 107 pins, which matters only if OpenROAD turns the via, and that nand3_1 at n 6.0 um and p 7.0 um, which routed in round 37 of 40, may tip into failure with a small change of cost.
 
-8. Cases watched
-================
+9. Tap, filler and bad input
+============================
+
+tap_1 did not meet the well-tie limit of 50 ohm: its one column of four licons gave 155.6 ohm for VNB to VGND from the contacts alone. It is now 5 sites wide, with 4 rows of 5 licons on each tap under an li1 plate that joins the rail's li1 and its 5 rail mcons. Because `signoff` extracts a tap tie as a 1 mOhm wire, `tap_bench` reports the tie from a network of the drawn li1, licons and rail mcons, solved by ngspice at the Magic tech file's typical extract style. The table below gives the cases met on the way, in the same form as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - TP-1
+     - high
+     - At 4 sites (16 licons a tie) the contacts alone give 38.9 ohm, but the li1 plate adds 8.5 ohm, so VNB to VGND reads 47.4 ohm, 2.6 ohm under the limit.
+     - tap_1 is 5 sites wide: 38.1 ohm for VNB and 17.8 ohm for VPB at the typical style, 56.1 ohm and 27.7 ohm at the high-resistance style (`reports/tap_1.txt`).
+     - `tests/test_ties.py::test_tap_1_meets_the_well_tie_limit` and the `spec` row `tap_1_well_tie` of `signoff run`.
+   * - TP-2
+     - high
+     - tap_1 was the block's filler, and at 5 sites it cannot fill the gaps that placement leaves (DPL-0002, a gap of 2 sites).
+     - fill_1 (one site, no device) is drawn ahead of its batch as the filler, with `fill_bench` for the specification's isolation row.
+     - The `routed` check and `tests/test_fill_bench.py`.
+   * - TP-3
+     - high
+     - Growing the tap distance by the tap's extra width (15.84 um), so that the room between taps stayed the kit's, broke latch-up rules LU.2 and LU.3 at the row ends of the routed block.
+     - The distance shrinks by the extra width instead (12.16 um).
+     - The `routed` check and `tests/test_block.py::test_tap_distance_follows_the_tap_width`.
+   * - TP-4
+     - medium
+     - A network of 20 nm squares took 19 s for both ties.
+     - Squares of 40 nm give the same figure within 0.1% (47.35 ohm against 47.39 ohm at 4 sites) in about a second.
+     - `tests/test_ties.py::test_strap_is_its_squares_and_contacts` holds the network to a strap's squares and contacts within 1%, and `test_tap_1_against_a_hand_calculation` holds tap_1 to a ladder calculation within 5% (the network gives 38.1 ohm, the ladder 37.8 ohm).
+
+Bad input was examined by a separate issue with a new user's mistakes. The template is now checked whole when it is read, the sizes refuse unknown keys and off-grid widths, the kit must be the template's, and every view of a cell is written under a temporary name and renamed with the others only after every check has passed, so that an interrupt or a refused cell leaves the old views. Each case is a test in `tests/test_draw_inputs.py`, `tests/test_cli.py` and `tests/test_draw.py`, and each failed on the code before the change. An operating-system error during the renames themselves, after every check, could still leave a mixed set.
+
+10. Cases watched
+=================
 
 The cases below were suspected but not shown. They are watched as the parts that they concern are built.
 
