@@ -131,13 +131,13 @@ These decisions were examined by a separate reading with short runs on scratch t
    * - AR-1
      - high
      - The DICE storage core (stage k with gate Xk, p drain X(k+1), n drain X(k-1)) needs 6 channel tracks in the best of the 384 stage orders and flips that were routed, and 376 of them form constraint cycles. The channel has 2.
-     - Fixed by the grid router, whose met1 runs over every column (section 7).
+     - Fixed by the grid router, whose met1 runs over every column (section 6).
      - The test cell dice_core_1 at seed A and seed B in `make cases`, and `tests/test_layout.py::test_case_cell_width`.
    * - AR-2
      - high
      - A stage has one gate net over full-height poly, so series stacks, split gates and clocked inverters cannot be expressed. The majority mirror gate on shared stages does not route.
      - Fixed in part. Cells are placed from their device lists, with series chains, split gate columns and a layer per subnet. The majority gate now fails only where a net must cross the li1 of its output XB from row to row, which needs met1 trunks.
-     - The test cell maj_mirror_1 at seed A and seed B in `make cases` (drawn on the grid router of section 7), with nand2_1 and clkinv_1.
+     - The test cell maj_mirror_1 at seed A and seed B in `make cases` (drawn on the grid router of section 6), with nand2_1 and clkinv_1.
    * - AR-3
      - high
      - A buffer whose output stage has two fingers needs the first stage's drain as a gate trunk across its own drain column, and the li1 trunk would short.
@@ -146,7 +146,7 @@ These decisions were examined by a separate reading with short runs on scratch t
    * - AR-4
      - high
      - tie_1 gives no pin for LO, whose only contact column lies 0.03 um off the nearest grid column.
-     - Fixed. The grid router joins a pin only at a track crossing and reaches it through li1 along the track (section 7), which replaced the li1 stub.
+     - Fixed. The grid router joins a pin only at a track crossing and reaches it through li1 along the track (section 6), which replaced the li1 stub.
      - `tests/test_draw.py::test_tie_pins_lie_on_crossings` and `tests/test_pins.py`. tie_1 passes drc, lvs and lef in `signoff run`.
    * - AR-5
      - high
@@ -156,7 +156,7 @@ These decisions were examined by a separate reading with short runs on scratch t
    * - AR-6
      - high
      - inv_2 at n 16 um and p 56 um (29 fingers) placed its pin contact 0.015 um from a gate of the same net, which broke poly.2 in both decks.
-     - Fixed. Same-net notches are judged on the merged drawing, and the grid router moves the net off them (section 7).
+     - Fixed. Same-net notches are judged on the merged drawing, and the grid router moves the net off them (section 6).
      - The case `tests/cases/inv_2_wide.toml` runs through drc, abutment, lvs and lef in `make cases`. The generator before the fix failed drc on it.
    * - AR-7
      - medium
@@ -297,7 +297,7 @@ The helper also checked, by runs, that `remove_buffers` keeps a dont_touch buffe
 5. Placement and channel
 ========================
 
-This section describes the generator as it was built before the grid router of section 7, which replaced its channel router and the filter of plans with a short or a cycle.
+This section describes the generator as it was built before the grid router of section 6, which replaced its channel router and the filter of plans with a short or a cycle.
 
 The generator places each cell from the device list of its topology, which also writes the schematic. Each group takes its own finger count. n and p fingers on one gate net share a gate column, and the other fingers are paired as split columns, with the poly cut in the channel. An order search chains shared diffusion, with at most one break more than the fewest, drops plans whose channel has a short or a constraint cycle, and keeps the 24 narrowest of the rest. A junction that joins nothing else has no contact and sits at the poly pitch. The channel's tracks follow from each cell's rows, and the router places trunks, contact ends and the pin contacts of gate nets by a search that judges every shape in nanometres against the rows and the pieces already placed. A piece that finds no room widens the diffusion columns beside it, the room is taken back where the plan still routes, and then the next plan is tried, up to 32 failed attempts a cell. Contacts of the rows are packed toward the rails, npc keeps half of npc.2 from the cell edges, and each pin keeps room for the router's via beside the pins of other nets.
 
@@ -353,7 +353,7 @@ After the change was built, one fresh helper examined it at commit 35313f7, with
      - high
      - Stand-ins of maj3_1, dice_lat_1, maj3_4, vote3e_2 and dice_dff_1 do not draw at seed A or B, with a free order or, for dice_lat_1, a fixed one. Each plan leaves a net that must cross another net's li1 or poly from row to row, so the cells that GR-2 and GR-3 name cannot be drawn yet.
      - Fixed by the grid router, whose met1 crosses any column. The mirror majority gate and the DICE storage loop draw at both seeds.
-     - maj_mirror_1 and dice_core_1 in `make cases` (section 7). maj3_1 and dice_lat_1 themselves are drawn with their own issues.
+     - maj_mirror_1 and dice_core_1 in `make cases` (section 6). maj3_1 and dice_lat_1 themselves are drawn with their own issues.
    * - RV-2
      - high
      - buf_16 at seed A (n 10 x 1.6 um, p 29 x 1.93 um) failed in all 24 plans. They were near copies of one search prefix, and each put the paired XB fingers between the A fingers, which no track order can route.
@@ -410,7 +410,7 @@ After the change was built, one fresh helper examined it at commit 35313f7, with
      - Fixed by the grid router. Each node and contact is judged against the shapes near it, so a wide group takes tracks only where it stands.
      - `tests/test_grid.py::test_gr1_*`.
 
-7. Grid router
+6. Grid router
 ==============
 
 The channel router's depth-first search over trunk orders was replaced by a router on a grid graph with negotiated congestion. The graph's nodes are the column centres and the track crossings on tracks 1 to 13 in li1 and met1, and the gate columns in poly. Its edges are li1, met1 and poly wires, mcon vias and poly contacts on their gate or 0.125 um or 0.205 um beside it. A signal pin is a sink joined only to track crossings, and its edge reserves the L1M1_PR footprint. Every part carries its shapes, and a part that breaks a rule against the rows, the rails or the cell sides is not offered to the nets that it would break. Nets grow as trees of shortest paths in a fixed order, and PathFinder rounds raise the present and history cost of every contested place, up to the round limit of `rules/router.toml`. When no pair of parts clashes, the whole drawing is judged by `pasize/clearance.py`, and what it still finds (a same-net notch, for example) is fed back as a contested place.
@@ -543,7 +543,7 @@ After the router was built, one fresh helper examined it at commit 77ac4e5, with
 
 The helper also suspected, without showing it, that the rotated via L1M1_PR_R (met1 0.23 x 0.29 um) would come within 0.125 um to 0.139 um of in-cell met1 at 107 pins, which matters only if OpenROAD turns the via, and that nand3_1 at n 6.0 um and p 7.0 um, which routed in round 37 of 40, may tip into failure with a small change of cost.
 
-9. Tap, filler and bad input
+7. Tap, filler and bad input
 ============================
 
 tap_1 did not meet the well-tie limit of 50 ohm: its one column of four licons gave 155.6 ohm for VNB to VGND from the contacts alone. It is now 5 sites wide, with 4 rows of 5 licons on each tap under an li1 plate that joins the rail's li1 and its 5 rail mcons. Because `signoff` extracts a tap tie as a 1 mOhm wire, `tap_bench` reports the tie from a network of the drawn li1, licons and rail mcons, solved by ngspice at the Magic tech file's typical extract style. The table below gives the cases met on the way, in the same form as section 1.
@@ -580,8 +580,8 @@ tap_1 did not meet the well-tie limit of 50 ohm: its one column of four licons g
 
 Bad input was examined by a separate issue with a new user's mistakes. The template is now checked whole when it is read, the sizes refuse unknown keys and off-grid widths, the kit must be the template's, and every view of a cell is written under a temporary name and renamed with the others only after every check has passed, so that an interrupt or a refused cell leaves the old views. Each case is a test in `tests/test_draw_inputs.py`, `tests/test_cli.py` and `tests/test_draw.py`, and each failed on the code before the change. An operating-system error during the renames themselves, after every check, could still leave a mixed set.
 
-10. Cases watched
-=================
+8. Cases watched
+================
 
 The cases below were suspected but not shown. They are watched as the parts that they concern are built.
 
