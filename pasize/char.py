@@ -11,13 +11,18 @@ from pathlib import Path
 from pasize import ROOT, PasizeError
 from pasize.config import load_toml, number, read_text, relative, section, write_atomic
 from pasize.liberty import Grid, load_corners as read_corners
-from pasize.logic import Expression, arcs as find_arcs, quiet_states, states, when
+from pasize.logic import Arc, Case, Expression, arcs as find_arcs, quiet_states, states, when
 from pasize.spice import control, header, parse_blocks, require, run_all, write_block
 
 LIMITS_PATH   = ROOT / "signoff" / "pa15t.limits.toml"
 SETTINGS_PATH = ROOT / "char" / "pa15t.toml"
 FORMAT        = "pasize-char-1"
 POWER_PORTS   = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+LATCH_STATE   = ("IQ", "IQ_N")
+
+# A topology whose function is "latch" has the enable and data pins of the
+# kit's dlxtp, and one output that follows the stored level
+LATCH_PINS    = {"enable": "GATE", "data_in": "D"}
 LEAD_NS       = 0.05
 
 
@@ -86,6 +91,22 @@ class Settings:
                               f"index entry under {self.points}")
         return int(value)
 
+    def constraint_entries(self):
+        """Slew index entries of the setup and hold tables."""
+        entries = section(self.table, "constraint", self.path).get("entries")
+        if (not isinstance(entries, list) or len(entries) < 2
+                or not all(isinstance(entry, int) and 0 <= entry < self.points for entry in entries)
+                or entries != sorted(set(entries))):
+            raise PasizeError(f"{self.path}: key 'constraint.entries' must list rising whole "
+                              f"index entries under {self.points}, not {entries!r}")
+        return entries
+
+    def constraint_steps(self):
+        steps = self.get("constraint", "steps", minimum=1)
+        if steps != int(steps):
+            raise PasizeError(f"{self.path}: key 'constraint.steps' must be a whole number")
+        return int(steps)
+
     def threshold(self, key):
         return self.get("thresholds", key, minimum=0) / 100
 
@@ -123,6 +144,7 @@ class Cell:
     ports: list = field(default_factory=list)
     devices: list = field(default_factory=list)
     wiring: dict = field(default_factory=dict)
+    latch: dict = None
 
     @property
     def outputs(self):
@@ -281,7 +303,11 @@ def settled(value, target, vdd, settings):
 
 @dataclass
 class Point:
-    """One transient: the switched input, resting levels, load, window and measures."""
+    """One transient: the switched input, resting levels, load, window and measures.
+
+    A latch point names its input edges and its two energy windows itself,
+    because it writes a known state before the edges that it measures.
+    """
     name: str
     switched: str
     levels: dict
@@ -291,34 +317,66 @@ class Point:
     step_ns: float
     measures: list
     meta: dict
+    sources: dict = None
+    windows: list = None
 
     @property
     def t1_ns(self):
-        return LEAD_NS + self.half_ns
+        return self.energy_windows()[0][2]
 
     @property
     def stop_ns(self):
-        return self.t1_ns + self.half_ns
+        return self.energy_windows()[1][2]
 
     def state(self, switched_level):
         """Input state at rest, with the switched input at the given level."""
         return {**self.levels, self.switched: switched_level}
 
+    def edges(self):
+        """Resting level and (start, ramp, level) edges of each input, in ns."""
+        if self.sources is not None:
+            return self.sources
+        rest = self.levels[self.switched]
+        t1 = LEAD_NS + self.half_ns
+        edges = {name: (self.levels[name], []) for name in self.levels}
+        edges[self.switched] = (rest, [(LEAD_NS, self.ramp_ns, 1 - rest),
+                                       (t1, self.ramp_ns, rest)])
+        return edges
+
+    def energy_windows(self):
+        """(start, edge middle, end, state before, state after) of each half."""
+        if self.windows is not None:
+            return self.windows
+        rest = self.levels[self.switched]
+        t1 = LEAD_NS + self.half_ns
+        return [(0.0, LEAD_NS + self.ramp_ns / 2, t1, self.state(rest), self.state(1 - rest)),
+                (t1, t1 + self.ramp_ns / 2, t1 + self.half_ns, self.state(1 - rest),
+                 self.state(rest))]
+
     def commands(self, cell, vdd):
         """Sources and loads set by alter, which needs no reset, then the transient."""
         lines = [f"alter cload_{output} = {self.load_pf * 1e-12:.6g}" for output in cell.outputs]
-        times = [0.0, LEAD_NS, LEAD_NS + self.ramp_ns, self.t1_ns, self.t1_ns + self.ramp_ns]
+        edges = self.edges()
         for name in cell.inputs:
-            rest = self.levels[name] * vdd
-            values = ([rest, rest, vdd, vdd, rest] if name == self.switched
-                      else [rest] * len(times))
-            pairs = " ".join(f"{time * 1e-9:.6g} {value:.6g}" for time, value in zip(times, values))
-            lines.append(f"alter @vin_{name}[pwl] = [ {pairs} ]")
+            rest, moves = edges.get(name, (0, []))
+            lines.append(f"alter @vin_{name}[pwl] = [ {pwl_text(rest, moves, vdd)} ]")
 
         # The run goes a little past the last measure, which "find at" needs
         stop = self.stop_ns * 1.01 + self.step_ns
         lines.append(f"tran {self.step_ns:.4g}n {stop:.6g}n 0 {self.step_ns:.4g}n")
         return lines + write_block(self.name, self.measures)
+
+    def result(self, blocks, corner, settings, leakage):
+        return point_result(self, blocks.get(self.name), corner, settings, leakage)
+
+
+def pwl_text(rest, moves, vdd):
+    """PWL pairs of an input that rests at a level and then makes its edges."""
+    pairs, level = [(0.0, rest * vdd)], rest
+    for start, ramp, new in moves:
+        pairs += [(start, level * vdd), (start + ramp, new * vdd)]
+        level = new
+    return " ".join(f"{time * 1e-9:.6g} {value:.6g}" for time, value in pairs)
 
 
 def make_point(name, cell, switched, side, slew, load, settings, corner, factor, measures_of,
@@ -337,10 +395,11 @@ def make_point(name, cell, switched, side, slew, load, settings, corner, factor,
 
 def supply_measures(point):
     """Supply charge of each half and the supply current where each half ends."""
-    return [f"meas tran q1 integ i(vvpwr) from=0 to={point.t1_ns:.6g}n",
-            f"meas tran q2 integ i(vvpwr) from={point.t1_ns:.6g}n to={point.stop_ns:.6g}n",
-            f"meas tran i1 find i(vvpwr) at={point.t1_ns:.6g}n",
-            f"meas tran i2 find i(vvpwr) at={point.stop_ns:.6g}n"]
+    (start1, _, end1, _, _), (start2, _, end2, _, _) = point.energy_windows()
+    return [f"meas tran q1 integ i(vvpwr) from={start1:.6g}n to={end1:.6g}n",
+            f"meas tran q2 integ i(vvpwr) from={start2:.6g}n to={end2:.6g}n",
+            f"meas tran i1 find i(vvpwr) at={end1:.6g}n",
+            f"meas tran i2 find i(vvpwr) at={end2:.6g}n"]
 
 
 def half_energies(point, values, vdd, leakage, settings):
@@ -349,18 +408,17 @@ def half_energies(point, values, vdd, leakage, settings):
     None where the supply current at the ends of the halves is still far from
     the leakage: a later stage is still switching, and the tail would be lost.
     """
-    before, after = leakage(point.state(0)), leakage(point.state(1))
-    middle1 = LEAD_NS + point.ramp_ns / 2
-    middle2 = point.t1_ns + point.ramp_ns / 2
-    leak1 = (before * middle1 + after * (point.t1_ns - middle1)) * 1e-9
-    leak2 = (after * (middle2 - point.t1_ns) + before * (point.stop_ns - middle2)) * 1e-9
-    energies = ((-values["q1"] - leak1) * vdd * 1e12, (-values["q2"] - leak2) * vdd * 1e12)
-    tails = (abs(-values["i1"] - after) + abs(-values["i2"] - before)) * point.half_ns * vdd * 1e3
+    energies, tails = [], 0.0
+    for key, (start, middle, end, before, after) in zip("12", point.energy_windows()):
+        held = (leakage(before) * (middle - start) + leakage(after) * (end - middle)) * 1e-9
+        energies.append((-values[f"q{key}"] - held) * vdd * 1e12)
+        tails += abs(-values[f"i{key}"] - leakage(after))
+    tails *= point.half_ns * vdd * 1e3
     share = settings.get("window", "tail_pct") / 100
     floor = settings.get("window", "tail_floor_fj") * 1e-3
     if tails > share * (abs(energies[0]) + abs(energies[1])) + floor:
         return None
-    return energies
+    return tuple(energies)
 
 
 def edge_measures(prefix, node, rising, source_edge, vdd, settings, after_ns):
@@ -455,6 +513,394 @@ def sensitising(cell, pin):
 
 
 # ------------------------------------------------------------------------------
+# Latch states
+# ------------------------------------------------------------------------------
+
+def operating_states(cell):
+    """Input states whose leakage an operating point gives: a latch must be open."""
+    every = states(cell.inputs)
+    if not cell.latch:
+        return every
+    return [state for state in every if state[cell.latch["enable"]]]
+
+
+def with_state(cell, state):
+    """Input levels in pin order, and for a latch its output: the data where
+    it is open, else the stored level that the state must name."""
+    levels = {name: state[name] for name in cell.inputs}
+    if not cell.latch:
+        return levels
+    output = cell.outputs[0]
+    if output not in state and not levels[cell.latch["enable"]]:
+        raise PasizeError(f"cell '{cell.name}': a closed latch state needs its stored level")
+    stored = state.get(output, levels[cell.latch["data_in"]])
+    return {**levels, output: stored}
+
+
+def declare(points):
+    """Vectors of the bisection searches, made before the first run, so that
+    each lives in the constant plot and outlasts 'destroy all'."""
+    names = list(dict.fromkeys(name for point in points for name in getattr(point, "vectors", ())))
+    return [f"let {name} = 0" for name in names]
+
+
+# ------------------------------------------------------------------------------
+# Latch points
+# ------------------------------------------------------------------------------
+
+def quick_ramp(settings, corner):
+    """The ramp of edges that only set up a state: the first slew of the index."""
+    low, high = settings.threshold("slew_low_pct"), settings.threshold("slew_high_pct")
+    return settings.slew_index(corner)[0] / (high - low)
+
+
+def write_gap(cell, load, settings, corner, factor):
+    """Time after a set-up edge for the nets that it moves to settle."""
+    ramp = quick_ramp(settings, corner)
+    tau = max(path_tau_ns(cell, pin, load, settings, corner) for pin in cell.inputs)
+    return half_window_ns(ramp, tau, settings, corner, factor)
+
+
+def gate_points(cell, corner, settings, factor=1.0):
+    """GATE rising to Q at every slew and load: a write of 1 over a stored 0,
+    then of 0 over a stored 1, each behind its own set-up edges."""
+    vdd = corner.vdd
+    enable, data, output = cell.latch["enable"], cell.latch["data_in"], cell.outputs[0]
+    node, source = f"out_{output}", f"in_{enable}"
+    low, high = settings.threshold("slew_low_pct"), settings.threshold("slew_high_pct")
+    quick = quick_ramp(settings, corner)
+    points = []
+    for row, slew in enumerate(settings.slew_index(corner)):
+        for column, load in enumerate(settings.load_index(cell.drive)):
+            ramp = slew / (high - low)
+            half = half_window_ns(ramp, path_tau_ns(cell, enable, load, settings, corner, output),
+                                  settings, corner, factor)
+            gap = write_gap(cell, load, settings, corner, factor)
+            edge1 = LEAD_NS + 2 * gap
+            t1 = edge1 + half
+            edge2 = t1 + 2 * gap
+            stop = edge2 + half
+            sources = {enable: (1, [(LEAD_NS, quick, 0), (edge1, ramp, 1),
+                                    (t1, quick, 0), (edge2, ramp, 1)]),
+                       data: (0, [(LEAD_NS + gap, quick, 1), (t1 + gap, quick, 0)])}
+            windows = [(edge1, edge1 + ramp / 2, t1,
+                        {data: 1, enable: 0, output: 0}, {data: 1, enable: 1, output: 1}),
+                       (edge2, edge2 + ramp / 2, stop,
+                        {data: 0, enable: 0, output: 1}, {data: 0, enable: 1, output: 0})]
+            edge = edge_tau_ns(cell, load, settings, corner)
+            step = max(1e-4, min(ramp, edge or ramp) / 20)
+            point = Point(f"s{row}_l{column}", enable, {data: 0, enable: 1}, load, ramp, half,
+                          step, [], {"kind": "arc", "row": row, "column": column,
+                                     "first_rises": True, "slew": slew},
+                          sources, windows)
+            point.measures = (
+                edge_measures("e1", node, True, (source, "rise"), vdd, settings, edge1)
+                + edge_measures("e2", node, False, (source, "rise"), vdd, settings, edge2)
+                + supply_measures(point)
+                + [f"meas tran e1_end find v({node}) at={t1:.6g}n",
+                   f"meas tran e2_end find v({node}) at={stop:.6g}n"])
+            points.append(point)
+    return points
+
+
+def latch_pin_points(cell, corner, settings, factor=1.0):
+    """Pin charge, quiet energy and held leakage of a latch.
+
+    D is charged and toggled quietly with the latch closed on a stored 0, and
+    GATE falls first and rises again over the same stored 0.
+    """
+    enable, data, output = cell.latch["enable"], cell.latch["data_in"], cell.outputs[0]
+    quick = quick_ramp(settings, corner)
+    low, high = settings.threshold("slew_low_pct"), settings.threshold("slew_high_pct")
+    loads = settings.load_index(cell.drive)
+    slews = settings.slew_index(corner)
+    points = []
+
+    def point(name, pin, rest, slew, load, meta, closed):
+        ramp = slew / (high - low)
+        gap = write_gap(cell, load, settings, corner, factor)
+        half = half_window_ns(ramp, path_tau_ns(cell, pin, load, settings, corner),
+                              settings, corner, factor)
+        lead = LEAD_NS + 2 * gap if closed else LEAD_NS
+        t1, stop = lead + half, lead + 2 * half
+        sources = {enable: (1, [(LEAD_NS, quick, 0)] if closed else []), data: (0, [])}
+        start, moved = sources[pin]
+        sources[pin] = (start, moved + [(lead, ramp, 1 - rest), (t1, ramp, rest)])
+        levels = {data: 0, enable: 0 if closed else 1, output: 0, pin: rest}
+        flipped = {**levels, pin: 1 - rest}
+        windows = [(lead - gap if closed else 0.0, lead + ramp / 2, t1, levels, flipped),
+                   (t1, t1 + ramp / 2, stop, flipped, levels)]
+        edge = edge_tau_ns(cell, load, settings, corner)
+        step = max(1e-4, min(ramp, edge or ramp) / 20)
+        made = Point(name, pin, levels, load, ramp, half, step, [],
+                     dict(meta, slew=slew, first_rises=rest == 0), sources, windows)
+        return made
+
+    # Pin charge
+    entry = slews[settings.entry("slew_entry")]
+    load = loads[settings.entry("load_entry")]
+    for pin, rest, closed, expected in ((data, 0, False, (1, 0)), (enable, 1, False, (0, 0))):
+        made = point(f"cap_{pin}_0", pin, rest, entry, load,
+                     {"kind": "capacitance", "pin": pin,
+                      "expected": {output: list(expected)}}, closed)
+        t1, stop = made.t1_ns, made.stop_ns
+        made.measures = [
+            f"meas tran qr integ i(vin_{pin}) from=0 to={t1:.6g}n",
+            f"meas tran qf integ i(vin_{pin}) from={t1:.6g}n to={stop:.6g}n",
+            f"meas tran end1_{output.lower()} find v(out_{output}) at={t1:.6g}n",
+            f"meas tran end2_{output.lower()} find v(out_{output}) at={stop:.6g}n"]
+        points.append(made)
+
+    # Quiet energy
+    for pin, rest, closed in ((data, 0, True), (enable, 1, False)):
+        for row, slew in enumerate(slews):
+            made = point(f"quiet_{pin}_s{row}", pin, rest, slew, loads[0],
+                         {"kind": "input_energy", "pin": pin, "row": row}, closed)
+            made.measures = supply_measures(made)
+            points.append(made)
+
+    # Held leakage: the latch is written open, closed, and D is set
+    gap = write_gap(cell, loads[0], settings, corner, factor)
+    hold = gap
+    for stored in (0, 1):
+        for level in (0, 1):
+            moved = [(LEAD_NS + gap, quick, level)] if level != stored else []
+            start = LEAD_NS + 2 * gap
+            sources = {enable: (1, [(LEAD_NS, quick, 0)]), data: (stored, moved)}
+            state = {data: level, enable: 0, output: stored}
+            windows = [(start, start, start + hold, state, state),
+                       (start + hold, start + hold, start + 2 * hold, state, state)]
+            made = Point(f"held_{level}{stored}", enable, state, loads[0], quick, hold,
+                         hold / 200, [], {"kind": "held", "state": state},
+                         sources, windows)
+            made.measures = supply_measures(made) + [
+                f"meas tran end_{output.lower()} find v(out_{output}) at={made.stop_ns:.6g}n"]
+            points.append(made)
+    return points
+
+
+def held_leakage(point, values, corner, cell):
+    """Leakage in nW of a closed latch from the mean supply current of the two
+    halves after the write, or None where the halves differ or Q is lost."""
+    if not values or any(values.get(key) is None for key in ("q1", "q2")):
+        return None
+    output = cell.outputs[0].lower()
+    if values.get(f"end_{output}") is None or abs(
+            values[f"end_{output}"] - point.meta["state"][cell.outputs[0]] * corner.vdd) > 0.1 * corner.vdd:
+        return None
+    first, second = (-values[key] / (point.half_ns * 1e-9) for key in ("q1", "q2"))
+    if abs(first - second) > 0.05 * abs(second) + 1e-12:
+        return None
+    return second * corner.vdd * 1e9 + 0.0
+
+
+# ------------------------------------------------------------------------------
+# Constraint searches
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Search:
+    """One table entry of a latch constraint, found by bisection in ngspice.
+
+    The gap runs from the GATE edge to the D edge (setup, hold) or is the GATE
+    high pulse (pulse), each at the 50% crossings. The bracket is checked at
+    both ends, moved once where an end is wrong, and halved steps times.
+    """
+    name: str
+    kind: str
+    new: int
+    ramps: dict
+    load_pf: float
+    step_ns: float
+    settle_ns: float
+    centre: str
+    span_ns: float
+    steps: int
+    meta: dict
+    lead_ns: float = LEAD_NS
+    gap_ns: float = 0.0
+
+    @property
+    def vectors(self):
+        return ("lo", "hi", "gap", "ok", "tg", "td", "tend", "tstop", "d1", "d2", "g1", "g2",
+                "m", "p1", "p2", "p3", "lv", self.result_vector)
+
+    @property
+    def result_vector(self):
+        return f"res_{self.name}"
+
+    @property
+    def runs(self):
+        return self.steps + (1 if self.kind == "pulse" else 2)
+
+    @property
+    def stop_ns(self):
+        return self.runs * (self.lead_ns + 2 * self.span_ns + sum(self.ramps.values())
+                            + self.settle_ns + 2 * self.gap_ns)
+
+    def passes(self, vdd, old):
+        """The ngspice condition that the cell did what the kind asks."""
+        keep = self.kind == "hold"
+        target = old if keep else self.new
+        end = f"(qend gt {0.7 * vdd:.6g})" if target else f"(qend lt {0.3 * vdd:.6g})"
+        if not keep:
+            return end
+        peak = f"(qpeak gt {0.5 * vdd:.6g})" if old else f"(qpeak lt {0.5 * vdd:.6g})"
+        return f"{end} * {peak}"
+
+    def run(self, cell, vdd, index, gap, after_pass=(), after_fail=()):
+        enable, data, output = cell.latch["enable"], cell.latch["data_in"], cell.outputs[0]
+        old = 1 - self.new
+        rg, rd = self.ramps[enable] * 1e-9, self.ramps[data] * 1e-9
+        lead, settle, step = self.lead_ns * 1e-9, self.settle_ns * 1e-9, self.step_ns
+        lines = [f"let gap = {gap}", "let ok = 0"]
+        if self.kind == "pulse":
+            quick, write = self.ramps["quick"] * 1e-9, self.gap_ns * 1e-9
+            start = lead + 2 * write
+            lines += [f"let m = (gap + {rg:.6g} - abs(gap - {rg:.6g})) / 2",
+                      f"let p1 = {start:.6g} + m",
+                      f"let p2 = {start + rg:.6g} + gap - m + 1e-15",
+                      f"let p3 = {start + rg:.6g} + gap",
+                      f"let lv = {vdd:.6g} * m / {rg:.6g}",
+                      f"let tend = p3 + {settle:.6g}",
+                      f"let tstop = tend * 1.01 + {step * 1e-9:.6g}",
+                      f"alter @vin_{enable}[pwl] = [ 0 {vdd:.6g} {lead:.6g} {vdd:.6g} "
+                      f"{lead + quick:.6g} 0 {start:.6g} 0 $&p1 $&lv $&p2 $&lv $&p3 0 $&tstop 0 ]",
+                      f"alter @vin_{data}[pwl] = [ 0 {old * vdd:.6g} {lead + write:.6g} "
+                      f"{old * vdd:.6g} {lead + write + quick:.6g} {self.new * vdd:.6g} "
+                      f"$&tstop {self.new * vdd:.6g} ]"]
+        else:
+            sign = "-" if self.kind == "setup" else "+"
+            lines += [f"let tg = {lead + (rg + rd) / 2:.6g} + abs(gap)",
+                      f"let td = tg {sign} gap",
+                      f"let tend = tg + abs(gap) + {(rg + rd) / 2 + settle:.6g}",
+                      f"let tstop = tend * 1.01 + {step * 1e-9:.6g}",
+                      f"let d1 = td - {rd / 2:.6g}", f"let d2 = td + {rd / 2:.6g}",
+                      f"let g1 = tg - {rg / 2:.6g}", f"let g2 = tg + {rg / 2:.6g}",
+                      f"alter @vin_{data}[pwl] = [ 0 {old * vdd:.6g} $&d1 {old * vdd:.6g} "
+                      f"$&d2 {self.new * vdd:.6g} $&tstop {self.new * vdd:.6g} ]",
+                      f"alter @vin_{enable}[pwl] = [ 0 {vdd:.6g} $&g1 {vdd:.6g} $&g2 0 "
+                      f"$&tstop 0 ]"]
+        peak = "max" if old == 0 else "min"
+        lines += [f"tran {step:.4g}n $&tstop 0 {step:.4g}n"]
+        lines += write_block(f"{self.name}_{index}", [
+            "print gap",
+            f"meas tran qend find v(out_{output}) at=$&tend",
+            f"meas tran qpeak {peak} v(out_{output}) from=0 to=$&tend"])
+        lines += [f"let ok = {self.passes(vdd, old)}", "if ok", "let hi = gap", *after_pass,
+                  "else", "let lo = gap", *after_fail, "end", "destroy all"]
+        return lines
+
+    def commands(self, cell, vdd):
+        lines = [f"alter cload_{output} = {self.load_pf * 1e-12:.6g}" for output in cell.outputs]
+        span = self.span_ns * 1e-9
+        index = 0
+        if self.kind == "pulse":
+            lines += ["let lo = 0", f"let hi = {self.centre} + {span:.6g}"]
+        else:
+            lines += [f"let lo = {self.centre} - {span:.6g}",
+                      f"let hi = {self.centre} + {span:.6g}"]
+        lines += self.run(cell, vdd, index, "hi", after_fail=[f"let hi = hi + {2 * span:.6g}"])
+        index += 1
+        if self.kind != "pulse":
+            lines += self.run(cell, vdd, index, "lo", after_pass=[f"let lo = lo - {2 * span:.6g}"])
+            index += 1
+        for _ in range(self.steps):
+            lines += self.run(cell, vdd, index, "(lo + hi) / 2")
+            index += 1
+        return lines + [f"let {self.result_vector} = hi"]
+
+    def result(self, blocks, corner, settings, leakage):
+        """The least gap that passes, in ns, or None where a run failed, the
+        runs do not bracket a limit or a pass lies under a failure."""
+        vdd, old = corner.vdd, 1 - self.new
+        passing, failing = [], []
+        for index in range(self.runs):
+            values = blocks.get(f"{self.name}_{index}")
+            if not values or any(values.get(key) is None for key in ("gap", "qend", "qpeak")):
+                return None
+            target = old if self.kind == "hold" else self.new
+            works = abs(values["qend"] - target * vdd) < 0.3 * vdd
+            if self.kind == "hold":
+                works = works and abs(values["qpeak"] - old * vdd) < 0.5 * vdd
+            (passing if works else failing).append(values["gap"] * 1e9)
+        if not passing or (not failing and self.kind != "pulse"):
+            return None
+        if failing and max(failing) >= min(passing):
+            return None
+        return {"value": min(passing)}
+
+
+def search_settle(cell, load, settings, corner, factor):
+    data, output = cell.latch["data_in"], cell.outputs[0]
+    tau = path_tau_ns(cell, data, load, settings, corner, output)
+    return half_window_ns(0.0, tau, settings, corner, factor)
+
+
+def constraint_searches(cell, kind, new, corner, settings, factor=1.0):
+    """The 3 x 3 searches of one setup or hold table, each started from the
+    result of its left neighbour, or of the one above in the first column."""
+    enable, data = cell.latch["enable"], cell.latch["data_in"]
+    low, high = settings.threshold("slew_low_pct"), settings.threshold("slew_high_pct")
+    slews = settings.slew_index(corner)
+    entries = settings.constraint_entries()
+    load = settings.load_index(cell.drive)[0]
+    settle = search_settle(cell, load, settings, corner, factor)
+    edge = edge_tau_ns(cell, load, settings, corner)
+    steps = settings.constraint_steps()
+    intrinsic = settings.by_corner("window", "intrinsic_ns", corner=corner)
+    edge_name = "rise" if new else "fall"
+    searches = []
+    for row, related in enumerate(entries):
+        for column, constrained in enumerate(entries):
+            ramps = {enable: slews[related] / (high - low), data: slews[constrained] / (high - low)}
+            if row == column == 0:
+                centre, span = "0", half_window_ns(max(ramps.values()), 0.0, settings, corner,
+                                                   factor)
+            else:
+                before = searches[-1] if column else searches[-len(entries)]
+                centre = before.result_vector
+                span = factor * (intrinsic + 0.5 * sum(abs(ramps[pin] - before.ramps[pin])
+                                                       for pin in ramps))
+            step = max(1e-4, min(min(ramps.values()), edge or 1.0) / 20)
+            searches.append(Search(f"{kind}_{edge_name}_r{row}_c{column}", kind, new, ramps,
+                                   load, step, settle, centre, span, steps,
+                                   {"kind": kind, "row": row, "column": column}))
+    return searches
+
+
+def pulse_searches(cell, corner, settings, factor=1.0):
+    """The shortest GATE high pulse that writes each level, at the slowest slew."""
+    enable, data = cell.latch["enable"], cell.latch["data_in"]
+    low, high = settings.threshold("slew_low_pct"), settings.threshold("slew_high_pct")
+    slew = settings.slew_index(corner)[-1]
+    load = settings.load_index(cell.drive)[0]
+    ramp, quick = slew / (high - low), quick_ramp(settings, corner)
+    settle = search_settle(cell, load, settings, corner, factor)
+    gap = write_gap(cell, load, settings, corner, factor)
+    edge = edge_tau_ns(cell, load, settings, corner)
+    step = max(1e-4, min(quick, edge or quick) / 20)
+    return [Search(f"pulse_{'rise' if new else 'fall'}", "pulse", new,
+                   {enable: ramp, data: quick, "quick": quick}, load, step, settle, "0",
+                   ramp + 2 * settle, settings.constraint_steps(),
+                   {"kind": "pulse", "slew": slew}, gap_ns=gap)
+            for new in (1, 0)]
+
+
+def latch_jobs(cell, corner, settings, work, factor=1.0):
+    enable, data, output = cell.latch["enable"], cell.latch["data_in"], cell.outputs[0]
+    transparent = Arc(data, output, "positive_unate", (Case(((enable, 1),), True),))
+    groups = [(f"arc_{data}_{output}", arc_points(cell, transparent, corner, settings, factor)),
+              (f"arc_{enable}_{output}", gate_points(cell, corner, settings, factor))]
+    for kind in ("setup", "hold"):
+        for new in (1, 0):
+            group = f"{kind}_{'rise' if new else 'fall'}"
+            groups.append((group, constraint_searches(cell, kind, new, corner, settings, factor)))
+    groups.append(("pulse", pulse_searches(cell, corner, settings, factor)))
+    return [Job(cell, corner, group, work / group, points) for group, points in groups]
+
+
+# ------------------------------------------------------------------------------
 # Jobs
 # ------------------------------------------------------------------------------
 
@@ -478,7 +924,7 @@ class Job:
         lines = header(title, self.cell.kit, self.corner.process, self.corner.temp,
                        self.cell.netlist)
         lines += circuit(self.cell, self.corner)
-        commands = []
+        commands = declare(self.points)
         if self.leakage:
             commands += leakage_commands(self.cell, self.corner.vdd)
         for point in self.points:
@@ -503,7 +949,7 @@ def circuit(cell, corner):
 
 def leakage_commands(cell, vdd):
     lines = []
-    for index, state in enumerate(states(cell.inputs)):
+    for index, state in enumerate(operating_states(cell)):
         for name, value in state.items():
             level = value * vdd
             lines.append(f"alter @vin_{name}[pwl] = [ 0 {level:g} 1e-9 {level:g} 2e-9 {level:g} "
@@ -516,21 +962,29 @@ def leakage_commands(cell, vdd):
 def cell_jobs(cell, corner, settings, work, factor=1.0, only=None):
     """The arc decks and the pin and leakage deck of one cell at one corner."""
     jobs = []
-    for arc in find_arcs(cell.inputs, cell.functions):
-        group = f"arc_{arc.related}_{arc.pin}"
-        jobs.append(Job(cell, corner, group, work / group,
-                        arc_points(cell, arc, corner, settings, factor)))
+    if cell.latch:
+        jobs += latch_jobs(cell, corner, settings, work, factor)
+        points = latch_pin_points(cell, corner, settings, factor)
+    else:
+        for arc in find_arcs(cell.inputs, cell.functions):
+            group = f"arc_{arc.related}_{arc.pin}"
+            jobs.append(Job(cell, corner, group, work / group,
+                            arc_points(cell, arc, corner, settings, factor)))
 
-    # Pin charge, quiet input energy and leakage share one process, because
-    # loading the models costs more than their few runs
-    points = []
-    for pin in cell.inputs:
-        points += (capacitance_points(cell, pin, corner, settings, factor)
-                   + input_energy_points(cell, pin, corner, settings, factor))
+        # Pin charge, quiet input energy and leakage share one process, because
+        # loading the models costs more than their few runs
+        points = []
+        for pin in cell.inputs:
+            points += (capacitance_points(cell, pin, corner, settings, factor)
+                       + input_energy_points(cell, pin, corner, settings, factor))
     jobs.append(Job(cell, corner, "pins", work / "pins", points, leakage=only is None))
     if only is not None:
         for job in jobs:
-            job.points = [point for point in job.points if point.name in only.get(job.group, ())]
+            # Each search starts from its neighbour's result, so a table is run again whole
+            chained = any(isinstance(point, Search) for point in job.points)
+            wanted = only.get(job.group, ())
+            job.points = [point for point in job.points
+                          if point.name in wanted or (chained and wanted)]
             job.retry = True
         jobs = [job for job in jobs if job.points]
     return jobs
@@ -549,6 +1003,8 @@ def point_result(point, values, corner, settings, leakage):
         return None
     vdd = corner.vdd
     kind = point.meta["kind"]
+    if kind == "held":
+        return {}
     if kind == "arc":
         first = point.meta["first_rises"]
         if not (settled(values["e1_end"], vdd if first else 0.0, vdd, settings)
@@ -571,12 +1027,16 @@ def point_result(point, values, corner, settings, leakage):
             if not (settled(values[f"end1_{key}"], vdd * high, vdd, settings)
                     and settled(values[f"end2_{key}"], vdd * low, vdd, settings)):
                 return None
-        return {"rise_capacitance": abs(values["qr"]) / vdd * 1e12,
-                "fall_capacitance": abs(values["qf"]) / vdd * 1e12}
+        first, second = abs(values["qr"]) / vdd * 1e12, abs(values["qf"]) / vdd * 1e12
+        if not point.meta.get("first_rises", True):
+            first, second = second, first
+        return {"rise_capacitance": first, "fall_capacitance": second}
     if kind == "input_energy":
         energy = half_energies(point, values, vdd, leakage, settings)
         if energy is None:
             return None
+        if not point.meta.get("first_rises", True):
+            energy = energy[::-1]
         return {"rise_power": energy[0], "fall_power": energy[1]}
     raise PasizeError(f"point '{point.name}' has an unknown kind {kind!r}")
 
@@ -586,9 +1046,16 @@ def leakage_results(job, run):
     deck, status, log = run
     blocks = parse_blocks(deck, status, log)
     result = []
-    for index, state in enumerate(states(job.cell.inputs)):
+    for index, state in enumerate(operating_states(job.cell)):
         (current,) = require(deck, blocks, f"leak_{index}", ["leak"])
-        result.append({"when": when(state), "value": current * job.corner.vdd * 1e9 + 0.0})
+        result.append({"when": when(with_state(job.cell, state)),
+                       "value": current * job.corner.vdd * 1e9 + 0.0})
+    for point in job.points:
+        if point.meta["kind"] == "held":
+            value = held_leakage(point, blocks.get(point.name), job.corner, job.cell)
+            if value is None:
+                raise PasizeError(f"{deck}: the supply current of {point.name} has not settled")
+            result.append({"when": when(point.meta["state"]), "value": value})
     return result
 
 
@@ -597,7 +1064,7 @@ def leakage_lookup(cell, corner, leakage):
     by_state = {state["when"]: state["value"] for state in leakage}
 
     def current(state):
-        return by_state[when({name: state[name] for name in cell.inputs})] * 1e-9 / corner.vdd
+        return by_state[when(with_state(cell, state))] * 1e-9 / corner.vdd
     return current
 
 
@@ -607,7 +1074,7 @@ def job_results(job, run, settings, leakage):
     blocks = parse_blocks(deck, status, log)
     results, unsettled = {}, []
     for point in job.points:
-        result = point_result(point, blocks.get(point.name), job.corner, settings, leakage)
+        result = point.result(blocks, job.corner, settings, leakage)
         if result is None:
             unsettled.append(point.name)
         else:
@@ -625,7 +1092,7 @@ def worst(table, row, column, value):
         table[row][column] = value
 
 
-def arc_tables(arc, job, results, size):
+def arc_tables(arc, job, results, size, kind="combinational"):
     keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
             "rise_power", "fall_power")
     tables = {key: [[None] * size for _ in range(size)] for key in keys}
@@ -634,7 +1101,33 @@ def arc_tables(arc, job, results, size):
             worst(tables[key], point.meta["row"], point.meta["column"],
                   results[job.group, point.name][key])
     return {"related_pin": arc.related, "pin": arc.pin, "timing_sense": arc.sense,
-            "timing_type": "combinational", **tables}
+            "timing_type": kind, **tables}
+
+
+def latch_constraints(cell, corner, settings, by_group, results):
+    """Setup and hold of D against the falling GATE as tables over the GATE
+    slew and the D slew, and the GATE high pulse width at the slowest slew."""
+    enable, data = cell.latch["enable"], cell.latch["data_in"]
+    slews = settings.slew_index(corner)
+    index = [slews[entry] for entry in settings.constraint_entries()]
+    size = len(index)
+    constraints = []
+    for kind in ("setup", "hold"):
+        entry = {"pin": data, "related_pin": enable, "timing_type": f"{kind}_falling",
+                 "index_1": index, "index_2": index}
+        for edge in ("rise", "fall"):
+            job = by_group[f"{kind}_{edge}"]
+            table = [[None] * size for _ in range(size)]
+            for search in job.points:
+                table[search.meta["row"]][search.meta["column"]] = \
+                    results[job.group, search.name]["value"]
+            entry[f"{edge}_constraint"] = table
+        constraints.append(entry)
+    job = by_group["pulse"]
+    widest = max(results[job.group, search.name]["value"] for search in job.points)
+    constraints.append({"pin": enable, "related_pin": enable, "timing_type": "min_pulse_width",
+                        "index_1": [slews[-1]], "rise_constraint": [widest]})
+    return constraints
 
 
 def cell_record(cell, corner, settings, jobs, results, leakage):
@@ -658,9 +1151,20 @@ def cell_record(cell, corner, settings, jobs, results, leakage):
                                 for key in ("rise_power", "fall_power")}
     for output, function in cell.functions.items():
         pins[output] = {"direction": "output", "function": function, "max_capacitance": loads[-1]}
-    for arc in find_arcs(cell.inputs, cell.functions):
+    extra = {}
+    if cell.latch:
+        enable, data, output = cell.latch["enable"], cell.latch["data_in"], cell.outputs[0]
+        arcs = [Arc(data, output, "positive_unate", ()), Arc(enable, output, "non_unate", ())]
+        kinds = ["combinational", "rising_edge"]
+        extra = {"latch": {"state": LATCH_STATE[0], "state_n": LATCH_STATE[1],
+                           "enable": enable, "data_in": data},
+                 "constraints": latch_constraints(cell, corner, settings, by_group, results)}
+    else:
+        arcs = find_arcs(cell.inputs, cell.functions)
+        kinds = ["combinational"] * len(arcs)
+    for arc, kind in zip(arcs, kinds):
         job = by_group[f"arc_{arc.related}_{arc.pin}"]
-        arcs_out.append(arc_tables(arc, job, results, len(slews)))
+        arcs_out.append(arc_tables(arc, job, results, len(slews), kind))
     return {"format": FORMAT,
             "cell": cell.name,
             "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
@@ -672,6 +1176,7 @@ def cell_record(cell, corner, settings, jobs, results, leakage):
             "leakage": leakage,
             "arcs": arcs_out,
             "input_power": input_power,
+            **extra,
             "decks": sorted(relative(job.folder / f"{job.deck_name}.sp") for job in jobs)}
 
 
@@ -767,11 +1272,19 @@ def topology_cell(name, template, build, kit=None):
     inputs = [port for port, direction in topology.ports
               if direction == "INPUT" and port not in POWER_PORTS]
     outputs = [port for port, direction in topology.ports if direction == "OUTPUT"]
-    functions = topology.function if isinstance(topology.function, dict) else (
-        {outputs[0]: topology.function} if outputs else {})
+    latch = None
+    if topology.function == "latch":
+        if len(outputs) != 1 or sorted(inputs) != sorted(LATCH_PINS.values()):
+            raise PasizeError(f"cell '{full}': a latch has the inputs "
+                              f"{', '.join(sorted(LATCH_PINS.values()))} and one output, "
+                              f"not {', '.join(inputs + outputs)}")
+        latch, functions = dict(LATCH_PINS), {outputs[0]: LATCH_STATE[0]}
+    else:
+        functions = topology.function if isinstance(topology.function, dict) else (
+            {outputs[0]: topology.function} if outputs else {})
     if sorted(functions) != sorted(outputs):
         raise PasizeError(f"cell '{full}': functions {sorted(functions)} do not match the "
                           f"outputs {outputs}")
     cell = Cell(full, Path(build) / "extracted" / f"{full}.spice", inputs, functions,
-                drive_of(full), kit or template.kit)
+                drive_of(full), kit or template.kit, latch=latch)
     return read_netlist(cell)

@@ -17,12 +17,15 @@ FORMAT        = "pasize-char-1"
 DELAY_TABLES  = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES  = ("rise_power", "fall_power")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
-TIMING_TYPES  = ("combinational",)
+TIMING_TYPES  = ("combinational", "rising_edge")
+CONSTRAINTS   = ("setup_falling", "hold_falling", "min_pulse_width")
 CORNER_KEYS   = ("name", "process", "vdd", "temp")
 
 CELL_KEYS   = {"format", "cell", "corner", "slew_index", "load_index",
                "pins", "leakage", "arcs", "input_power"}
 SOURCE_KEYS = {"netlist", "decks"}
+LATCH_KEYS  = {"latch", "constraints"}
+LATCH_GROUP = {"state", "state_n", "enable", "data_in"}
 ADDED_KEYS  = {"area", "path"}
 PIN_KEYS    = {
     "input":  {"direction", "rise_capacitance", "fall_capacitance", "max_transition"},
@@ -63,6 +66,11 @@ class Grid:
     def input_power_template(self):
         return f"power_{self.points}"
 
+
+def constraint_template(entry):
+    """Template name of a constraint table from the length of its indexes."""
+    sizes = [len(entry[key]) for key in ("index_1", "index_2") if key in entry]
+    return "constraint_" + "x".join(map(str, sizes))
 
 def number(value):
     """A Liberty number, as the kit writes them, with no negative zero."""
@@ -273,6 +281,8 @@ def _check_pins(cell, where):
                                   f"the last load index {loads[-1]}")
 
     inputs = inputs_of(cell)
+    if "latch" in cell:
+        inputs = [cell["latch"].get("state"), cell["latch"].get("state_n")]
     for name in outputs_of(cell):
         parse_function(pins[name]["function"], inputs, where, f"pins.{name}.function")
 
@@ -281,7 +291,7 @@ def _check_leakage(cell, where):
     states = cell["leakage"]
     if not isinstance(states, list) or not states:
         raise PasizeError(f"{where}: key 'leakage' must be a list of one or more states")
-    inputs = inputs_of(cell)
+    inputs = inputs_of(cell) + (outputs_of(cell) if "latch" in cell else [])
     seen = set()
     for index, state in enumerate(states):
         key = f"leakage[{index}]"
@@ -316,9 +326,10 @@ def _check_arcs(cell, where, size):
         if arc["timing_sense"] not in TIMING_SENSES:
             raise PasizeError(f"{where}: key '{key}.timing_sense' = {arc['timing_sense']!r} "
                               f"is not one of {', '.join(TIMING_SENSES)}")
-        if arc["timing_type"] not in TIMING_TYPES:
+        allowed = TIMING_TYPES if "latch" in cell else TIMING_TYPES[:1]
+        if arc["timing_type"] not in allowed:
             raise PasizeError(f"{where}: key '{key}.timing_type' = {arc['timing_type']!r} "
-                              f"is not one of {', '.join(TIMING_TYPES)}")
+                              f"is not one of {', '.join(allowed)}")
         pair = (arc["related_pin"], arc["pin"])
         if pair in seen:
             raise PasizeError(f"{where}: key '{key}' repeats the arc from {pair[0]} to {pair[1]}")
@@ -339,10 +350,50 @@ def _check_input_power(cell, where, size):
             _vector(tables[table], where, f"{key}.{table}", size)
 
 
+def _check_latch(cell, where):
+    latch = cell["latch"]
+    _keys(latch, LATCH_GROUP, where, "latch")
+    for key in LATCH_GROUP:
+        _text(latch[key], where, f"latch.{key}")
+    inputs = inputs_of(cell)
+    for key in ("enable", "data_in"):
+        if latch[key] not in inputs:
+            raise PasizeError(f"{where}: key 'latch.{key}' = {latch[key]!r} is not an input pin")
+    if "constraints" not in cell:
+        raise PasizeError(f"{where}: missing key 'constraints', which a latch must have")
+    constraints = cell["constraints"]
+    if not isinstance(constraints, list):
+        raise PasizeError(f"{where}: key 'constraints' must be a list")
+    for index, entry in enumerate(constraints):
+        key = f"constraints[{index}]"
+        two = isinstance(entry, dict) and entry.get("timing_type") != "min_pulse_width"
+        wanted = {"pin", "related_pin", "timing_type", "index_1", "rise_constraint"}
+        wanted |= {"index_2", "fall_constraint"} if two else set()
+        _keys(entry, wanted, where, key)
+        if entry["timing_type"] not in CONSTRAINTS:
+            raise PasizeError(f"{where}: key '{key}.timing_type' = {entry['timing_type']!r} "
+                              f"is not one of {', '.join(CONSTRAINTS)}")
+        for pin in ("pin", "related_pin"):
+            if entry[pin] not in inputs:
+                raise PasizeError(f"{where}: key '{key}.{pin}' = {entry[pin]!r} is not an input pin")
+        rows = _index(entry["index_1"], where, f"{key}.index_1", len(entry["index_1"]))
+        if two:
+            columns = _index(entry["index_2"], where, f"{key}.index_2", len(entry["index_2"]))
+            if len(rows) != len(columns):
+                raise PasizeError(f"{where}: key '{key}' has indexes of {len(rows)} and "
+                                  f"{len(columns)} values")
+            for table in ("rise_constraint", "fall_constraint"):
+                _table(entry[table], where, f"{key}.{table}", len(rows))
+        else:
+            _vector(entry["rise_constraint"], where, f"{key}.rise_constraint", len(rows), above=0)
+
+
 def check_cell(cell, grid, where=None):
     """Stops on any key or value of the tables that the writers do not handle."""
     where = where or where_of(cell)
-    _keys(cell, CELL_KEYS, where, "", optional=SOURCE_KEYS | ADDED_KEYS)
+    _keys(cell, CELL_KEYS, where, "", optional=SOURCE_KEYS | ADDED_KEYS | LATCH_KEYS)
+    if "constraints" in cell and "latch" not in cell:
+        raise PasizeError(f"{where}: key 'constraints' is given without a latch")
     if cell["format"] != FORMAT:
         raise PasizeError(f"{where}: key 'format' = {cell['format']!r} is not {FORMAT!r}")
     _text(cell["cell"], where, "cell")
@@ -350,6 +401,8 @@ def check_cell(cell, grid, where=None):
     _index(cell["slew_index"], where, "slew_index", grid.points)
     _index(cell["load_index"], where, "load_index", grid.points)
     _check_pins(cell, where)
+    if "latch" in cell:
+        _check_latch(cell, where)
     _check_leakage(cell, where)
     _check_arcs(cell, where, grid.points)
     _check_input_power(cell, where, grid.points)
@@ -413,7 +466,7 @@ def _template_lines(kind, name, variables, size):
     return lines + ["    }"]
 
 
-def _header_lines(library, corner, source, grid):
+def _header_lines(library, corner, source, grid, cells=None):
     vdd, temp = corner["vdd"], corner["temp"]
     condition = condition_name(corner)
     lines = [
@@ -468,7 +521,27 @@ def _header_lines(library, corner, source, grid):
                              grid.points)
     lines += _template_lines("power_lut_template", grid.input_power_template,
                              ("input_transition_time",), grid.points)
+    for name, size in sorted(constraint_sizes(cells or [])):
+        variables = ("related_pin_transition", "constrained_pin_transition")[:len(size)]
+        lines += _constraint_template_lines(name, variables, size)
     return lines
+
+
+def constraint_sizes(cells):
+    """{(template name, index lengths)} of the constraint tables of the cells."""
+    return {(constraint_template(entry),
+             tuple(len(entry[key]) for key in ("index_1", "index_2") if key in entry))
+            for cell in cells for entry in cell.get("constraints", [])}
+
+
+def _constraint_template_lines(name, variables, size):
+    lines = [f"    lu_table_template (\"{name}\") {{"]
+    for position, variable in enumerate(variables, start=1):
+        lines.append(f"        variable_{position} : {variable};")
+    for position, count in enumerate(size, start=1):
+        points = ", ".join(str(point) for point in range(1, count + 1))
+        lines.append(f"        index_{position} (\"{points}\");")
+    return lines + ["    }"]
 
 
 # ------------------------------------------------------------------------------
@@ -530,6 +603,9 @@ def _input_lines(cell, name, grid):
              f"            max_transition     : {number(pin['max_transition'])};",
              f"            related_power_pin  : \"{POWER_PIN}\";",
              f"            related_ground_pin : \"{GROUND_PIN}\";"]
+    if "latch" in cell:
+        clock = "true" if cell["latch"]["enable"] == name else "false"
+        lines.insert(2, f"            clock              : \"{clock}\";")
     power = cell["input_power"].get(name)
     if power:
         lines.append("            internal_power () {")
@@ -537,7 +613,24 @@ def _input_lines(cell, name, grid):
             lines += _values_lines(table, grid.input_power_template, [cell["slew_index"]],
                                    [power[table]], 16)
         lines.append("            }")
+    for entry in cell.get("constraints", []):
+        if entry["pin"] == name:
+            lines += _constraint_lines(cell, entry)
     return lines + ["        }"]
+
+
+def _constraint_lines(cell, entry):
+    lines = ["            timing () {",
+             f"                related_pin  : \"{entry['related_pin']}\";",
+             f"                timing_type  : \"{entry['timing_type']}\";"]
+    if entry["timing_type"] == "min_pulse_width":
+        lines.insert(1, f"                related_output_pin : \"{outputs_of(cell)[0]}\";")
+    indexes = [entry[key] for key in ("index_1", "index_2") if key in entry]
+    for table in ("rise_constraint", "fall_constraint"):
+        if table in entry:
+            rows = entry[table] if len(indexes) == 2 else [entry[table]]
+            lines += _values_lines(table, constraint_template(entry), indexes, rows, 16)
+    return lines + ["            }"]
 
 
 def _output_lines(cell, name, grid):
@@ -585,6 +678,12 @@ def _cell_lines(cell, grid):
         lines += ["        dont_touch         : true;",
                   "        dont_use           : true;"]
 
+    if "latch" in cell:
+        latch = cell["latch"]
+        lines += [f"        latch (\"{latch['state']}\", \"{latch['state_n']}\") {{",
+                  f"            enable  : \"{latch['enable']}\";",
+                  f"            data_in : \"{latch['data_in']}\";",
+                  "        }"]
     lines += _pg_pin_lines()
     lines += _leakage_lines(cell["leakage"])
     for pin in inputs_of(cell):
@@ -622,7 +721,7 @@ def liberty_text(library, corner, cells, grid, source="the characterised tables"
             raise PasizeError(f"{where}: cell {cell['cell']} is given twice")
         names.add(cell["cell"])
 
-    lines = _header_lines(library, corner, source, grid)
+    lines = _header_lines(library, corner, source, grid, cells)
     for cell in cells:
         lines += _cell_lines(cell, grid)
     lines.append("}")

@@ -56,7 +56,7 @@ def delay_point(cell):
 
 
 def path_delays(cell, where=None):
-    """(related pin, pin, rise, fall) of each arc at the delay point."""
+    """(related pin, pin, rise, fall, timing type) of each arc at the delay point."""
     where = where or where_of(cell)
     row, column = delay_point(cell)
     delays = []
@@ -68,8 +68,52 @@ def path_delays(cell, where=None):
                 raise PasizeError(f"{where}: key 'arcs[{index}].{table}[{row}][{column}]' = "
                                   f"{value} is negative, so it cannot be a path delay")
             pair.append(value)
-        delays.append((arc["related_pin"], arc["pin"], *pair))
+        delays.append((arc["related_pin"], arc["pin"], *pair, arc["timing_type"]))
     return delays
+
+
+def constraint_limits(cell):
+    """(setup or hold, D edge, value) of each constraint at its middle entry,
+    and the pulse widths as (pin, value)."""
+    limits, widths = [], []
+    for entry in cell.get("constraints", []):
+        if entry["timing_type"] == "min_pulse_width":
+            values = entry["rise_constraint"]
+            widths.append((entry["pin"], values[len(values) // 2]))
+            continue
+        kind = entry["timing_type"].split("_")[0]
+        for table, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+            rows = entry[table]
+            middle = rows[len(rows) // 2][len(rows[0]) // 2]
+            limits.append((kind, entry["related_pin"], entry["pin"], edge, middle))
+    return limits, widths
+
+
+def path_line(cell, related, pin, rise, fall, kind):
+    """A specify path: a plain one, or from the enable's rising edge with the
+    data that it passes."""
+    if kind == "rising_edge":
+        data = cell["latch"]["data_in"]
+        return f"        (posedge {related} => ({pin} +: {data})) = ({number(rise)}, {number(fall)});"
+    return f"        ({related} => {pin}) = ({number(rise)}, {number(fall)});"
+
+
+# ------------------------------------------------------------------------------
+# Latch
+# ------------------------------------------------------------------------------
+
+def latch_lines(cell, inputs, where):
+    """The state of a level-sensitive latch, from the Liberty latch group."""
+    latch = cell["latch"]
+    enable = expression(parse_function(latch["enable"], inputs, where, "latch.enable"))
+    data = expression(parse_function(latch["data_in"], inputs, where, "latch.data_in"))
+    return [f"    reg {latch['state']};",
+            f"    wire {latch['state_n']} = ~{latch['state']};",
+            "",
+            f"    always @({latch['enable']} or {latch['data_in']})",
+            f"        if ({enable})",
+            f"            {latch['state']} = {data};",
+            ""]
 
 
 # ------------------------------------------------------------------------------
@@ -126,8 +170,12 @@ def verilog_text(cell, ports, grid, source="its characterised tables"):
                   "    wire powered = 1'b1;",
                   "`endif",
                   ""]
+        names = inputs
+        if "latch" in cell:
+            lines += latch_lines(cell, inputs, where)
+            names = [cell["latch"]["state"], cell["latch"]["state_n"]]
         for port in outputs:
-            tree = parse_function(cell["pins"][port]["function"], inputs, where,
+            tree = parse_function(cell["pins"][port]["function"], names, where,
                                   f"pins.{port}.function")
             lines.append(f"    assign {port} = powered ? {expression(tree)} : 1'bx;")
 
@@ -140,8 +188,21 @@ def verilog_text(cell, ports, grid, source="its characterised tables"):
                   f"input_net_transition {number(slew)} ns and "
                   f"total_output_net_capacitance {number(load)} pF",
                   "    specify"]
-        for related, pin, rise, fall in delays:
-            lines.append(f"        ({related} => {pin}) = ({number(rise)}, {number(fall)});")
+        for related, pin, rise, fall, kind in delays:
+            lines.append(path_line(cell, related, pin, rise, fall, kind))
+        limits, widths = constraint_limits(cell)
+        if limits or widths:
+            lines.append("")
+            lines.append("        // setup and hold at the middle entry of their tables, and the "
+                         "pulse width at the slowest slew")
+        pairs = {}
+        for kind, clock, data, edge, value in limits:
+            pairs.setdefault((clock, data, edge), {})[kind] = value
+        for (clock, data, edge), values in pairs.items():
+            lines.append(f"        $setuphold(negedge {clock}, {edge} {data}, "
+                         f"{number(values['setup'])}, {number(values['hold'])});")
+        for pin, value in widths:
+            lines.append(f"        $width(posedge {pin}, {number(value)});")
         lines.append("    endspecify")
 
     lines += ["endmodule", "`endcelldefine", ""]

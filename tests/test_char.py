@@ -450,3 +450,78 @@ def test_path_to_a_net_out_of_reach_is_zero(tmp_path):
     cell = chain_cell(tmp_path, BUFFER, ["X"])
     settings, corner = load_settings(), pick_corners(["tt"])[0]
     assert char.path_tau_ns(cell, "X", 0.01, settings, corner, "m") == 0.0
+
+
+# ------------------------------------------------------------------------------
+# Latch constraints
+# ------------------------------------------------------------------------------
+
+def search(kind="setup", new=1):
+    return char.Search("s", kind, new, {"GATE": 0.1, "D": 0.1}, 0.0005, 0.001, 1.0, "0",
+                       0.2, 3, {})
+
+
+def search_blocks(runs):
+    """Blocks of the bracket and bisection runs, each as (gap in ns, Q at the end, Q's peak)."""
+    return {f"s_{index}": {"gap": gap * 1e-9, "qend": end, "qpeak": peak}
+            for index, (gap, end, peak) in enumerate(runs)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_setup_is_the_least_passing_gap_in_either_order(order):
+    runs = [(0.2, 1.8, 1.8), (-0.2, 0.0, 0.0), (0.0, 0.0, 0.0), (0.1, 1.8, 1.8), (0.05, 1.8, 1.8)]
+    blocks = search_blocks(runs[:2] + runs[2:][::order])
+    result = search().result(blocks, pick_corners(["tt"])[0], load_settings(), None)
+    assert result["value"] == pytest.approx(0.05)
+
+
+def test_hold_with_a_glitch_just_past_half_fails_the_run():
+    vdd = pick_corners(["tt"])[0].vdd
+    runs = [(0.2, 0.0, 0.49 * vdd), (-0.2, 1.8, 1.8), (0.0, 0.0, 0.51 * vdd),
+            (0.1, 0.0, 0.0), (0.05, 0.0, 0.0)]
+    result = search("hold", 1).result(search_blocks(runs), pick_corners(["tt"])[0],
+                                      load_settings(), None)
+    assert result["value"] == pytest.approx(0.05)
+
+
+def test_search_without_a_failing_run_is_unbracketed():
+    runs = [(gap, 1.8, 1.8) for gap in (0.2, -0.2, 0.0, -0.1, -0.15)]
+    assert search().result(search_blocks(runs), pick_corners(["tt"])[0],
+                           load_settings(), None) is None
+
+
+def test_search_with_a_pass_under_a_failure_is_refused():
+    runs = [(0.2, 1.8, 1.8), (-0.2, 1.8, 1.8), (0.0, 0.0, 0.0), (0.1, 1.8, 1.8), (0.05, 0.0, 0.0)]
+    assert search().result(search_blocks(runs), pick_corners(["tt"])[0],
+                           load_settings(), None) is None
+
+
+def test_search_with_a_missing_run_is_refused():
+    runs = [(0.2, 1.8, 1.8), (-0.2, 0.0, 0.0), (0.0, 0.0, 0.0), (0.1, 1.8, 1.8), (0.05, 1.8, 1.8)]
+    blocks = search_blocks(runs)
+    blocks["s_3"]["qend"] = None
+    assert search().result(blocks, pick_corners(["tt"])[0], load_settings(), None) is None
+
+
+@pytest.mark.parametrize("entries, good", [([0, 3, 6], True), ([0, 3, 7], False),
+                                           ([3, 0, 6], False), (["0", 3, 6], False)])
+def test_constraint_entries_up_to_the_last_index(tmp_path, entries, good):
+    text = (char.SETTINGS_PATH.read_text().replace("entries = [0, 3, 6]",
+                                                   f"entries = {json.dumps(entries)}"))
+    path = tmp_path / "settings.toml"
+    path.write_text(text)
+    settings = load_settings(path)
+    if good:
+        assert settings.constraint_entries() == entries
+    else:
+        with pytest.raises(PasizeError, match="constraint.entries"):
+            settings.constraint_entries()
+
+
+def test_latch_leakage_names_the_stored_level():
+    cell = Cell("x_1", "x.spice", ["D", "GATE"], {"Q": "IQ"}, 1,
+                latch={"enable": "GATE", "data_in": "D"})
+    assert char.when(char.with_state(cell, {"D": 1, "GATE": 1})) == "D&GATE&Q"
+    assert char.when(char.with_state(cell, {"D": 1, "GATE": 0, "Q": 0})) == "D&!GATE&!Q"
+    with pytest.raises(PasizeError, match="stored level"):
+        char.with_state(cell, {"D": 1, "GATE": 0})
