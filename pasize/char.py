@@ -18,11 +18,6 @@ LIMITS_PATH   = ROOT / "signoff" / "pa15t.limits.toml"
 SETTINGS_PATH = ROOT / "char" / "pa15t.toml"
 FORMAT        = "pasize-char-1"
 POWER_PORTS   = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
-LATCH_STATE   = ("IQ", "IQ_N")
-
-# A topology whose function is "latch" has the enable and data pins of the
-# kit's dlxtp, and one output that follows the stored level
-LATCH_PINS    = {"enable": "GATE", "data_in": "D"}
 LEAD_NS       = 0.05
 
 
@@ -1156,8 +1151,8 @@ def cell_record(cell, corner, settings, jobs, results, leakage):
         enable, data, output = cell.latch["enable"], cell.latch["data_in"], cell.outputs[0]
         arcs = [Arc(data, output, "positive_unate", ()), Arc(enable, output, "non_unate", ())]
         kinds = ["combinational", "rising_edge"]
-        extra = {"latch": {"state": LATCH_STATE[0], "state_n": LATCH_STATE[1],
-                           "enable": enable, "data_in": data},
+        extra = {"latch": {key: cell.latch[key]
+                           for key in ("state", "state_n", "enable", "data_in")},
                  "constraints": latch_constraints(cell, corner, settings, by_group, results)}
     else:
         arcs = find_arcs(cell.inputs, cell.functions)
@@ -1266,6 +1261,7 @@ def characterise(cells, corners, out, settings=None, workers=None, closure=True)
 def topology_cell(name, template, build, kit=None):
     """The characterisation view of a pa15t cell from its topology."""
     from pasize.topology import topology as find_topology
+    from pasize.topology.base import Latch
 
     topology = find_topology(name, template)
     full = template.full_name(topology.name)
@@ -1273,12 +1269,14 @@ def topology_cell(name, template, build, kit=None):
               if direction == "INPUT" and port not in POWER_PORTS]
     outputs = [port for port, direction in topology.ports if direction == "OUTPUT"]
     latch = None
-    if topology.function == "latch":
-        if len(outputs) != 1 or sorted(inputs) != sorted(LATCH_PINS.values()):
-            raise PasizeError(f"cell '{full}': a latch has the inputs "
-                              f"{', '.join(sorted(LATCH_PINS.values()))} and one output, "
-                              f"not {', '.join(inputs + outputs)}")
-        latch, functions = dict(LATCH_PINS), {outputs[0]: LATCH_STATE[0]}
+    if isinstance(topology.function, Latch):
+        stated = topology.function
+        if len(outputs) != 1 or sorted(inputs) != sorted((stated.enable, stated.data_in)):
+            raise PasizeError(f"cell '{full}': a latch has the inputs {stated.data_in} and "
+                              f"{stated.enable} and one output, not {', '.join(inputs + outputs)}")
+        latch = {"enable": stated.enable, "data_in": stated.data_in, "state": stated.state,
+                 "state_n": stated.state_n}
+        functions = dict(stated.outputs)
     else:
         functions = topology.function if isinstance(topology.function, dict) else (
             {outputs[0]: topology.function} if outputs else {})

@@ -29,10 +29,21 @@ class Tie:
     rail: str
 
 
+@dataclass(frozen=True)
+class Latch:
+    """A level-sensitive latch: state follows data_in while enable is high,
+    and each output is a function of state and state_n."""
+    enable: str
+    data_in: str
+    outputs: dict
+    state: str   = "IQ"
+    state_n: str = "IQ_N"
+
+
 @dataclass
 class Topology:
     name: str
-    function: str
+    function: object
     ports: list
     devices: list = field(default_factory=list)
     ties: list = field(default_factory=list)

@@ -2,7 +2,7 @@
 # dice.py    DICE latch topology
 # ==============================================================================
 
-from pasize.topology.base import Device, Topology
+from pasize.topology.base import Device, Latch, Topology
 
 STORAGE     = ("X0", "X1", "X2", "X3")
 WRITE_LINES = ("W0", "W1", "W2", "W3")
@@ -52,7 +52,7 @@ def flip_pairs():
 
 DICE_LAT_1 = Topology(
     name="dice_lat_1",
-    function="latch",
+    function=Latch(enable=ENABLE, data_in=DATA, outputs={"Q": "IQ"}),
     ports=[("D", "INPUT"), ("GATE", "INPUT"), ("Q", "OUTPUT"), ("VGND", "INOUT"),
            ("VNB", "INOUT"), ("VPB", "INOUT"), ("VPWR", "INOUT")],
     devices=storage_loop() + write_path()
