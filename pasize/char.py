@@ -250,13 +250,14 @@ def edge_tau_ns(cell, load_pf, settings, corner):
                 for output in cell.outputs], default=0.0)
 
 
-def path_tau_ns(cell, start, load_pf, settings, corner, end=None):
+def path_tau_ns(cell, start, load_pf, settings, corner, end=None, shortest=False):
     """The largest sum of net estimates along a path from start, each step
     from a gate to its drain or source, or across a channel from drain to
     source, as a series stack passes an edge from its inner node on.
 
     The path ends at the net end, or anywhere where end is None. A net
     already on the path is not entered again, so loops in storage cells end.
+    With shortest, the least sum to end is taken instead.
     """
     fanout = {}
     for _, drain, gate, source, _ in cell.devices:
@@ -277,10 +278,38 @@ def path_tau_ns(cell, start, load_pf, settings, corner, end=None):
             rest = longest(following, path | {following})
             if rest is not None:
                 total = net_tau_ns(cell, following, load_pf, settings, corner) + rest
-                best = total if best is None else max(best, total)
+                best = total if best is None else pick(best, total)
         return best
 
+    pick = min if shortest and end is not None else max
     return longest(start, {start}) or 0.0
+
+
+def window_tau_ns(cell, start, load_pf, settings, corner, end=None):
+    """The RC estimate that sizes a window from an edge of start.
+
+    A latch writes its storage nodes in parallel, and its loop only
+    confirms what the write lines set, so its window follows the shortest
+    path from the pin through a write line to the output. The longest path
+    would run once round the loop and give windows about four times longer.
+    """
+    if cell.latch:
+        return path_tau_ns(cell, start, load_pf, settings, corner, cell.outputs[0], True)
+    return path_tau_ns(cell, start, load_pf, settings, corner, end)
+
+
+def step_ns(cell, ramp_ns, load_pf, settings, corner):
+    """Largest time step of a point: a twentieth of the faster of the input
+    ramp and the output edge, and for a latch of the output edge alone.
+
+    ngspice steps onto the corners of each ramp, so the ramp itself needs no
+    finer step. Only the latch takes that rule, so that the tables of the
+    combinational cells stay as they were characterised.
+    """
+    edge = edge_tau_ns(cell, load_pf, settings, corner)
+    if cell.latch:
+        return max(1e-4, (edge or ramp_ns) / 20)
+    return max(1e-4, min(ramp_ns, edge or ramp_ns) / 20)
 
 
 def half_window_ns(ramp_ns, tau_ns, settings, corner, factor):
@@ -378,11 +407,10 @@ def make_point(name, cell, switched, side, slew, load, settings, corner, factor,
                meta, end=None):
     low, high = settings.threshold("slew_low_pct"), settings.threshold("slew_high_pct")
     ramp = slew / (high - low)
-    chain = path_tau_ns(cell, switched, load, settings, corner, end)
+    chain = window_tau_ns(cell, switched, load, settings, corner, end)
     half = half_window_ns(ramp, chain, settings, corner, factor)
     levels = {**dict(side), switched: 0}
-    edge = edge_tau_ns(cell, load, settings, corner)
-    step = max(1e-4, min(ramp, edge or ramp) / 20)
+    step = step_ns(cell, ramp, load, settings, corner)
     point = Point(name, switched, levels, load, ramp, half, step, [], dict(meta, slew=slew))
     point.measures = measures_of(point)
     return point
@@ -552,7 +580,7 @@ def quick_ramp(settings, corner):
 def write_gap(cell, load, settings, corner, factor):
     """Time after a set-up edge for the nets that it moves to settle."""
     ramp = quick_ramp(settings, corner)
-    tau = max(path_tau_ns(cell, pin, load, settings, corner) for pin in cell.inputs)
+    tau = max(window_tau_ns(cell, pin, load, settings, corner) for pin in cell.inputs)
     return half_window_ns(ramp, tau, settings, corner, factor)
 
 
@@ -568,7 +596,7 @@ def gate_points(cell, corner, settings, factor=1.0):
     for row, slew in enumerate(settings.slew_index(corner)):
         for column, load in enumerate(settings.load_index(cell.drive)):
             ramp = slew / (high - low)
-            half = half_window_ns(ramp, path_tau_ns(cell, enable, load, settings, corner, output),
+            half = half_window_ns(ramp, window_tau_ns(cell, enable, load, settings, corner),
                                   settings, corner, factor)
             gap = write_gap(cell, load, settings, corner, factor)
             edge1 = LEAD_NS + 2 * gap
@@ -582,8 +610,7 @@ def gate_points(cell, corner, settings, factor=1.0):
                         {data: 1, enable: 0, output: 0}, {data: 1, enable: 1, output: 1}),
                        (edge2, edge2 + ramp / 2, stop,
                         {data: 0, enable: 0, output: 1}, {data: 0, enable: 1, output: 0})]
-            edge = edge_tau_ns(cell, load, settings, corner)
-            step = max(1e-4, min(ramp, edge or ramp) / 20)
+            step = step_ns(cell, ramp, load, settings, corner)
             point = Point(f"s{row}_l{column}", enable, {data: 0, enable: 1}, load, ramp, half,
                           step, [], {"kind": "arc", "row": row, "column": column,
                                      "first_rises": True, "slew": slew},
@@ -614,7 +641,7 @@ def latch_pin_points(cell, corner, settings, factor=1.0):
     def point(name, pin, rest, slew, load, meta, closed):
         ramp = slew / (high - low)
         gap = write_gap(cell, load, settings, corner, factor)
-        half = half_window_ns(ramp, path_tau_ns(cell, pin, load, settings, corner),
+        half = half_window_ns(ramp, window_tau_ns(cell, pin, load, settings, corner),
                               settings, corner, factor)
         lead = LEAD_NS + 2 * gap if closed else LEAD_NS
         t1, stop = lead + half, lead + 2 * half
@@ -625,8 +652,7 @@ def latch_pin_points(cell, corner, settings, factor=1.0):
         flipped = {**levels, pin: 1 - rest}
         windows = [(lead - gap if closed else 0.0, lead + ramp / 2, t1, levels, flipped),
                    (t1, t1 + ramp / 2, stop, flipped, levels)]
-        edge = edge_tau_ns(cell, load, settings, corner)
-        step = max(1e-4, min(ramp, edge or ramp) / 20)
+        step = step_ns(cell, ramp, load, settings, corner)
         made = Point(name, pin, levels, load, ramp, half, step, [],
                      dict(meta, slew=slew, first_rises=rest == 0), sources, windows)
         return made
@@ -654,9 +680,11 @@ def latch_pin_points(cell, corner, settings, factor=1.0):
             made.measures = supply_measures(made)
             points.append(made)
 
-    # Held leakage: the latch is written open, closed, and D is set
+    # Held leakage: the latch is written open, closed, and D is set. The
+    # halves take ten write gaps, so that about 2 nA of leakage outweighs the
+    # drift of the nodes.
     gap = write_gap(cell, loads[0], settings, corner, factor)
-    hold = gap
+    hold = 10 * gap
     for stored in (0, 1):
         for level in (0, 1):
             moved = [(LEAD_NS + gap, quick, level)] if level != stored else []
@@ -827,8 +855,7 @@ class Search:
 
 
 def search_settle(cell, load, settings, corner, factor):
-    data, output = cell.latch["data_in"], cell.outputs[0]
-    tau = path_tau_ns(cell, data, load, settings, corner, output)
+    tau = window_tau_ns(cell, cell.latch["data_in"], load, settings, corner)
     return half_window_ns(0.0, tau, settings, corner, factor)
 
 
@@ -841,7 +868,6 @@ def constraint_searches(cell, kind, new, corner, settings, factor=1.0):
     entries = settings.constraint_entries()
     load = settings.load_index(cell.drive)[0]
     settle = search_settle(cell, load, settings, corner, factor)
-    edge = edge_tau_ns(cell, load, settings, corner)
     steps = settings.constraint_steps()
     intrinsic = settings.by_corner("window", "intrinsic_ns", corner=corner)
     edge_name = "rise" if new else "fall"
@@ -857,7 +883,7 @@ def constraint_searches(cell, kind, new, corner, settings, factor=1.0):
                 centre = before.result_vector
                 span = factor * (intrinsic + 0.5 * sum(abs(ramps[pin] - before.ramps[pin])
                                                        for pin in ramps))
-            step = max(1e-4, min(min(ramps.values()), edge or 1.0) / 20)
+            step = step_ns(cell, min(ramps.values()), load, settings, corner)
             searches.append(Search(f"{kind}_{edge_name}_r{row}_c{column}", kind, new, ramps,
                                    load, step, settle, centre, span, steps,
                                    {"kind": kind, "row": row, "column": column}))
@@ -873,8 +899,7 @@ def pulse_searches(cell, corner, settings, factor=1.0):
     ramp, quick = slew / (high - low), quick_ramp(settings, corner)
     settle = search_settle(cell, load, settings, corner, factor)
     gap = write_gap(cell, load, settings, corner, factor)
-    edge = edge_tau_ns(cell, load, settings, corner)
-    step = max(1e-4, min(quick, edge or quick) / 20)
+    step = step_ns(cell, ramp, load, settings, corner)
     return [Search(f"pulse_{'rise' if new else 'fall'}", "pulse", new,
                    {enable: ramp, data: quick, "quick": quick}, load, step, settle, "0",
                    ramp + 2 * settle, settings.constraint_steps(),
@@ -920,6 +945,13 @@ class Job:
                        self.cell.netlist)
         lines += circuit(self.cell, self.corner)
         commands = declare(self.points)
+
+        # A latch is run with gear integration, because the trapezoidal rule
+        # rings in the supply current of its loop at steps set by a slow output
+        # edge, and the tail test then finds a current of microamperes long
+        # after the edge. The combinational cells keep the default.
+        if self.cell.latch:
+            commands.append("option method=gear")
         if self.leakage:
             commands += leakage_commands(self.cell, self.corner.vdd)
         for point in self.points:
