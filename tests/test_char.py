@@ -525,3 +525,23 @@ def test_latch_leakage_names_the_stored_level():
     assert char.when(char.with_state(cell, {"D": 1, "GATE": 0, "Q": 0})) == "D&!GATE&!Q"
     with pytest.raises(PasizeError, match="stored level"):
         char.with_state(cell, {"D": 1, "GATE": 0})
+
+
+def latch_cell():
+    return Cell("x_1", "x.spice", ["D", "GATE"], {"Q": "IQ"}, 1,
+                latch={"enable": "GATE", "data_in": "D", "state": "IQ", "state_n": "IQ_N"})
+
+
+@pytest.mark.parametrize("rise, fall", [(0.4, 0.6), (0.6, 0.4)])
+def test_pulse_width_is_the_greater_of_writing_1_and_0(tmp_path, rise, fall):
+    cell, corner, settings = latch_cell(), pick_corners(["tt"])[0], load_settings()
+    jobs = char.latch_jobs(cell, corner, settings, tmp_path)
+    by_group = {job.group: job for job in jobs}
+    results = {(job.group, point.name): {"value": 0.1}
+               for job in jobs if job.group.startswith(("setup", "hold")) for point in job.points}
+    results["pulse", "pulse_rise"] = {"value": rise}
+    results["pulse", "pulse_fall"] = {"value": fall}
+    constraints = char.latch_constraints(cell, corner, settings, by_group, results)
+    (width,) = [entry for entry in constraints if entry["timing_type"] == "min_pulse_width"]
+    assert width["rise_constraint"] == [0.6]
+    assert width["index_1"] == [settings.slew_index(corner)[-1]]
