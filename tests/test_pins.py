@@ -30,9 +30,10 @@ def shapes_on(layout, cell, name):
     return cell.begin_shapes_rec(layout.layer(layer, datatype))
 
 
-def check_pins(gds, ports):
+def check_pins(gds, ports, inner=()):
     """Every li1 label of the top cell sits on a pin crossing over li1 and
-    names a signal port, and every port has one."""
+    names a signal port, and every port has one. Labels of the inner nets
+    (storage nodes and write lines, which carry no pin) are left out."""
     layout = kdb.Layout()
     layout.read(str(gds))
     assert round(layout.dbu * 1000, 9) == 1, f"{gds}: database unit is {layout.dbu} um"
@@ -42,7 +43,8 @@ def check_pins(gds, ports):
     boundary = kdb.Region(shapes_on(layout, cell, "prBoundary")).bbox()
     assert not boundary.empty(), f"{name}: no prBoundary"
     li1 = kdb.Region(shapes_on(layout, cell, "li1")).merged()
-    labels = list(kdb.Texts(shapes_on(layout, cell, "li1.label")).each())
+    labels = [label for label in kdb.Texts(shapes_on(layout, cell, "li1.label")).each()
+              if label.string not in inner]
 
     half = MCON // 2
     for label in labels:
@@ -87,7 +89,9 @@ def pin_cases():
             sizes = sizes or default_sizes(cell, template)
             drawn = topology_file(topology_path) if topology_path else topology(cell, template)
             if drawn.signals:
-                found.setdefault((cell, sizes), (build, cell, topology_path, sizes, drawn.signals))
+                inner = tuple(drawn.storage) + tuple(drawn.write_lines)
+                found.setdefault((cell, sizes),
+                                 (build, cell, topology_path, sizes, drawn.signals, inner))
     return list(found.values())
 
 
@@ -108,10 +112,10 @@ def drawings(tmp_path_factory):
     return gds_of
 
 
-@pytest.mark.parametrize("build, cell, topology_path, sizes, ports", CASES,
+@pytest.mark.parametrize("build, cell, topology_path, sizes, ports, inner", CASES,
                          ids=[f"{case[0]}-{case[1]}" for case in CASES])
-def test_drawn_pins(drawings, build, cell, topology_path, sizes, ports):
-    check_pins(drawings(build, cell, topology_path, sizes), ports)
+def test_drawn_pins(drawings, build, cell, topology_path, sizes, ports, inner):
+    check_pins(drawings(build, cell, topology_path, sizes), ports, inner)
 
 
 # ------------------------------------------------------------------------------
