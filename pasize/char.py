@@ -268,21 +268,21 @@ def path_tau_ns(cell, start, load_pf, settings, corner, end=None, shortest=False
             fanout.setdefault(drain, set()).add(source)
             fanout.setdefault(source, set()).add(drain)
 
-    def longest(net, path):
+    def reach(net, path):
         if net == end:
             return 0.0
         best = 0.0 if end is None else None
         for following in sorted(fanout.get(net, ())):
             if following in path:
                 continue
-            rest = longest(following, path | {following})
+            rest = reach(following, path | {following})
             if rest is not None:
                 total = net_tau_ns(cell, following, load_pf, settings, corner) + rest
                 best = total if best is None else pick(best, total)
         return best
 
     pick = min if shortest and end is not None else max
-    return longest(start, {start}) or 0.0
+    return reach(start, {start}) or 0.0
 
 
 def window_tau_ns(cell, start, load_pf, settings, corner, end=None):
