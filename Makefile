@@ -9,6 +9,7 @@ PASIZE  := $(VENV)/bin/pasize
 BUILD   := build
 CONFIG  := signoff/pa15t.toml
 CORNERS := tt,ss
+JOBS    ?=
 CELLS   := $(shell $(PYTHON) -c "import tomllib; \
              print(' '.join(c.split('__', 1)[1] for c in tomllib.load(open('$(CONFIG)', 'rb'))['library']['cells']))")
 
@@ -41,8 +42,9 @@ cells: install
 extract: cells
 	signoff extract $(CONFIG)
 
+# JOBS limits the parallel ngspice runs (default: every usable core)
 char: extract
-	$(PASIZE) char $(CELLS) --corner $(CORNERS)
+	$(PASIZE) char $(CELLS) --corner $(CORNERS) $(if $(JOBS),-j $(JOBS))
 
 views: char
 	$(PASIZE) views
