@@ -36,7 +36,7 @@ pasize char inv_2 tap_1 --corner tt,ss
 pasize views
 ```
 
-`pasize char` runs one ngspice process for each arc group of each cell and corner, in parallel up to the usable cores, and writes `build/char/CORNER/pa15t__CELL.json`. Its grid, thresholds and transient windows are set in `char/pa15t.toml`, and the corners come from the locked `signoff/pa15t.limits.toml`. `pasize views` writes `build/lib/pa15t__tt_025C_1v80.lib`, `build/lib/pa15t__ss_100C_1v60.lib`, the library LEF `build/lef/pa15t.lef` and `build/verilog/pa15t__CELL.v`.
+`pasize char` runs one ngspice process for each arc group of each cell and corner, in parallel up to the usable cores, and writes `build/char/CORNER/pa15t__CELL.json`. Its grid, thresholds and transient windows are set in `char/pa15t.toml`, and the corners come from the locked `signoff/pa15t.limits.toml`. A latch (a topology whose function is a `Latch`, such as dice_lat_1) is characterised in eight groups: the D to Q arc with GATE held high, the GATE to Q arc (`rising_edge`), setup and hold of a rising and of a falling D against the falling GATE, the GATE high pulse, and the pins. Setup and hold are 3 x 3 tables over the GATE and D slews at the index entries that `char/pa15t.toml` names, each found in ngspice by 8 bisection steps from its neighbour's result, with both ends of the bracket checked first. `min_pulse_width` is the longer of the shortest GATE pulses that write 1 and write 0 at the slowest slew. The windows of a latch follow the shortest path from the switched pin through a write line to Q at each point's load, and its time step is a twentieth of the expected output edge. The leakage of a closed latch is the mean supply current of a written and held latch. `pasize views` writes `build/lib/pa15t__tt_025C_1v80.lib`, `build/lib/pa15t__ss_100C_1v60.lib`, the library LEF `build/lef/pa15t.lef` and `build/verilog/pa15t__CELL.v`.
 
 The routed block is built by `make block`. `block/generate.py` writes a structural netlist with at least 20 instances of every configured cell that has signal pins, `block/make_platform.py` makes the flow platform `build/platform/pa15t/` from the kit's sky130hd platform with the library's site, LEF, Liberty, GDS and schematics, and OpenROAD-flow-scripts places and routes the block into `build/block/results/pa15t/pa15t_block/base/6_final.odb` and `6_final.gds`, which the `routed` check of `signoff` reads. The core origin lies off the site and met1 grids, so that each block shows the pins reached off the cells' track crossings. tap_1 is placed by the flow as the tap cell and, until fill_1 exists, as the filler, and tie_1 is the tie cell. Every instance is marked dont_touch, so the flow neither removes nor resizes any of them, and the target fails when the final netlist does not keep them all.
 
