@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine. Both are run from the reposit
 | `make` | installs the Python packages into `.venv`, builds the library into `build/` (cells, extraction, characterisation at tt and ss, Liberty, LEF and Verilog), routes the block and runs the drawn checks of `signoff` on it |
 | `make check` | builds the library and the block, runs the unit tests and the drawn test cases, and runs `signoff run signoff/pa15t.toml` whole |
 
-Single steps are available as targets too: `make cells`, `make extract`, `make char`, `make views`, `make block`, `make test` and `make signoff`. `make views-committed` copies the built schematics, LEF, Liberty and Verilog views into `cells/`, `lef/`, `lib/` and `verilog/`, where `signoff` compares them with the next build.
+Single steps are available as targets too: `make cells`, `make extract`, `make char`, `make views`, `make block`, `make test` and `make signoff`. `make char JOBS=4` (and every target that includes it) runs at most four ngspice processes at a time. `make views-committed` copies the built schematics, LEF, Liberty and Verilog views into `cells/`, `lef/`, `lib/` and `verilog/`, where `signoff` compares them with the next build.
 
 The command line draws and checks one cell at a time:
 
