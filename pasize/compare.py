@@ -67,7 +67,8 @@ def kit_cell(ours, name, build, kit):
     functions = {pin: text for pin, text in ours.functions.items() if pin in ports}
     if not functions:
         raise PasizeError(f"{netlist}: '{name}' has none of the outputs of {ours.name}")
-    return read_netlist(Cell(name, netlist, list(ours.inputs), functions, ours.drive, kit))
+    return read_netlist(Cell(name, netlist, list(ours.inputs), functions, ours.drive, kit,
+                             latch=ours.latch))
 
 
 # ------------------------------------------------------------------------------
@@ -86,6 +87,15 @@ def rows_of(record, area):
                 rows[f"{prefix}_{key}_ns"] = arc[key][slew_entry][entry]
             rows[f"{prefix}_energy_pj"] = (arc["rise_power"][slew_entry][entry]
                                            + arc["fall_power"][slew_entry][entry])
+    # Constraints at the middle of their 3 x 3 tables, the pulse width at its one entry
+    for constraint in record.get("constraints", []):
+        name = f"{constraint['pin']}_{constraint['related_pin']}_{constraint['timing_type']}"
+        for key in ("rise_constraint", "fall_constraint"):
+            if key in constraint:
+                table = constraint[key]
+                middle = table[len(table) // 2]
+                value = middle[len(middle) // 2] if isinstance(middle, list) else middle
+                rows[f"{name}_{key.split('_')[0]}_ns"] = value
     for state in record["leakage"]:
         rows[f"leakage_{state['when'] or 'all'}_nw"] = state["value"]
     for pin, values in record["pins"].items():

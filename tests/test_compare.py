@@ -90,3 +90,27 @@ def test_report_names_the_devices_of_both_cells():
     records = {"tt": {"ours": record("ours", ["X"]), "kit": record("kit", ["X"])}}
     text = report_text("inv_2", "ours", "kit", records, {"ours": 2.0, "kit": 1.0}, "run", MODELS)
     assert "Devices: kit with no device and ours with sky130_fd_pr__nfet_01v8." in text
+
+
+def test_constraints_give_their_middle_entries():
+    table = [[0.1, 0.2, 0.3], [0.4, 0.5, 0.6], [0.7, 0.8, 0.9]]
+    latch = record("x", ["Q"])
+    latch["constraints"] = [
+        {"pin": "D", "related_pin": "GATE", "timing_type": "setup_falling",
+         "rise_constraint": table, "fall_constraint": [row[::-1] for row in table]},
+        {"pin": "GATE", "related_pin": "GATE", "timing_type": "min_pulse_width",
+         "rise_constraint": [1.5]}]
+    rows = rows_of(latch, 1.0)
+    assert rows["D_GATE_setup_falling_rise_ns"] == 0.5
+    assert rows["D_GATE_setup_falling_fall_ns"] == 0.5
+    assert rows["GATE_GATE_min_pulse_width_rise_ns"] == 1.5
+
+
+def test_kit_latch_takes_our_latch_pins(tmp_path):
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "kit_1.spice").write_text(
+        ".subckt kit_1 D GATE VGND VNB VPB VPWR Q\n"
+        "X0 Q D VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends\n")
+    latch = {"state": "IQ", "state_n": "IQ_N", "enable": "GATE", "data_in": "D"}
+    ours = Cell("ours_1", tmp_path / "ours.spice", ["D", "GATE"], {"Q": "IQ"}, 1, latch=latch)
+    assert kit_cell(ours, "kit_1", tmp_path, "sky130A").latch == latch
