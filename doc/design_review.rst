@@ -105,7 +105,7 @@ The plan of pasize and pa15t was examined for three kinds of failure before any 
      - medium
      - Liberty holds only setup and hold for the DICE cells, so a GATE or CLK pulse too short to turn the four nodes over against the loop passes timing analysis while the latch keeps its old value. Not simulated yet, because the DICE cells are not drawn.
      - At each corner, the shortest GATE high, CLK high and CLK low pulses that write both values at the slowest clock slew are measured and written to Liberty as `min_pulse_width`.
-     - Built with the characterisation of the DICE cells (`pasize:liberty:min_pulse_width`).
+     - dice_lat_1's GATE high pulse is measured at the slowest GATE slew and written as `min_pulse_width` (1.51 ns at tt, 5.51 ns at ss), and the `arcs` check of `signoff` finds the latch working at it. The CLK pulses of dice_dff_1 come with that cell (`pasize:liberty:min_pulse_width`).
    * - DR-19
      - medium
      - Cutting characterisation to a third leaves about 29 minutes for `signoff` on two cores, while `signoff` takes 25 minutes on eight. Parallel steps slow by 1.6 to 3.2 times on two cores, so the finished library would take 71 to 111 minutes.
@@ -444,8 +444,8 @@ The change was examined before it was built, and the findings RC-1 to RC-4 below
    * - RC-4
      - high
      - Opposite-value storage pairs were left to the well boundary, but the vertical gap between the rows is 1.79 um at seed A, under 2.5 um in any stage order.
-     - Not fixed here. The floorplan of dice_lat_1 keeps such a pair apart along the row by the square root of 2.5 squared less the vertical gap squared.
-     - dice_lat_1 and its spacing bench (`pasize:cell:dice_lat_1`, `pa15t:spec:dice_lat_1_*`).
+     - Fixed. The placer adds room between the stages of dice_lat_1 until each pair keeps 2.5 um along the row for junctions of one type, and the square root of 2.5 squared less the vertical gap squared for an n and a p junction.
+     - `tests/test_placer.py::test_opposite_type_pair_takes_the_vertical_gap` (1.969 um at a 1.54 um gap, 5 nm either side), and the spacing bench of dice_lat_1, which measures the pairs that double strikes flip on the GDS (`spec:dice_lat_1_pair_spacing`).
 
 The case cells drew as below in `make cases` at commit b5cb1c0, and `make draw-times` timed each draw on one core (`reports/draw_times.csv`). Every build passed drc, abutment, lvs and lef in `signoff`.
 

@@ -299,6 +299,54 @@ MACRO pa15t__dice_lat_1
   END
 END pa15t__dice_lat_1
 
+MACRO pa15t__fill_1
+  CLASS CORE ;
+  FOREIGN pa15t__fill_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.460 BY 5.100 ;
+  SYMMETRY X Y ;
+  SITE pa15t ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.460 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 2.380 0.650 5.290 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 4.860 0.460 5.340 ;
+    END
+  END VPWR
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.460 0.085 ;
+        RECT 0.000 5.015 0.460 5.185 ;
+  END
+END pa15t__fill_1
+
 MACRO pa15t__inv_2
   CLASS CORE ;
   FOREIGN pa15t__inv_2 ;
@@ -545,7 +593,7 @@ MACRO pa15t__tap_1
   CLASS CORE ;
   FOREIGN pa15t__tap_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 0.460 BY 5.100 ;
+  SIZE 2.300 BY 5.100 ;
   SYMMETRY X Y ;
   SITE pa15t ;
   PIN VGND
@@ -554,7 +602,7 @@ MACRO pa15t__tap_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 0.460 0.240 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
     END
   END VGND
   PIN VNB
@@ -570,7 +618,7 @@ MACRO pa15t__tap_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 2.380 0.650 5.290 ;
+        RECT -0.190 2.380 2.490 5.290 ;
     END
   END VPB
   PIN VPWR
@@ -579,15 +627,15 @@ MACRO pa15t__tap_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 4.860 0.460 5.340 ;
+        RECT 0.000 4.860 2.300 5.340 ;
     END
   END VPWR
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 0.460 0.085 ;
-        RECT 0.145 0.085 0.315 1.770 ;
-        RECT 0.145 3.330 0.315 5.015 ;
-        RECT 0.000 5.015 0.460 5.185 ;
+        RECT 0.000 -0.085 2.300 0.085 ;
+        RECT 0.305 0.085 1.995 1.770 ;
+        RECT 0.305 3.330 1.995 5.015 ;
+        RECT 0.000 5.015 2.300 5.185 ;
   END
 END pa15t__tap_1
 
