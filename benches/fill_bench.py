@@ -8,11 +8,12 @@ import os
 import sys
 from pathlib import Path
 
-from tap_bench import NUMBER, VALUE_LINE, BenchError, run_deck, setting
+from tap_bench import NUMBER, VALUE_LINE, BenchError, run_deck, setting, subckt_ports
 
 CELL     = "pa15t__fill_1"
 PORTS    = ("VGND", "VNB", "VPB", "VPWR")
 END_MARK = "fill_bench_end"
+TIED     = {"VGND": "VGND", "VNB": "VGND", "VPB": "VPWR", "VPWR": "VPWR"}
 
 
 # ------------------------------------------------------------------------------
@@ -21,7 +22,7 @@ END_MARK = "fill_bench_end"
 
 # The wells are tied to their rails as a row's taps tie them, so that the
 # supply current is what the filler itself lets through
-def deck(header, netlist, vdd, corner):
+def deck(header, netlist, ports, vdd, corner):
     return "\n".join([
         f"* fill_1 supply-isolation testbench at {corner}",
         f'.include "{header}"',
@@ -29,7 +30,7 @@ def deck(header, netlist, vdd, corner):
         "",
         f"Vpwr VPWR 0 dc {vdd}",
         "Vgnd VGND 0 dc 0",
-        f"Xfill VGND VGND VPWR VPWR {CELL}",
+        f"Xfill {' '.join(TIED[port.upper()] for port in ports)} {CELL}",
         "",
         ".control",
         "set num_threads=1",
@@ -71,10 +72,9 @@ def main():
         header  = Path(setting("SIGNOFF_HEADER")).resolve()
         netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
         vdd     = float(setting("SIGNOFF_VDD"))
-        if f".subckt {CELL.lower()} " not in netlist.read_text().lower():
-            raise BenchError(f"the netlist holds no .subckt {CELL}")
-        output = run_deck(folder, "fill_bench", deck(header, netlist, vdd,
-                                                     os.environ.get("SIGNOFF_CORNER", "")))
+        ports   = subckt_ports(netlist.read_text(), CELL)
+        output  = run_deck(folder, "fill_bench", deck(header, netlist, ports, vdd,
+                                                      os.environ.get("SIGNOFF_CORNER", "")))
         leak = supply_leak_na(output)
     except (BenchError, OSError, ValueError) as error:
         print(f"fill_bench: {error}", file=sys.stderr)

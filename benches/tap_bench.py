@@ -37,13 +37,13 @@ class BenchError(Exception):
 # Deck
 # ------------------------------------------------------------------------------
 
-def subckt_ports(netlist_text):
-    match = re.search(rf"(?im)^\.subckt\s+{CELL}\s+(.*)$", netlist_text)
+def subckt_ports(netlist_text, cell=CELL):
+    match = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", netlist_text)
     if not match:
-        raise BenchError(f"the netlist holds no .subckt {CELL}")
+        raise BenchError(f"the netlist holds no .subckt {cell}")
     ports = re.split(r"(?i)\s+params:", match[1])[0].split()
     if sorted(port.upper() for port in ports) != sorted(PORTS):
-        raise BenchError(f"{CELL} has the ports {' '.join(ports)}, and the bench needs {' '.join(PORTS)}")
+        raise BenchError(f"{cell} has the ports {' '.join(ports)}, and the bench needs {' '.join(PORTS)}")
     return ports
 
 

@@ -543,7 +543,34 @@ After the router was built, one fresh helper examined it at commit 77ac4e5, with
 
 The helper also suspected, without showing it, that the rotated via L1M1_PR_R (met1 0.23 x 0.29 um) would come within 0.125 um to 0.139 um of in-cell met1 at 107 pins, which matters only if OpenROAD turns the via, and that nand3_1 at n 6.0 um and p 7.0 um, which routed in round 37 of 40, may tip into failure with a small change of cost.
 
-7. Tap, filler and bad input
+7. DICE latch, strike and spacing
+=================================
+
+dice_lat_1 writes each of its four storage nodes from its own write line through its own nfet gated by GATE, so the cell has no internal clock node. Its stages stand in a fixed order, and the placer adds room until every pair of storage nodes and write lines of two stages keeps 2.5 um between sensitive junctions. `pasize strike` strikes every node in both stored values in one ngspice session per corner, and `pasize spacing` measures the pairs on the GDS. The write path was examined before it was built, and the findings below are given in the same form as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DW-1
+     - high
+     - At seed B, a write line and a storage node of the other pair struck together flipped the latch at 150 fC each in a schematic run, while the pair list knew storage nodes only and the placer could chain two write inverters side by side.
+     - Pairs are struck among storage nodes and write lines, write lines carry li1 labels, and the sensitive junction of a write line is the n diffusion of its nfet write device.
+     - `reports/strike/dice_lat_1.pairs.tt.csv`: 16 of 56 pair strikes at 500 fC flip the drawn cell, 8 of them with a write line, and no storage node with its own write line. The spacing bench measures all 14 node pairs on the GDS (`spec:dice_lat_1_pair_spacing`, 3.357 um).
+   * - DW-2
+     - medium
+     - The pfet master of dice_dff_1 did not write at seed B at any corner in a schematic run.
+     - The flip-flop's seed-B start is expected to need the recovery of the sweep.
+     - With dice_dff_1 (`pasize:cell:dice_dff_1`).
+
+Every storage node, write line, DB and Q of dice_lat_1 was struck in both stored values and both polarities at tt and ss, and no single strike up to 500 fC flipped it (`reports/strike/dice_lat_1.tt.csv` and `.ss.csv`). The kit's dlxtp_1, struck alike, flips at 6.9 fC to 8.5 fC. The `cut_cross_coupling` fault, which gates X2's pull-up from X3, fails `spec:dice_lat_1_single_node`, and the `swap_d_gate` fault fails `logic`. The floorplan keeps more pairs apart than the strikes flip (every cross-stage pair, write-line pairs included), which costs area: dice_lat_1 is 36 sites (84.5 um2) against dlxtp_1's 15.01 um2.
+
+8. Tap, filler and bad input
 ============================
 
 tap_1 did not meet the well-tie limit of 50 ohm: its one column of four licons gave 155.6 ohm for VNB to VGND from the contacts alone. It is now 5 sites wide, with 4 rows of 5 licons on each tap under an li1 plate that joins the rail's li1 and its 5 rail mcons. Because `signoff` extracts a tap tie as a 1 mOhm wire, `tap_bench` reports the tie from a network of the drawn li1, licons and rail mcons, solved by ngspice at the Magic tech file's typical extract style. The table below gives the cases met on the way, in the same form as section 1.
@@ -578,9 +605,63 @@ tap_1 did not meet the well-tie limit of 50 ohm: its one column of four licons g
      - Squares of 40 nm give the same figure within 0.1% (47.35 ohm against 47.39 ohm at 4 sites) in about a second.
      - `tests/test_ties.py::test_strap_is_its_squares_and_contacts` holds the network to a strap's squares and contacts within 1%, and `test_tap_1_against_a_hand_calculation` holds tap_1 to a ladder calculation within 5% (the network gives 38.1 ohm, the ladder 37.8 ohm).
 
+After the change, one fresh helper examined it with runs on its own clone: the network against finer grids (38.01 ohm at 20 nm, 37.90 ohm at 10 nm), a network built apart from `pasize/ties.py` and a hand ladder, broken copies of the tap, the whole `signoff run`, and the block with 40 copies. Its findings are listed in the table below, in the same form as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - TR-1
+     - medium
+     - At the high-resistance style VNB reads 56.1 ohm, over the limit, and the p licons alone give 42 ohm. The specification's corners both use the typical style.
+     - Not changed. The limit applies to the typical style and the high figure is reported, as the issue asks. An mcon on every licon under a met1 strap was estimated at 29.7 ohm typical and 43.1 ohm high, at the cost of met1 tracks over the ties.
+     - `reports/tap_1.txt`.
+   * - TR-2
+     - medium
+     - fill_1 and tap_1 were CLASS CORE, so placement counted 809 fillers as design area (100% utilisation against 43%).
+     - Fixed. tap_1 is CORE WELLTAP and fill_1 CORE SPACER, as in the kit.
+     - `tests/test_draw.py::test_lef_class_of_taps_and_fillers` and the routed block.
+   * - TR-3
+     - medium
+     - tap_1 is 11.73 um2 against 1.25 um2 for the kit's tap, and the taps take 8.4% of the block's core. Four sites read 47.35 ohm (5% margin), and three sites fail even with a strap.
+     - Not changed. The area is the cost of the limit, and a narrower tap with a met1 strap was not drawn or checked.
+     - None yet.
+   * - TR-4
+     - low
+     - A licon half on its tap counted as a whole contact, and the figure did not change.
+     - Fixed. A licon partly off its tap is an error.
+     - `tests/test_ties.py::test_licon_partly_off_its_tap_fails`.
+   * - TR-5
+     - low
+     - OpenROAD placed taps every 23.0 um with offsets of 11.5 um at a distance of 12.16 um, so the worst diffusion is about 12 um from a tap, by a calculation from the placed positions.
+     - Not changed. The margin to the 15 um of LU.2 and LU.3 is about 3 um, and the `routed` check passes.
+     - The `routed` check.
+   * - TR-6
+     - low
+     - `tap_bench` reads `build/gds/pa15t__tap_1.gds`, not the `$build` folder of the configuration.
+     - Not changed. The bench takes the GDS as an argument, and the configuration uses the default folder.
+     - None.
+   * - TR-7
+     - low
+     - `fill_bench` assumed the port order of the schematic.
+     - Fixed. It reads the ports of the netlist and ties each well by name.
+     - `tests/test_fill_bench.py::test_bench_follows_the_port_order`.
+   * - TR-8
+     - low
+     - The network takes the tap diffusion as one node, and a sheet model of it added about 2%.
+     - Fixed in the report, which now says so.
+     - `reports/tap_1.txt`.
+
+The helper also noted that `tap_1_isolation` reads 0.000227 nA at both corners, which looks like a solver floor rather than a junction leakage. It was not traced further.
+
 Bad input was examined by a separate issue with a new user's mistakes. The template is now checked whole when it is read, the sizes refuse unknown keys and off-grid widths, the kit must be the template's, and every view of a cell is written under a temporary name and renamed with the others only after every check has passed, so that an interrupt or a refused cell leaves the old views. Each case is a test in `tests/test_draw_inputs.py`, `tests/test_cli.py` and `tests/test_draw.py`, and each failed on the code before the change. An operating-system error during the renames themselves, after every check, could still leave a mixed set.
 
-8. Cases watched
+9. Cases watched
 ================
 
 The cases below were suspected but not shown. They are watched as the parts that they concern are built.

@@ -300,7 +300,7 @@ MACRO pa15t__dice_lat_1
 END pa15t__dice_lat_1
 
 MACRO pa15t__fill_1
-  CLASS CORE ;
+  CLASS CORE SPACER ;
   FOREIGN pa15t__fill_1 ;
   ORIGIN 0.000 0.000 ;
   SIZE 0.460 BY 5.100 ;
@@ -590,7 +590,7 @@ MACRO pa15t__maj3_1
 END pa15t__maj3_1
 
 MACRO pa15t__tap_1
-  CLASS CORE ;
+  CLASS CORE WELLTAP ;
   FOREIGN pa15t__tap_1 ;
   ORIGIN 0.000 0.000 ;
   SIZE 2.300 BY 5.100 ;

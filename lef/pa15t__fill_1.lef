@@ -8,7 +8,7 @@ UNITS
 END UNITS
 
 MACRO pa15t__fill_1
-  CLASS CORE ;
+  CLASS CORE SPACER ;
   FOREIGN pa15t__fill_1 ;
   ORIGIN 0.000 0.000 ;
   SIZE 0.460 BY 5.100 ;

@@ -8,7 +8,7 @@ UNITS
 END UNITS
 
 MACRO pa15t__tap_1
-  CLASS CORE ;
+  CLASS CORE WELLTAP ;
   FOREIGN pa15t__tap_1 ;
   ORIGIN 0.000 0.000 ;
   SIZE 2.300 BY 5.100 ;

@@ -71,13 +71,20 @@ def draw(cell, sizes_path, out, kit=None, topology_path=None):
     return gds, summary(canvas, width, template)
 
 
+def cell_class(topology):
+    """LEF class of a cell: a tap, a filler or a logic cell."""
+    if topology.devices:
+        return "CORE"
+    return "CORE WELLTAP" if topology.ties else "CORE SPACER"
+
+
 def staged_lef(staged, gds, name, topology, template):
     """Cell LEF text read from the GDS under its temporary name.
 
     Messages name the GDS that the draw was to write, since the temporary
     name is gone by the time they are read."""
     try:
-        return cell_lef_text(staged, name, topology.directions, template)
+        return cell_lef_text(staged, name, topology.directions, template, cell_class(topology))
     except PasizeError as error:
         raise PasizeError(str(error).replace(str(staged), str(gds))) from None
 

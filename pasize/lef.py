@@ -337,7 +337,15 @@ def _obs_lines(drawn, ports):
     return ["  OBS", *lines, "  END"] if lines else []
 
 
-def macro_text(gds_path, cell, directions, template):
+CLASSES = ("CORE", "CORE WELLTAP", "CORE SPACER")
+
+
+def macro_text(gds_path, cell, directions, template, cell_class="CORE"):
+    """MACRO text of a drawn cell: a tap is CORE WELLTAP and a filler CORE
+    SPACER, as in the kit, so that placement counts neither as logic."""
+    if cell_class not in CLASSES:
+        raise PasizeError(f"{gds_path}: cell '{cell}' class {cell_class!r} is not one of "
+                          f"{', '.join(CLASSES)}")
     for name, direction in sorted(directions.items()):
         if direction not in DIRECTIONS:
             raise PasizeError(f"{gds_path}: cell '{cell}' port '{name}' has direction "
@@ -350,7 +358,7 @@ def macro_text(gds_path, cell, directions, template):
     ports = _ports(drawn, directions)
 
     lines = [f"MACRO {cell}",
-             "  CLASS CORE ;",
+             f"  CLASS {cell_class} ;",
              f"  FOREIGN {cell} ;",
              "  ORIGIN 0.000 0.000 ;",
              f"  SIZE {size} ;",
@@ -363,14 +371,14 @@ def macro_text(gds_path, cell, directions, template):
     return "\n".join(lines) + "\n"
 
 
-def cell_lef_text(gds_path, cell, directions, template):
-    text = macro_text(gds_path, cell, directions, template)
+def cell_lef_text(gds_path, cell, directions, template, cell_class="CORE"):
+    text = macro_text(gds_path, cell, directions, template, cell_class)
     title = f"# {cell} abstract, written by pasize from its GDS\n"
     return title + HEADER + text + "\n" + FOOTER
 
 
-def write_cell_lef(gds_path, cell, directions, template, path):
-    write_atomic(path, cell_lef_text(gds_path, cell, directions, template))
+def write_cell_lef(gds_path, cell, directions, template, path, cell_class="CORE"):
+    write_atomic(path, cell_lef_text(gds_path, cell, directions, template, cell_class))
 
 
 # ------------------------------------------------------------------------------

@@ -131,6 +131,12 @@ def drawn_ties(gds, cell):
         contacts = licon.interacting(taps)
         if contacts.is_empty():
             raise PasizeError(f"{gds}: the {name} tie of {cell} has no licon on its tap")
+        partial = contacts - contacts.inside(taps)
+        if not partial.is_empty():
+            box = partial.bbox()
+            raise PasizeError(f"{gds}: a licon of the {name} tie of {cell} at "
+                              f"({box.left / 1000:.3f}, {box.bottom / 1000:.3f}) lies partly "
+                              f"off its tap")
         plate = li1.interacting(contacts).merged()
         vias = mcon.interacting(plate)
         if vias.is_empty():
@@ -229,7 +235,8 @@ def report_text(cell, figures, run, limit):
              f"Tie resistance of pa15t__{cell} from a network of its drawn li1 in squares of "
              f"{CELL_NM} nm, its licons and its rail mcons, solved by ngspice.",
              f"The limit of {limit:g} ohm applies to the typical extract style; the "
-             f"high-resistance style is reported only.",
+             f"high-resistance style is reported only. The tap diffusion is taken as one "
+             f"node, which a sheet model of it raised by about 2%.",
              ""]
     lines.append(f"{'style':<10}{'tie':<6}{'ohm':>10}")
     for style, ties in figures.items():

@@ -333,3 +333,11 @@ def test_filler_is_one_site_with_no_device(template, rules):
     assert width == 460
     assert not canvas.on("diff") and not canvas.on("poly") and not canvas.on("licon1")
     assert {text for _, text, _, _ in canvas.labels} == {"VGND", "VPWR", "VPB", "VNB"}
+
+
+@pytest.mark.parametrize("cell, cell_class", [("tap_1", "CORE WELLTAP"), ("fill_1", "CORE SPACER"),
+                                              ("inv_2", "CORE")])
+def test_lef_class_of_taps_and_fillers(tmp_path, cell, cell_class):
+    draw(cell, None, tmp_path)
+    text = (tmp_path / "lef" / f"pa15t__{cell}.lef").read_text()
+    assert f"  CLASS {cell_class} ;" in text.splitlines()

@@ -57,3 +57,20 @@ def test_bench_fails_when_ngspice_fails(tmp_path):
     done = run_bench(tmp_path, "Xwell VPB VNB nokit_diode")
     assert done.returncode != 0 and done.stdout == ""
     assert "fill_bench:" in done.stderr
+
+
+def test_bench_follows_the_port_order(tmp_path):
+    # The wells are tied by name, whatever order the netlist gives
+    netlist_body = "Rleak VPWR VGND 1.8e10"
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(".temp 25\n")
+    netlist.write_text(f".subckt pa15t__fill_1 VPWR VPB VNB VGND\n{netlist_body}\n"
+                       f"Rwell VPB VNB 1e3\n.ends pa15t__fill_1\n")
+    environment = os.environ | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+                                "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.8"}
+    done = subprocess.run([sys.executable, str(BENCHES / "fill_bench.py")], env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    # 1.8 V across the 1 kohm between the wells, and 0.1 nA between the rails
+    assert float(done.stdout.split(" = ")[1]) == pytest.approx(1.8e6 + 0.1, rel=1e-6)

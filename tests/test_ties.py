@@ -159,3 +159,19 @@ def test_tap_1_meets_the_well_tie_limit():
     ties = solve(list(tap_1_ties().values()), TYPICAL)
     name, ohms = worst(ties)
     assert ohms < LIMIT
+
+
+def test_licon_partly_off_its_tap_fails(tmp_path):
+    # The p tap ends half way across its licon
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    cell = library.new_cell("tap")
+    box(cell, "nwell", -1.0, 3.0, 1.0, 9.0)
+    for base, right in ((0.0, 0.1), (4.0, 0.4)):
+        box(cell, "tap", -0.2, base - 0.2, right, base + 0.4)
+        box(cell, "licon1", 0.0, base, 0.2, base + 0.2)
+        box(cell, "li1", 0.0, base, 0.2, base + 0.6)
+        box(cell, "mcon", 0.0, base + 0.4, 0.2, base + 0.6)
+    path = tmp_path / "tap.gds"
+    library.write_gds(str(path))
+    with pytest.raises(PasizeError, match="a licon of the VNB tie of tap at .* lies partly off its tap"):
+        drawn_ties(path, "tap")
