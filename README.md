@@ -44,7 +44,9 @@ The routed block is built by `make block`. `block/generate.py` writes a structur
 
 dice_lat_1 is a positive-level latch with dual interlocked storage (DICE). Each of its four storage nodes X0 to X3 is written from its own write line W0 to W3 through its own nfet gated by GATE, so no internal clock node exists that a strike could use to open every write device at once. Its devices stand in a fixed order of four stages, with the data and output inverters between them, and the placer adds room between the stages until the sensitive junctions of every pair of storage nodes and write lines of two stages lie the specification's pair distance apart (2.5 um, taken from `signoff/pa15t.limits.toml`). The storage nodes and write lines carry li1 text labels without pin shapes, which the LEF leaves out. `python3 benches/write_dice_lat_1.py --pulse-ns 0.4` writes both values at seed A and seed B sizes at tt and ss after a GATE pulse of the given width (by default the Liberty's `min_pulse_width`) and requires all four storage nodes at their rails 1 ns after GATE falls.
 
-`pasize spacing dice_lat_1` traces the nets of the drawn GDS with `klayout.db` from the storage-node and write-line labels and writes the edge-to-edge distance between the sensitive junctions of every flip pair in both stored values into `reports/spacing/dice_lat_1.csv` (n diffusion of a node at 1 or of a write line, p diffusion of a node at 0). Until the strike study gives the pairs that flip together, the pairs are those that the topology lists.
+`pasize strike dice_lat_1 --node all --corner tt,ss` strikes every storage node of the extracted latch in both stored values, 1 ns into the hold phase, with the specification's double-exponential current (to VGND from a node at 1, from VPWR at 0), and finds the critical charge by bisection up to 500 fC in one ngspice session per corner, confirmed by separate runs at 0.9 and 1.1 times it. `--node all` also strikes the write lines, DB and Q with both polarities, and `--pairs` strikes every pair of storage nodes and write lines at 500 fC. The reports go to `reports/strike/`, and `pasize strike kit_dlxtp_1` strikes the kit's latch alike. Under `signoff`, `benches/strike_dice_lat_1.py` gives the upsets and the largest charge, and `benches/spacing_dice_lat_1.py` takes the pairs that double strikes flip and measures them on the GDS. The planted faults `tests/faults/swap_d_gate.patch` and `tests/faults/cut_cross_coupling.patch` must fail `logic` and the single-node strike row.
+
+`pasize spacing dice_lat_1` traces the nets of the drawn GDS with `klayout.db` from the storage-node and write-line labels and writes the edge-to-edge distance between the sensitive junctions of every flip pair in both stored values into `reports/spacing/dice_lat_1.csv` (n diffusion of a node at 1 or of a write line, p diffusion of a node at 0). It measures the pairs that the topology lists, which the placer keeps apart, while the spacing bench measures the pairs that double strikes flip.
 
 `pasize compare inv_2` runs the same characterisation on the kit's `sky130_fd_sc_hd__inv_2`, extracted by `signoff extract`, and writes `reports/compare/inv_2.csv`. `pasize compare tie_1` does the same against `sky130_fd_sc_hd__conb_1`, and `pasize compare maj3_1` against `sky130_fd_sc_hd__maj3_1`. Comparisons run outside CI.
 
