@@ -203,24 +203,14 @@ def interrupted_draw(tmp_path, module, name, signal_name, *arguments):
 
 
 @pytest.mark.parametrize("signal_name", ["SIGINT", "SIGTERM"])
-def test_signal_while_writing_leaves_old_views(tmp_path, signal_name):
+@pytest.mark.parametrize("module, function", [("pasize.lef", "macro_text"),
+                                              ("pasize.layout", "draw_plan")])
+def test_signal_while_drawing_leaves_old_views(tmp_path, signal_name, module, function):
+    # A signal while the LEF is written or while the cell is routed
     out = tmp_path / "out"
     before = drawn(out)
     sizes = write_sizes(tmp_path / "inv_2.toml", {"n": 0.65, "p": 1.0}, 4)
-    result = interrupted_draw(tmp_path, "pasize.lef", "macro_text", signal_name,
-                              "inv_2", "--sizes", str(sizes), "-o", str(out))
-    assert result.returncode == 1, result.stderr
-    assert result.stderr.splitlines() == [f"pasize: pa15t__inv_2: stopped by {signal_name}, "
-                                          f"no view replaced"]
-    assert files(out) == before
-
-
-@pytest.mark.parametrize("signal_name", ["SIGINT", "SIGTERM"])
-def test_signal_while_routing_stops_the_draw(tmp_path, signal_name):
-    out = tmp_path / "out"
-    before = drawn(out)
-    sizes = write_sizes(tmp_path / "inv_2.toml", {"n": 0.65, "p": 1.0}, 4)
-    result = interrupted_draw(tmp_path, "pasize.layout", "draw_plan", signal_name,
+    result = interrupted_draw(tmp_path, module, function, signal_name,
                               "inv_2", "--sizes", str(sizes), "-o", str(out))
     assert result.returncode == 1, result.stderr
     assert result.stderr.splitlines() == [f"pasize: pa15t__inv_2: stopped by {signal_name}, "
