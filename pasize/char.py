@@ -1068,8 +1068,10 @@ def point_result(point, values, corner, settings, leakage):
     raise PasizeError(f"point '{point.name}' has an unknown kind {kind!r}")
 
 
-def leakage_results(job, run):
-    """Leakage of every input state, in nW, from the pin and leakage deck."""
+def leakage_results(job, run, retried=None):
+    """Leakage of every input state, in nW, from the pin and leakage deck.
+    A held state whose supply current has not settled is taken from the
+    retry with wider windows, run once by retried(names), where one is given."""
     deck, status, log = run
     blocks = parse_blocks(deck, status, log)
     result = []
@@ -1077,12 +1079,20 @@ def leakage_results(job, run):
         (current,) = require(deck, blocks, f"leak_{index}", ["leak"])
         result.append({"when": when(with_state(job.cell, state)),
                        "value": current * job.corner.vdd * 1e9 + 0.0})
-    for point in job.points:
-        if point.meta["kind"] == "held":
-            value = held_leakage(point, blocks.get(point.name), job.corner, job.cell)
-            if value is None:
-                raise PasizeError(f"{deck}: the supply current of {point.name} has not settled")
-            result.append({"when": when(point.meta["state"]), "value": value})
+    held = [point for point in job.points if point.meta["kind"] == "held"]
+    values = {point.name: held_leakage(point, blocks.get(point.name), job.corner, job.cell)
+              for point in held}
+    unsettled = [name for name, value in values.items() if value is None]
+    if unsettled and retried is not None:
+        (retry_job, retry_run), = [retried(unsettled)]
+        again = parse_blocks(*retry_run)
+        for point in retry_job.points:
+            values[point.name] = held_leakage(point, again.get(point.name), job.corner, job.cell)
+        deck = retry_run[0]
+    for point in held:
+        if values[point.name] is None:
+            raise PasizeError(f"{deck}: the supply current of {point.name} has not settled")
+        result.append({"when": when(point.meta["state"]), "value": values[point.name]})
     return result
 
 
@@ -1252,9 +1262,15 @@ def characterise(cells, corners, out, settings=None, workers=None, closure=True)
 
     # First pass, with leakage first because the energies subtract it
     leakages, results, retry = {}, {}, {}
+    factor = settings.get("window", "retry_factor", minimum=1)
     for cell, corner, work, jobs_ in plans:
         pins = next(job for job in jobs_ if job.group == "pins")
-        leakages[cell.name, corner.name] = leakage_results(pins, runs[id(pins)])
+
+        def retried(names, cell=cell, corner=corner, work=work):
+            (job,) = cell_jobs(cell, corner, settings, work, factor, {"pins": names})
+            return job, run_all([job.spec()], 1)[0]
+
+        leakages[cell.name, corner.name] = leakage_results(pins, runs[id(pins)], retried)
         lookup = leakage_lookup(cell, corner, leakages[cell.name, corner.name])
         for job in jobs_:
             values, unsettled = job_results(job, runs[id(job)], settings, lookup)
@@ -1263,7 +1279,6 @@ def characterise(cells, corners, out, settings=None, workers=None, closure=True)
                 retry.setdefault((cell.name, corner.name), {})[job.group] = unsettled
 
     # One retry with wider windows
-    factor = settings.get("window", "retry_factor", minimum=1)
     retry_jobs = []
     for cell, corner, work, _ in plans:
         if (cell.name, corner.name) in retry:

@@ -545,3 +545,44 @@ def test_pulse_width_is_the_greater_of_writing_1_and_0(tmp_path, rise, fall):
     (width,) = [entry for entry in constraints if entry["timing_type"] == "min_pulse_width"]
     assert width["rise_constraint"] == [0.6]
     assert width["index_1"] == [settings.slew_index(corner)[-1]]
+
+
+# ------------------------------------------------------------------------------
+# Held leakage retry
+# ------------------------------------------------------------------------------
+
+class HeldPoint:
+    def __init__(self, name):
+        self.name = name
+        self.meta = {"kind": "held", "state": {"D": 0, "GATE": 0, "Q": 0}}
+
+
+class HeldJob:
+    def __init__(self, points):
+        self.points = points
+        self.cell = Cell("latch_1", "latch.spice", ["D", "GATE"], {"Q": "IQ"}, 1)
+        self.corner = pick_corners(["tt"])[0]
+
+
+@pytest.mark.parametrize("second, settles", [(0.25, True), (None, False)])
+def test_unsettled_held_leakage_takes_the_wider_retry(monkeypatch, second, settles):
+    # The first deck leaves held_00 unsettled, and the retry deck gives second
+    monkeypatch.setattr(char, "parse_blocks", lambda deck, status, log: {"held_00": deck})
+    monkeypatch.setattr(char, "operating_states", lambda cell: [])
+    monkeypatch.setattr(char, "when", lambda state: "!D&!GATE")
+    monkeypatch.setattr(char, "held_leakage",
+                        lambda point, blocks, corner, cell: None if blocks == "first.sp" else second)
+    job = HeldJob([HeldPoint("held_00")])
+    calls = []
+
+    def retried(names):
+        calls.append(names)
+        return HeldJob([HeldPoint("held_00")]), ("retry.sp", 0, "")
+
+    if settles:
+        assert char.leakage_results(job, ("first.sp", 0, ""), retried) == \
+            [{"when": "!D&!GATE", "value": 0.25}]
+    else:
+        with pytest.raises(PasizeError, match="retry.sp: the supply current of held_00 has not settled"):
+            char.leakage_results(job, ("first.sp", 0, ""), retried)
+    assert calls == [["held_00"]]
