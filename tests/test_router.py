@@ -15,6 +15,20 @@ SETTINGS = Settings(rounds=40, stall=40, second_tries=4, present_first=0.5, pres
                     li1=1.0, met1=0.5, poly=2.0, via=0.6, contact=0.8, bend=0.2, pin=0.0)
 
 
+def join(graph, links):
+    """Add the edges links (kind, first, second, axis, length) to graph, with
+    empty shapes and reservations; return the count of nodes and edges."""
+    graph.adjacency = [[] for _ in graph.nodes]
+    for index, (kind, first, second, axis, length) in enumerate(links):
+        graph.edges.append(Edge(kind, first, second, axis, length))
+        graph.adjacency[first].append((index, second))
+        graph.adjacency[second].append((index, first))
+    count = len(graph.nodes) + len(graph.edges)
+    graph.shapes = [()] * count
+    graph.reserved = [()] * count
+    return count
+
+
 def graph_of(places, wires, terminals, pins=(), conflicts=()):
     """li1 nodes at places (x, y) joined by wires (first, second, length),
     then one pin node per net of pins joined to the li1 nodes listed.
@@ -24,14 +38,7 @@ def graph_of(places, wires, terminals, pins=(), conflicts=()):
     for net, nodes in pins:
         graph.nodes.append(Node("pin", 0, 0, None, net))
         links += [("pin", node, len(graph.nodes) - 1, None, 0) for node in nodes]
-    graph.adjacency = [[] for _ in graph.nodes]
-    for index, (kind, first, second, axis, length) in enumerate(links):
-        graph.edges.append(Edge(kind, first, second, axis, length))
-        graph.adjacency[first].append((index, second))
-        graph.adjacency[second].append((index, first))
-    count = len(graph.nodes) + len(graph.edges)
-    graph.shapes = [()] * count
-    graph.reserved = [()] * count
+    count = join(graph, links)
     graph.allowed = [None] * count
     found = [set() for _ in range(count)]
     for first, second in conflicts:
@@ -150,14 +157,7 @@ def second_pin_graph(gap, frame):
     graph.nodes += [Node("pin", 0, 0, None, "a"), Node("pin", 0, 1, None, "a")]
     links = [("wire", 0, 1, "v", 340), ("wire", 1, 2, "h", 920), ("wire", 3, 4, "h", 930)]
     links += [("pin", crossing, pin, None, 0) for pin in (5, 6) for crossing in (0, 1, 2)]
-    graph.adjacency = [[] for _ in graph.nodes]
-    for index, (kind, first, second, axis, length) in enumerate(links):
-        graph.edges.append(Edge(kind, first, second, axis, length))
-        graph.adjacency[first].append((index, second))
-        graph.adjacency[second].append((index, first))
-    count = len(graph.nodes) + len(graph.edges)
-    graph.shapes = [()] * count
-    graph.reserved = [()] * count
+    count = join(graph, links)
     for index, (x, y, _) in enumerate(places):
         graph.shapes[index] = tuple(drawing.node(graph.nodes[index].layer, x, y))
     for index, (kind, first, second, _, _) in enumerate(links):

@@ -2,18 +2,12 @@
 # standin_buf_16.py    buffer of drive 16, device list of the kit's buf_16
 # ==============================================================================
 
-from pasize.topology.base import Device, Topology
+from dataclasses import replace
+from pathlib import Path
 
-# An inverter of drive 4 gates the output inverter of drive 16
+from pasize.topology import topology_file
 
-TOPOLOGY = Topology(
-    name="standin_buf_16",
-    function="A",
-    ports=[("A", "INPUT"), ("VGND", "INOUT"), ("VNB", "INOUT"), ("VPB", "INOUT"),
-           ("VPWR", "INOUT"), ("X", "OUTPUT")],
-    devices=[Device("MN0", "n", "XB", "A", "VGND", "n0"),
-             Device("MP0", "p", "XB", "A", "VPWR", "p0"),
-             Device("MN1", "n", "X", "XB", "VGND", "n1"),
-             Device("MP1", "p", "X", "XB", "VPWR", "p1")],
-    groups=("n0", "p0", "n1", "p1"),
-)
+# The device list is buf_2's, an inverter gating the output inverter; only the
+# sizes file makes it drive 4 into drive 16
+
+TOPOLOGY = replace(topology_file(Path(__file__).with_name("buf_2.py")), name="standin_buf_16")

@@ -2,14 +2,10 @@
 # standin_inv_8.py    inverter of drive 8, device list of the kit's inv_8
 # ==============================================================================
 
-from pasize.topology.base import Device, Topology
+from dataclasses import replace
 
-TOPOLOGY = Topology(
-    name="standin_inv_8",
-    function="!A",
-    ports=[("A", "INPUT"), ("VGND", "INOUT"), ("VNB", "INOUT"), ("VPB", "INOUT"),
-           ("VPWR", "INOUT"), ("Y", "OUTPUT")],
-    devices=[Device("MN", "n", "Y", "A", "VGND", "n"),
-             Device("MP", "p", "Y", "A", "VPWR", "p")],
-    groups=("n", "p"),
-)
+from pasize.topology.inv import INV_2
+
+# The device list is the inverter's; only the sizes file makes it drive 8
+
+TOPOLOGY = replace(INV_2, name="standin_inv_8")
