@@ -12,7 +12,7 @@ from pasize import ROOT, PasizeError
 from pasize.config import load_toml, number, read_text, relative, section, write_atomic
 from pasize.liberty import Grid, load_corners as read_corners
 from pasize.logic import Arc, Case, Expression, arcs as find_arcs, quiet_states, states, when
-from pasize.spice import control, header, parse_blocks, require, run_all, write_block
+from pasize.spice import control, header, parse_blocks, read_subckt, require, run_all, write_block
 
 LIMITS_PATH   = ROOT / "signoff" / "pa15t.limits.toml"
 SETTINGS_PATH = ROOT / "char" / "pa15t.toml"
@@ -146,7 +146,8 @@ class Cell:
         return list(self.functions)
 
 
-DEVICE = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$",
+# The kit's latches use special_nfet_01v8 devices beside the plain ones
+DEVICE = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__(?:special_)?[np]fet\S*)\s+(.*)$",
                     re.IGNORECASE)
 
 
@@ -155,21 +156,9 @@ def read_netlist(cell):
     path = Path(cell.netlist)
     if not path.is_file():
         raise PasizeError(f"{path}: extracted netlist not found (run 'signoff extract' first)")
-    inside = False
-    for number_, raw in enumerate(read_text(path).splitlines(), 1):
-        line = raw.strip()
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == cell.name
-            if inside:
-                cell.ports = words[2:]
-            continue
-        if not inside:
-            continue
-        if words[0].lower() == ".ends":
-            break
+    cell.ports, body = read_subckt(path, cell.name)
+    for number_, words in body:
+        line = " ".join(words)
         device = DEVICE.match(line)
         if device:
             drain, gate, source, _, model, rest = device.groups()
@@ -179,12 +168,13 @@ def read_netlist(cell):
             kind = "p" if "pfet" in model else "n"
             microns = spice_number(width.group(1), f"{path}: line {number_}", scale=1e-6)
             cell.devices.append((kind, drain, gate, source, microns))
+        elif words[0][0] in "Xx":
+            raise PasizeError(f"{path}: line {number_}: '{words[0]}' is not a transistor of the "
+                              f"kit's nfet or pfet models, which the characterisation reads")
         elif words[0][0] in "Cc" and len(words) >= 4:
             for net in words[1:3]:
                 cell.wiring[net] = cell.wiring.get(net, 0.0) + spice_number(
                     words[3], f"{path}: line {number_}")
-    if not cell.ports:
-        raise PasizeError(f"{path}: no subcircuit '{cell.name}'")
     for pin in cell.inputs + cell.outputs:
         if pin not in cell.ports:
             raise PasizeError(f"{path}: subcircuit '{cell.name}' has no port {pin}")

@@ -9,7 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from pasize import PasizeError
-from pasize.config import kit_root, write_atomic
+from pasize.config import kit_root, read_text, write_atomic
 
 MODELS  = "libs.tech/combined/sky130.lib.spice"
 BEGIN   = "@begin"
@@ -146,3 +146,42 @@ def require(deck, blocks, block, names):
 def write_block(name, commands):
     return [f"echo {BEGIN} {name}", *commands, f"echo {END}"]
 
+
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+def joined_lines(text):
+    """(line number, line) of a netlist, each '+' continuation joined to the
+    line it continues, which keeps that line's number."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        if raw.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {raw[1:].strip()}")
+        else:
+            lines.append((number, raw.rstrip()))
+    return lines
+
+
+def read_subckt(path, name):
+    """Ports of one subcircuit and (line number, words) of each line of its
+    body, comments left out. ngspice ignores case, so the name does too."""
+    ports, body, inside = None, [], False
+    for number, line in joined_lines(read_text(path)):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            inside = words[1].lower() == name.lower()
+            if inside:
+                ports = re.split(r"(?i)\s+params:", " ".join(words[2:]))[0].split()
+            continue
+        if not inside:
+            continue
+        if words[0].lower() == ".ends":
+            break
+        body.append((number, words))
+    if ports is None:
+        raise PasizeError(f"{path}: no subcircuit '{name}'")
+    return ports, body

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from pasize import ROOT, PasizeError
 from pasize.config import load_toml, read_text, write_atomic
-from pasize.spice import header, parse_blocks, run_all, write_block
+from pasize.spice import header, joined_lines, parse_blocks, read_subckt, run_all, write_block
 
 # ------------------------------------------------------------------------------
 # Search
@@ -197,50 +197,24 @@ def pair_strikes(cell):
 # Netlist
 # ------------------------------------------------------------------------------
 
-def joined_lines(text):
-    """Netlist lines with their '+' continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    return lines
-
-
-def read_subckt(path, name):
+def subckt_nets(path, name):
     """Ports, devices and nets of one subcircuit."""
-    lines = joined_lines(read_text(path))
-    ports, devices, nets, inside = None, [], set(), False
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1:
-            inside = words[1].lower() == name.lower()
-            if inside:
-                ports = [word for word in re.split(r"(?i)\s+params:", " ".join(words[2:]))[0].split()]
-                nets.update(ports)
-            continue
-        if not inside:
-            continue
-        if words[0].lower() == ".ends":
-            break
+    ports, body = read_subckt(path, name)
+    devices, nets = [], set(ports)
+    for _, words in body:
         kind = words[0][0].lower()
         if kind == "x" and len(words) >= 6:
             devices.append((words[0], words[1], words[2], words[3], words[5]))
             nets.update(words[1:5])
         elif kind in "rcl" and len(words) >= 4:
             nets.update(words[1:3])
-    if ports is None:
-        raise PasizeError(f"{path}: no subcircuit '{name}'")
     return ports, devices, nets
 
 
 def find_nodes(path, name, wanted):
     """The wanted nodes, each of which the subcircuit must hold (ngspice
     ignores case, so X0 finds x0)."""
-    _, _, nets = read_subckt(path, name)
+    _, _, nets = subckt_nets(path, name)
     spelt = {net.lower(): net for net in nets}
     missing = [node for node in wanted if node.lower() not in spelt]
     if missing:
@@ -251,7 +225,7 @@ def find_nodes(path, name, wanted):
 def exposed_netlist(path, name, nodes):
     """The netlist with the given internal nodes added to the subcircuit's
     ports, so that the testbench can strike and probe them."""
-    lines = joined_lines(read_text(path))
+    lines = [line for _, line in joined_lines(read_text(path))]
     for index, line in enumerate(lines):
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
@@ -265,7 +239,7 @@ def storage_loop(path, name):
     """The two nodes of a latch's storage loop: internal nets that each gate
     a transistor whose channel reaches the other without passing a rail or
     a port. Returns the pair and the devices that close the loop."""
-    ports, devices, _ = read_subckt(path, name)
+    ports, devices, _ = subckt_nets(path, name)
     fixed = {port.lower() for port in ports}
 
     # Channel-connected groups of internal nets
@@ -737,7 +711,7 @@ def latch_ports(name, ports):
 
 def other_nodes(path, name, storage, write_lines):
     """Write lines first, then every other internal net, then the output."""
-    ports, _, nets = read_subckt(path, name)
+    ports, _, nets = subckt_nets(path, name)
     taken = {node.lower() for node in storage + write_lines}
     internal = sorted(net for net in nets if net.lower() not in taken
                       and net.lower() not in {port.lower() for port in ports})
@@ -764,7 +738,7 @@ def library_cell(short, template, build):
 
 def netlist_cell(name, report, netlist, storage, write_lines=(), stored=None):
     """A latch from a netlist and the names of its storage nodes and write lines."""
-    ports, _, _ = read_subckt(netlist, name)
+    ports, _, _ = subckt_nets(netlist, name)
     latch_ports(name, ports)
     storage = find_nodes(netlist, name, storage)
     write_lines = find_nodes(netlist, name, write_lines)

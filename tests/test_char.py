@@ -235,6 +235,34 @@ def test_netlist_devices_and_wiring(tmp_path):
     assert cell.wiring["Y"] == pytest.approx(1e-15)
 
 
+def test_netlist_reads_special_fets_and_continuations(tmp_path):
+    """The kit's latches hold special_nfet_01v8 devices; a '+' line continues
+    the device before it; the subcircuit name is matched as ngspice does."""
+    netlist = tmp_path / "inv.spice"
+    netlist.write_text(".SUBCKT PA15T__INV_2 A VGND VNB VPB VPWR Y\n"
+                       "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8\n+ w=2 l=0.15\n"
+                       "X1 Y A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15\n.ends\n")
+    cell = read_netlist(Cell("pa15t__inv_2", netlist, ["A"], {"Y": "!A"}, 2))
+    assert cell.devices == [("p", "Y", "A", "VPWR", pytest.approx(2.0)),
+                            ("n", "Y", "A", "VGND", pytest.approx(0.36))]
+
+
+def test_netlist_with_an_unknown_instance_fails(tmp_path):
+    netlist = tmp_path / "inv.spice"
+    netlist.write_text(".subckt pa15t__inv_2 A VGND VNB VPB VPWR Y\n"
+                       "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15\n"
+                       "X1 Y A VGND VNB nokit_nfet w=1.3 l=0.15\n.ends\n")
+    with pytest.raises(PasizeError, match="inv.spice: line 3: 'X1' is not a transistor"):
+        read_netlist(Cell("pa15t__inv_2", netlist, ["A"], {"Y": "!A"}, 2))
+
+
+def test_netlist_without_the_subcircuit_fails(tmp_path):
+    netlist = tmp_path / "inv.spice"
+    netlist.write_text(".subckt pa15t__inv_4 A VGND VNB VPB VPWR Y\n.ends\n")
+    with pytest.raises(PasizeError, match="no subcircuit 'pa15t__inv_2'"):
+        read_netlist(Cell("pa15t__inv_2", netlist, ["A"], {"Y": "!A"}, 2))
+
+
 # ------------------------------------------------------------------------------
 # Functions and arcs
 # ------------------------------------------------------------------------------
