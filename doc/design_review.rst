@@ -567,6 +567,11 @@ dice_lat_1 writes each of its four storage nodes from its own write line through
      - The pfet master of dice_dff_1 did not write at seed B at any corner in a schematic run.
      - The flip-flop's seed-B start is expected to need the recovery of the sweep.
      - With dice_dff_1 (`pasize:cell:dice_dff_1`).
+   * - DW-3
+     - medium
+     - The characterisation's netlist reader left out every device that was not a plain nfet or pfet without a word, so the kit's dlxtp_1 was read without its three special_nfet_01v8 devices, and a '+' continuation line would have been left out too. Found when the subcircuit readers of the characterisation and the strikes were made one, at commit 08e9dfd.
+     - One reader in `pasize/spice.py` joins continuations; the characterisation reads special_nfet devices and fails on any other instance. A compare run of dice_lat_1 at tt after the fix still stops on the kit latch's held leakage (`pasize:compare:dice_lat_1`).
+     - `tests/test_char.py::test_netlist_reads_special_fets_and_continuations` and `::test_netlist_with_an_unknown_instance_fails`.
 
 Every storage node, write line, DB and Q of dice_lat_1 was struck in both stored values and both polarities at tt and ss, and no single strike up to 500 fC flipped it (`reports/strike/dice_lat_1.tt.csv` and `.ss.csv`). The kit's dlxtp_1, struck alike, flips at 6.9 fC to 8.5 fC. The `cut_cross_coupling` fault, which gates X2's pull-up from X3, fails `spec:dice_lat_1_single_node`, and the `swap_d_gate` fault fails `logic`. The floorplan keeps more pairs apart than the strikes flip (every cross-stage pair, write-line pairs included), which costs area: dice_lat_1 is 36 sites (84.5 um2) against dlxtp_1's 15.01 um2.
 
