@@ -671,20 +671,25 @@ def latch_pin_points(cell, corner, settings, factor=1.0):
             points.append(made)
 
     # Held leakage: the latch is written open, closed, and D is set. The
-    # halves take ten write gaps, so that about 2 nA of leakage outweighs the
-    # drift of the nodes.
+    # state is then held for held_ns (see the settings file for why so long),
+    # and the leakage is the mean supply current of the second half of the
+    # hold, judged against the quarter before it.
     gap = write_gap(cell, loads[0], settings, corner, factor)
-    hold = 10 * gap
+    hold = settings.by_corner("leakage", "held_ns", corner=corner) * factor
+    settle = settings.get("leakage", "settle_pct", minimum=0)
+    if hold <= 10 * gap:
+        raise PasizeError(f"{settings.path}: key 'leakage.held_ns.{corner.name}' must pass ten "
+                          f"write gaps, {10 * gap:.4g} ns")
     for stored in (0, 1):
         for level in (0, 1):
             moved = [(LEAD_NS + gap, quick, level)] if level != stored else []
             start = LEAD_NS + 2 * gap
             sources = {enable: (1, [(LEAD_NS, quick, 0)]), data: (stored, moved)}
             state = {data: level, enable: 0, output: stored}
-            windows = [(start, start, start + hold, state, state),
-                       (start + hold, start + hold, start + 2 * hold, state, state)]
-            made = Point(f"held_{level}{stored}", enable, state, loads[0], quick, hold,
-                         hold / 200, [], {"kind": "held", "state": state},
+            windows = [(start + hold / 4, start + hold / 4, start + hold / 2, state, state),
+                       (start + hold / 2, start + hold / 2, start + hold, state, state)]
+            made = Point(f"held_{level}{stored}", enable, state, loads[0], quick, hold / 2,
+                         hold / 200, [], {"kind": "held", "state": state, "settle_pct": settle},
                          sources, windows)
             made.measures = supply_measures(made) + [
                 f"meas tran end_{output.lower()} find v(out_{output}) at={made.stop_ns:.6g}n"]
@@ -693,16 +698,19 @@ def latch_pin_points(cell, corner, settings, factor=1.0):
 
 
 def held_leakage(point, values, corner, cell):
-    """Leakage in nW of a closed latch from the mean supply current of the two
-    halves after the write, or None where the halves differ or Q is lost."""
+    """Leakage in nW of a closed latch from the mean supply current of the
+    second half of the hold, or None where it differs from that of the quarter
+    before by more than the point's settle_pct or where Q is lost."""
     if not values or any(values.get(key) is None for key in ("q1", "q2")):
         return None
     output = cell.outputs[0].lower()
     if values.get(f"end_{output}") is None or abs(
             values[f"end_{output}"] - point.meta["state"][cell.outputs[0]] * corner.vdd) > 0.1 * corner.vdd:
         return None
-    first, second = (-values[key] / (point.half_ns * 1e-9) for key in ("q1", "q2"))
-    if abs(first - second) > 0.05 * abs(second) + 1e-12:
+    (start1, _, end1, _, _), (start2, _, end2, _, _) = point.energy_windows()
+    first = -values["q1"] / ((end1 - start1) * 1e-9)
+    second = -values["q2"] / ((end2 - start2) * 1e-9)
+    if abs(first - second) > point.meta["settle_pct"] / 100 * abs(second) + 1e-15:
         return None
     return second * corner.vdd * 1e9 + 0.0
 

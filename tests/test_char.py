@@ -614,3 +614,72 @@ def test_unsettled_held_leakage_takes_the_wider_retry(monkeypatch, second, settl
         with pytest.raises(PasizeError, match="retry.sp: the supply current of held_00 has not settled"):
             char.leakage_results(job, ("first.sp", 0, ""), retried)
     assert calls == [["held_00"]]
+
+
+# ------------------------------------------------------------------------------
+# Held leakage
+# ------------------------------------------------------------------------------
+
+def held_point(settings=None, name="held_00"):
+    points = char.latch_pin_points(latch_cell(), pick_corners(["tt"])[0],
+                                   settings or load_settings())
+    (point,) = [point for point in points if point.name == name]
+    return point
+
+
+def held_values(point, first, second, q=0.0):
+    """Measures of a held point whose halves draw first and second amperes."""
+    (start1, _, end1, _, _), (start2, _, end2, _, _) = point.energy_windows()
+    return {"q1": -first * (end1 - start1) * 1e-9, "q2": -second * (end2 - start2) * 1e-9,
+            "i1": -first, "i2": -second, "end_q": q}
+
+
+def test_held_windows_are_the_last_half_and_the_quarter_before():
+    point, settings = held_point(), load_settings()
+    hold = settings.by_corner("leakage", "held_ns", corner=pick_corners(["tt"])[0])
+    (start1, _, end1, _, _), (start2, _, end2, _, _) = point.energy_windows()
+    assert end1 == start2
+    assert end2 - start2 == pytest.approx(hold / 2)
+    assert end1 - start1 == pytest.approx(hold / 4)
+    assert any(f"at={end2:.6g}n" in line and "end_q" in line for line in point.measures)
+
+
+@pytest.mark.parametrize("first, second, settles", [
+    (20e-12, 20e-12, True),
+    (20.98e-12, 20e-12, True), (19.02e-12, 20e-12, True),
+    (21.02e-12, 20e-12, False), (18.98e-12, 20e-12, False),
+    (40e-12, 20e-12, False)])
+def test_held_leakage_takes_the_last_half_once_settled(first, second, settles):
+    point, corner = held_point(), pick_corners(["tt"])[0]
+    value = char.held_leakage(point, held_values(point, first, second), corner, latch_cell())
+    if settles:
+        assert value == pytest.approx(second * corner.vdd * 1e9)
+    else:
+        assert value is None
+
+
+@pytest.mark.parametrize("change", ["lost", "missing", "none"])
+def test_held_leakage_fails_where_q_is_lost_or_a_measure_missing(change):
+    point, corner = held_point(), pick_corners(["tt"])[0]
+    values = held_values(point, 20e-12, 20e-12)
+    if change == "lost":
+        values["end_q"] = 0.2 * corner.vdd
+    elif change == "missing":
+        del values["q2"]
+    else:
+        values = None
+    assert char.held_leakage(point, values, corner, latch_cell()) is None
+
+
+@pytest.mark.parametrize("held, good", [(20000, True), (1.0, False), (None, False)])
+def test_held_time_must_pass_ten_write_gaps(held, good):
+    settings = copy.deepcopy(load_settings())
+    if held is None:
+        del settings.table["leakage"]["held_ns"]["tt"]
+    else:
+        settings.table["leakage"]["held_ns"]["tt"] = held
+    if good:
+        assert held_point(settings).energy_windows()[1][1] > 0
+    else:
+        with pytest.raises(PasizeError, match="held_ns"):
+            held_point(settings)

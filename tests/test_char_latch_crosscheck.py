@@ -1,5 +1,6 @@
 # ==============================================================================
-# test_char_latch_crosscheck.py    dice_lat_1 setup against a separate simulation
+# test_char_latch_crosscheck.py    dice_lat_1 setup and held leakage against
+#                                  separate simulations
 # ==============================================================================
 
 import json
@@ -90,3 +91,59 @@ def test_latch_writes_at_the_setup(separate):
 
 def test_latch_misses_30_percent_under_the_setup(separate):
     assert separate["q_short"] < 0.1 * VDD
+
+
+# ------------------------------------------------------------------------------
+# Held leakage against operating points
+# ------------------------------------------------------------------------------
+
+# The characteriser holds each closed state in a long transient. Here each of
+# the four closed states is one instance with GATE and D tied to the rails and
+# its own supply, and a plain operating point starts from nodesets of the four
+# storage nodes at the stored value (X0 to X3 = 0, VDD, 0, VDD for a stored 0).
+
+LEAK_DECK = """* held leakage cross-check of {cell} at tt
+.lib "{models}" tt
+.include "{netlist}"
+.temp 25
+{instances}
+.control
+set num_threads=1
+op
+{prints}
+echo done
+.endc
+.end
+"""
+
+HELD = {(0, 0): "!D&!GATE&!Q", (1, 0): "D&!GATE&!Q", (0, 1): "!D&!GATE&Q", (1, 1): "D&!GATE&Q"}
+
+
+@pytest.fixture(scope="module")
+def held(tables, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("latch_leakage")
+    instances, prints = [], []
+    for data, stored in HELD:
+        name = f"{data}{stored}"
+        supply = f"vpwr_{name}"
+        instances += [
+            f"vdd_{name} {supply} 0 {VDD}",
+            f"xl_{name} {supply if data else 0} 0 q_{name} 0 0 {supply} {supply} {CELL}",
+            ".nodeset " + " ".join(f"v(xl_{name}.x{index})={VDD * (stored ^ index % 2)}"
+                                   for index in range(4))]
+        prints += [f"let leak_{name} = -i(vdd_{name})", f"let q_{name} = v(q_{name})",
+                   f"print leak_{name}", f"print q_{name}"]
+    deck = LEAK_DECK.format(cell=CELL, models=models_path(), netlist=NETLIST,
+                            instances="\n".join(instances), prints="\n".join(prints))
+    wanted = [f"{kind}_{data}{stored}" for data, stored in HELD for kind in ("leak", "q")]
+    return run_spice(folder, "latch_leakage", deck, wanted)
+
+
+@pytest.mark.parametrize("data, stored", list(HELD))
+def test_held_leakage_against_an_operating_point(tables, held, data, stored):
+    name = f"{data}{stored}"
+    # The operating point must hold the stored level, or it proves nothing
+    assert abs(held[f"q_{name}"] - stored * VDD) < 0.1 * VDD
+    by_state = {state["when"]: state["value"] for state in tables["leakage"]}
+    assert by_state[HELD[data, stored]] == pytest.approx(held[f"leak_{name}"] * VDD * 1e9,
+                                                         rel=0.02)
