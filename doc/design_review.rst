@@ -570,8 +570,13 @@ dice_lat_1 writes each of its four storage nodes from its own write line through
    * - DW-3
      - medium
      - The characterisation's netlist reader left out every device that was not a plain nfet or pfet without a word, so the kit's dlxtp_1 was read without its three special_nfet_01v8 devices, and a '+' continuation line would have been left out too. Found when the subcircuit readers of the characterisation and the strikes were made one, at commit 08e9dfd.
-     - One reader in `pasize/spice.py` joins continuations; the characterisation reads special_nfet devices and fails on any other instance. A compare run of dice_lat_1 at tt after the fix still stops on the kit latch's held leakage (`pasize:compare:dice_lat_1`).
+     - One reader in `pasize/spice.py` joins continuations; the characterisation reads special_nfet devices and fails on any other instance. A compare run of dice_lat_1 at tt after the fix still stopped on the kit latch's held leakage, which DW-4 mends.
      - `tests/test_char.py::test_netlist_reads_special_fets_and_continuations` and `::test_netlist_with_an_unknown_instance_fails`.
+   * - DW-4
+     - medium
+     - The held leakage of a closed latch was the mean supply current of two halves of ten write gaps each, which had to agree within 5%. The kit's dlxtp_1 drew 0.20 nA and then 0.077 nA in 103 ns halves at tt, and a probe deck at commit fc38441 showed its current falling from 150 pA 20 ns after the write to 21 pA at 1 us, then staying within 2% of 20.6 pA up to 10 ms. So `pasize compare dice_lat_1` stopped before its report.
+     - A closed state is held for 20 us (`leakage.held_ns` in the characterisation settings); its leakage is the mean current of the second half, which must lie within 5% of that of the quarter before. The compare report of dice_lat_1 is written. Our dice_lat_1 held states gave the same figures as before to five digits.
+     - `tests/test_char.py::test_held_leakage_takes_the_last_half_once_settled` (4.9% and 5.1% in both orders), `::test_held_leakage_fails_where_q_is_lost_or_a_measure_missing`, `::test_held_time_must_pass_ten_write_gaps`; the four held states of dice_lat_1 against operating points from nodesets of X0 to X3 within 2% in `tests/test_char_latch_crosscheck.py::test_held_leakage_against_an_operating_point`.
 
 Every storage node, write line, DB and Q of dice_lat_1 was struck in both stored values and both polarities at tt and ss, and no single strike up to 500 fC flipped it (`reports/strike/dice_lat_1.tt.csv` and `.ss.csv`). The kit's dlxtp_1, struck alike, flips at 6.9 fC to 8.5 fC. The `cut_cross_coupling` fault, which gates X2's pull-up from X3, fails `spec:dice_lat_1_single_node`, and the `swap_d_gate` fault fails `logic`. The floorplan keeps more pairs apart than the strikes flip (every cross-stage pair, write-line pairs included), which costs area: dice_lat_1 is 36 sites (84.5 um2) against dlxtp_1's 15.01 um2.
 

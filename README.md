@@ -48,7 +48,7 @@ dice_lat_1 is a positive-level latch with dual interlocked storage (DICE). Each 
 
 `pasize spacing dice_lat_1` traces the nets of the drawn GDS with `klayout.db` from the storage-node and write-line labels and writes the edge-to-edge distance between the sensitive junctions of every flip pair in both stored values into `reports/spacing/dice_lat_1.csv` (n diffusion of a node at 1 or of a write line, p diffusion of a node at 0). It measures the pairs that the topology lists, which the placer keeps apart, while the spacing bench measures the pairs that double strikes flip.
 
-`pasize compare inv_2` runs the same characterisation on the kit's `sky130_fd_sc_hd__inv_2`, extracted by `signoff extract`, and writes `reports/compare/inv_2.csv`. `pasize compare tie_1` does the same against `sky130_fd_sc_hd__conb_1`, and `pasize compare maj3_1` against `sky130_fd_sc_hd__maj3_1`. Comparisons run outside CI.
+`pasize compare inv_2` runs the same characterisation on the kit's `sky130_fd_sc_hd__inv_2`, extracted by `signoff extract`, and writes `reports/compare/inv_2.csv`. `pasize compare tie_1` does the same against `sky130_fd_sc_hd__conb_1`, `pasize compare maj3_1` against `sky130_fd_sc_hd__maj3_1`, and `pasize compare dice_lat_1` against `sky130_fd_sc_hd__dlxtp_1`, with setup, hold, GATE pulse width and the leakage of every held state besides the arcs. A closed latch is held 20 us before its leakage is read, because the kit latch's supply current is still falling tens of ns after a write. Comparisons run outside CI.
 
 ## 2. Tools
 
