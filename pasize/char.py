@@ -138,6 +138,7 @@ class Cell:
     kit: str = "sky130A"
     ports: list = field(default_factory=list)
     devices: list = field(default_factory=list)
+    resistors: list = field(default_factory=list)
     wiring: dict = field(default_factory=dict)
     latch: dict = None
 
@@ -149,6 +150,9 @@ class Cell:
 # The kit's latches use special_nfet_01v8 devices beside the plain ones
 DEVICE = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__(?:special_)?[np]fet\S*)\s+(.*)$",
                     re.IGNORECASE)
+# The kit's conb_1 ties its outputs through generic poly resistors
+RESISTOR = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__res_generic_\w+(\s.*)?$",
+                      re.IGNORECASE)
 
 
 def read_netlist(cell):
@@ -168,9 +172,12 @@ def read_netlist(cell):
             kind = "p" if "pfet" in model else "n"
             microns = spice_number(width.group(1), f"{path}: line {number_}", scale=1e-6)
             cell.devices.append((kind, drain, gate, source, microns))
+        elif RESISTOR.match(line):
+            cell.resistors.append(RESISTOR.match(line).groups()[:2])
         elif words[0][0] in "Xx":
             raise PasizeError(f"{path}: line {number_}: '{words[0]}' is not a transistor of the "
-                              f"kit's nfet or pfet models, which the characterisation reads")
+                              f"kit's nfet or pfet models or a generic resistor, which the "
+                              f"characterisation reads")
         elif words[0][0] in "Cc" and len(words) >= 4:
             for net in words[1:3]:
                 cell.wiring[net] = cell.wiring.get(net, 0.0) + spice_number(
@@ -247,16 +254,21 @@ def path_tau_ns(cell, start, load_pf, settings, corner, end=None, shortest=False
 
     The path ends at the net end, or anywhere where end is None. A net
     already on the path is not entered again, so loops in storage cells end.
-    With shortest, the least sum to end is taken instead.
+    With shortest, the least sum to end is taken instead. A generic resistor
+    passes a path as a channel does; its resistance is not added, which is
+    small beside a channel's for the kit's short poly links (conb_1's are
+    0.045 um long and 0.48 um wide).
     """
     fanout = {}
+    links = [(drain, source) for _, drain, _, source, _ in cell.devices] + cell.resistors
     for _, drain, gate, source, _ in cell.devices:
         for net in (drain, source):
             if net not in POWER_PORTS and net != gate:
                 fanout.setdefault(gate, set()).add(net)
-        if drain not in POWER_PORTS and source not in POWER_PORTS:
-            fanout.setdefault(drain, set()).add(source)
-            fanout.setdefault(source, set()).add(drain)
+    for one, other in links:
+        if one not in POWER_PORTS and other not in POWER_PORTS:
+            fanout.setdefault(one, set()).add(other)
+            fanout.setdefault(other, set()).add(one)
 
     def reach(net, path):
         if net == end:

@@ -247,13 +247,35 @@ def test_netlist_reads_special_fets_and_continuations(tmp_path):
                             ("n", "Y", "A", "VGND", pytest.approx(0.36))]
 
 
-def test_netlist_with_an_unknown_instance_fails(tmp_path):
+@pytest.mark.parametrize("line", ["X1 Y A VGND VNB nokit_nfet w=1.3 l=0.15",
+                                  "X1 Y VGND sky130_fd_pr__diode_pw2nd_05v5 area=0.43"])
+def test_netlist_with_an_unknown_instance_fails(tmp_path, line):
     netlist = tmp_path / "inv.spice"
     netlist.write_text(".subckt pa15t__inv_2 A VGND VNB VPB VPWR Y\n"
-                       "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15\n"
-                       "X1 Y A VGND VNB nokit_nfet w=1.3 l=0.15\n.ends\n")
+                       f"X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15\n{line}\n.ends\n")
     with pytest.raises(PasizeError, match="inv.spice: line 3: 'X1' is not a transistor"):
         read_netlist(Cell("pa15t__inv_2", netlist, ["A"], {"Y": "!A"}, 2))
+
+
+def test_netlist_reads_generic_resistors_as_links(tmp_path):
+    """The kit's conb_1 ties HI and LO through generic poly resistors, and
+    a path passes a resistor as it passes a channel."""
+    netlist = tmp_path / "conb.spice"
+    netlist.write_text(".subckt kit_conb_1 VGND VNB VPB VPWR HI LO\n"
+                       "X0 VPWR HI sky130_fd_pr__res_generic_po w=0.48 l=0.045\n"
+                       "X1 LO VGND sky130_fd_pr__res_generic_po w=0.48 l=0.045\n.ends\n")
+    cell = read_netlist(Cell("kit_conb_1", netlist, [], {"HI": "1", "LO": "0"}, 1))
+    assert cell.resistors == [("VPWR", "HI"), ("LO", "VGND")] and cell.devices == []
+    buffer = tmp_path / "buf.spice"
+    buffer.write_text(".subckt kit_buf_1 A VGND VNB VPB VPWR X\n"
+                      "X0 M A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                      "X1 M N sky130_fd_pr__res_generic_po w=0.48 l=0.045\n"
+                      "X2 X N VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    cell = read_netlist(Cell("kit_buf_1", buffer, ["A"], {"X": "A"}, 1))
+    settings, corner = load_settings(), pick_corners(["tt"])[0]
+    through = char.path_tau_ns(cell, "A", 0.01, settings, corner, end="X")
+    assert through == pytest.approx(sum(char.net_tau_ns(cell, net, 0.01, settings, corner)
+                                        for net in ("M", "N", "X")))
 
 
 def test_netlist_without_the_subcircuit_fails(tmp_path):
