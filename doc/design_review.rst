@@ -577,6 +577,11 @@ dice_lat_1 writes each of its four storage nodes from its own write line through
      - The held leakage of a closed latch was the mean supply current of two halves of ten write gaps each, which had to agree within 5%. The kit's dlxtp_1 drew 0.20 nA and then 0.077 nA in 103 ns halves at tt, and a probe deck at commit fc38441 showed its current falling from 150 pA 20 ns after the write to 21 pA at 1 us, then staying within 2% of 20.6 pA up to 10 ms. So `pasize compare dice_lat_1` stopped before its report.
      - A closed state is held for 20 us (`leakage.held_ns` in the characterisation settings); its leakage is the mean current of the second half, which must lie within 5% of that of the quarter before. The compare report of dice_lat_1 is written. Our dice_lat_1 held states gave the same figures as before to five digits.
      - `tests/test_char.py::test_held_leakage_takes_the_last_half_once_settled` (4.9% and 5.1% in both orders), `::test_held_leakage_fails_where_q_is_lost_or_a_measure_missing`, `::test_held_time_must_pass_ten_write_gaps`; the four held states of dice_lat_1 against operating points from nodesets of X0 to X3 within 2% in `tests/test_char_latch_crosscheck.py::test_held_leakage_against_an_operating_point`.
+   * - DW-5
+     - medium
+     - The reader of DW-3 failed on the kit's conb_1, which ties HI and LO through two sky130_fd_pr__res_generic_po instances, so `pasize compare tie_1` stopped. Comparisons run outside CI, so it showed only when the tie_1 comparison was run again at commit 274b5f6.
+     - The reader takes a generic resistor as a link between its two nets, which a window path passes as it passes a channel; its resistance is not added to the estimate. Any other instance still fails.
+     - `tests/test_char.py::test_netlist_reads_generic_resistors_as_links` (a path through a resistor, which fails with the link removed) and `::test_netlist_with_an_unknown_instance_fails` (a made-up model and a kit diode).
 
 Every storage node, write line, DB and Q of dice_lat_1 was struck in both stored values and both polarities at tt and ss, and no single strike up to 500 fC flipped it (`reports/strike/dice_lat_1.tt.csv` and `.ss.csv`). The kit's dlxtp_1, struck alike, flips at 6.9 fC to 8.5 fC. The `cut_cross_coupling` fault, which gates X2's pull-up from X3, fails `spec:dice_lat_1_single_node`, and the `swap_d_gate` fault fails `logic`. The floorplan keeps more pairs apart than the strikes flip (every cross-stage pair, write-line pairs included), which costs area: dice_lat_1 is 36 sites (84.5 um2) against dlxtp_1's 15.01 um2.
 
