@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from pasize import ROOT, PasizeError
-from pasize.config import load_toml, number, read_text, relative, section, write_atomic
+from pasize.config import load_toml, number, read_text, relative, section, whole, write_atomic
 from pasize.liberty import Grid, load_corners as read_corners
 from pasize.logic import Arc, Case, Expression, arcs as find_arcs, quiet_states, states, when
 from pasize.spice import control, header, parse_blocks, read_subckt, require, run_all, write_block
@@ -54,21 +54,19 @@ class Settings:
     path: object
     table: dict
 
-    def get(self, *keys, minimum=None):
+    def get(self, *keys, minimum=None, kind=number):
+        """The number under the path of keys; kind=whole asks for a whole one."""
         table = self.table
         for key in keys[:-1]:
             table = section(table, key, self.path)
-        return number(table, keys[-1], f"{self.path} [{'.'.join(keys[:-1])}]", minimum)
+        return kind(table, keys[-1], f"{self.path} [{'.'.join(keys[:-1])}]", minimum)
 
     def by_corner(self, *keys, corner):
         return self.get(*keys, corner.name, minimum=0)
 
     @property
     def points(self):
-        points = self.get("index", "points", minimum=2)
-        if points != int(points):
-            raise PasizeError(f"{self.path}: key 'index.points' must be a whole number")
-        return int(points)
+        return self.get("index", "points", minimum=2, kind=whole)
 
     def slew_index(self, corner):
         return geometric(self.get("index", "slew_min_ns", minimum=1e-6),
@@ -97,10 +95,7 @@ class Settings:
         return entries
 
     def constraint_steps(self):
-        steps = self.get("constraint", "steps", minimum=1)
-        if steps != int(steps):
-            raise PasizeError(f"{self.path}: key 'constraint.steps' must be a whole number")
-        return int(steps)
+        return self.get("constraint", "steps", minimum=1, kind=whole)
 
     def threshold(self, key):
         return self.get("thresholds", key, minimum=0) / 100

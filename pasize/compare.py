@@ -14,6 +14,7 @@ from pasize import ROOT, PasizeError
 from pasize.char import Cell, characterise, read_netlist, topology_cell
 from pasize.config import kit_root, read_text, write_atomic
 from pasize.lef import macro_of
+from pasize.liberty import middle_entry
 
 NEIGHBOURS = {
     "inv_2":      "sky130_fd_sc_hd__inv_2",
@@ -92,10 +93,7 @@ def rows_of(record, area):
         name = f"{constraint['pin']}_{constraint['related_pin']}_{constraint['timing_type']}"
         for key in ("rise_constraint", "fall_constraint"):
             if key in constraint:
-                table = constraint[key]
-                middle = table[len(table) // 2]
-                value = middle[len(middle) // 2] if isinstance(middle, list) else middle
-                rows[f"{name}_{key.split('_')[0]}_ns"] = value
+                rows[f"{name}_{key.split('_')[0]}_ns"] = middle_entry(constraint[key])
     for state in record["leakage"]:
         rows[f"leakage_{state['when'] or 'all'}_nw"] = state["value"]
     for pin, values in record["pins"].items():

@@ -66,6 +66,13 @@ def whole(table, key, path, minimum=None):
     return int(value)
 
 
+def known_keys(table, keys, where):
+    """An error naming the first key of table that is not one of keys."""
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise PasizeError(f"{where}: unknown key '{unknown[0]}' (known: {', '.join(keys)})")
+
+
 def section(table, key, path):
     if key not in table or not isinstance(table[key], dict):
         raise PasizeError(f"{path}: missing table [{key}]")

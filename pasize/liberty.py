@@ -72,6 +72,13 @@ def constraint_template(entry):
     sizes = [len(entry[key]) for key in ("index_1", "index_2") if key in entry]
     return "constraint_" + "x".join(map(str, sizes))
 
+
+def middle_entry(table):
+    """The middle entry of a table of one or two dimensions."""
+    row = table[len(table) // 2]
+    return row[len(row) // 2] if isinstance(row, list) else row
+
+
 def number(value):
     """A Liberty number, as the kit writes them, with no negative zero."""
     return f"{round(value, 10) + 0.0:.10f}"

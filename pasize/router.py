@@ -6,7 +6,7 @@ import heapq
 from dataclasses import dataclass, field
 
 from pasize import ROOT, PasizeError
-from pasize.config import load_toml, number, section
+from pasize.config import load_toml, number, section, whole
 
 SETTINGS_PATH = ROOT / "rules" / "router.toml"
 AXES          = (None, "h", "v")
@@ -49,18 +49,14 @@ def load_settings(path=SETTINGS_PATH):
     table = load_toml(path)
     rounds = section(table, "negotiation", path)
     costs = section(table, "cost", path)
-    counts = {}
-    for key in ("rounds", "stall", "second_tries"):
-        counts[key] = number(rounds, key, f"{path} [negotiation]", minimum=1)
-        if counts[key] != int(counts[key]):
-            raise PasizeError(f"{path}: key 'negotiation.{key}' = {counts[key]:g} "
-                              f"must be a whole number")
+    counts = {key: whole(rounds, key, f"{path} [negotiation]", minimum=1)
+              for key in ("rounds", "stall", "second_tries")}
     values = {key: number(costs, key, f"{path} [cost]", minimum=0)
               for key in ("li1", "met1", "poly", "via", "contact", "bend", "pin")}
     return Settings(
-        rounds=int(counts["rounds"]),
-        stall=int(counts["stall"]),
-        second_tries=int(counts["second_tries"]),
+        rounds=counts["rounds"],
+        stall=counts["stall"],
+        second_tries=counts["second_tries"],
         present_first=number(rounds, "present_first", f"{path} [negotiation]", minimum=0),
         present_growth=number(rounds, "present_growth", f"{path} [negotiation]", minimum=1),
         history_step=number(rounds, "history_step", f"{path} [negotiation]", minimum=0),

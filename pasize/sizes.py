@@ -5,7 +5,7 @@
 import math
 
 from pasize import PasizeError
-from pasize.config import load_toml, number
+from pasize.config import known_keys, load_toml, number, whole
 
 LENGTH = 0.15
 KEYS   = ("width", "max_fingers")
@@ -19,22 +19,17 @@ def load_sizes(path, groups, rules):
         if group not in table or not isinstance(table[group], dict):
             raise PasizeError(f"{path}: missing table [{group}]")
         entry = table[group]
-        unknown = sorted(set(entry) - set(KEYS))
-        if unknown:
-            raise PasizeError(f"{path} [{group}]: unknown key '{unknown[0]}' "
-                              f"(known: {', '.join(KEYS)})")
+        known_keys(entry, KEYS, f"{path} [{group}]")
         width = number(entry, "width", f"{path} [{group}]")
         if abs(width / rules.grid - round(width / rules.grid)) > 1e-6:
             raise PasizeError(f"{path}: key '{group}.width' = {width:g} is off the "
                               f"{rules.grid:g} um grid")
         width = rules.snap(width)
-        limit = number(entry, "max_fingers", f"{path} [{group}]", minimum=1)
-        if limit != int(limit):
-            raise PasizeError(f"{path}: key '{group}.max_fingers' = {limit:g} must be a whole number")
+        limit = whole(entry, "max_fingers", f"{path} [{group}]", minimum=1)
         if width < rules["difftap.2"] - 1e-9:
             raise PasizeError(f"{path}: key '{group}.width' = {width} is under the limit "
                               f"{rules['difftap.2']} (difftap.2)")
-        sizes[group] = {"width": width, "max_fingers": int(limit)}
+        sizes[group] = {"width": width, "max_fingers": limit}
     extra = sorted(set(table) - set(groups))
     if extra:
         raise PasizeError(f"{path}: unknown group(s) {', '.join(extra)}")

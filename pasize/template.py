@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 from pasize import ROOT, PasizeError
-from pasize.config import load_toml, number, section, whole
+from pasize.config import known_keys, load_toml, number, section, whole
 
 TEMPLATE_PATH = ROOT / "template" / "pa15t.toml"
 
@@ -126,12 +126,6 @@ KEYS = {
 }
 SITE_CLASSES = ("CORE", "PAD")
 SYMMETRIES   = ("X", "Y", "R90")
-
-
-def known_keys(table, keys, where):
-    unknown = sorted(set(table) - set(keys))
-    if unknown:
-        raise PasizeError(f"{where}: unknown key '{unknown[0]}' (known: {', '.join(keys)})")
 
 
 def word(table, key, where, choices=None):

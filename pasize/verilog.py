@@ -3,8 +3,8 @@
 # ==============================================================================
 
 from pasize import PasizeError
-from pasize.liberty import (SUPPLIES, check_cell, inputs_of, number, outputs_of,
-                            parse_function, where_of)
+from pasize.liberty import (SUPPLIES, check_cell, inputs_of, middle_entry, number,
+                            outputs_of, parse_function, where_of)
 
 BINARY = {"or": "|", "and": "&", "xor": "^"}
 
@@ -78,14 +78,12 @@ def constraint_limits(cell):
     limits, widths = [], []
     for entry in cell.get("constraints", []):
         if entry["timing_type"] == "min_pulse_width":
-            values = entry["rise_constraint"]
-            widths.append((entry["pin"], values[len(values) // 2]))
+            widths.append((entry["pin"], middle_entry(entry["rise_constraint"])))
             continue
         kind = entry["timing_type"].split("_")[0]
         for table, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
-            rows = entry[table]
-            middle = rows[len(rows) // 2][len(rows[0]) // 2]
-            limits.append((kind, entry["related_pin"], entry["pin"], edge, middle))
+            limits.append((kind, entry["related_pin"], entry["pin"], edge,
+                           middle_entry(entry[table])))
     return limits, widths
 
 

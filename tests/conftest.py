@@ -2,6 +2,7 @@
 # conftest.py    shared fixtures of the pasize tests
 # ==============================================================================
 
+import json
 import os
 import re
 import subprocess
@@ -36,6 +37,14 @@ def write_sizes(path, widths, fingers=8):
 # ------------------------------------------------------------------------------
 
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def load_record(record, netlist):
+    """A characterised record that a cross-check compares, with the
+    extracted netlist that its deck simulates, or a failure naming them."""
+    if not record.is_file() or not netlist.is_file():
+        pytest.fail(f"{record} or {netlist} is missing: run 'make views' first")
+    return json.loads(record.read_text())
 
 
 def models_path():

@@ -205,6 +205,22 @@ def test_garbled_settings_fail(tmp_path):
         load_settings(path)
 
 
+@pytest.mark.parametrize("keys, value, good", [(("index", "points"), 7.5, False),
+                                              (("index", "points"), 7, True),
+                                              (("constraint", "steps"), 8.5, False),
+                                              (("constraint", "steps"), 8, True)])
+def test_settings_counts_must_be_whole(keys, value, good):
+    settings = copy.deepcopy(load_settings())
+    settings.table[keys[0]][keys[1]] = value
+    read = (lambda: settings.points) if keys[1] == "points" else settings.constraint_steps
+    if good:
+        assert read() == value and isinstance(read(), int)
+    else:
+        with pytest.raises(PasizeError, match=rf"\[{keys[0]}\]: key '{keys[1]}' = {value:g} "
+                                              rf"must be a whole number"):
+            read()
+
+
 def test_missing_settings_key_fails(tmp_path):
     path = tmp_path / "char.toml"
     path.write_text("[index]\npoints = 7\n")

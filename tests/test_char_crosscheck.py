@@ -2,11 +2,9 @@
 # test_char_crosscheck.py    inv_2 tables against separate simulations
 # ==============================================================================
 
-import json
-
 import pytest
 
-from conftest import models_path, run_spice
+from conftest import load_record, models_path, run_spice
 from pasize import ROOT
 
 CELL    = "pa15t__inv_2"
@@ -61,9 +59,7 @@ echo done
 
 @pytest.fixture(scope="module")
 def tables():
-    if not RECORD.is_file() or not NETLIST.is_file():
-        pytest.fail(f"{RECORD} or {NETLIST} is missing: run 'make views' first")
-    return json.loads(RECORD.read_text())
+    return load_record(RECORD, NETLIST)
 
 
 @pytest.fixture(scope="module")

@@ -318,7 +318,7 @@ def test_summary_gives_sites_and_tracks(template):
     ("[n]\nwidth = 1.0\nmax_fingers = inf\n[p]\nwidth = 1.0\nmax_fingers = 4\n",
      "key 'max_fingers' must be a finite number, not inf"),
     ("[n]\nwidth = 1.0\nmax_fingers = 1.5\n[p]\nwidth = 1.0\nmax_fingers = 4\n",
-     r"key 'n.max_fingers' = 1.5 must be a whole number"),
+     r"\[n\]: key 'max_fingers' = 1.5 must be a whole number"),
 ])
 def test_sizes_need_finite_and_whole_values(tmp_path, template, rules, text, message):
     path = tmp_path / "inv_2.toml"

@@ -277,6 +277,6 @@ def test_missing_cost_names_file_and_key(tmp_path):
 @pytest.mark.parametrize("key", ["rounds", "stall", "second_tries"])
 def test_fractional_round_count_names_file_and_key(tmp_path, key):
     path = settings_file(tmp_path, key, f"{key} = 2.5")
-    with pytest.raises(PasizeError, match=re.escape(f"{path}: key 'negotiation.{key}' = 2.5 "
+    with pytest.raises(PasizeError, match=re.escape(f"{path} [negotiation]: key '{key}' = 2.5 "
                                                     f"must be a whole number")):
         load_settings(path)

@@ -13,7 +13,8 @@ import pytest
 from pasize import ROOT, PasizeError
 from pasize.lef import read_lef
 from pasize.char import load_settings
-from pasize.liberty import Grid, liberty_text, worst_capacitance, worst_leakage, worst_transition
+from pasize.liberty import (Grid, liberty_text, middle_entry, worst_capacitance, worst_leakage,
+                            worst_transition)
 from pasize.verilog import verilog_text
 from pasize.views import add_parser, load_corners, write_views
 
@@ -59,6 +60,12 @@ def tool(*command):
 def test_cell_leakage_is_largest_state(values):
     states = [{"when": "!A", "value": values[0]}, {"when": "A", "value": values[1]}]
     assert worst_leakage(states) == 3.0
+
+
+def test_middle_entry_of_one_and_two_dimensions():
+    assert middle_entry([[1, 2, 3], [4, 5, 6], [7, 8, 9]]) == 5
+    assert middle_entry([1.5]) == 1.5
+    assert middle_entry([1, 2, 3]) == 2
 
 
 @pytest.mark.parametrize("rise, fall", [(0.0021, 0.0030), (0.0030, 0.0021)])
