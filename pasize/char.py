@@ -733,7 +733,12 @@ class Search:
     The gap runs from the GATE edge to the D edge (setup, hold) or is the GATE
     high pulse (pulse), each at the 50% crossings. The bracket is checked at
     both ends, moved once where an end is wrong, and halved steps times.
+    ngspice judges each run for the bisection and result() judges the
+    printed values again, both by END_MARGIN and PEAK_MARGIN.
     """
+    END_MARGIN  = 0.3   # Q ends within this fraction of vdd from its rail
+    PEAK_MARGIN = 0.5   # and, under hold, stayed further than this from the other rail
+
     name: str
     kind: str
     new: int
@@ -770,11 +775,22 @@ class Search:
         """The ngspice condition that the cell did what the kind asks."""
         keep = self.kind == "hold"
         target = old if keep else self.new
-        end = f"(qend gt {0.7 * vdd:.6g})" if target else f"(qend lt {0.3 * vdd:.6g})"
+        end = (f"(qend gt {(1 - self.END_MARGIN) * vdd:.6g})" if target
+               else f"(qend lt {self.END_MARGIN * vdd:.6g})")
         if not keep:
             return end
-        peak = f"(qpeak gt {0.5 * vdd:.6g})" if old else f"(qpeak lt {0.5 * vdd:.6g})"
+        peak = (f"(qpeak gt {(1 - self.PEAK_MARGIN) * vdd:.6g})" if old
+                else f"(qpeak lt {self.PEAK_MARGIN * vdd:.6g})")
         return f"{end} * {peak}"
+
+    def works(self, qend, qpeak, vdd):
+        """The judgement of passes() on printed values of Q."""
+        old = 1 - self.new
+        target = old if self.kind == "hold" else self.new
+        works = abs(qend - target * vdd) < self.END_MARGIN * vdd
+        if self.kind == "hold":
+            works = works and abs(qpeak - old * vdd) < self.PEAK_MARGIN * vdd
+        return works
 
     def run(self, cell, vdd, index, gap, after_pass=(), after_fail=()):
         enable, data, output = cell.latch["enable"], cell.latch["data_in"], cell.outputs[0]
@@ -841,16 +857,12 @@ class Search:
     def result(self, blocks, corner, settings, leakage):
         """The least gap that passes, in ns, or None where a run failed, the
         runs do not bracket a limit or a pass lies under a failure."""
-        vdd, old = corner.vdd, 1 - self.new
         passing, failing = [], []
         for index in range(self.runs):
             values = blocks.get(f"{self.name}_{index}")
             if not values or any(values.get(key) is None for key in ("gap", "qend", "qpeak")):
                 return None
-            target = old if self.kind == "hold" else self.new
-            works = abs(values["qend"] - target * vdd) < 0.3 * vdd
-            if self.kind == "hold":
-                works = works and abs(values["qpeak"] - old * vdd) < 0.5 * vdd
+            works = self.works(values["qend"], values["qpeak"], corner.vdd)
             (passing if works else failing).append(values["gap"] * 1e9)
         if not passing or (not failing and self.kind != "pulse"):
             return None

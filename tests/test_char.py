@@ -550,6 +550,26 @@ def test_hold_with_a_glitch_just_past_half_fails_the_run():
     assert result["value"] == pytest.approx(0.05)
 
 
+@pytest.mark.parametrize("kind", ["setup", "hold", "pulse"])
+@pytest.mark.parametrize("new", [0, 1])
+def test_ngspice_condition_and_result_judge_alike(kind, new):
+    """Q just either side of each margin, judged by the condition that ngspice
+    evaluates and by the re-judgement of the printed values."""
+    vdd = pick_corners(["tt"])[0].vdd
+    probe = search(kind, new)
+    condition = probe.passes(vdd, 1 - new).replace(" gt ", " > ").replace(" lt ", " < ")
+    levels = sorted({fraction * vdd for margin in (probe.END_MARGIN, probe.PEAK_MARGIN)
+                     for fraction in (margin - 0.01, margin + 0.01, 1 - margin - 0.01,
+                                      1 - margin + 0.01, 0.0, 1.0)})
+    verdicts = set()
+    for qend in levels:
+        for qpeak in levels:
+            spice = bool(eval(condition, {"qend": qend, "qpeak": qpeak}))
+            assert spice == probe.works(qend, qpeak, vdd), (qend, qpeak, condition)
+            verdicts.add(spice)
+    assert verdicts == {True, False}
+
+
 def test_search_without_a_failing_run_is_unbracketed():
     runs = [(gap, 1.8, 1.8) for gap in (0.2, -0.2, 0.0, -0.1, -0.15)]
     assert search().result(search_blocks(runs), pick_corners(["tt"])[0],
