@@ -8,7 +8,9 @@ import os
 import sys
 from pathlib import Path
 
-from tap_bench import NUMBER, VALUE_LINE, BenchError, run_deck, setting, subckt_ports
+from tap_bench import VALUE_LINE, run_deck, subckt_ports
+
+from pasize.bench import NUMBER, BenchError, setting
 
 CELL     = "pa15t__fill_1"
 PORTS    = ("VGND", "VNB", "VPB", "VPWR")

@@ -6,9 +6,10 @@
 import sys
 from pathlib import Path
 
-from strike_dice_lat_1 import CELL, REPORT, BenchError, corner_of, setting, waveform_of
+from strike_dice_lat_1 import CELL, REPORT, corner_of, waveform_of
 
 from pasize import PasizeError
+from pasize.bench import BenchError, setting
 from pasize.spacing import Junctions, Pair, closest, distances, stored_values
 from pasize.strike import Session, bench_preamble, netlist_cell, pair_strikes, prepare, strike_pairs
 from pasize.topology.dice import DICE_LAT_1, STORAGE, WRITE_LINES

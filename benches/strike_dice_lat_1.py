@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from pasize import PasizeError
+from pasize.bench import BenchError, setting
 from pasize.char import Corner
 from pasize.spacing import stored_values
 from pasize.strike import (Session, Waveform, bench_preamble, largest_charge, load_waveform, netlist_cell,
@@ -23,20 +24,10 @@ REPORT = "dice_lat_1"
 AT     = ("tau_rise_ps", "tau_fall_ps", "qmax_fc")
 
 
-class BenchError(Exception):
-    """The bench could not produce a figure."""
-
 
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
-
-def setting(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"${name} is not set; signoff runs this bench")
-    return value
-
 
 def corner_of():
     return Corner(os.environ.get("SIGNOFF_CORNER") or "signoff",

@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from pasize.bench import NUMBER, BenchError, first_error, setting
+
 # ------------------------------------------------------------------------------
 # Cell and stimulus
 # ------------------------------------------------------------------------------
@@ -23,14 +25,7 @@ GUARD_OHMS = 1e9
 END_MARK   = "tap_bench_end"
 MEASURES   = ("vpb_ohm", "vnb_ohm", "leak_amps")
 
-ERROR_LINE = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|unable to open|undefined parameter|"
-                        r"too (few|many) parameters|timestep too small")
 VALUE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-NUMBER     = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-
-
-class BenchError(Exception):
-    """The bench could not produce a figure."""
 
 
 # ------------------------------------------------------------------------------
@@ -144,13 +139,6 @@ def figures(text, tie_ohm):
 # Run
 # ------------------------------------------------------------------------------
 
-def setting(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"${name} is not set; signoff runs this bench")
-    return value
-
-
 def run_deck(folder, name, text):
     """Runs one deck in ngspice and returns its output, or a BenchError."""
     deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
@@ -161,8 +149,8 @@ def run_deck(folder, name, text):
 
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode}; see {log_path}")
-    if errors := [line.strip() for line in (done.stdout + done.stderr).splitlines() if ERROR_LINE.search(line)]:
-        raise BenchError(f"ngspice printed '{errors[0]}'; see {log_path}")
+    if error := first_error(done.stdout + done.stderr):
+        raise BenchError(f"ngspice printed '{error}'; see {log_path}")
     return done.stdout
 
 

@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from pasize import ROOT, PasizeError
+from pasize.bench import NUMBER, BenchError, first_error
 from pasize.char import pick_corners
 from pasize.draw import setup
 from pasize.sizes import finger_count, load_sizes
@@ -48,15 +49,8 @@ SETTLE_NS    = 1.0
 STEP_NS      = 0.01
 RAIL_MARGIN  = 0.10
 
-# Labels, numbers and ngspice errors
+# Labels of sizes files
 LABEL        = re.compile(r"[a-z][a-z0-9_]*")
-NUMBER       = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-ERROR_LINE   = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|unable to open|"
-                          r"undefined parameter|too (few|many) parameters|timestep too small")
-
-
-class BenchError(Exception):
-    """The bench could not produce a judgement."""
 
 
 @dataclass(frozen=True)
@@ -251,8 +245,8 @@ def off_rail(voltages, value, vdd, margin=RAIL_MARGIN):
 def read_run(run, variants, vdd):
     """Settled node voltages of every variant and value in one corner's log."""
     deck_path, _, log = run
-    if errors := [line.strip() for line in log.splitlines() if ERROR_LINE.search(line)]:
-        raise BenchError(f"{deck_path}: ngspice printed '{errors[0]}'")
+    if error := first_error(log):
+        raise BenchError(f"{deck_path}: ngspice printed '{error}'")
     try:
         blocks = parse_blocks(*run)
     except PasizeError as error:

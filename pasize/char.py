@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from pasize import ROOT, PasizeError
-from pasize.config import load_toml, number, read_text, relative, section, whole, write_atomic
+from pasize.config import load_toml, number, relative, section, whole, write_atomic
 from pasize.liberty import Grid, load_corners as read_corners
 from pasize.logic import Arc, Case, Expression, arcs as find_arcs, quiet_states, states, when
 from pasize.spice import control, header, parse_blocks, read_subckt, require, run_all, write_block
