@@ -74,7 +74,7 @@ def main():
         header  = Path(setting("SIGNOFF_HEADER")).resolve()
         netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
         vdd     = float(setting("SIGNOFF_VDD"))
-        ports   = subckt_ports(netlist.read_text(), CELL)
+        ports   = subckt_ports(netlist, CELL)
         output  = run_deck(folder, "fill_bench", deck(header, netlist, ports, vdd,
                                                       os.environ.get("SIGNOFF_CORNER", "")))
         leak = supply_leak_na(output)

@@ -10,7 +10,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from pasize import PasizeError
 from pasize.bench import NUMBER, BenchError, first_error, setting
+from pasize.spice import read_subckt
 
 # ------------------------------------------------------------------------------
 # Cell and stimulus
@@ -32,11 +34,11 @@ VALUE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 # Deck
 # ------------------------------------------------------------------------------
 
-def subckt_ports(netlist_text, cell=CELL):
-    match = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", netlist_text)
-    if not match:
-        raise BenchError(f"the netlist holds no .subckt {cell}")
-    ports = re.split(r"(?i)\s+params:", match[1])[0].split()
+def subckt_ports(netlist, cell=CELL):
+    try:
+        ports, _ = read_subckt(netlist, cell)
+    except PasizeError as error:
+        raise BenchError(str(error)) from None
     if sorted(port.upper() for port in ports) != sorted(PORTS):
         raise BenchError(f"{cell} has the ports {' '.join(ports)}, and the bench needs {' '.join(PORTS)}")
     return ports
@@ -95,7 +97,6 @@ def connected(vpb_ohm, vnb_ohm):
 
 def network_tie(gds, kit):
     """The worse tie of the drawn tap at the typical extract style."""
-    from pasize import PasizeError
     from pasize.ties import kit_sheet, tie_ohms, worst
     try:
         return worst(tie_ohms(gds, CELL, kit_sheet(kit)))[1]
@@ -169,7 +170,7 @@ def main():
         netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
         vdd     = float(setting("SIGNOFF_VDD"))
         corner  = os.environ.get("SIGNOFF_CORNER", "")
-        ports   = subckt_ports(netlist.read_text())
+        ports   = subckt_ports(netlist)
         gds     = Path(sys.argv[1]) if len(sys.argv) > 1 else GDS
         tie_ohm = network_tie(gds, os.environ.get("PDK", "sky130A"))
         results = simulate(folder, deck(header, netlist, ports, vdd, corner), tie_ohm)

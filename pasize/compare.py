@@ -15,6 +15,7 @@ from pasize.char import Cell, characterise, read_netlist, topology_cell
 from pasize.config import kit_root, read_text, write_atomic
 from pasize.lef import macro_of
 from pasize.liberty import middle_entry
+from pasize.spice import read_subckt
 
 NEIGHBOURS = {
     "inv_2":      "sky130_fd_sc_hd__inv_2",
@@ -60,11 +61,7 @@ def extract_kit_cell(name):
 def kit_cell(ours, name, build, kit):
     """The kit cell with our inputs and those of our outputs that it has."""
     netlist = Path(build) / "extracted" / f"{name}.spice"
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", read_text(netlist),
-                      re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise PasizeError(f"{netlist}: no subcircuit '{name}'")
-    ports = match.group(1).split()
+    ports, _ = read_subckt(netlist, name)
     functions = {pin: text for pin, text in ours.functions.items() if pin in ports}
     if not functions:
         raise PasizeError(f"{netlist}: '{name}' has none of the outputs of {ours.name}")

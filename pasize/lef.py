@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from pasize import PasizeError
-from pasize.config import read_text, write_atomic
+from pasize.config import read_text
 from pasize.layers import LAYERS
 
 # ------------------------------------------------------------------------------
@@ -88,10 +88,6 @@ def site_text(template):
 def site_lef_text(template):
     title = f"# site {template.site_name}, written by pasize from the template\n"
     return title + HEADER + site_text(template) + "\n" + FOOTER
-
-
-def write_site_lef(template, path):
-    write_atomic(path, site_lef_text(template))
 
 
 # ------------------------------------------------------------------------------
@@ -375,10 +371,6 @@ def cell_lef_text(gds_path, cell, directions, template, cell_class="CORE"):
     text = macro_text(gds_path, cell, directions, template, cell_class)
     title = f"# {cell} abstract, written by pasize from its GDS\n"
     return title + HEADER + text + "\n" + FOOTER
-
-
-def write_cell_lef(gds_path, cell, directions, template, path, cell_class="CORE"):
-    write_atomic(path, cell_lef_text(gds_path, cell, directions, template, cell_class))
 
 
 # ------------------------------------------------------------------------------

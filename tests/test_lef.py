@@ -12,8 +12,8 @@ from pasize import PasizeError
 from pasize.compare import KIT_LEF
 from pasize.config import kit_root
 from pasize.layers import LAYERS
-from pasize.lef import (macro_of, obs_of, pins_of, read_lef, sites_of, write_cell_lef,
-                        write_site_lef)
+from pasize.lef import (cell_lef_text, macro_of, obs_of, pins_of, read_lef, site_lef_text,
+                        sites_of)
 from pasize.template import load_template
 
 CELL = "pa15t__fake"
@@ -98,6 +98,11 @@ def build_gds(path, boundary=True, dropped=(), extra=(), precision=1e-9):
         cell.add(gdstk.Label(name, xy, layer=layer[0], texttype=layer[1]))
     library.write_gds(path)
     return path
+
+
+def write_cell_lef(gds, cell, directions, template, path):
+    """The cell's LEF written to path, as a draw writes it."""
+    path.write_text(cell_lef_text(gds, cell, directions, template))
 
 
 @pytest.fixture(scope="module")
@@ -306,7 +311,7 @@ def test_missing_macro_fails(written):
 
 def test_site_lef(tmp_path, template):
     path = tmp_path / "pa15t_site.lef"
-    write_site_lef(template, path)
+    path.write_text(site_lef_text(template))
     text = path.read_text()
     assert text.splitlines()[1] == "VERSION 5.7 ;"
     assert text.startswith("# site pa15t, written by pasize")

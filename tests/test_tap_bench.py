@@ -139,3 +139,18 @@ def test_open_tie_fails(tmp_path, body):
     done = run_bench(tmp_path, body)
     assert done.returncode != 0
     assert "open" in done.stderr
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt pa15t__tap_1 VGND VNB\n+ VPB VPWR\n.ends\n", None),
+    (".subckt pa15t__tap_2 VGND VNB VPB VPWR\n.ends\n", "no subcircuit 'pa15t__tap_1'"),
+    (".subckt pa15t__tap_1 VGND VNB VPWR\n.ends\n", "the bench needs VGND VNB VPB VPWR"),
+])
+def test_ports_of_the_tap_netlist(tmp_path, text, message):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    if message is None:
+        assert tap_bench.subckt_ports(netlist) == ["VGND", "VNB", "VPB", "VPWR"]
+    else:
+        with pytest.raises(tap_bench.BenchError, match=message):
+            tap_bench.subckt_ports(netlist)
