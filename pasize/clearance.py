@@ -76,6 +76,11 @@ class Clearance:
         self.reach = max(max(self.spacing.values()), frame.poly_contact_diff,
                          frame.poly_contact_pdiff, frame.poly_diff)
 
+    def against(self, layer):
+        """The layers of fixed shapes that conflict() judges a shape on layer
+        against: its own, and diffusion for poly and poly contacts."""
+        return (layer, "diff") if layer in ("poly", "licon1") else (layer,)
+
     def diff_limit(self, diff_box):
         """Poly contact to diffusion: licon.14 to n, licon.9 plus psd.5a to p."""
         if diff_box[1] >= self.frame.well_bottom:

@@ -201,9 +201,10 @@ class Builder:
         self.node_parts, self.edge_parts = [], []
         self.places = {}
         # Fixed shapes by layer, on the layers that a routed shape can meet
+        judged = {kept for layer in clearance.spacing for kept in clearance.against(layer)}
         self.fixed = {}
         for shape in fixed:
-            if shape.layer in clearance.spacing or shape.layer == "diff":
+            if shape.layer in judged:
                 self.fixed.setdefault(shape.layer, Buckets(clearance.reach)).add(shape, None)
         first, last = frame.template.pin_tracks
         self.tracks = list(range(first, last + 1))
@@ -219,8 +220,7 @@ class Builder:
         for shape in list(shapes) + list(reserved):
             if self.clearance.near_edge(shape, self.width):
                 return False
-            layers = (shape.layer, "diff") if shape.layer in ("poly", "licon1") else (shape.layer,)
-            near = [item for layer in layers if layer in self.fixed
+            near = [item for layer in self.clearance.against(shape.layer) if layer in self.fixed
                     for item in self.fixed[layer].near(shape.box)]
             for fixed, _ in near:
                 if shape.net is not None:

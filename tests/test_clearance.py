@@ -98,6 +98,22 @@ def test_poly_contact_keeps_licon9_and_psd5a_from_p_diffusion(clearance, under, 
     assert clearance.conflict(P_DIFF, contact) is expected
 
 
+def test_against_names_every_layer_that_conflict_judges(clearance):
+    """A routed shape overlapping a fixed one, on every pair of layers: where
+    conflict() finds a break, the grid's lookup by against() must reach the
+    fixed shape's layer. Diffusion is never routed."""
+    routed = sorted(clearance.spacing)
+    found = set()
+    for first in routed:
+        for second in routed + ["diff"]:
+            one = Shape(first, (0, 0, 200, 200), "A")
+            other = Shape(second, (100, 100, 300, 300), None if second == "diff" else "B")
+            if clearance.conflict(one, other):
+                assert second in clearance.against(first), (first, second)
+                found.add((first, second))
+    assert {("poly", "diff"), ("licon1", "diff")} <= found
+
+
 # ------------------------------------------------------------------------------
 # Whole-cell check
 # ------------------------------------------------------------------------------
