@@ -15,7 +15,7 @@ from pasize.bench import NUMBER, BenchError, first_error
 from pasize.char import pick_corners
 from pasize.draw import setup
 from pasize.sizes import finger_count, load_sizes
-from pasize.spice import control, header, parse_blocks, require, run_all, write_block
+from pasize.spice import POWER_PORTS, control, header, parse_blocks, require, run_all, write_block
 from pasize.topology.base import write_cdl
 from pasize.topology.dice import DICE_LAT_1, STORAGE
 
@@ -216,8 +216,8 @@ def deck(corner, pulse_ns, variants, netlist, kit):
     for variant in variants:
         for value in VALUES:
             instance = f"x{block_name(variant, value)}"
-            nets = {"D": f"d{value}", "GATE": "gate", "Q": f"q_{block_name(variant, value)}",
-                    "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
+            nets = {**POWER_PORTS, "D": f"d{value}", "GATE": "gate",
+                    "Q": f"q_{block_name(variant, value)}"}
             lines.append(f"{instance} {' '.join(nets[port] for port, _ in DICE_LAT_1.ports)} "
                          f"{variant.subckt}")
             start = targets(1 - value, vdd)

@@ -12,12 +12,12 @@ from pasize import ROOT, PasizeError
 from pasize.config import load_toml, number, relative, section, whole, write_atomic
 from pasize.liberty import Grid, load_corners as read_corners
 from pasize.logic import Arc, Case, Expression, arcs as find_arcs, quiet_states, states, when
-from pasize.spice import control, header, parse_blocks, read_subckt, require, run_all, write_block
+from pasize.spice import (POWER_PORTS, control, header, parse_blocks, read_subckt, require,
+                          run_all, write_block)
 
 LIMITS_PATH   = ROOT / "signoff" / "pa15t.limits.toml"
 SETTINGS_PATH = ROOT / "char" / "pa15t.toml"
 FORMAT        = "pasize-char-1"
-POWER_PORTS   = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 LEAD_NS       = 0.05
 
 

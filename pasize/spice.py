@@ -12,6 +12,9 @@ from pasize import PasizeError
 from pasize.config import kit_root, read_text, write_atomic
 
 MODELS  = "libs.tech/combined/sky130.lib.spice"
+
+# Nodes of a bench deck that each supply and body port of a cell takes
+POWER_PORTS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 BEGIN   = "@begin"
 END     = "@end"
 DONE    = "@done"

@@ -12,7 +12,8 @@ from pathlib import Path
 
 from pasize import ROOT, PasizeError
 from pasize.config import load_toml, read_text, write_atomic
-from pasize.spice import header, joined_lines, parse_blocks, read_subckt, run_all, write_block
+from pasize.spice import (POWER_PORTS, header, joined_lines, parse_blocks, read_subckt, run_all,
+                          write_block)
 
 # ------------------------------------------------------------------------------
 # Search
@@ -43,7 +44,6 @@ MAX_STEP_PS   = 2
 
 POLARITIES    = ("down", "up")
 LIMITS_PATH   = ROOT / "signoff" / "pa15t.limits.toml"
-SUPPLIES      = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 DATA_PIN      = "D"
 ENABLE_PIN    = "GATE"
 OUTPUT_PIN    = "Q"
@@ -315,8 +315,8 @@ class Deck:
 
     def net(self, port):
         upper = port.upper()
-        if upper in SUPPLIES:
-            return SUPPLIES[upper]
+        if upper in POWER_PORTS:
+            return POWER_PORTS[upper]
         if port == self.cell.data:
             return "data"
         if port == self.cell.enable:
