@@ -236,7 +236,7 @@ One fresh helper examined this design by working concrete cases on its own netli
      - Not fixed. A contact-count estimate stands in (`pasize/ties.py`), and tap_1 must get more tap contacts.
      - `tests/test_ties.py::test_tap_1_ties_meet_the_limit`, a listed miss (`pasize:tap_1:tie_resistance`).
 
-The table below adds a case found afterwards, in a two-core run of the characteriser on the helper's stand-in netlists of tie_1, inv_2, maj3_1, vote3e_2 and buf_16 with the fixes above.
+The table below adds cases found afterwards. CR-10 came from a two-core run of the characteriser on the helper's stand-in netlists of tie_1, inv_2, maj3_1, vote3e_2 and buf_16 with the fixes above, and CR-11 from a filed issue that ran the extracted maj3_1 in each side-input state.
 
 .. list-table::
    :header-rows: 1
@@ -252,6 +252,11 @@ The table below adds a case found afterwards, in a two-core run of the character
      - At ss the vote3e_2 stand-in (arc B to E, slew entry 3, load entry 3) still drew 204 nA at the end of a 19 ns half, against 7.5 nA of leakage from the operating point of the same state. The tail test compares the two, so it never passed, and the run stopped after 1000 s with no settled result.
      - Not fixed. The tail test should ask whether the current has stopped changing, and the leakage it subtracts should be the current that it settles to.
      - `pasize:char:steady_current`. No cell of the library has such a netlist yet.
+   * - CR-11
+     - low
+     - Each maj3_1 table holds the slower of two side-input states, and no document said so, which left hold checks through it looking safe.
+     - Fixed. Section 1 of the README states it.
+     - None, because only a document changed.
 
 The helper also suspected, without showing them: the energy of two outputs that switch together (only the arc pin's load is subtracted), the drive of stacked outputs in the window estimate (retries cover it), a transient that aborts with "timestep too small" (the run stops with the deck named), and the leakage operating point of a bistable DICE cell, which may settle in either stored value.
 

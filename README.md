@@ -36,7 +36,7 @@ pasize char inv_2 tap_1 --corner tt,ss
 pasize views
 ```
 
-`pasize char` runs one ngspice process for each arc group of each cell and corner, in parallel up to the usable cores, and writes `build/char/CORNER/pa15t__CELL.json`. Its grid, thresholds and transient windows are set in `char/pa15t.toml`, and the corners come from the locked `signoff/pa15t.limits.toml`. A latch (a topology whose function is a `Latch`, such as dice_lat_1) is characterised in eight groups: the D to Q arc with GATE held high, the GATE to Q arc (`rising_edge`), setup and hold of a rising and of a falling D against the falling GATE, the GATE high pulse, and the pins. Setup and hold are 3 x 3 tables over the GATE and D slews at the index entries that `char/pa15t.toml` names, each found in ngspice by 8 bisection steps from its neighbour's result, with both ends of the bracket checked first. `min_pulse_width` is the longer of the shortest GATE pulses that write 1 and write 0 at the slowest slew. The windows of a latch follow the shortest path from the switched pin through a write line to Q at each point's load, and its time step is a twentieth of the expected output edge. The leakage of a closed latch is the mean supply current of a written and held latch. `pasize views` writes `build/lib/pa15t__tt_025C_1v80.lib`, `build/lib/pa15t__ss_100C_1v60.lib`, the library LEF `build/lef/pa15t.lef` and `build/verilog/pa15t__CELL.v`.
+`pasize char` runs one ngspice process for each arc group of each cell and corner, in parallel up to the usable cores, and writes `build/char/CORNER/pa15t__CELL.json`. Its grid, thresholds and transient windows are set in `char/pa15t.toml`, and the corners come from the locked `signoff/pa15t.limits.toml`. Where more than one side-input state sensitises an arc (each input of maj3_1 has two), each entry of its delay, transition and energy tables is the largest over those states. The tables therefore hold the slower state, and hold and other min-delay checks through such an arc are optimistic. A latch (a topology whose function is a `Latch`, such as dice_lat_1) is characterised in eight groups: the D to Q arc with GATE held high, the GATE to Q arc (`rising_edge`), setup and hold of a rising and of a falling D against the falling GATE, the GATE high pulse, and the pins. Setup and hold are 3 x 3 tables over the GATE and D slews at the index entries that `char/pa15t.toml` names, each found in ngspice by 8 bisection steps from its neighbour's result, with both ends of the bracket checked first. `min_pulse_width` is the longer of the shortest GATE pulses that write 1 and write 0 at the slowest slew. The windows of a latch follow the shortest path from the switched pin through a write line to Q at each point's load, and its time step is a twentieth of the expected output edge. The leakage of a closed latch is the mean supply current of a written and held latch. `pasize views` writes `build/lib/pa15t__tt_025C_1v80.lib`, `build/lib/pa15t__ss_100C_1v60.lib`, the library LEF `build/lef/pa15t.lef` and `build/verilog/pa15t__CELL.v`.
 
 fill_1 is a filler of one site, which holds the rails, the well and the implants of a row and no device, and `fill_bench` judges the supply current through it. It was drawn ahead of its batch, because the repaired tap_1 is too wide to fill the gaps that placement leaves. tap_1 is 5 sites wide. Each of its ties is an array of 4 rows of 5 licons on its tap under an li1 plate that joins the rail's li1 and its 5 rail mcons. Because `signoff` extracts a tap tie as a 1 mOhm wire, `tap_bench` reports `tie_ohm` from a network of the drawn tie instead: `pasize/ties.py` reads the li1, the licons on each tap and the mcons on that li1 from the GDS, builds the li1 as squares of 40 nm with each contact spread over the squares under it, and solves it in ngspice at the resistances of the Magic tech file's typical extract style. `.venv/bin/python -m pasize.ties` writes the typical and the high-resistance figures of both ties into `reports/tap_1.txt`, and only the typical one is held to the limit. The block's tap distance grows with the tap's width, so that the room between two taps stays the kit's.
 
