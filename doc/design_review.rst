@@ -254,7 +254,7 @@ The table below adds cases found afterwards. CR-10 came from a two-core run of t
      - `pasize:char:steady_current`. No cell of the library has such a netlist yet.
    * - CR-11
      - low
-     - Each maj3_1 table holds the slower of two side-input states, and no document said so, which left hold checks through it looking safe.
+     - Each entry of a maj3_1 table is the larger over two side-input states, and no document said so, which left hold checks through it looking safe.
      - Fixed. Section 1 of the README states it.
      - None, because only a document changed.
 
